@@ -1,0 +1,74 @@
+* zapincap session {{cell}} {{pin}} {{edge}} {{state}} {{corner}}
+.lib "{{models}}" {{process}}
+.include "{{netlist}}"
+.temp {{temp}}
+
+vpwr vpwr 0 {{vdd}}
+vgnd vgnd 0 0
+vin drive 0 pwl(0 {{v_start}} 1n {{v_start}} 2n {{v_end}} 3n {{v_end}})
+vam drive pin 0
+{{side_sources}}
+xdut {{connections}} {{subckt}}
+cload out 0 1f
+
+* hold source, open in the free pass and closed in the hold pass
+rhold out held {{r_open}}
+vhold held 0 {{v_hold}}
+
+.control
+set noaskquit
+compose slew_list values {{slews}}
+compose load_list values {{loads}}
+compose nparam_list values {{nparams}}
+compose pparam_list values {{pparams}}
+compose settle_list values {{settles}}
+
+foreach k {{indices}}
+  let nparam = nparam_list[$k]
+  let pparam = pparam_list[$k]
+  alterparam {{nparam_name}} = $&nparam
+  alterparam {{pparam_name}} = $&pparam
+  reset
+
+  * reset restores every alter and the temperature, so all are applied again
+  option temp = {{temp}}
+  let ramp = slew_list[$k] / 0.6
+  let settle = settle_list[$k]
+  let t_start = {{t_lead}}
+  let t_end = t_start + ramp
+  let t_stop = t_end + settle
+  let t_step = ramp / {{ramp_segments}}
+  let t_last = t_stop - t_step
+
+  * collinear breakpoints keep the solver's steps short through the ramp and just after it
+{{breakpoints}}
+  alter @vin[pwl] = [ {{pwl}} ]
+  let load = load_list[$k]
+  alter cload $&load
+
+  * free pass
+  alter rhold {{r_open}}
+  tran $&t_step $&t_stop 0 {{max_step}}
+  meas tran q_edge integ i(vam) from=$&t_start to=$&t_end
+  meas tran q_full integ i(vam) from=$&t_start to=$&t_stop
+  meas tran delay trig v(pin) val={{v_half}} {{in_sense}}=1 targ v(out) val={{v_half}} {{out_sense}}=1
+  meas tran transition trig v(out) val={{v_out_first}} {{out_sense}}=1 targ v(out) val={{v_out_second}} {{out_sense}}=1
+  meas tran v_out_end find v(out) at=$&t_last
+  echo "zc: point = $k"
+  echo "zc: q_edge = $&q_edge"
+  echo "zc: q_full = $&q_full"
+  echo "zc: delay = $&delay"
+  echo "zc: transition = $&transition"
+  echo "zc: v_out_end = $&v_out_end"
+
+  * hold pass
+  alter rhold {{r_short}}
+  tran $&t_step $&t_stop 0 {{max_step}}
+  meas tran q_edge_hold integ i(vam) from=$&t_start to=$&t_end
+  meas tran q_full_hold integ i(vam) from=$&t_start to=$&t_stop
+  echo "zc: q_edge_hold = $&q_edge_hold"
+  echo "zc: q_full_hold = $&q_full_hold"
+end
+quit
+.endc
+.end

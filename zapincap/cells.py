@@ -1,0 +1,89 @@
+import re
+from pathlib import Path
+
+SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def read_subckt(path, name):
+    """The lines of one subcircuit, from .subckt to .ends, continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    lines = []
+    inside = False
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and inside and lines:
+            lines[-1] += " " + raw[1:].strip()
+            continue
+        words = raw.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            if lines:
+                raise NetlistError(f"{path} defines {name} twice")
+            inside = True
+        if inside:
+            lines.append(raw.strip())
+            if words[0].lower() == ".ends":
+                inside = False
+    if not lines:
+        raise NetlistError(f"{path} has no subcircuit {name}")
+    if inside:
+        raise NetlistError(f"{path}: {name} has no .ends")
+    return lines
+
+
+def ports(lines):
+    words = lines[0].split()
+    return [word for word in words[2:] if "=" not in word]
+
+
+def devices(lines):
+    found = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0][0].upper() not in "XM":
+            continue
+        model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise NetlistError(f"device line names no sky130_fd_pr model: {line}")
+        sizes = dict(re.findall(r"(\w+)=(\S+)", line))
+        found.append({"name": words[0], "model": model, "w": sizes.get("w"), "l": sizes.get("l")})
+    return found
+
+
+def netlist_for(spec, cell, folder):
+    """Path of a file holding the cell's subcircuit, extracted from the kit where needed."""
+    if cell.library == "own":
+        path = spec.path(cell.netlist)
+        read_subckt(path, cell.name)
+        return path
+    kit_spice = spec.path(spec.kit["spice"])
+    lines = read_subckt(kit_spice, cell.name)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell.name}.spice"
+    text = "* extracted from the kit's SPICE netlist by zapincap.cells\n" + "\n".join(lines) + "\n"
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def connections(port_list, cell, pin, side_nodes):
+    nodes = []
+    for port in port_list:
+        if port in SUPPLIES:
+            nodes.append(SUPPLIES[port])
+        elif port == pin:
+            nodes.append("pin")
+        elif port == cell.output:
+            nodes.append("out")
+        elif port in side_nodes:
+            nodes.append(side_nodes[port])
+        else:
+            raise NetlistError(f"{cell.name}: port {port} has no connection")
+    return " ".join(nodes)

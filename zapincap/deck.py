@@ -1,0 +1,170 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells as cellmod
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+LEAD_NS = 0.1
+MAX_STEP_NS = 0.01
+R_OPEN = "1e12"
+R_SHORT = "1e-3"
+SETTLE_BASE_NS = 3.0
+SETTLE_NS_PER_PF = 60.0
+SETTLED_FRACTION = 0.005
+RAMP_SEGMENTS = 20
+SETTLE_POINTS = 14
+
+_placeholder = re.compile(r"\{\{\s*([a-z_]+)\s*\}\}")
+
+SESSION_NAMES = ("q_edge", "q_full", "delay", "transition", "v_out_end", "q_edge_hold", "q_full_hold")
+
+
+class DeckError(ValueError):
+    pass
+
+
+def render(template, values):
+    used = set()
+
+    def substitute(match):
+        name = match.group(1)
+        if name not in values:
+            raise DeckError(f"template placeholder {name} has no value")
+        used.add(name)
+        return str(values[name])
+
+    text = _placeholder.sub(substitute, template)
+    unused = set(values) - used
+    if unused:
+        raise DeckError(f"values not used by the template: {', '.join(sorted(unused))}")
+    return text
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def parameter_name(device):
+    return f"sw_vth0_{device}"
+
+
+@dataclass
+class Point:
+    slew: float
+    load: float
+    nparam: float
+    pparam: float
+    dvn: float = 0.0
+    dvp: float = 0.0
+
+
+@dataclass
+class SessionPlan:
+    cell: object
+    pin: str
+    edge: str
+    state: dict
+    corner: object
+    netlist: Path
+    models: Path
+    points: list = field(default_factory=list)
+
+    @property
+    def label(self):
+        side = "".join(f"{name}{level}" for name, level in sorted(self.state.items())) or "none"
+        return f"{self.cell.name}.{self.pin}.{self.edge}.{side}.{self.corner.name}"
+
+
+def settle_ns(load_pf):
+    return SETTLE_BASE_NS + SETTLE_NS_PER_PF * load_pf
+
+
+def breakpoints(v_start, v_end):
+    """Control lines and the PWL list of a ramp cut into collinear segments."""
+    lines = []
+    pairs = [f"0 {number(v_start)}", f"$&t_start {number(v_start)}"]
+    for index in range(1, RAMP_SEGMENTS):
+        fraction = index / RAMP_SEGMENTS
+        lines.append(f"  let ramp_{index} = t_start + {number(fraction)} * ramp")
+        level = v_start + (v_end - v_start) * fraction
+        pairs.append(f"$&ramp_{index} {number(level)}")
+    pairs.append(f"$&t_end {number(v_end)}")
+    for index in range(SETTLE_POINTS, 0, -1):
+        lines.append(f"  let after_{index} = t_end + {number(2.0 ** -index)} * settle")
+        pairs.append(f"$&after_{index} {number(v_end)}")
+    pairs.append(f"$&t_stop {number(v_end)}")
+    return "\n".join(lines), " ".join(pairs)
+
+
+def output_rises(cell, pin, edge, state):
+    """Sense of the output edge from the cell's function with the side inputs at state."""
+    from .logic import evaluate
+    low = dict(state, **{pin: 0})
+    high = dict(state, **{pin: 1})
+    before, after = (low, high) if edge == "rise" else (high, low)
+    start = evaluate(cell.function, before)
+    end = evaluate(cell.function, after)
+    if start == end:
+        raise DeckError(f"{cell.name} {pin} does not switch {cell.output} with {state}")
+    return end == 1
+
+
+def session_deck(plan):
+    if plan.edge not in ("rise", "fall"):
+        raise DeckError(f"edge must be rise or fall, not {plan.edge}")
+    if not plan.points:
+        raise DeckError(f"{plan.label}: no points")
+    vdd = plan.corner.vdd
+    rising_out = output_rises(plan.cell, plan.pin, plan.edge, plan.state)
+    port_list = cellmod.ports(cellmod.read_subckt(plan.netlist, plan.cell.name))
+    side_nodes = {}
+    side_lines = []
+    for name, level in sorted(plan.state.items()):
+        node = f"side_{name.lower()}"
+        side_nodes[name] = node
+        side_lines.append(f"vside_{name.lower()} {node} 0 {number(vdd if level else 0.0)}")
+
+    v_start, v_end = (0.0, vdd) if plan.edge == "rise" else (vdd, 0.0)
+    out_first, out_second = (0.2 * vdd, 0.8 * vdd) if rising_out else (0.8 * vdd, 0.2 * vdd)
+    ramp_lines, pwl = breakpoints(v_start, v_end)
+    values = {
+        "cell": plan.cell.name,
+        "pin": plan.pin,
+        "edge": plan.edge,
+        "state": " ".join(f"{k}={v}" for k, v in sorted(plan.state.items())) or "no side inputs",
+        "corner": plan.corner.name,
+        "models": plan.models,
+        "process": plan.corner.process,
+        "netlist": plan.netlist,
+        "temp": number(plan.corner.temp),
+        "vdd": number(vdd),
+        "v_start": number(v_start),
+        "v_end": number(v_end),
+        "side_sources": "\n".join(side_lines),
+        "connections": cellmod.connections(port_list, plan.cell, plan.pin, side_nodes),
+        "subckt": plan.cell.name,
+        "r_open": R_OPEN,
+        "r_short": R_SHORT,
+        "v_hold": number(0.0 if rising_out else vdd),
+        "slews": " ".join(number(point.slew * 1e-9) for point in plan.points),
+        "loads": " ".join(number(point.load * 1e-12) for point in plan.points),
+        "nparams": " ".join(number(point.nparam) for point in plan.points),
+        "pparams": " ".join(number(point.pparam) for point in plan.points),
+        "settles": " ".join(number(settle_ns(point.load) * 1e-9) for point in plan.points),
+        "indices": " ".join(str(index) for index in range(len(plan.points))),
+        "nparam_name": parameter_name(plan.cell.nfet),
+        "pparam_name": parameter_name(plan.cell.pfet),
+        "t_lead": number(LEAD_NS * 1e-9),
+        "max_step": number(MAX_STEP_NS * 1e-9),
+        "ramp_segments": RAMP_SEGMENTS,
+        "breakpoints": ramp_lines,
+        "pwl": pwl,
+        "v_half": number(0.5 * vdd),
+        "in_sense": plan.edge,
+        "out_sense": "rise" if rising_out else "fall",
+        "v_out_first": number(out_first),
+        "v_out_second": number(out_second),
+    }
+    template = (DECKS / "session.sp").read_text()
+    return render(template, values), rising_out

@@ -1,0 +1,378 @@
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from zapincap import ngspice
+
+KIT = "sky130A"
+PREFIX = "sky130_fd_pr__"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMP_LIMITS = (-40.0, 125.0)
+
+CURRENT_PER_SQUARE = 100e-9
+DRAIN_BIAS = 0.1
+SWEEP_STEP = 0.001
+STEP = 0.02
+
+PLAIN_TOLERANCE_V = 1e-5
+VALUE_TOLERANCE = 1e-6
+CURRENT_TOLERANCE = 0.01
+GAIN_FLOOR = 0.1
+
+NAMES = ("threshold_plain", "threshold", "threshold_step", "value", "value_step", "current")
+TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "devices.sp"
+
+_number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_entry = re.compile(r"^\.param\s+(\S+)\s*=\s*(.*?)\s*$")
+_corner_form = re.compile(r"^\{\s*(" + _number + r")\s*\+\s*corner_factor\s*\*\s*(" + _number + r")\s*\}$")
+_temperature_line = re.compile(r"^Doing analysis at TEMP = (\S+)")
+
+_ff_bins = "the kit's ff model bins of nfet_01v8 0.65/0.15 and pfet_01v8 1.0/0.15 carry this value"
+KIT_WARNINGS = (
+    (r"^Warning: A2 = 1\.1601 is larger than 1\. A2 is set to 1 and A1 is set to 0\.$",
+     _ff_bins + ", and ngspice clamps it as in any simulation of the kit"),
+    (r"^Warning: Pdibl1 = -0\.0525025 is negative\.$", _ff_bins),
+    (r"^Warning: Pdibl2 = -0\.000642045 is negative\.$", _ff_bins),
+    (r"^Warning: Eta0 = -0\.0328129 is negative\.$", _ff_bins),
+)
+
+
+class DeviceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+    cells: tuple = ()
+
+    @property
+    def polarity(self):
+        return self.model[0]
+
+    @property
+    def parameter(self):
+        return f"sw_vth0_{PREFIX}{self.model}"
+
+    @property
+    def current(self):
+        return CURRENT_PER_SQUARE * self.w / self.l
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.80, 25.0),
+    "ss": Corner("ss", "ss", 1.60, 100.0),
+    "ff": Corner("ff", "ff", 1.95, -40.0),
+}
+
+DEVICES = (
+    Device("nfet_01v8", 0.65, 0.15, ("zc_inv_1", "zc_inv_lvtp_1", "sky130_fd_sc_hd__inv_2")),
+    Device("nfet_01v8_lvt", 0.65, 0.15, ("zc_inv_lvtn_1",)),
+    Device("pfet_01v8", 1.0, 0.15, ("zc_inv_1",)),
+    Device("pfet_01v8_hvt", 1.0, 0.15, ("zc_inv_lvtn_1", "sky130_fd_sc_hd__inv_2")),
+    Device("pfet_01v8_lvt", 2.33, 0.35, ("zc_inv_lvtp_1",)),
+)
+
+
+def as_corner(corner):
+    if isinstance(corner, str):
+        if corner not in CORNERS:
+            raise DeviceError(f"unknown corner {corner}, known are {', '.join(CORNERS)}")
+        corner = CORNERS[corner]
+    elif isinstance(corner, dict):
+        corner = Corner(**corner)
+    if corner.process not in PROCESSES:
+        raise DeviceError(f"process section {corner.process} is not one of {', '.join(PROCESSES)}")
+    low, high = TEMP_LIMITS
+    if not low <= corner.temp <= high:
+        raise DeviceError(f"temperature {corner.temp} C lies outside the limit of {low:g} to {high:g} C")
+    if not corner.vdd > 0:
+        raise DeviceError(f"supply {corner.vdd} V must be positive")
+    return corner
+
+
+def device_name(device):
+    name = device.model if isinstance(device, Device) else str(device)
+    return name[len(PREFIX):] if name.startswith(PREFIX) else name
+
+
+def kit_paths(kit=KIT, root=None):
+    if kit != KIT:
+        raise DeviceError(f"unknown kit {kit}, only {KIT} is supported")
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeviceError("PDK_ROOT is not set")
+    combined = Path(root) / kit / "libs.tech" / "combined"
+    library = combined / "sky130.lib.spice"
+    if not library.is_file():
+        raise DeviceError(f"kit model library {library} does not exist")
+    return library, combined / "continuous"
+
+
+def parameters_file(process, kit=KIT, root=None):
+    _, continuous = kit_paths(kit, root)
+    return continuous / f"parameters_fet_{process}.spice"
+
+
+def read_corner_values(path, parameters):
+    """Value of each parameter at its corner, from the kit's {base+corner_factor*offset} form.
+
+    The combined library sets corner_factor to 1 in the corner sections.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"parameters file {path} does not exist")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = _entry.match(line.strip())
+        if not match or match.group(1) not in parameters:
+            continue
+        name, expression = match.groups()
+        if name in found:
+            raise DeviceError(f"{path}:{number}: {name} is defined twice")
+        form = _corner_form.match(expression)
+        if not form:
+            raise DeviceError(f"{path}:{number}: cannot parse {name} = {expression}")
+        base, offset = (float(value) for value in form.groups())
+        found[name] = base + offset
+
+    missing = [name for name in parameters if name not in found]
+    if missing:
+        raise DeviceError(f"{path}: no entry for {', '.join(missing)}")
+    return {name: found[name] for name in parameters}
+
+
+def _check_devices(devices):
+    devices = tuple(devices)
+    if not devices:
+        raise DeviceError("no device to measure")
+    seen = set()
+    for device in devices:
+        if device.polarity not in "np":
+            raise DeviceError(f"device {device.model} is neither an nfet nor a pfet")
+        if device.model in seen:
+            raise DeviceError(f"device {device.model} is listed twice, and both would share one shift parameter")
+        seen.add(device.model)
+    return devices
+
+
+def _instances(devices):
+    lines = []
+    for k, device in enumerate(devices, 1):
+        size = f"w={device.w:g} l={device.l:g}"
+        if device.polarity == "n":
+            lines.append(f"vd{k} d{k} 0 {DRAIN_BIAS:g}")
+            lines.append(f"x{k} d{k} s 0 0 {PREFIX}{device.model} {size}")
+        else:
+            lines.append(f"vd{k} vpwr d{k} {DRAIN_BIAS:g}")
+            lines.append(f"x{k} d{k} gp vpwr vpwr {PREFIX}{device.model} {size}")
+    return "\n".join(lines)
+
+
+def render_deck(corner, devices, corner_values, library, template=TEMPLATE):
+    count = len(devices)
+    points = range(1, count + 1)
+    # the drain current leaves both drain sources at their negative terminal,
+    # so ngspice reports it as a negative current
+    targets = " ".join(f"{-device.current:.6e}" for device in devices)
+    plain_measures = "\n".join(f"meas dc plain{k} when i(vd{k})={-device.current:.6e}"
+                               for k, device in zip(points, devices))
+    fields = {
+        "corner": corner.name,
+        "library": library,
+        "process": corner.process,
+        "temp": f"{corner.temp:g}",
+        "vdd": f"{corner.vdd:g}",
+        "instances": _instances(devices),
+        "parameters": " ".join(device.parameter for device in devices),
+        "corner_values": " ".join(repr(corner_values[device.parameter]) for device in devices),
+        "targets": targets,
+        "plain_measures": plain_measures,
+        "plain_values": " ".join(f"$&plain{k}" for k in points),
+        "points": " ".join(str(k) for k in points),
+        "step": f"{STEP:g}",
+        "sweep_step": f"{SWEEP_STEP:g}",
+    }
+    return Path(template).read_text().format_map(fields)
+
+
+def check_temperatures(text, temp, count, source="log"):
+    seen = []
+    for line in text.splitlines():
+        match = _temperature_line.match(line.strip())
+        if match:
+            seen.append(float(match.group(1)))
+    if len(seen) != count:
+        raise DeviceError(f"{source}: {len(seen)} analyses reported their temperature, expected {count}")
+    for value in seen:
+        if abs(value - temp) > 1e-6:
+            raise DeviceError(f"{source}: an analysis ran at {value:g} C instead of {temp:g} C")
+
+
+def check_point(device, point, corner_value, step=STEP):
+    name = device.model
+    if abs(point["threshold"] - point["threshold_plain"]) > PLAIN_TOLERANCE_V:
+        raise DeviceError(f"{name}: threshold {point['threshold']:.6f} V at the parameter's corner value "
+                          f"differs from {point['threshold_plain']:.6f} V of the kit as loaded")
+    for key, wanted in (("value", corner_value), ("value_step", corner_value + step)):
+        if abs(point[key] - wanted) > VALUE_TOLERANCE:
+            raise DeviceError(f"{name}: {device.parameter} was set to {point[key]:g} instead of {wanted:g}")
+    if abs(point["current"] / device.current - 1) > CURRENT_TOLERANCE:
+        raise DeviceError(f"{name}: drain current {point['current']:.4e} A at the threshold "
+                          f"misses the criterion {device.current:.4e} A")
+    gain = (point["threshold_step"] - point["threshold"]) / step
+    if abs(gain) < GAIN_FLOOR:
+        raise DeviceError(f"{name}: a step of {step:g} in {device.parameter} moved the threshold "
+                          f"by {gain * step:.6f} V only")
+    return gain
+
+
+def measure_devices(corner, devices=DEVICES, folder=None, kit=KIT, root=None, command=None):
+    corner = as_corner(corner)
+    devices = _check_devices(devices)
+    library, _ = kit_paths(kit, root)
+    corner_values = read_corner_values(parameters_file(corner.process, kit, root),
+                                       [device.parameter for device in devices])
+    folder = Path(folder) if folder else Path("build") / "devices" / corner.name
+    deck = render_deck(corner, devices, corner_values, str(library))
+
+    session = ngspice.run_session(folder, deck, NAMES, KIT_WARNINGS)
+    log = folder / "session.log"
+    if len(session.points) != len(devices):
+        raise DeviceError(f"{log}: {len(session.points)} points for {len(devices)} devices")
+    check_temperatures(log.read_text(errors="replace"), corner.temp, 3 * len(devices) + 1, str(log))
+
+    entries = {}
+    for device, point in zip(devices, session.points):
+        value = corner_values[device.parameter]
+        gain = check_point(device, point, value)
+        entries[device.model] = {
+            "w_um": device.w,
+            "l_um": device.l,
+            "cells": list(device.cells),
+            "current_a": device.current,
+            "threshold_v": point["threshold"],
+            "threshold_step_v": point["threshold_step"],
+            "parameter": device.parameter,
+            "corner_value": value,
+            "step": STEP,
+            "gain_v_per_unit": gain,
+        }
+    return {
+        "kit": kit,
+        "corner": asdict(corner),
+        "run": {
+            "command": command or "zapincap.devices.measure_devices",
+            "date": datetime.date.today().isoformat(),
+            "wall_seconds": round(session.wall_seconds, 2),
+        },
+        "devices": entries,
+    }
+
+
+def _field(mapping, key, what):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise DeviceError(f"device table misses {key} in {what}")
+    return mapping[key]
+
+
+def parameter_for_shift(device, shift_v, table, corner):
+    """Parameter value that moves the measured threshold by shift_v.
+
+    A positive shift raises the threshold magnitude, abs(Vtp) for a pfet.
+    """
+    corner = as_corner(corner)
+    measured = _field(table, "corner", "the table")
+    if measured != asdict(corner):
+        raise DeviceError(f"device table was measured at {measured}, not at {asdict(corner)}")
+    name = device_name(device)
+    entry = _field(table, "devices", "the table").get(name)
+    if entry is None:
+        raise DeviceError(f"device table holds no entry for {name}")
+    gain = entry.get("gain_v_per_unit")
+    if gain is None or not math.isfinite(gain) or gain == 0:
+        raise DeviceError(f"device table holds no gain for {name}, so a shift of {shift_v} V cannot be converted")
+    return _field(entry, "corner_value", name) + shift_v / gain
+
+
+def table_path(corner, build="build"):
+    return Path(build) / "devices" / as_corner(corner).name / "devices.json"
+
+
+def load_table(corner, build="build"):
+    path = table_path(corner, build)
+    if not path.is_file():
+        raise DeviceError(f"{path} does not exist, run zapincap devices --corner {as_corner(corner).name}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DeviceError(f"{path} is not valid JSON: {error}") from None
+
+
+def render_rst(table):
+    corner = _field(table, "corner", "the table")
+    run = _field(table, "run", "the table")
+    for key in ("name", "process", "vdd", "temp"):
+        _field(corner, key, "its corner")
+    for key in ("command", "date"):
+        _field(run, key, "its run")
+    lines = [
+        f"Measured by ``{run['command']}`` on {run['date']} at corner {corner['name']} "
+        f"(process section {corner['process']}, {corner['vdd']:.2f} V, {corner['temp']:g} C).",
+        f"Each threshold is the gate voltage at a drain current of {CURRENT_PER_SQUARE * 1e9:g} nA times W/L "
+        f"with {DRAIN_BIAS:g} V across the device, given as abs(Vtp) for the pfets.",
+        "The gain is the change of that threshold per unit of the device's sw_vth0 parameter "
+        "above its corner value.",
+        "",
+        ".. list-table:: Device thresholds and the gain of the vth0 shift parameter",
+        "   :header-rows: 1",
+        "",
+        "   * - device",
+        "     - W/L (um)",
+        "     - cells",
+        "     - threshold (V)",
+        "     - parameter at corner",
+        "     - gain (V per unit)",
+    ]
+    for name, entry in _field(table, "devices", "the table").items():
+        for key in ("w_um", "l_um", "cells", "threshold_v", "corner_value", "gain_v_per_unit"):
+            _field(entry, key, name)
+        lines += [
+            f"   * - {name}",
+            f"     - {entry['w_um']:.2f}/{entry['l_um']:.2f}",
+            f"     - {', '.join(entry['cells']) or '-'}",
+            f"     - {entry['threshold_v']:.4f}",
+            f"     - {entry['corner_value']:+g}",
+            f"     - {entry['gain_v_per_unit']:+.3f}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def main(args=None):
+    parser = argparse.ArgumentParser(prog="zapincap devices")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--build", default="build")
+    options = parser.parse_args(args)
+
+    command = f"zapincap devices --corner {options.corner}"
+    folder = Path(options.build) / "devices" / options.corner
+    table = measure_devices(options.corner, folder=folder, command=command)
+    path = table_path(options.corner, options.build)
+    path.write_text(json.dumps(table, indent=2) + "\n")
+    print(render_rst(table), end="")
+    return 0

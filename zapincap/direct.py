@@ -1,0 +1,97 @@
+from pathlib import Path
+
+from . import cells as cellmod
+from . import ngspice
+from .deck import DECKS, number, output_rises, parameter_name, render
+
+KNOTS_IN_RAMP = 32
+KNOTS_AFTER = 16
+LEAD_NS = 0.2
+MAX_STEP_NS = 0.008
+TAIL_BASE_NS = 4.0
+TAIL_NS_PER_PF = 70.0
+NAMES = ("q_edge", "q_full")
+
+
+def tail_ns(load_pf):
+    return TAIL_BASE_NS + TAIL_NS_PER_PF * load_pf
+
+
+def knots(v_start, v_end):
+    lines = []
+    pairs = [f"0 {number(v_start)}", f"$&edge_begin {number(v_start)}"]
+    for index in range(1, KNOTS_IN_RAMP):
+        share = index / KNOTS_IN_RAMP
+        lines.append(f"  let knot_in_{index} = edge_begin + {number(share)} * edge_length")
+        pairs.append(f"$&knot_in_{index} {number(v_start + (v_end - v_start) * share)}")
+    pairs.append(f"$&edge_finish {number(v_end)}")
+    # knots after the ramp grow geometrically to two thirds of the tail
+    for index in range(KNOTS_AFTER):
+        share = 1e-4 * 1.8 ** index
+        lines.append(f"  let knot_out_{index} = edge_finish + {number(share)} * table_tail[$index]")
+        pairs.append(f"$&knot_out_{index} {number(v_end)}")
+    pairs.append(f"$&run_end {number(v_end)}")
+    return "\n".join(lines), " ".join(pairs)
+
+
+def direct_deck(plan, tail_override=None):
+    vdd = plan.corner.vdd
+    output_rises(plan.cell, plan.pin, plan.edge, plan.state)
+    port_list = cellmod.ports(cellmod.read_subckt(plan.netlist, plan.cell.name))
+    supplies = {"vgnd": "ground", "vpwr": "supply"}
+    side_nodes = {}
+    side_lines = []
+    for name, level in sorted(plan.state.items()):
+        node = f"held_{name.lower()}"
+        side_nodes[name] = node
+        side_lines.append(f"vheld_{name.lower()} {node} 0 {number(vdd if level else 0.0)}")
+    nodes = cellmod.connections(port_list, plan.cell, plan.pin, side_nodes).split()
+    nodes = [supplies.get(node, {"pin": "dut_in", "out": "dut_out"}.get(node, node)) for node in nodes]
+
+    v_start, v_end = (0.0, vdd) if plan.edge == "rise" else (vdd, 0.0)
+    knot_lines, pwl = knots(v_start, v_end)
+    tails = [tail_override if tail_override else tail_ns(point.load) for point in plan.points]
+    values = {
+        "cell": plan.cell.name,
+        "pin": plan.pin,
+        "edge": plan.edge,
+        "state": " ".join(f"{k}={v}" for k, v in sorted(plan.state.items())) or "no side inputs",
+        "corner": plan.corner.name,
+        "models": plan.models,
+        "process": plan.corner.process,
+        "netlist": plan.netlist,
+        "temp": number(plan.corner.temp),
+        "vdd": number(vdd),
+        "v_start": number(v_start),
+        "v_end": number(v_end),
+        "side_sources": "\n".join(side_lines),
+        "connections": " ".join(nodes),
+        "subckt": plan.cell.name,
+        "slews": " ".join(number(point.slew * 1e-9) for point in plan.points),
+        "loads": " ".join(number(point.load * 1e-12) for point in plan.points),
+        "nparams": " ".join(number(point.nparam) for point in plan.points),
+        "pparams": " ".join(number(point.pparam) for point in plan.points),
+        "tails": " ".join(number(tail * 1e-9) for tail in tails),
+        "indices": " ".join(str(index) for index in range(len(plan.points))),
+        "nparam_name": parameter_name(plan.cell.nfet),
+        "pparam_name": parameter_name(plan.cell.pfet),
+        "t_lead": number(LEAD_NS * 1e-9),
+        "knots": knot_lines,
+        "pwl": pwl,
+        "print_step": number(1e-12),
+        "max_step": number(MAX_STEP_NS * 1e-9),
+    }
+    return render((DECKS / "pin_direct.sp").read_text(), values)
+
+
+def run_direct(plan, folder):
+    """C_edge and C_full in fF of each point of plan from the direct template."""
+    session = ngspice.run_session(folder, direct_deck(plan), NAMES)
+    if len(session.points) != len(plan.points):
+        raise ngspice.SessionError(f"{folder}: {len(session.points)} points for {len(plan.points)} run")
+    swing = plan.corner.vdd if plan.edge == "rise" else -plan.corner.vdd
+    results = []
+    for raw, point in zip(session.points, plan.points):
+        results.append({"slew": point.slew, "load": point.load, "dvn": point.dvn, "dvp": point.dvp,
+                        "c_edge": raw["q_edge"] / swing * 1e15, "c_full": raw["q_full"] / swing * 1e15})
+    return results

@@ -1,0 +1,174 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KITS = ("sky130",)
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    kit_corner: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Cell:
+    name: str
+    library: str
+    netlist: str
+    inputs: list
+    output: str
+    function: str
+    index_cell: str
+    nfet: str
+    pfet: str
+    probe: str = ""
+
+    @property
+    def pins(self):
+        return list(self.inputs)
+
+
+@dataclass
+class Spec:
+    root: Path
+    kit: dict
+    corners: dict
+    cells: dict
+    build: dict
+    ci: dict
+    seeds: dict
+    bounds: dict
+    pending: list = field(default_factory=list)
+
+    def path(self, text):
+        return expand(text, self.root)
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise SpecError(f"unknown corner {name}; library.toml has {', '.join(self.corners)}")
+        return self.corners[name]
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise SpecError(f"unknown cell {name}")
+        return self.cells[name]
+
+
+def expand(text, root=ROOT):
+    def variable(match):
+        name = match.group(1)
+        if name not in os.environ:
+            raise SpecError(f"{text} names ${name}, which is not set")
+        return os.environ[name]
+
+    expanded = re.sub(r"\$([A-Za-z_][A-Za-z0-9_]*)", variable, text)
+    path = Path(expanded)
+    return path if path.is_absolute() else root / path
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {error}") from None
+
+
+def check_temperature(temp, bounds):
+    low = bounds["range"]["temp_min_c"]
+    high = bounds["range"]["temp_max_c"]
+    if not low <= temp <= high:
+        raise SpecError(f"temperature {temp} C lies outside the specification's {low} to {high} C")
+
+
+def check_kit(name):
+    if name not in KITS:
+        raise SpecError(f"unknown kit {name}; supported: {', '.join(KITS)}")
+
+
+def read_bounds(root=ROOT):
+    bounds = read_toml(Path(root) / "spec" / "bounds.toml")
+    required = {
+        "capacitance": ("heldout_pct", "heldout_ff", "kit_median_pct"),
+        "path": ("chain_pct",),
+        "sampling": ("train_points", "max_train_points", "heldout_points"),
+        "range": ("temp_min_c", "temp_max_c"),
+    }
+    for table, keys in required.items():
+        for key in keys:
+            if key not in bounds.get(table, {}):
+                raise SpecError(f"spec/bounds.toml lacks [{table}] {key}")
+    return bounds
+
+
+def read_pending(root=ROOT):
+    """Rows of signoff/pending as (key, reason), comments and blank lines dropped."""
+    path = Path(root) / "signoff" / "pending"
+    if not path.is_file():
+        raise SpecError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        if len(parts) < 2 or ":" not in parts[0]:
+            raise SpecError(f"{path}:{number}: a row needs a key and a reason: {stripped}")
+        rows.append((parts[0], parts[1]))
+    return rows
+
+
+def load(path=None, root=ROOT):
+    root = Path(root)
+    path = Path(path) if path else root / "library.toml"
+    data = read_toml(path)
+    for key in ("kit", "corner", "cell", "build"):
+        if key not in data:
+            raise SpecError(f"{path} lacks [{key}]")
+    check_kit(data["kit"].get("name", ""))
+    bounds = read_bounds(root)
+
+    corners = {}
+    for entry in data["corner"]:
+        try:
+            corner = Corner(**entry)
+        except TypeError as error:
+            raise SpecError(f"{path}: corner {entry.get('name')}: {error}") from None
+        check_temperature(corner.temp, bounds)
+        corners[corner.name] = corner
+
+    cells = {}
+    for entry in data["cell"]:
+        try:
+            cell = Cell(**entry)
+        except TypeError as error:
+            raise SpecError(f"{path}: cell {entry.get('name')}: {error}") from None
+        if cell.library not in ("own", "kit"):
+            raise SpecError(f"{path}: cell {cell.name} has library {cell.library}, not own or kit")
+        if cell.name in cells:
+            raise SpecError(f"{path}: cell {cell.name} is listed twice")
+        cells[cell.name] = cell
+
+    for name in data["build"].get("corners", []):
+        if name not in corners:
+            raise SpecError(f"{path}: build corner {name} is not defined")
+    for name in data.get("ci", {}).get("cells", []):
+        if name not in cells:
+            raise SpecError(f"{path}: CI cell {name} is not defined")
+
+    return Spec(root=root, kit=data["kit"], corners=corners, cells=cells, build=data["build"],
+                ci=data.get("ci", {}), seeds=data.get("seeds", {}), bounds=bounds,
+                pending=read_pending(root))
