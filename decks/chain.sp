@@ -24,7 +24,7 @@ meas tran rise_delay trig v(in) val={half} rise=1 targ v(out) val={half} rise=1
 meas tran fall_delay trig v(in) val={half} fall=1 targ v(out) val={half} fall=1
 meas tran out_before_rise find v(out) at={rise_start}n
 meas tran out_before_fall find v(out) at={fall_start}n
-meas tran out_at_end find v(out) at={stop}n
+meas tran out_at_end find v(out) at={settled}n
 let rise_ns = rise_delay * 1e9
 let fall_ns = fall_delay * 1e9
 

@@ -40,6 +40,10 @@ foreach index {{indices}}
   meas tran charge_ramp integ i(vmeter) from=$&edge_begin to=$&edge_finish
   meas tran charge_settled integ i(vmeter) from=$&edge_begin to=$&run_end
   echo "zc: point = $index"
+  echo "zc: nparam = $&value_n"
+  echo "zc: pparam = $&value_p"
+  echo "zc: ramp = $&edge_length"
+  echo "zc: load = $&cap_value"
   echo "zc: q_edge = $&charge_ramp"
   echo "zc: q_full = $&charge_settled"
 end

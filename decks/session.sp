@@ -55,6 +55,10 @@ foreach k {{indices}}
   meas tran transition trig v(out) val={{v_out_first}} {{out_sense}}=1 targ v(out) val={{v_out_second}} {{out_sense}}=1
   meas tran v_out_end find v(out) at=$&t_last
   echo "zc: point = $k"
+  echo "zc: nparam = $&nparam"
+  echo "zc: pparam = $&pparam"
+  echo "zc: ramp = $&ramp"
+  echo "zc: load = $&load"
   echo "zc: q_edge = $&q_edge"
   echo "zc: q_full = $&q_full"
   echo "zc: delay = $&delay"

@@ -1,4 +1,3 @@
-# chain_step is "time" (set slew and load, report, write the SDF) or "sdf" (read the SDF and report)
 foreach name {chain_step chain_liberty chain_netlist chain_top chain_sdf} {
   if {![info exists $name]} {
     error "chain.tcl needs the variable $name"
@@ -39,6 +38,7 @@ proc chain_report {} {
     -fields {slew cap} -digits 6
 }
 
+# time from the tables and write the SDF, or time from the SDF alone
 switch -- $chain_step {
   time {
     foreach name {chain_slew_ns chain_load_pf} {

@@ -134,6 +134,14 @@ def test_temperature_limits():
         devices.as_corner(Corner("cold", "ff", 1.95, -40.1))
 
 
+def test_corner_from_library_entry():
+    entry = {"name": "ss", "kit_corner": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100}
+    assert devices.as_corner(entry) == CORNERS["ss"]
+    del entry["temp"]
+    with pytest.raises(DeviceError, match="gives no temp"):
+        devices.as_corner(entry)
+
+
 def test_unknown_corner_kit_and_process_fail():
     with pytest.raises(DeviceError, match="unknown corner"):
         devices.as_corner("xx")

@@ -212,3 +212,15 @@ def test_driver_waveform_index_must_rise(tmp_path):
     path = write_header(tmp_path, "0.0531329000, 0.1224745000", "0.1224745000, 0.0531329000")
     with pytest.raises(kit.KitError, match="not strictly increasing"):
         kit.read_header(path)
+
+
+@pytest.mark.parametrize("corner, count, last", [
+    ("tt_025C_1v80", 8, 1.5),
+    ("ss_100C_1v60", 8, 5.0),
+    # this file's driver waveform merges the tt and ss indices, with pairs 0.5 ps apart
+    ("ff_n40C_1v95", 20, 5.0),
+])
+def test_slew_index_of_each_planned_corner(corner, count, last):
+    slews = kit.read_header(kit_lib(corner))["slew_index"]
+    assert len(slews) == count
+    assert slews[0] == pytest.approx(0.01) and slews[-1] == pytest.approx(last)

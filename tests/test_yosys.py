@@ -107,6 +107,9 @@ def test_library_with_a_cell_twice(tmp_path, header):
 def test_warning_fails_a_link(tmp_path):
     assert yosys._trouble("Warning: Replacing memory \\x with list of registers.\n")
     assert not yosys._trouble("Imported 1 cell types from liberty file.\n")
+    combinational = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").\n'
+    assert not yosys._trouble(combinational, yosys._mapping_allowed)
+    assert yosys._trouble(combinational.replace("combinational", "sequential"), yosys._mapping_allowed)
 
 
 # mapping

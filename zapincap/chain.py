@@ -1,22 +1,18 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
-from zapincap import ngspice
+from zapincap import ngspice, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "decks" / "chain.sp"
 SCRIPT = ROOT / "sta" / "chain.tcl"
 NETLIST = ROOT / "sta" / "chain.v"
 TOP = "zc_chain"
-BOUNDS = ROOT / "spec" / "bounds.toml"
 RUNS = ROOT / "build" / "chain"
 REPORT = ROOT / "build" / "reports" / "chain.txt"
 STAGES = ("zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1", "zc_inv_1")
@@ -26,7 +22,7 @@ LOAD_PF = 0.0095206
 STA_SECONDS = 300
 SETTLED_SHARE = 0.01
 
-# six decimals an SDF delay, four stages and two printed figures
+# rounding of four six-decimal SDF delays and of both printed figures
 SDF_TOLERANCE_NS = 1e-5
 
 SPICE_NAMES = ("rise_ns", "fall_ns", "out_before_rise", "out_before_fall", "out_at_end")
@@ -41,38 +37,13 @@ class ChainError(RuntimeError):
     pass
 
 
-@dataclass
-class Corner:
-    process: str = "tt"
-    temperature: float = 25.0
-    supply: float = 1.8
-
-
-def pdk_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ChainError("PDK_ROOT is not set, so the sky130 models cannot be found")
-    models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise ChainError(f"no combined model library at {models}")
-    return models
-
-
-def read_bound(path=BOUNDS):
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"no bounds file at {path}")
-    with open(path, "rb") as handle:
-        try:
-            bounds = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise ChainError(f"{path}: {error}") from None
+def chain_bound(bounds):
     try:
         value = bounds["path"]["chain_pct"]
     except (KeyError, TypeError):
-        raise ChainError(f"{path} has no [path] chain_pct") from None
+        raise ChainError("the bounds have no [path] chain_pct") from None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 100:
-        raise ChainError(f"{path}: [path] chain_pct must be a percentage, not {value!r}")
+        raise ChainError(f"[path] chain_pct must be a percentage, not {value!r}")
     return float(value)
 
 
@@ -85,7 +56,7 @@ def check_liberty(files, corner):
         if not path.is_file():
             raise ChainError(f"no Liberty file at {path}")
         text = path.read_text(errors="replace")
-        for attribute, wanted in (("nom_voltage", corner.supply), ("nom_temperature", corner.temperature)):
+        for attribute, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
             match = re.search(rf"\b{attribute}\s*:\s*([-+0-9.eE]+)\s*;", text)
             if not match:
                 raise ChainError(f"{path} has no {attribute}")
@@ -102,34 +73,46 @@ def deck_text(slew, load, corner, models, cells=ROOT / "cells"):
     rise_end = rise_start + ramp
     fall_start = rise_end + settle
     fall_end = fall_start + ramp
-    stop = fall_end + settle
+    settled = fall_end + settle
     step = min(0.001, ramp / 50)
-    values = dict(models=models, process=corner.process, cells=cells, temperature=f"{corner.temperature:g}",
-                  supply=f"{corner.supply:g}", half=f"{corner.supply / 2:g}", load=f"{load:.9g}",
+
+    # a measure at the very end of the run can fall out of interval by rounding
+    stop = settled + 10 * step
+    values = dict(models=models, process=corner.process, cells=cells, temperature=f"{corner.temp:g}",
+                  supply=f"{corner.vdd:g}", half=f"{corner.vdd / 2:g}", load=f"{load:.9g}",
                   rise_start=f"{rise_start:.9g}", rise_end=f"{rise_end:.9g}", fall_start=f"{fall_start:.9g}",
-                  fall_end=f"{fall_end:.9g}", stop=f"{stop:.9g}", step=f"{step:.9g}")
+                  fall_end=f"{fall_end:.9g}", settled=f"{settled:.9g}", stop=f"{stop:.9g}", step=f"{step:.9g}")
     return DECK.read_text().format(**values)
 
 
-def run_spice(slew, load, corner, folder=RUNS / "spice"):
-    text = deck_text(slew, load, corner, pdk_models())
+def run_spice(slew, load, corner, models, folder=RUNS / "spice"):
+    text = deck_text(slew, load, corner, models)
+
+    # start from an empty folder, because the deck only includes the cell netlists and an
+    # earlier log of the same deck text may predate an edit of them
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
     try:
         session = ngspice.run_session(folder, text, SPICE_NAMES)
     except ngspice.SessionError as error:
         raise ChainError(f"ngspice chain run failed: {error}") from None
     if len(session.points) != 1:
         raise ChainError(f"{folder}: expected one point, got {len(session.points)}")
-    point = session.points[0]
+    return spice_delays(session.points[0], corner.vdd, source=str(folder))
+
+
+def spice_delays(point, supply, source="ngspice"):
+    """Input rise and fall delays of a chain run whose output settled at each rail."""
 
     # a stage still moving when the next edge starts would shift that edge's delay
-    limit = SETTLED_SHARE * corner.supply
-    if abs(point["out_before_rise"]) > limit or abs(point["out_at_end"]) > limit:
-        raise ChainError(f"{folder}: out had not settled low ({point['out_before_rise']:g} V, {point['out_at_end']:g} V)")
-    if abs(point["out_before_fall"] - corner.supply) > limit:
-        raise ChainError(f"{folder}: out had not settled high ({point['out_before_fall']:g} V)")
+    limit = SETTLED_SHARE * supply
+    for name, level in (("out_before_rise", 0.0), ("out_before_fall", supply), ("out_at_end", 0.0)):
+        if abs(point[name] - level) > limit:
+            raise ChainError(f"{source}: {name} is {point[name]:g} V, more than {limit:g} V from {level:g} V")
     for edge in EDGES:
         if not point[f"{edge}_ns"] > 0:
-            raise ChainError(f"{folder}: {edge} delay {point[f'{edge}_ns']} ns is not positive")
+            raise ChainError(f"{source}: {edge} delay {point[f'{edge}_ns']} ns is not positive")
     return {edge: point[f"{edge}_ns"] for edge in EDGES}
 
 
@@ -219,12 +202,16 @@ def run_sta_pair(folder, liberty, netlist, top, slew, load):
     if not sdf.is_file():
         raise ChainError(f"sta wrote no SDF at {sdf}")
     annotated = run_sta("sdf", folder / "sta_sdf", liberty, netlist, top, sdf)
+    check_round_trip(timed, annotated)
+    return timed, annotated
+
+
+def check_round_trip(timed, annotated):
     for side in ("max", "min"):
         if annotated[f"{side}_edge"] != timed[f"{side}_edge"] or \
                 abs(annotated[f"{side}_ns"] - timed[f"{side}_ns"]) > SDF_TOLERANCE_NS:
             raise ChainError(f"the SDF gives a {side} path of {annotated[f'{side}_ns']} ns ({annotated[f'{side}_edge']}), "
                              f"timing gave {timed[f'{side}_ns']} ns ({timed[f'{side}_edge']})")
-    return timed, annotated
 
 
 def compare(timed, spice, bound_pct):
@@ -246,6 +233,12 @@ def compare(timed, spice, bound_pct):
     return rows
 
 
+def check(rows):
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        raise ChainError("; ".join(describe_miss(row) for row in misses))
+
+
 def describe_miss(row):
     if abs(row["error_pct"]) > row["bound_pct"]:
         return (f"{row['side']} path {row['sta_ns']:.6f} ns against ngspice {row['spice_ns']:.6f} ns "
@@ -255,7 +248,7 @@ def describe_miss(row):
 
 
 def report_text(rows, spice, annotated, slew, load, corner, liberty):
-    lines = [f"chain {' > '.join(STAGES)}, {corner.process} at {corner.temperature:g} C and {corner.supply:g} V",
+    lines = [f"chain {' > '.join(STAGES)}, corner {corner.name} ({corner.kit_corner})",
              f"input slew {slew:g} ns, output load {load:g} pF",
              "liberty " + ", ".join(_relative(file) for file in liberty),
              f"ngspice delay rise {spice['rise']:.6f} ns, fall {spice['fall']:.6f} ns (input edge)",
@@ -280,11 +273,21 @@ def _relative(path):
         return str(path)
 
 
-def run(liberty=None, slew=SLEW_NS, load=LOAD_PF, corner=None, folder=RUNS, report=REPORT, bounds=BOUNDS):
-    corner = corner or Corner()
-    liberty = [Path(file) for file in (liberty or [ROOT / "build" / "lib" / corner.process / f"zc_own_{corner.process}.lib"])]
-    bound = read_bound(bounds)
-    check_liberty(liberty, corner)
+def run(liberty=None, slew=SLEW_NS, load=LOAD_PF, corner="tt", folder=RUNS, report=REPORT, library=None):
+    report = Path(report)
+    report.unlink(missing_ok=True)
+    try:
+        project = spec.load(library)
+        point = project.corner(corner)
+        models = project.path(project.kit["models"])
+    except spec.SpecError as error:
+        raise ChainError(str(error)) from None
+    if not models.is_file():
+        raise ChainError(f"no model library at {models}")
+    bound = chain_bound(project.bounds)
+    name = project.build["own_library"]
+    liberty = [Path(file) for file in (liberty or [ROOT / "build" / "lib" / point.name / f"{name}_{point.name}.lib"])]
+    check_liberty(liberty, point)
     if not shutil.which("sta"):
         raise ChainError("sta (OpenSTA) is not on PATH")
     try:
@@ -294,37 +297,33 @@ def run(liberty=None, slew=SLEW_NS, load=LOAD_PF, corner=None, folder=RUNS, repo
 
     folder = Path(folder)
     timed, annotated = run_sta_pair(folder, liberty, NETLIST, TOP, slew, load)
-    spice = run_spice(slew, load, corner, folder / "spice")
+    spice = run_spice(slew, load, point, models, folder / "spice")
     rows = compare(timed, spice, bound)
 
-    report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(rows, spice, annotated, slew, load, corner, liberty))
-    misses = [row for row in rows if not row["passed"]]
-    if misses:
-        raise ChainError("; ".join(describe_miss(row) for row in misses))
+    report.write_text(report_text(rows, spice, annotated, slew, load, point, liberty))
+    check(rows)
     return rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zapincap.chain",
                                      description="Time the own-cell chain in OpenSTA against ngspice.")
-    parser.add_argument("--liberty", action="append", help="Liberty file, repeatable (default build/lib/PROCESS/zc_own_PROCESS.lib)")
+    parser.add_argument("--liberty", action="append",
+                        help="Liberty file, repeatable (default: the own library of the corner under build/lib)")
     parser.add_argument("--slew", type=float, default=SLEW_NS, help="input 20-80 percent slew in ns")
     parser.add_argument("--load", type=float, default=LOAD_PF, help="output load in pF")
-    parser.add_argument("--process", default="tt")
-    parser.add_argument("--temperature", type=float, default=25.0)
-    parser.add_argument("--supply", type=float, default=1.8)
+    parser.add_argument("--corner", default="tt", help="corner of library.toml")
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
-    corner = Corner(args.process, args.temperature, args.supply)
     try:
-        rows = run(args.liberty, args.slew, args.load, corner, report=args.report)
+        rows = run(args.liberty, args.slew, args.load, args.corner, report=args.report)
     except ChainError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
     for row in rows:
-        print(f"chain {row['side']} path {row['sta_ns']:.6f} ns against {row['spice_ns']:.6f} ns, {row['error_pct']:+.2f} percent")
+        print(f"chain {row['side']} path {row['sta_ns']:.6f} ns against {row['spice_ns']:.6f} ns, "
+              f"{row['error_pct']:+.2f} percent")
     return 0
 
 

@@ -17,7 +17,8 @@ SETTLE_POINTS = 14
 
 _placeholder = re.compile(r"\{\{\s*([a-z_]+)\s*\}\}")
 
-SESSION_NAMES = ("q_edge", "q_full", "delay", "transition", "v_out_end", "q_edge_hold", "q_full_hold")
+APPLIED_NAMES = ("nparam", "pparam", "ramp", "load")
+SESSION_NAMES = APPLIED_NAMES + ("q_edge", "q_full", "delay", "transition", "v_out_end", "q_edge_hold", "q_full_hold")
 
 
 class DeckError(ValueError):
@@ -43,6 +44,23 @@ def render(template, values):
 
 def number(value):
     return f"{value:.9g}"
+
+
+def vector(values):
+    # compose reads "1 -2" as one difference, so every value is bracketed
+    return " ".join(f"({number(value)})" for value in values)
+
+
+def check_applied(raw, point):
+    """The values ngspice reports having applied must be the ones asked for.
+
+    echo prints six significant digits, which sets the tolerance.
+    """
+    wanted = {"nparam": point.nparam, "pparam": point.pparam,
+              "ramp": point.slew / 0.6 * 1e-9, "load": point.load * 1e-12}
+    for name, value in wanted.items():
+        if abs(raw[name] - value) > 1e-5 * abs(value) + (1e-6 if name.endswith("param") else 0):
+            raise DeckError(f"ngspice applied {name} {raw[name]:.9g}, not {value:.9g}")
 
 
 def parameter_name(device):
@@ -147,11 +165,11 @@ def session_deck(plan):
         "r_open": R_OPEN,
         "r_short": R_SHORT,
         "v_hold": number(0.0 if rising_out else vdd),
-        "slews": " ".join(number(point.slew * 1e-9) for point in plan.points),
-        "loads": " ".join(number(point.load * 1e-12) for point in plan.points),
-        "nparams": " ".join(number(point.nparam) for point in plan.points),
-        "pparams": " ".join(number(point.pparam) for point in plan.points),
-        "settles": " ".join(number(settle_ns(point.load) * 1e-9) for point in plan.points),
+        "slews": vector(point.slew * 1e-9 for point in plan.points),
+        "loads": vector(point.load * 1e-12 for point in plan.points),
+        "nparams": vector(point.nparam for point in plan.points),
+        "pparams": vector(point.pparam for point in plan.points),
+        "settles": vector(settle_ns(point.load) * 1e-9 for point in plan.points),
         "indices": " ".join(str(index) for index in range(len(plan.points))),
         "nparam_name": parameter_name(plan.cell.nfet),
         "pparam_name": parameter_name(plan.cell.pfet),

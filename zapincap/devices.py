@@ -94,8 +94,14 @@ def as_corner(corner):
         if corner not in CORNERS:
             raise DeviceError(f"unknown corner {corner}, known are {', '.join(CORNERS)}")
         corner = CORNERS[corner]
-    elif isinstance(corner, dict):
-        corner = Corner(**corner)
+    elif not isinstance(corner, Corner):
+        fields = {}
+        for key in ("name", "process", "vdd", "temp"):
+            value = corner.get(key) if isinstance(corner, dict) else getattr(corner, key, None)
+            if value is None:
+                raise DeviceError(f"corner {corner} gives no {key}")
+            fields[key] = value
+        corner = Corner(str(fields["name"]), str(fields["process"]), float(fields["vdd"]), float(fields["temp"]))
     if corner.process not in PROCESSES:
         raise DeviceError(f"process section {corner.process} is not one of {', '.join(PROCESSES)}")
     low, high = TEMP_LIMITS
@@ -251,6 +257,7 @@ def measure_devices(corner, devices=DEVICES, folder=None, kit=KIT, root=None, co
     folder = Path(folder) if folder else Path("build") / "devices" / corner.name
     deck = render_deck(corner, devices, corner_values, str(library))
 
+    # the runner may parse an earlier log of the same deck, so the run is dated by its log
     session = ngspice.run_session(folder, deck, NAMES, KIT_WARNINGS)
     log = folder / "session.log"
     if len(session.points) != len(devices):
@@ -278,7 +285,7 @@ def measure_devices(corner, devices=DEVICES, folder=None, kit=KIT, root=None, co
         "corner": asdict(corner),
         "run": {
             "command": command or "zapincap.devices.measure_devices",
-            "date": datetime.date.today().isoformat(),
+            "date": datetime.date.fromtimestamp(log.stat().st_mtime).isoformat(),
             "wall_seconds": round(session.wall_seconds, 2),
         },
         "devices": entries,

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import ngspice
-from .deck import DECKS, number, output_rises, parameter_name, render
+from .deck import APPLIED_NAMES, DECKS, check_applied, number, output_rises, parameter_name, render, vector
 
 KNOTS_IN_RAMP = 32
 KNOTS_AFTER = 16
@@ -10,7 +10,7 @@ LEAD_NS = 0.2
 MAX_STEP_NS = 0.008
 TAIL_BASE_NS = 4.0
 TAIL_NS_PER_PF = 70.0
-NAMES = ("q_edge", "q_full")
+NAMES = APPLIED_NAMES + ("q_edge", "q_full")
 
 
 def tail_ns(load_pf):
@@ -67,11 +67,11 @@ def direct_deck(plan, tail_override=None):
         "side_sources": "\n".join(side_lines),
         "connections": " ".join(nodes),
         "subckt": plan.cell.name,
-        "slews": " ".join(number(point.slew * 1e-9) for point in plan.points),
-        "loads": " ".join(number(point.load * 1e-12) for point in plan.points),
-        "nparams": " ".join(number(point.nparam) for point in plan.points),
-        "pparams": " ".join(number(point.pparam) for point in plan.points),
-        "tails": " ".join(number(tail * 1e-9) for tail in tails),
+        "slews": vector(point.slew * 1e-9 for point in plan.points),
+        "loads": vector(point.load * 1e-12 for point in plan.points),
+        "nparams": vector(point.nparam for point in plan.points),
+        "pparams": vector(point.pparam for point in plan.points),
+        "tails": vector(tail * 1e-9 for tail in tails),
         "indices": " ".join(str(index) for index in range(len(plan.points))),
         "nparam_name": parameter_name(plan.cell.nfet),
         "pparam_name": parameter_name(plan.cell.pfet),
@@ -84,14 +84,15 @@ def direct_deck(plan, tail_override=None):
     return render((DECKS / "pin_direct.sp").read_text(), values)
 
 
-def run_direct(plan, folder):
+def run_direct(plan, folder, allowed=()):
     """C_edge and C_full in fF of each point of plan from the direct template."""
-    session = ngspice.run_session(folder, direct_deck(plan), NAMES)
+    session = ngspice.run_session(folder, direct_deck(plan), NAMES, allowed)
     if len(session.points) != len(plan.points):
         raise ngspice.SessionError(f"{folder}: {len(session.points)} points for {len(plan.points)} run")
     swing = plan.corner.vdd if plan.edge == "rise" else -plan.corner.vdd
     results = []
     for raw, point in zip(session.points, plan.points):
+        check_applied(raw, point)
         results.append({"slew": point.slew, "load": point.load, "dvn": point.dvn, "dvp": point.dvp,
                         "c_edge": raw["q_edge"] / swing * 1e15, "c_full": raw["q_full"] / swing * 1e15})
     return results

@@ -17,6 +17,7 @@ def capacitance_ff(charge, swing):
 
 
 def point_record(raw, point, swing, vdd, rising_out):
+    deckmod.check_applied(raw, point)
     end_level = vdd if rising_out else 0.0
     if abs(raw["v_out_end"] - end_level) > deckmod.SETTLED_FRACTION * vdd:
         raise MeasureError(f"output ended at {raw['v_out_end']:.4f} V, not settled at {end_level} V "
@@ -37,9 +38,9 @@ def point_record(raw, point, swing, vdd, rising_out):
     }
 
 
-def run_plan(plan, folder):
+def run_plan(plan, folder, allowed=()):
     text, rising_out = deckmod.session_deck(plan)
-    session = ngspice.run_session(folder, text, deckmod.SESSION_NAMES)
+    session = ngspice.run_session(folder, text, deckmod.SESSION_NAMES, allowed)
     if len(session.points) != len(plan.points):
         raise MeasureError(f"{plan.label}: {len(session.points)} points printed for {len(plan.points)} run")
     vdd = plan.corner.vdd
@@ -48,7 +49,7 @@ def run_plan(plan, folder):
     for raw, point in zip(session.points, plan.points):
         try:
             records.append(point_record(raw, point, swing, vdd, rising_out))
-        except MeasureError as error:
+        except (MeasureError, deckmod.DeckError) as error:
             raise MeasureError(f"{plan.label}: {error}") from None
     result = {
         "cell": plan.cell.name,

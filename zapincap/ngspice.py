@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -33,6 +34,7 @@ class Session:
     points: list = field(default_factory=list)
     wall_seconds: float = 0.0
     cpu_seconds: float = 0.0
+    reused: bool = False
 
 
 def ngspice_binary():
@@ -47,17 +49,27 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
 
-def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECONDS):
+def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECONDS, reuse=True):
     """Run one ngspice process on deck_text in folder and parse its points.
 
     expected lists the names every point must print exactly once. allowed
     holds (pattern, reason) pairs for warning lines that the deck accepts.
+    With reuse, a folder whose finished run had the same deck is parsed again
+    without simulating.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
     deck = folder / "session.sp"
     log = folder / "session.log"
+    done = folder / "session.done"
+    if reuse and done.is_file() and log.is_file() and deck.is_file() and deck.read_text() == deck_text:
+        timing = json.loads(done.read_text())
+        session = Session(folder=folder, wall_seconds=timing["wall_seconds"],
+                          cpu_seconds=timing["cpu_seconds"], reused=True)
+        session.points = parse_log(log.read_text(errors="replace"), expected, allowed, source=str(log))
+        return session
+    done.unlink(missing_ok=True)
+    write_spiceinit(folder)
     deck.write_text(deck_text)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -85,6 +97,7 @@ def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECON
                            "so ngspice ran more than one thread")
     session = Session(folder=folder, wall_seconds=wall, cpu_seconds=cpu)
     session.points = parse_log(text, expected, allowed, source=str(log))
+    done.write_text(json.dumps({"wall_seconds": round(wall, 3), "cpu_seconds": round(cpu, 3)}))
     return session
 
 

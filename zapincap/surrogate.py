@@ -82,7 +82,7 @@ def scale_design(unit, box):
         raise ValueError(f"a design needs {len(INPUT_KEYS)} columns, got shape {unit.shape}")
     if np.any(unit < 0) or np.any(unit > 1):
         raise ValueError("a unit design must lie within 0 to 1")
-    design = []
+    points = []
     for row in unit:
         point = {}
         for value, key in zip(row, INPUT_KEYS):
@@ -91,8 +91,8 @@ def scale_design(unit, box):
                 point[key] = float(math.exp(math.log(low) + value * (math.log(high) - math.log(low))))
             else:
                 point[key] = float(low + value * (high - low))
-        design.append(point)
-    return design
+        points.append(point)
+    return points
 
 
 def design(count, seed, box):
@@ -112,22 +112,30 @@ def table_timing(delay_table, transition_table):
 
 
 def fit_threshold_factor(points, timing):
+    """Fitted k_n and k_p, and the shifted points left out for a delay of the other sign.
+
+    A delay near zero, at a slow ramp into a light load, can change sign with
+    the shift and then has no logarithm; such points are left out and counted.
+    """
     rows = []
     targets = []
+    dropped = 0
     for point in points:
         if point["dvn"] == 0 and point["dvp"] == 0:
             continue
         nominal, _ = timing(point["slew"], point["load"])
         ratio = point["delay"] / nominal if nominal != 0 else math.nan
         if not ratio > 0:
-            raise FitError(f"delay {point['delay']} ns at slew {point['slew']} ns, load {point['load']} pF "
-                           f"has no positive ratio to the table's {nominal} ns")
+            dropped += 1
+            continue
         rows.append((point["dvn"], point["dvp"]))
         targets.append(math.log(ratio))
     if not rows:
-        return {"k_n": 0.0, "k_p": 0.0}
+        if dropped:
+            raise FitError(f"all {dropped} shifted points have a delay of the other sign from the table's")
+        return {"k_n": 0.0, "k_p": 0.0}, 0
     solution = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
-    return {"k_n": float(solution[0]), "k_p": float(solution[1])}
+    return {"k_n": float(solution[0]), "k_p": float(solution[1])}, dropped
 
 
 # physics form
@@ -227,12 +235,12 @@ class PhysicsFit:
                                      f"at least {MINIMUM_POINTS} are needed")
 
         if timing is None:
-            factor = {"k_n": 0.0, "k_p": 0.0}
+            factor, dropped = {"k_n": 0.0, "k_p": 0.0}, 0
             delay = np.array([point["delay"] for point in points])
             transition = np.array([point["transition"] for point in points])
             source = "measured"
         else:
-            factor = fit_threshold_factor(points, timing)
+            factor, dropped = fit_threshold_factor(points, timing)
             delay, transition = _timing_at(points, timing, factor)
             source = "table"
 
@@ -273,7 +281,7 @@ class PhysicsFit:
 
         errors = 100 * residual(best.x)
         diagnostics = {"points": len(points), "cost": float(best.cost),
-                       "worst_training_pct": float(np.max(np.abs(errors))),
+                       "worst_training_pct": float(np.max(np.abs(errors))), "timing_dropped": dropped,
                        "starts": len(_U0_OFFSETS) * len(_W_FACTORS), "failed_starts": len(failures)}
         parameters = dict(zip(PARAMETER_NAMES, (float(value) for value in best.x)))
         return cls(parameters, factor, timing, source, diagnostics)
@@ -343,7 +351,7 @@ class PeerFit:
         self.notes = list(notes)
 
     @classmethod
-    def fit(cls, points, theta=None):
+    def fit(cls, points, *, theta=None):
         points = _checked_points(points, INPUT_KEYS + ("c_edge",))
         if len(points) < MINIMUM_POINTS:
             raise UnderdeterminedFit(f"{len(points)} points for the peer, at least {MINIMUM_POINTS} are needed")

@@ -19,7 +19,7 @@ _abc_status = re.compile(r"ABC failed with status ([0-9A-Fa-f]+)\b")
 
 # warning lines that a mapping run prints for every design
 _mapping_allowed = (
-    # scorr in the abc script warns whenever the extracted logic holds no flop, which is always
+    # scorr in the abc script warns when the logic handed to abc holds no flop, as in every run without -dff
     re.compile(r"^ABC: Warning: The network is combinational"),
 )
 
@@ -111,7 +111,7 @@ def _module_cells(json_path, module):
 
 
 def link_check(library_path, folder):
-    """Read a library with read_liberty -lib and link a netlist of all its cells with hierarchy -check."""
+    """Link a netlist of every cell of a library in Yosys, failing on any error or warning line."""
     library_path = Path(library_path).resolve()
     library = liberty.read_library(library_path)
     folder = Path(folder)
@@ -156,7 +156,8 @@ def map_design(library_path, verilog_paths, top, folder, abc_script=None):
     lines = [f'read_liberty -lib "{library_path}"']
     lines += [f'read_verilog "{source}"' for source in sources]
     lines.append(f"synth -top {top}")
-    # dfflibmap stops with an error when the library has no flop, so then flops stay and count as unmapped
+    # dfflibmap stops with an error on a design flop that the library cannot hold, so it runs only for a
+    # library with flops, and a flop left over is reported as unmapped
     if _has_sequential(library):
         lines.append(f'dfflibmap -liberty "{library_path}"')
     abc = f'abc -liberty "{library_path}"'

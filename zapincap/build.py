@@ -1,0 +1,348 @@
+import itertools
+import json
+import math
+import os
+import statistics
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells as cellmod
+from . import deck as deckmod
+from . import devices as devmod
+from . import direct, kit, measure, surrogate, table
+from .logic import evaluate
+
+BUILD = Path("build")
+REFERENCE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    pin: str
+    edge: str
+    state: tuple
+    corner: str
+
+    @property
+    def side(self):
+        return dict(self.state)
+
+    @property
+    def label(self):
+        side = "".join(f"{name}{level}" for name, level in self.state) or "none"
+        return f"{self.cell}.{self.pin}.{self.edge}.{side}"
+
+
+def sensitizing_states(cell, pin):
+    others = [name for name in cell.inputs if name != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, levels))
+        low = evaluate(cell.function, dict(state, **{pin: 0}))
+        high = evaluate(cell.function, dict(state, **{pin: 1}))
+        if low != high:
+            states.append(tuple(sorted(state.items())))
+    if not states:
+        raise BuildError(f"{cell.name} pin {pin} never switches {cell.output}")
+    return states
+
+
+def arcs_of(spec, cell_names, corner_names):
+    arcs = []
+    for corner in corner_names:
+        for name in cell_names:
+            cell = spec.cell(name)
+            for pin in cell.inputs:
+                for state in sensitizing_states(cell, pin):
+                    for edge in ("rise", "fall"):
+                        arcs.append(Arc(name, pin, edge, state, corner))
+    return arcs
+
+
+def left_out(spec):
+    """Cells and corners that signoff/pending names as absent from the written libraries."""
+    cells = set()
+    for key, _ in spec.pending:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "liberty" and parts[2].endswith("/present"):
+            item = parts[2].split("/")
+            if len(item) == 3:
+                cells.add((item[0], item[1]))
+    return cells
+
+
+# indices and grids
+
+def indices(spec, corner, cell_names):
+    path = spec.path(spec.kit["liberty"].format(corner=spec.corner(corner).kit_corner))
+    header = kit.read_header(path)
+    wanted = sorted({spec.cell(name).index_cell for name in cell_names})
+    found = kit.read_indices(path, wanted)
+    return header, {name: found[spec.cell(name).index_cell]["index_2"] for name in cell_names}
+
+
+def midpoints(values):
+    return [(low + high) / 2 for low, high in zip(values, values[1:])]
+
+
+def grid_table(records, slews, loads, key):
+    lookup = {(round(r["slew"], 12), round(r["load"], 15)): r[key] for r in records}
+    rows = []
+    for slew in slews:
+        row = []
+        for load in loads:
+            value = lookup.get((round(slew, 12), round(load, 15)))
+            if value is None:
+                raise BuildError(f"grid has no {key} at slew {slew} ns, load {load} pF")
+            row.append(value)
+        rows.append(row)
+    return {"index_1": list(slews), "index_2": list(loads), "values": rows}
+
+
+def centre_misses(records, slews, loads, keys, pct, floor):
+    """Cell centres whose linear interpolation misses the simulated value of any key."""
+    lookup = {(round(r["slew"], 12), round(r["load"], 15)): r for r in records}
+    tables = {key: grid_table(records, slews, loads, key) for key in keys}
+    misses = []
+    for row, (slew_low, slew_high) in enumerate(zip(slews, slews[1:])):
+        for column, (load_low, load_high) in enumerate(zip(loads, loads[1:])):
+            slew = (slew_low + slew_high) / 2
+            load = (load_low + load_high) / 2
+            record = lookup.get((round(slew, 12), round(load, 15)))
+            if record is None:
+                raise BuildError(f"centre at slew {slew} ns, load {load} pF was not simulated")
+            for key in keys:
+                grid = tables[key]
+                estimate = table.interpolate(grid["index_1"], grid["index_2"], grid["values"], slew, load)
+                error = abs(estimate - record[key])
+                allowed = max(pct / 100 * abs(record[key]), floor)
+                if error > allowed:
+                    misses.append({"row": row, "column": column, "key": key, "slew": slew, "load": load,
+                                   "simulated": record[key], "interpolated": estimate,
+                                   "usage": error / allowed})
+    return sorted(misses, key=lambda miss: -miss["usage"])
+
+
+# sessions
+
+class ArcRunner:
+    def __init__(self, spec, arc, load_index, slew_index, device_table):
+        self.spec = spec
+        self.arc = arc
+        self.cell = spec.cell(arc.cell)
+        self.corner = spec.corner(arc.corner)
+        self.loads = list(load_index)
+        self.slews = list(slew_index)
+        self.device_table = device_table
+        self.folder = BUILD / "arcs" / arc.corner / arc.label
+        self.netlist = cellmod.netlist_for(spec, self.cell, BUILD / "netlists")
+        self.models = spec.path(spec.kit["models"])
+        self.nominal_n = device_table["devices"][devmod.device_name(self.cell.nfet)]["corner_value"]
+        self.nominal_p = device_table["devices"][devmod.device_name(self.cell.pfet)]["corner_value"]
+        self.sessions = 0
+        self.session_seconds = 0.0
+
+    def point(self, slew, load, dvn=0.0, dvp=0.0):
+        nparam = (devmod.parameter_for_shift(self.cell.nfet, dvn, self.device_table, self.corner_key())
+                  if dvn else self.nominal_n)
+        pparam = (devmod.parameter_for_shift(self.cell.pfet, dvp, self.device_table, self.corner_key())
+                  if dvp else self.nominal_p)
+        return deckmod.Point(slew, load, nparam, pparam, dvn, dvp)
+
+    def corner_key(self):
+        return devmod.Corner(self.corner.name, self.corner.process, self.corner.vdd, self.corner.temp)
+
+    def plan(self, points):
+        return deckmod.SessionPlan(self.cell, self.arc.pin, self.arc.edge, self.arc.side, self.corner,
+                                   self.netlist, self.models, points)
+
+    def session(self, name, points):
+        result = measure.run_plan(self.plan(points), self.folder / name, allowed=devmod.KIT_WARNINGS)
+        self.sessions += 1
+        self.session_seconds += result["wall_seconds"]
+        return result
+
+    def direct(self, name, points):
+        records = direct.run_direct(self.plan(points), self.folder / name, allowed=devmod.KIT_WARNINGS)
+        self.sessions += 1
+        return records
+
+    # timing grid with centres, and midpoints where a centre misses
+    def grid(self):
+        bounds = self.spec.build
+        slews, loads = list(self.slews), list(self.loads)
+        wanted = [(s, l) for s in slews for l in loads]
+        wanted += [(s, l) for s in midpoints(slews) for l in midpoints(loads)]
+        records = self.session("grid", [self.point(s, l) for s, l in wanted])["points"]
+        added = {"rows": [], "columns": []}
+        round_number = 0
+        while True:
+            misses = centre_misses(records, slews, loads, ("delay", "transition"),
+                                   bounds["delay_pct"], bounds["delay_ps"] / 1000)
+            if not misses:
+                break
+            worst = misses[0]
+            add_row = len(added["rows"]) < bounds["max_added_rows"]
+            add_column = len(added["columns"]) < bounds["max_added_columns"]
+            if not (add_row or add_column):
+                break
+            if add_row:
+                slews = sorted(slews + [worst["slew"]])
+                added["rows"].append(worst["slew"])
+            if add_column:
+                loads = sorted(loads + [worst["load"]])
+                added["columns"].append(worst["load"])
+            have = {(round(r["slew"], 12), round(r["load"], 15)) for r in records}
+            needed = [(s, l) for s in slews for l in loads]
+            needed += [(s, l) for s in midpoints(slews) for l in midpoints(loads)]
+            needed = [(s, l) for s, l in needed if (round(s, 12), round(l, 15)) not in have]
+            round_number += 1
+            if needed:
+                records += self.session(f"grid_{round_number}", [self.point(s, l) for s, l in needed])["points"]
+        misses = centre_misses(records, slews, loads, ("delay", "transition"),
+                               bounds["delay_pct"], bounds["delay_ps"] / 1000)
+        return {"slews": slews, "loads": loads, "records": records, "added": added, "misses": misses}
+
+    def run(self):
+        bounds = self.spec.bounds
+        sampling = bounds["sampling"]
+        limits = {"heldout_pct": bounds["capacitance"]["heldout_pct"],
+                  "heldout_ff": bounds["capacitance"]["heldout_ff"]}
+        seeds = self.spec.seeds
+        grid = self.grid()
+        delay_table = grid_table(grid["records"], grid["slews"], grid["loads"], "delay")
+        transition_table = grid_table(grid["records"], grid["slews"], grid["loads"], "transition")
+        timing = surrogate.table_timing(delay_table, transition_table)
+
+        box = surrogate.Box.from_index(self.slews, self.loads)
+        design = surrogate.design(sampling["train_points"], seeds["train"], box)
+        train = self.session("train", [self.point(**p) for p in design])["points"]
+        candidates = surrogate.design(64, seeds["candidates"], box)
+        refinement = 0
+        while True:
+            candidate = surrogate.refine_step(train, timing, candidates, limits,
+                                              max_points=sampling["max_train_points"])
+            if candidate is None:
+                break
+            refinement += 1
+            train += self.session(f"refine_{refinement}", [self.point(**candidate)])["points"]
+        physics = surrogate.PhysicsFit.fit(train, timing)
+        peer = surrogate.PeerFit.fit(train)
+        loo = surrogate.leave_one_out(train, timing, limits)
+
+        # the frozen model meets the held-out design and the index grid once
+        heldout_design = surrogate.design(sampling["heldout_points"], seeds["heldout"], box)
+        index_points = [(s, l) for s in self.slews for l in self.loads]
+        direct_points = [self.point(**p) for p in heldout_design]
+        direct_points += [self.point(s, l) for s, l in index_points]
+        measured = self.direct("direct", direct_points)
+        heldout = measured[:len(heldout_design)]
+        index_direct = measured[len(heldout_design):]
+
+        errors = {}
+        for name, model in (("physics", physics), ("peer", peer)):
+            predicted = [float(model.predict(p["slew"], p["load"], p["dvn"], p["dvp"])) for p in heldout]
+            point_errors = [surrogate.point_error(value, p["c_edge"], limits["heldout_pct"], limits["heldout_ff"])
+                            for value, p in zip(predicted, heldout)]
+            errors[name] = dict(surrogate.summary(point_errors),
+                                points=[{"predicted": v, "measured": p["c_edge"], "error_pct": e.percent,
+                                         "passed": e.passed, **{k: p[k] for k in ("slew", "load", "dvn", "dvp")}}
+                                        for v, p, e in zip(predicted, heldout, point_errors)])
+
+        dense = [surrogate.point_error(physics.predict_measured(r), r["c_edge"],
+                                       limits["heldout_pct"], limits["heldout_ff"]) for r in grid["records"]]
+
+        # liberty figures from the fit at nominal thresholds over the index grid
+        modelled = [float(physics.predict(s, l, 0.0, 0.0)) for s, l in index_points]
+        low_index = min(range(len(modelled)), key=lambda i: (modelled[i], i))
+        high_index = max(range(len(modelled)), key=lambda i: (modelled[i], -i))
+        figures = {
+            "capacitance": statistics.fmean(modelled),
+            "range": [modelled[low_index], modelled[high_index]],
+            "range_points": [list(index_points[low_index]), list(index_points[high_index])],
+        }
+        playback = {
+            "capacitance": {"written": figures["capacitance"],
+                            "direct": statistics.fmean(p["c_edge"] for p in index_direct)},
+            "range_low": {"written": modelled[low_index], "direct": index_direct[low_index]["c_edge"],
+                          "slew": index_points[low_index][0], "load": index_points[low_index][1]},
+            "range_high": {"written": modelled[high_index], "direct": index_direct[high_index]["c_edge"],
+                           "slew": index_points[high_index][0], "load": index_points[high_index][1]},
+        }
+        for entry in playback.values():
+            error = surrogate.point_error(entry["written"], entry["direct"],
+                                          limits["heldout_pct"], limits["heldout_ff"])
+            entry.update(error_pct=error.percent, passed=error.passed)
+
+        index_records = [r for r in grid["records"]
+                         if any(math.isclose(r["slew"], s) and math.isclose(r["load"], l) for s, l in index_points)]
+        result = {
+            "arc": {"cell": self.arc.cell, "pin": self.arc.pin, "edge": self.arc.edge,
+                    "state": dict(self.arc.state), "corner": self.arc.corner},
+            "output_edge": "rise" if deckmod.output_rises(self.cell, self.arc.pin, self.arc.edge,
+                                                           self.arc.side) else "fall",
+            "grid": {"slews": grid["slews"], "loads": grid["loads"], "added": grid["added"],
+                     "misses": grid["misses"], "points": len(grid["records"])},
+            "delay": delay_table,
+            "transition": transition_table,
+            "train_points": len(train),
+            "refinements": refinement,
+            "leave_one_out_worst_pct": max(abs(e.percent) for e in loo),
+            "heldout": errors,
+            "dense_grid": surrogate.summary(dense),
+            "figures": figures,
+            "playback": playback,
+            "c_full": statistics.fmean(r["c_full"] for r in index_records),
+            "c_full_direct": statistics.fmean(p["c_full"] for p in index_direct),
+            "miller": [{"slew": r["slew"], "load": r["load"], "c_edge": r["c_edge"],
+                        "c_edge_hold": r["c_edge_hold"], "share": measure.miller_share(r)}
+                       for r in index_records],
+            "physics": physics.to_dict(),
+            "simulated_points": len(grid["records"]) + len(train) + len(direct_points),
+            "sessions": self.sessions,
+        }
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "arc.json").write_text(json.dumps(result, indent=1))
+        return result
+
+
+def _run_arc(job):
+    spec, arc, loads, slews, device_table = job
+    return ArcRunner(spec, arc, loads, slews, device_table).run()
+
+
+def device_table(spec, corner):
+    path = devmod.table_path(corner, BUILD)
+    cached = None
+    if path.is_file():
+        cached = json.loads(path.read_text())
+    if cached:
+        return cached
+    table_data = devmod.measure_devices(corner, folder=BUILD / "devices" / corner,
+                                        command=f"zapincap devices --corner {corner}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(table_data, indent=1))
+    return table_data
+
+
+def characterise(spec, cell_names, corner_names, jobs=None, progress=print):
+    jobs = jobs or os.cpu_count() or 1
+    results = []
+    for corner in corner_names:
+        header, load_indices = indices(spec, corner, cell_names)
+        devices = device_table(spec, corner)
+        arcs = arcs_of(spec, cell_names, [corner])
+        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices) for arc in arcs]
+        with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+            for arc, result in zip(arcs, pool.map(_run_arc, work)):
+                progress(f"{corner} {arc.label}: {result['simulated_points']} points in "
+                         f"{result['sessions']} sessions, held-out worst "
+                         f"{result['heldout']['physics']['worst_pct']:.2f} %")
+                results.append(result)
+    return results
