@@ -1,4 +1,5 @@
 * zapincap direct pin run {{cell}} {{pin}} {{edge}} {{state}} {{corner}}
+* netlist digest {{netlist_digest}}
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
 .temp {{temp}}

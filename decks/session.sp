@@ -1,4 +1,5 @@
 * zapincap session {{cell}} {{pin}} {{edge}} {{state}} {{corner}}
+* netlist digest {{netlist_digest}}
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
 .temp {{temp}}

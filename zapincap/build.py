@@ -255,24 +255,29 @@ class ArcRunner:
                                          "passed": e.passed, **{k: p[k] for k in ("slew", "load", "dvn", "dvp")}}
                                         for v, p, e in zip(predicted, heldout, point_errors)])
 
-        dense = [surrogate.point_error(physics.predict_measured(r), r["c_edge"],
+        # the ten-point fit on every grid point it never saw, and the form fitted to the whole grid
+        dense = [surrogate.point_error(float(physics.predict(r["slew"], r["load"], 0.0, 0.0)), r["c_edge"],
                                        limits["heldout_pct"], limits["heldout_ff"]) for r in grid["records"]]
+        dense_fit = surrogate.PhysicsFit.fit(grid["records"], None)
+        dense_form = [surrogate.point_error(dense_fit.predict_measured(r), r["c_edge"],
+                                            limits["heldout_pct"], limits["heldout_ff"]) for r in grid["records"]]
 
-        # liberty figures from the fit at nominal thresholds over the index grid
-        modelled = [float(physics.predict(s, l, 0.0, 0.0)) for s, l in index_points]
-        low_index = min(range(len(modelled)), key=lambda i: (modelled[i], i))
-        high_index = max(range(len(modelled)), key=lambda i: (modelled[i], -i))
+        # liberty figures from the measured grid at nominal thresholds
+        lookup = {(round(r["slew"], 12), round(r["load"], 15)): r for r in grid["records"]}
+        measured_index = [lookup[(round(s, 12), round(l, 15))]["c_edge"] for s, l in index_points]
+        low_index = min(range(len(measured_index)), key=lambda i: (measured_index[i], i))
+        high_index = max(range(len(measured_index)), key=lambda i: (measured_index[i], -i))
         figures = {
-            "capacitance": statistics.fmean(modelled),
-            "range": [modelled[low_index], modelled[high_index]],
+            "capacitance": statistics.fmean(measured_index),
+            "range": [measured_index[low_index], measured_index[high_index]],
             "range_points": [list(index_points[low_index]), list(index_points[high_index])],
         }
         playback = {
             "capacitance": {"written": figures["capacitance"],
                             "direct": statistics.fmean(p["c_edge"] for p in index_direct)},
-            "range_low": {"written": modelled[low_index], "direct": index_direct[low_index]["c_edge"],
+            "range_low": {"written": measured_index[low_index], "direct": index_direct[low_index]["c_edge"],
                           "slew": index_points[low_index][0], "load": index_points[low_index][1]},
-            "range_high": {"written": modelled[high_index], "direct": index_direct[high_index]["c_edge"],
+            "range_high": {"written": measured_index[high_index], "direct": index_direct[high_index]["c_edge"],
                            "slew": index_points[high_index][0], "load": index_points[high_index][1]},
         }
         for entry in playback.values():
@@ -296,6 +301,7 @@ class ArcRunner:
             "leave_one_out_worst_pct": max(abs(e.percent) for e in loo),
             "heldout": errors,
             "dense_grid": surrogate.summary(dense),
+            "dense_form": surrogate.summary(dense_form),
             "figures": figures,
             "playback": playback,
             "c_full": statistics.fmean(r["c_full"] for r in index_records),

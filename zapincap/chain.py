@@ -68,6 +68,8 @@ def deck_text(slew, load, corner, models, cells=ROOT / "cells"):
     if not slew > 0 or not load > 0:
         raise ChainError(f"slew {slew} ns and load {load} pF must be positive")
     ramp = slew / 0.6
+
+    # settling allowance in ns, held to account by the output levels measured before each edge
     settle = 2.0 + 2 * ramp + 100.0 * load
     rise_start = 0.1
     rise_end = rise_start + ramp

@@ -1,3 +1,4 @@
+import hashlib
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -47,7 +48,11 @@ def number(value):
 
 
 def vector(values):
-    # compose reads "1 -2" as one difference, so every value is bracketed
+    # compose reads "1 -2" as one difference, so every value is bracketed, and
+    # a single value makes a scalar that cannot be indexed, so it is repeated
+    values = list(values)
+    if len(values) == 1:
+        values = values * 2
     return " ".join(f"({number(value)})" for value in values)
 
 
@@ -61,6 +66,11 @@ def check_applied(raw, point):
     for name, value in wanted.items():
         if abs(raw[name] - value) > 1e-5 * abs(value) + (1e-6 if name.endswith("param") else 0):
             raise DeckError(f"ngspice applied {name} {raw[name]:.9g}, not {value:.9g}")
+
+
+def digest(path):
+    # a session is reused only when its deck is unchanged, and the deck names the netlist by path
+    return hashlib.sha1(Path(path).read_bytes()).hexdigest()[:16]
 
 
 def parameter_name(device):
@@ -155,6 +165,7 @@ def session_deck(plan):
         "models": plan.models,
         "process": plan.corner.process,
         "netlist": plan.netlist,
+        "netlist_digest": digest(plan.netlist),
         "temp": number(plan.corner.temp),
         "vdd": number(vdd),
         "v_start": number(v_start),

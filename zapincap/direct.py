@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import ngspice
-from .deck import APPLIED_NAMES, DECKS, check_applied, number, output_rises, parameter_name, render, vector
+from .deck import APPLIED_NAMES, DECKS, check_applied, digest, number, output_rises, parameter_name, render, vector
 
 KNOTS_IN_RAMP = 32
 KNOTS_AFTER = 16
@@ -60,6 +60,7 @@ def direct_deck(plan, tail_override=None):
         "models": plan.models,
         "process": plan.corner.process,
         "netlist": plan.netlist,
+        "netlist_digest": digest(plan.netlist),
         "temp": number(plan.corner.temp),
         "vdd": number(vdd),
         "v_start": number(v_start),

@@ -1,0 +1,93 @@
+import pytest
+
+from zapincap import build
+from zapincap.build import BuildError
+
+SLEWS = [0.01, 0.1, 0.5]
+LOADS = [0.001, 0.01]
+PCT = 5.0
+FLOOR = 0.002
+
+
+def plane(slew, load, base):
+    # bilinear, so interpolation is exact at every centre
+    return base + 0.8 * slew + 12.0 * load + 30.0 * slew * load
+
+
+def records(base=0.1, centres=None):
+    """Grid points and centres, with the centres' delay set where given."""
+    centres = centres or {}
+    points = [(s, l) for s in SLEWS for l in LOADS]
+    points += [(s, l) for s in build.midpoints(SLEWS) for l in build.midpoints(LOADS)]
+    made = []
+    for slew, load in points:
+        value = plane(slew, load, base)
+        made.append({"slew": slew, "load": load, "delay": value, "transition": 2 * value})
+    for record in made:
+        row = build.midpoints(SLEWS).index(record["slew"]) if record["slew"] in build.midpoints(SLEWS) else None
+        if row is not None and row in centres:
+            record["delay"] = centres[row](record["delay"])
+    return made
+
+
+def misses(made):
+    return build.centre_misses(made, SLEWS, LOADS, ("delay", "transition"), PCT, FLOOR)
+
+
+def test_midpoints():
+    assert build.midpoints([0.01, 0.1, 0.5]) == pytest.approx([0.055, 0.3])
+    assert build.midpoints([1.0]) == []
+
+
+def test_grid_table_in_index_order():
+    made = records()
+    grid = build.grid_table(made, SLEWS, LOADS, "delay")
+    assert grid["index_1"] == SLEWS and grid["index_2"] == LOADS
+    assert grid["values"] == [[pytest.approx(plane(s, l, 0.1)) for l in LOADS] for s in SLEWS]
+
+
+def test_grid_table_missing_point_fails():
+    made = [r for r in records() if not (r["slew"] == 0.5 and r["load"] == 0.01)]
+    with pytest.raises(BuildError, match="grid has no delay at slew 0.5 ns, load 0.01 pF"):
+        build.grid_table(made, SLEWS, LOADS, "delay")
+
+
+def test_exact_plane_has_no_miss():
+    assert misses(records()) == []
+
+
+def test_centre_just_inside_five_percent_passes():
+    # simulated s and interpolated e with e - s at 4.99 percent of s
+    assert misses(records(centres={0: lambda e: e / 1.0499})) == []
+
+
+def test_centre_just_past_five_percent_fails():
+    found = misses(records(centres={0: lambda e: e / 1.0501}))
+    assert [(m["row"], m["column"], m["key"]) for m in found] == [(0, 0, "delay")]
+    assert found[0]["usage"] == pytest.approx(0.0501 / 0.05)
+
+
+def test_floor_just_inside_and_outside():
+    # at 10 ps, 5 percent is 0.5 ps, so the 2 ps floor sets the limit
+    small = records(base=0.0)
+    centre = next(r for r in small if r["slew"] == 0.055)
+    shift = centre["delay"] - 0.010
+    inside = records(base=-shift, centres={0: lambda e: e + 0.00199})
+    outside = records(base=-shift, centres={0: lambda e: e + 0.00201})
+    assert misses(inside) == []
+    found = misses(outside)
+    assert [(m["row"], m["key"]) for m in found] == [(0, "delay")]
+    assert found[0]["simulated"] == pytest.approx(0.01201, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.08, 1.20, 1), (1.20, 1.08, 0)])
+def test_two_misses_ranked_by_usage(first, second, worst):
+    found = misses(records(centres={0: lambda e: e * first, 1: lambda e: e * second}))
+    assert [m["row"] for m in found] == [worst, 1 - worst]
+    assert found[0]["usage"] > found[1]["usage"] > 1.0
+
+
+def test_missing_centre_fails():
+    made = [r for r in records() if r["slew"] != 0.3]
+    with pytest.raises(BuildError, match="centre at slew 0.3 ns, load 0.0055 pF was not simulated"):
+        misses(made)

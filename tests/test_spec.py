@@ -1,0 +1,157 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from zapincap import build, spec
+from zapincap.spec import SpecError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LIBRARY = """\
+[kit]
+name = "{kit}"
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+[[corner]]
+name = "cold"
+kit_corner = "ff_n40C_1v95"
+process = "ff"
+vdd = 1.95
+temp = {cold}
+
+[[corner]]
+name = "hot"
+kit_corner = "ss_100C_1v60"
+process = "ss"
+vdd = 1.6
+temp = {hot}
+
+[[cell]]
+name = "zc_inv_1"
+library = "own"
+netlist = "cells/zc_inv_1.spice"
+inputs = ["A"]
+output = "Y"
+function = "!A"
+index_cell = "sky130_fd_sc_hd__inv_1"
+nfet = "sky130_fd_pr__nfet_01v8"
+pfet = "sky130_fd_pr__pfet_01v8"
+
+[build]
+corners = ["cold", "hot"]
+"""
+
+
+def library(tmp_path, kit="sky130", cold=-40.0, hot=125.0, pending=""):
+    (tmp_path / "spec").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "spec" / "bounds.toml", tmp_path / "spec" / "bounds.toml")
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "pending").write_text(pending)
+    path = tmp_path / "library.toml"
+    path.write_text(LIBRARY.format(kit=kit, cold=cold, hot=hot))
+    return path
+
+
+def test_project_library_loads():
+    loaded = spec.load()
+    assert loaded.kit["name"] == "sky130"
+    assert {"tt", "ss", "ff"} <= set(loaded.corners)
+    assert loaded.corner("ss").vdd == 1.6 and loaded.corner("ss").temp == 100.0
+    assert loaded.cell("zc_inv_1").function == "!A"
+    assert loaded.bounds["range"] == {"temp_min_c": -40.0, "temp_max_c": 125.0}
+
+
+def test_small_library_at_the_temperature_limits(tmp_path):
+    loaded = spec.load(library(tmp_path), root=tmp_path)
+    assert loaded.corner("cold").temp == -40.0
+    assert loaded.corner("hot").temp == 125.0
+    assert loaded.pending == []
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    with pytest.raises(SpecError, match="unknown kit nokit"):
+        spec.load(library(tmp_path, kit="nokit"), root=tmp_path)
+
+
+@pytest.mark.parametrize("cold, hot, temp", [(-40.1, 125.0, "-40.1"), (-40.0, 125.1, "125.1")])
+def test_temperature_just_past_the_limit_is_refused(tmp_path, cold, hot, temp):
+    with pytest.raises(SpecError, match=f"temperature {temp} C lies outside the specification's -40.0 to 125.0 C"):
+        spec.load(library(tmp_path, cold=cold, hot=hot), root=tmp_path)
+
+
+@pytest.mark.parametrize("table, key", [("capacitance", "heldout_ff"), ("range", "temp_max_c"),
+                                        ("sampling", "heldout_points")])
+def test_missing_bounds_key_fails(tmp_path, table, key):
+    path = library(tmp_path)
+    bounds = tmp_path / "spec" / "bounds.toml"
+    lines = bounds.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(f"{key} =")]
+    assert len(kept) == len(lines) - 1
+    bounds.write_text("\n".join(kept) + "\n")
+    with pytest.raises(SpecError, match=rf"spec/bounds.toml lacks \[{table}\] {key}"):
+        spec.load(path, root=tmp_path)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(SpecError, match="library.toml is missing"):
+        spec.load(tmp_path / "library.toml", root=tmp_path)
+    path = library(tmp_path)
+    (tmp_path / "signoff" / "pending").unlink()
+    with pytest.raises(SpecError, match="pending is missing"):
+        spec.load(path, root=tmp_path)
+
+
+def test_garbled_library_fails(tmp_path):
+    path = library(tmp_path)
+    path.write_text(path.read_text().replace('name = "cold"', 'name = cold'))
+    with pytest.raises(SpecError, match="library.toml"):
+        spec.load(path, root=tmp_path)
+
+
+def test_undefined_build_corner_fails(tmp_path):
+    path = library(tmp_path)
+    path.write_text(path.read_text().replace('corners = ["cold", "hot"]', 'corners = ["cold", "tt"]'))
+    with pytest.raises(SpecError, match="build corner tt is not defined"):
+        spec.load(path, root=tmp_path)
+
+
+# pending rows
+
+PENDING = """\
+# unmet figures, a row each
+
+own_cells:liberty:zc_inv_lvtp_1/tt/present fall delay 6.2 % over the arcs bound
+own_cells:liberty:zc_inv_1/ss/present  corner not built yet
+own_cells:mapping   one cell class only
+"""
+
+
+def test_pending_rows_parse(tmp_path):
+    loaded = spec.load(library(tmp_path, pending=PENDING), root=tmp_path)
+    assert loaded.pending == [
+        ("own_cells:liberty:zc_inv_lvtp_1/tt/present", "fall delay 6.2 % over the arcs bound"),
+        ("own_cells:liberty:zc_inv_1/ss/present", "corner not built yet"),
+        ("own_cells:mapping", "one cell class only"),
+    ]
+
+
+@pytest.mark.parametrize("row", ["own_cells:liberty:zc_inv_lvtp_1/tt/present", "own_cells:mapping   ",
+                                 "zc_inv_lvtp_1 fall delay over the bound"])
+def test_pending_row_without_key_or_reason_fails(tmp_path, row):
+    library(tmp_path, pending=PENDING + row + "\n")
+    with pytest.raises(SpecError, match="a row needs a key and a reason"):
+        spec.read_pending(tmp_path)
+
+
+def test_left_out_reads_present_rows(tmp_path):
+    loaded = spec.load(library(tmp_path, pending=PENDING), root=tmp_path)
+    assert build.left_out(loaded) == {("zc_inv_lvtp_1", "tt"), ("zc_inv_1", "ss")}
+
+
+def test_left_out_ignores_other_rows(tmp_path):
+    rows = ("own_cells:liberty:zc_inv_1/tt/timing reason\n"
+            "own_cells:arcs:zc_inv_1/tt/present reason\n"
+            "own_cells:mapping reason\n")
+    loaded = spec.load(library(tmp_path, pending=rows), root=tmp_path)
+    assert build.left_out(loaded) == set()

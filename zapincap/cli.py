@@ -1,0 +1,126 @@
+import argparse
+import json
+import sys
+import time
+
+from . import build, chain, devices, gates, report, yosys
+from . import library as libmod
+from . import spec as specmod
+
+
+def selection(spec, args):
+    if args.sample == "ci":
+        cells = spec.ci["cells"]
+        corners = spec.ci["corners"]
+    else:
+        cells = list(spec.cells)
+        corners = spec.build["corners"]
+    if args.corner:
+        corners = [spec.corner(name).name for name in args.corner]
+    return cells, corners
+
+
+def command_build(args):
+    spec = specmod.load(args.library)
+    cells, corners = selection(spec, args)
+    start = time.monotonic()
+    results = build.characterise(spec, cells, corners, jobs=args.jobs)
+    leave_out = build.left_out(spec)
+    for corner in corners:
+        written = libmod.write(spec, corner, [r for r in results if r["arc"]["corner"] == corner], leave_out)
+        for which, path in written.items():
+            print(f"wrote {which} library {path}")
+    rows = gates.accuracy_rows(spec, results, corners)
+    gates.write_rows(rows)
+    report.write_all(spec, results, corners)
+    print(f"characterised {len(results)} arcs in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+def command_write(args):
+    spec = specmod.load(args.library)
+    _, corners = selection(spec, args)
+    leave_out = build.left_out(spec)
+    for corner in corners:
+        results = libmod.read_results(corner)
+        if not results:
+            raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
+        for which, path in libmod.write(spec, corner, results, leave_out).items():
+            print(f"wrote {which} library {path}")
+    return 0
+
+
+def command_validate(args):
+    spec = specmod.load(args.library)
+    _, corners = selection(spec, args)
+    rows = gates.read_rows()
+    for corner in corners:
+        own_path, _ = libmod.library_path(spec, corner, "own")
+        try:
+            chain_rows = chain.run(corner=corner)
+            for row in chain_rows:
+                rows.append({"gate": "chain", "item": f"{corner}/{row['side']}", "passed": True,
+                             "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
+                             "value": f"OpenSTA {row['sta_ns']:.5f} ns against ngspice {row['spice_ns']:.5f} ns"})
+        except chain.ChainError as error:
+            rows.append({"gate": "chain", "item": corner, "passed": False, "worst_pct": float("nan"),
+                         "cell": None, "corner": corner, "value": str(error)})
+        for which in ("own", "kit"):
+            path, _ = libmod.library_path(spec, corner, which)
+            try:
+                linked = yosys.link_check(path, build.BUILD / "yosys" / corner / which)
+                rows.append({"gate": "yosys_link", "item": f"{corner}/{which}", "passed": True,
+                             "worst_pct": 0.0, "cell": None, "corner": corner,
+                             "value": f"linked {sum(linked['cells'].values())} instances"})
+            except (yosys.YosysError, OSError, ValueError) as error:
+                rows.append({"gate": "yosys_link", "item": f"{corner}/{which}", "passed": False,
+                             "worst_pct": float("nan"), "cell": None, "corner": corner, "value": str(error)})
+    print(gates.format_rows(rows))
+    unlisted, stale = gates.judge(spec, rows)
+    if stale:
+        for cell, corner in stale:
+            print(f"pending row for {cell} at {corner} has nothing that misses; remove it")
+    if unlisted:
+        print(f"{len(unlisted)} gate misses by parts not on signoff/pending:")
+        print(gates.format_rows(unlisted))
+    if unlisted or stale:
+        print("GATES FAIL")
+        return 1
+    print("GATES PASS")
+    return 0
+
+
+def command_report(args):
+    spec = specmod.load(args.library)
+    _, corners = selection(spec, args)
+    for corner in corners:
+        results = libmod.read_results(corner)
+        report.write_all(spec, results, [corner])
+    print((build.BUILD / "reports" / "arcs.txt").read_text())
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zapincap")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function in (("build", command_build), ("write", command_write),
+                           ("validate", command_validate), ("report", command_report)):
+        sub = commands.add_parser(name)
+        sub.add_argument("library", nargs="?", default=None, help="library.toml")
+        sub.add_argument("--sample", choices=("ci", "all"), default="all")
+        sub.add_argument("--corner", action="append")
+        sub.add_argument("--jobs", type=int, default=None)
+        sub.set_defaults(function=function)
+    sub = commands.add_parser("devices")
+    sub.add_argument("rest", nargs=argparse.REMAINDER)
+    sub.set_defaults(function=lambda args: devices.main(args.rest))
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args)
+    except (specmod.SpecError, build.BuildError) as error:
+        print(f"zapincap: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
