@@ -121,6 +121,18 @@ def test_unexpected_name_fails():
         ngspice.parse_log(edited("zc: delay = 3.84904E-10", "zc: delay = 3.84904E-10\nzc: q_full = 1e-15"), NAMES)
 
 
+ABORTED = ['doAnalyses: TRAN:  Timestep too small; time = 5e-10, timestep = 1.25e-24: trouble with node "b"',
+           "tran simulation(s) aborted"]
+
+
+@pytest.mark.xfail(strict=True, reason="check_trouble does not read ngspice's timestep and abort lines, "
+                                       "which carry neither 'error' nor 'warning'")
+@pytest.mark.parametrize("line", ABORTED)
+def test_aborted_analysis_lines_fail(line):
+    with pytest.raises(SessionError, match="ngspice reported"):
+        ngspice.parse_log(edited("ngspice-45 done", line), NAMES)
+
+
 def test_check_trouble_names_the_line():
     with pytest.raises(SessionError, match=r"session.log:3: ngspice reported: Error: singular matrix"):
         ngspice.check_trouble("a\nb\nError: singular matrix\n", source="session.log")
@@ -221,3 +233,16 @@ def test_sensed_currents_follow_kirchhoff(tmp_path):
         assert point["i_2"] == pytest.approx(total * 3 / 5, rel=0.01)
         assert point["i_3"] == pytest.approx(total * 2 / 5, rel=0.01)
         assert point["i_1"] - point["i_2"] == pytest.approx(point["i_3"], rel=0.01)
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="an integral over a transient that ngspice aborts is printed cut short "
+                          "with no error line, and run_session returns it")
+def test_aborted_transient_fails(tmp_path):
+    try:
+        session = ngspice.run_session(tmp_path, (CASES / "aborted_tran.sp").read_text(), ("charge",))
+    except SessionError:
+        return
+    assert "tran simulation(s) aborted" in (tmp_path / "session.log").read_text()
+    pytest.fail(f"run_session returned charge {session.points[0]['charge']:.4g} from an aborted transient")

@@ -3,7 +3,7 @@ import json
 import sys
 import time
 
-from . import build, chain, devices, gates, report, yosys
+from . import build, chain, devices, gates, report, verilog, yosys
 from . import library as libmod
 from . import spec as specmod
 
@@ -82,11 +82,24 @@ def command_validate(args):
             print(f"pending row for {cell} at {corner} has nothing that misses; remove it")
     if unlisted:
         print(f"{len(unlisted)} gate misses by parts not on signoff/pending:")
-        print(gates.format_rows(unlisted))
+        for row in unlisted:
+            print(f"miss: {row['gate']} {row['item']}: {row['value']}")
     if unlisted or stale:
         print("GATES FAIL")
         return 1
     print("GATES PASS")
+    return 0
+
+
+def command_verilog(args):
+    spec = specmod.load(args.library)
+    _, corners = selection(spec, args)
+    path, _ = libmod.library_path(spec, corners[0], "own")
+    leave_out = build.left_out(spec)
+    cells = [name for name, cell in spec.cells.items()
+             if cell.library == "own" and (name, corners[0]) not in leave_out]
+    for written in verilog.write(spec, path, spec.root / "cells", cells):
+        print(f"wrote {written}")
     return 0
 
 
@@ -104,7 +117,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="zapincap")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("build", command_build), ("write", command_write),
-                           ("validate", command_validate), ("report", command_report)):
+                           ("validate", command_validate), ("report", command_report),
+                           ("verilog", command_verilog)):
         sub = commands.add_parser(name)
         sub.add_argument("library", nargs="?", default=None, help="library.toml")
         sub.add_argument("--sample", choices=("ci", "all"), default="all")

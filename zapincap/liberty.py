@@ -476,8 +476,10 @@ def format_library(name, header, cells):
     return "\n".join(lines) + "\n"
 
 
-def write_library(path, name, header, cells):
+def write_library(path, name, header, cells, comment=None):
     text = format_library(name, header, cells)
+    if comment:
+        text = f"/* {comment} */\n" + text
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

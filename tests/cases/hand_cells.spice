@@ -1,13 +1,14 @@
-* test cells with the kit's port order and no transistors, for the hand calculations of the measurement
+* cells without transistors in the kit's port order, for hand calculations of the measured charges
+* Y follows VPWR - A through 1 kohm, so that the session's 1 mohm hold source holds Y in the hold pass
 
-* 2 fF to ground at A, and Y an inverting ideal source of gain -1 behind 1 kohm
+* 2 fF from A to ground
 .subckt zc_hand_cap A VGND VNB VPB VPWR Y
 cgate A VGND 2f
 edrive drive VGND VPWR A 1
 rdrive drive Y 1k
 .ends
 
-* as above, with 1 fF from A to Y
+* 2 fF from A to ground and 1 fF from A to Y
 .subckt zc_hand_miller A VGND VNB VPB VPWR Y
 cgate A VGND 2f
 ccouple A Y 1f
