@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 
@@ -133,6 +132,13 @@ def knot_times(lines, pwl, known):
         # ngspice substitutes $& values with six significant digits
         times.append(float(f"{value:.5e}"))
     return times
+
+
+@pytest.mark.spice
+def test_ngspice_substitutes_six_significant_digits(tmp_path):
+    text = ("* digits\nr1 a 0 1\n.control\nlet t = 1.23456789e-9\necho \"zc: point = 0\"\n"
+            "echo \"zc: t = $&t\"\nquit\n.endc\n.end\n")
+    assert ngspice.run_session(tmp_path, text, ("t",)).points == [{"t": 1.23457e-9}]
 
 
 def strictly_increasing(times):

@@ -38,7 +38,11 @@ def hand_cell(name):
 
 
 def miller_edge_ff(point):
-    """C_edge of zc_hand_miller: the output lags the ramp as a first-order network."""
+    """C_edge of zc_hand_miller over the ramp.
+
+    Y obeys (C_load + C_couple) dY/dt = (VPWR - A - Y) / R + C_couple dA/dt, so during
+    the ramp it trails VPWR - A by R (C_load + 2 C_couple) less a decaying exponential.
+    """
     ramp = point.slew / 0.6 * 1e-9
     load = point.load * 1e3
     tau = R_DRIVE * (load + C_COUPLE) * 1e-15

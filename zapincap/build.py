@@ -66,14 +66,22 @@ def arcs_of(spec, cell_names, corner_names):
 
 
 def left_out(spec):
-    """Cells and corners that signoff/pending names as absent from the written libraries."""
+    """(cell, corner) pairs that signoff/pending names as absent from the written libraries.
+
+    A row CELL/CORNER/present leaves out one cell, a row CORNER/present every cell of the corner.
+    """
     cells = set()
     for key, _ in spec.pending:
         parts = key.split(":")
-        if len(parts) == 3 and parts[1] == "liberty" and parts[2].endswith("/present"):
-            item = parts[2].split("/")
-            if len(item) == 3:
-                cells.add((item[0], item[1]))
+        if len(parts) != 3 or parts[1] != "liberty" or not parts[2].endswith("/present"):
+            continue
+        item = parts[2].split("/")
+        if len(item) == 3:
+            cells.add((item[0], item[1]))
+        elif len(item) == 2:
+            cells.update((name, item[0]) for name in spec.cells)
+        else:
+            raise BuildError(f"signoff/pending row {key} names no cell or corner")
     return cells
 
 

@@ -1,4 +1,5 @@
 import hashlib
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -138,7 +139,14 @@ def output_rises(cell, pin, edge, state):
     return end == 1
 
 
-def session_deck(plan):
+def include_path(netlist, folder):
+    # relative to the run folder, so a copy of the project reuses its finished sessions
+    if folder is None:
+        return Path(netlist)
+    return Path(os.path.relpath(Path(netlist).resolve(), Path(folder).resolve()))
+
+
+def session_deck(plan, folder=None):
     if plan.edge not in ("rise", "fall"):
         raise DeckError(f"edge must be rise or fall, not {plan.edge}")
     if not plan.points:
@@ -164,7 +172,7 @@ def session_deck(plan):
         "corner": plan.corner.name,
         "models": plan.models,
         "process": plan.corner.process,
-        "netlist": plan.netlist,
+        "netlist": include_path(plan.netlist, folder),
         "netlist_digest": digest(plan.netlist),
         "temp": number(plan.corner.temp),
         "vdd": number(vdd),

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import ngspice
-from .deck import APPLIED_NAMES, DECKS, check_applied, digest, number, output_rises, parameter_name, render, vector
+from .deck import APPLIED_NAMES, DECKS, check_applied, digest, include_path, number, output_rises, parameter_name, render, vector
 
 KNOTS_IN_RAMP = 32
 KNOTS_AFTER = 16
@@ -34,7 +34,7 @@ def knots(v_start, v_end):
     return "\n".join(lines), " ".join(pairs)
 
 
-def direct_deck(plan, tail_override=None):
+def direct_deck(plan, tail_override=None, folder=None):
     vdd = plan.corner.vdd
     output_rises(plan.cell, plan.pin, plan.edge, plan.state)
     port_list = cellmod.ports(cellmod.read_subckt(plan.netlist, plan.cell.name))
@@ -59,7 +59,7 @@ def direct_deck(plan, tail_override=None):
         "corner": plan.corner.name,
         "models": plan.models,
         "process": plan.corner.process,
-        "netlist": plan.netlist,
+        "netlist": include_path(plan.netlist, folder),
         "netlist_digest": digest(plan.netlist),
         "temp": number(plan.corner.temp),
         "vdd": number(vdd),
@@ -87,7 +87,7 @@ def direct_deck(plan, tail_override=None):
 
 def run_direct(plan, folder, allowed=()):
     """C_edge and C_full in fF of each point of plan from the direct template."""
-    session = ngspice.run_session(folder, direct_deck(plan), NAMES, allowed)
+    session = ngspice.run_session(folder, direct_deck(plan, folder=folder), NAMES, allowed)
     if len(session.points) != len(plan.points):
         raise ngspice.SessionError(f"{folder}: {len(session.points)} points for {len(plan.points)} run")
     swing = plan.corner.vdd if plan.edge == "rise" else -plan.corner.vdd

@@ -39,7 +39,7 @@ def point_record(raw, point, swing, vdd, rising_out):
 
 
 def run_plan(plan, folder, allowed=()):
-    text, rising_out = deckmod.session_deck(plan)
+    text, rising_out = deckmod.session_deck(plan, folder)
     session = ngspice.run_session(folder, text, deckmod.SESSION_NAMES, allowed)
     if len(session.points) != len(plan.points):
         raise MeasureError(f"{plan.label}: {len(session.points)} points printed for {len(plan.points)} run")

@@ -16,7 +16,8 @@ WATCHDOG_SECONDS = 900
 CPU_OVER_WALL = 1.10
 
 _value_line = re.compile(r"^zc:\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-_trouble = re.compile(r"\b(error|warning)\b", re.IGNORECASE)
+# an aborted transient prints neither word, and its integrals stop at the abort
+_trouble = re.compile(r"\b(error|warning|aborted|timestep too small)\b", re.IGNORECASE)
 
 # lines ngspice prints in every batch run that hold one of the words above
 _always_allowed = (

@@ -1,0 +1,32 @@
+# zapincap-surrogate
+
+zapincap-surrogate characterises the input pin capacitance of CMOS cells on sky130 with ngspice, fits a physics-form surrogate of that capacitance against input slew, output load and the threshold shifts of the nfet and pfet, and writes Liberty that OpenSTA and Yosys read. The same ngspice sessions give the NLDM delay and transition tables, and a hold pass with the output held stiff splits the capacitance into its held part and its Miller part.
+
+## Fresh machine
+
+The machine needs ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` and the `signoff` command, which are part of the project's machine image. Everything else is installed by the commands below.
+
+Build the default library (every cell and corner of `library.toml`, then the accuracy gates):
+
+    make library
+
+Pass the tests (unit tests, the CI sample of `library.toml`, the accuracy gates and `signoff run` on both configurations):
+
+    make test
+
+`.ci/run` calls `make test` after installing what it uses.
+
+## Sign-off
+
+The project needs the `signoff` command. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/own_cells.toml` judges the own cells and `signoff/kit_cells.toml` the kit cells run through the same pipeline. Every unmet figure and every part of the plan not built yet stands in `signoff/pending`, which CI prints.
+
+## Commands
+
+| command | does |
+|---|---|
+| `zapincap build [library.toml] [--sample ci]` | devices, sessions, fits, direct runs, Liberty under `build/lib/CORNER/`, reports under `build/reports/` |
+| `zapincap validate [--sample ci]` | the accuracy gates: held-out points, Liberty playback, kit median, timed chain, Yosys link |
+| `zapincap devices [--corner tt]` | threshold and vth0 shift gain of each 1.8 V device at its size in the cells |
+| `zapincap write`, `zapincap report`, `zapincap verilog` | Liberty, reports or own-cell Verilog again from the arc results |
+
+The method is described in `doc/method.rst`, the figures of the last runs in `doc/results.rst`, and the design review in `doc/design_review.rst`.
