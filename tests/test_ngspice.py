@@ -125,8 +125,6 @@ ABORTED = ['doAnalyses: TRAN:  Timestep too small; time = 5e-10, timestep = 1.25
            "tran simulation(s) aborted"]
 
 
-@pytest.mark.xfail(strict=True, reason="check_trouble does not read ngspice's timestep and abort lines, "
-                                       "which carry neither 'error' nor 'warning'")
 @pytest.mark.parametrize("line", ABORTED)
 def test_aborted_analysis_lines_fail(line):
     with pytest.raises(SessionError, match="ngspice reported"):
@@ -236,9 +234,6 @@ def test_sensed_currents_follow_kirchhoff(tmp_path):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="an integral over a transient that ngspice aborts is printed cut short "
-                          "with no error line, and run_session returns it")
 def test_aborted_transient_fails(tmp_path):
     try:
         session = ngspice.run_session(tmp_path, (CASES / "aborted_tran.sp").read_text(), ("charge",))

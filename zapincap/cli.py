@@ -76,6 +76,7 @@ def command_validate(args):
                 rows.append({"gate": "yosys_link", "item": f"{corner}/{which}", "passed": False,
                              "worst_pct": float("nan"), "cell": None, "corner": corner, "value": str(error)})
     print(gates.format_rows(rows))
+    gates.write_rows(rows, "validated")
     unlisted, stale = gates.judge(spec, rows)
     if stale:
         for cell, corner in stale:
@@ -106,9 +107,15 @@ def command_verilog(args):
 def command_report(args):
     spec = specmod.load(args.library)
     _, corners = selection(spec, args)
+    results = []
     for corner in corners:
-        results = libmod.read_results(corner)
-        report.write_all(spec, results, [corner])
+        results += libmod.read_results(corner)
+    report.write_all(spec, results, corners)
+    if args.rst:
+        text = report.results_rst(results, gates.read_rows("validated"), args.run)
+        with open(args.rst, "w") as out:
+            out.write(text)
+        print(f"wrote {args.rst}")
     print((build.BUILD / "reports" / "arcs.txt").read_text())
     return 0
 
@@ -125,6 +132,9 @@ def main(argv=None):
         sub.add_argument("--corner", action="append")
         sub.add_argument("--jobs", type=int, default=None)
         sub.set_defaults(function=function)
+    commands.choices["report"].add_argument("--rst", help="write the results document here")
+    commands.choices["report"].add_argument("--run", default="zapincap build and validate",
+                                            help="the run named in the results document")
     sub = commands.add_parser("devices")
     sub.add_argument("rest", nargs=argparse.REMAINDER)
     sub.set_defaults(function=lambda args: devices.main(args.rest))

@@ -52,14 +52,14 @@ def format_rows(rows):
     return "\n".join(lines)
 
 
-def write_rows(rows):
+def write_rows(rows, name="gates"):
     REPORTS.mkdir(parents=True, exist_ok=True)
-    (REPORTS / "gates.json").write_text(json.dumps(rows, indent=1))
-    (REPORTS / "gates.txt").write_text(format_rows(rows) + "\n")
+    (REPORTS / f"{name}.json").write_text(json.dumps(rows, indent=1))
+    (REPORTS / f"{name}.txt").write_text(format_rows(rows) + "\n")
 
 
-def read_rows():
-    path = REPORTS / "gates.json"
+def read_rows(name="gates"):
+    path = REPORTS / f"{name}.json"
     if not path.is_file():
         raise BuildError(f"{path} is missing; run zapincap build first")
     return json.loads(path.read_text())

@@ -1,4 +1,5 @@
 import json
+import math
 import statistics
 from pathlib import Path
 
@@ -158,14 +159,13 @@ def histogram(values, width=5.0):
     """Text histogram of signed percent errors in bins of width percent."""
     if not values:
         raise BuildError("no values for a histogram")
-    low = int((min(values) // width) * width)
-    high = int((max(values) // width) * width)
+    first = math.floor(min(values) / width)
+    last = math.floor(max(values) / width)
     lines = []
-    edge = low
-    while edge <= high:
-        count = sum(1 for value in values if edge <= value < edge + width)
-        lines.append(f"{edge:+6.0f} to {edge + width:+4.0f} %  {'#' * count} {count}")
-        edge += width
+    for step in range(first, last + 1):
+        low, high = step * width, (step + 1) * width
+        count = sum(1 for value in values if math.floor(value / width) == step)
+        lines.append(f"{low:+7.1f} to {high:+6.1f} %  {'#' * count} {count}")
     return "\n".join(lines)
 
 

@@ -1,0 +1,183 @@
+import dataclasses
+import os
+import re
+
+import pytest
+
+from zapincap import gates, kit, report
+from zapincap import spec as specmod
+from zapincap.measure import miller_share
+
+INV_2 = "sky130_fd_sc_hd__inv_2"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    return specmod.load()
+
+
+@pytest.fixture(scope="module")
+def shipped(spec):
+    path = spec.path(spec.kit["liberty"].format(corner=spec.corner("tt").kit_corner))
+    return kit.read_pin_capacitances(path, [(INV_2, "A")])[(INV_2, "A")]
+
+
+def grid(seed):
+    return {"index_1": [0.01, 0.1, 1.0], "index_2": [0.001, 0.01, 0.1],
+            "values": [[seed + 0.01 * i + 0.001 * j for j in range(3)] for i in range(3)]}
+
+
+def result(cell, pin, edge, output_edge, capacitance, state=None):
+    point = {"predicted": capacitance * 1.01, "measured": capacitance, "error_pct": 1.0, "passed": True,
+             "slew": 0.1, "load": 0.01, "dvn": 0.0, "dvp": 0.0}
+    return {"arc": {"cell": cell, "pin": pin, "edge": edge, "state": state or {}, "corner": "tt"},
+            "output_edge": output_edge, "delay": grid(1), "transition": grid(2),
+            "figures": {"capacitance": capacitance, "range": [0.9 * capacitance, 1.1 * capacitance]},
+            "heldout": {"physics": {"worst_pct": 1.0, "median_pct": 1.0, "passed": True, "count": 1,
+                                    "points": [point]}},
+            "playback": {name: {"written": capacitance, "direct": capacitance, "error_pct": 0.0, "passed": True}
+                         for name in ("capacitance", "range_low", "range_high")}}
+
+
+# kit median gate
+
+@pytest.mark.parametrize("margin, passed", [(-0.01, True), (0.01, False)])
+def test_kit_median_gate_at_the_bound(spec, shipped, tmp_path, monkeypatch, margin, passed):
+    monkeypatch.setattr(gates, "REPORTS", tmp_path)
+    alone = dataclasses.replace(spec, cells={INV_2: spec.cell(INV_2)}, pending=[])
+    bound = alone.bounds["capacitance"]["kit_median_pct"]
+    assert bound == 25.0
+    error = bound + margin
+    results = [result(INV_2, "A", "rise", "fall", shipped["rise_capacitance"] * (1 - error / 100)),
+               result(INV_2, "A", "fall", "rise", shipped["fall_capacitance"] * (1 + error / 100))]
+    rows = gates.accuracy_rows(alone, results, ["tt"])
+    median = [row for row in rows if row["gate"] == "kit_median"]
+    assert len(median) == 1
+    assert median[0]["passed"] is passed
+    assert median[0]["worst_pct"] == pytest.approx(error, abs=1e-9)
+    text = (tmp_path / "kit_median_tt.txt").read_text()
+    assert f"median of absolute errors {error:.2f} %, bound 25.0 %" in text
+    assert all(row["passed"] for row in rows if row["gate"] != "kit_median")
+
+
+# judging against the pending list
+
+def row(cell, corner, passed, gate="heldout"):
+    return {"gate": gate, "item": f"{cell}/{corner}/A/rise", "passed": passed, "worst_pct": 1.0,
+            "cell": cell, "corner": corner, "value": ""}
+
+
+def pending_spec(spec, *cells, corner="tt"):
+    rows = [(f"own_cells:liberty:{cell}/{corner}/present", "misses its held-out bound") for cell in cells]
+    rows.append(("zapincap:cell:zc_inv_1 not built yet", "a project row names no liberty presence"))
+    return dataclasses.replace(spec, pending=rows)
+
+
+def test_unlisted_miss_is_returned(spec):
+    rows = [row("zc_inv_1", "tt", False), row("zc_inv_lvtn_1", "tt", True)]
+    unlisted, stale = gates.judge(pending_spec(spec), rows)
+    assert unlisted == [rows[0]]
+    assert stale == []
+
+
+def test_listed_miss_is_not_returned(spec):
+    rows = [row("zc_inv_lvtn_1", "tt", False), row("zc_inv_lvtn_1", "tt", True, gate="playback"),
+            row("zc_inv_1", "tt", True)]
+    unlisted, stale = gates.judge(pending_spec(spec, "zc_inv_lvtn_1"), rows)
+    assert unlisted == []
+    assert stale == []
+
+
+def test_listed_cell_at_another_corner_is_returned(spec):
+    rows = [row("zc_inv_lvtn_1", "ss", False)]
+    unlisted, _ = gates.judge(pending_spec(spec, "zc_inv_lvtn_1"), rows)
+    assert unlisted == rows
+    rows = [row("zc_inv_lvtn_1", "tt", False)]
+    unlisted, _ = gates.judge(pending_spec(spec, "zc_inv_lvtn_1", corner="ss"), rows)
+    assert unlisted == rows
+
+
+def test_listed_cell_without_miss_is_stale(spec):
+    rows = [row("zc_inv_lvtn_1", "tt", False), row("zc_inv_lvtp_1", "tt", True),
+            row("zc_inv_lvtp_1", "tt", True, gate="playback")]
+    unlisted, stale = gates.judge(pending_spec(spec, "zc_inv_lvtn_1", "zc_inv_lvtp_1"), rows)
+    assert unlisted == []
+    assert stale == [("zc_inv_lvtp_1", "tt")]
+
+
+def test_corner_miss_without_cell_is_returned(spec):
+    rows = [{"gate": "kit_median", "item": "tt", "passed": False, "worst_pct": 26.0, "cell": None,
+             "corner": "tt", "value": ""}]
+    unlisted, stale = gates.judge(pending_spec(spec, "zc_inv_lvtn_1"), rows)
+    assert unlisted == rows
+    assert stale == []
+
+
+# arc and miller reports
+
+def miller_rows(edges, holds):
+    slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+    rows = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            record = {"slew": slew, "load": load, "c_edge": edges[i][j], "c_edge_hold": holds[i][j]}
+            rows.append(dict(record, share=miller_share(record)))
+    return rows
+
+
+EDGES = [[1.91, 1.93, 1.96], [2.02, 2.14, 2.08], [2.11, 2.12, 2.19]]
+HOLDS = [[1.90, 1.88, 1.86], [1.85, 1.83, 1.84], [1.81, 1.80, 1.79]]
+HOLDS_NEGATIVE = [[1.93, 1.90, 1.92], [1.95, 2.03, 1.97], [2.05, 2.08, 2.10]]
+
+
+def report_result(cell, pin, edge, state, rows, figures):
+    return {"arc": {"cell": cell, "pin": pin, "edge": edge, "state": state, "corner": "tt"},
+            "simulated_points": figures[0], "train_points": figures[1], "leave_one_out_worst_pct": figures[2],
+            "heldout": {"physics": {"worst_pct": figures[3]}, "peer": {"worst_pct": figures[4]}},
+            "dense_grid": {"worst_pct": figures[5]}, "dense_form": {"worst_pct": figures[6]},
+            "figures": {"capacitance": figures[7], "range": [figures[8], figures[9]]}, "c_full": figures[10],
+            "miller": rows}
+
+
+def reports():
+    first = report_result("zc_inv_1", "A", "rise", {}, miller_rows(EDGES, HOLDS),
+                          (262, 10, 1.68, 1.27, 5.17, 1.37, 1.10, 2.0039, 1.8313, 2.1423, 2.1403))
+    second = report_result("zc_case_a21oi", "B", "fall", {"A1": 0, "A2": 1},
+                           miller_rows(EDGES, HOLDS_NEGATIVE),
+                           (176, 12, 1.66, 0.56, 3.03, 2.48, 1.14, 1.9615, 1.8128, 2.1413, 2.1404))
+    return [first, second]
+
+
+def fields(line):
+    return re.sub(r"(\d)-", r"\1 ", line[35:]).split()
+
+
+def test_arcs_table_columns():
+    lines = report.arcs_table(reports()).splitlines()
+    assert len(lines) == 3
+    assert lines[1].startswith("zc_inv_1 A rise ")
+    assert lines[2].startswith("zc_case_a21oi B fall A10A21 ")
+    assert fields(lines[1]) == ["tt", "262", "10", "1.68", "1.27", "5.17", "1.37", "1.10",
+                                "2.0039", "1.8313", "2.1423", "2.1403"]
+    assert fields(lines[2]) == ["tt", "176", "12", "1.66", "0.56", "3.03", "2.48", "1.14",
+                                "1.9615", "1.8128", "2.1413", "2.1404"]
+
+
+def test_miller_part_and_share_at_the_middle_point():
+    lines = report.miller_table(reports()).splitlines()
+    # middle point of zc_inv_1: 2.14 fF free, 1.83 fF held, 0.31 fF Miller, 0.31 / 2.14 = 14.486 percent
+    assert fields(lines[1])[:5] == ["tt", "2.1400", "1.8300", "0.3100", "14.49"]
+    # largest share 0.40 / 2.19 = 18.265 percent, least 0.01 / 1.91 = 0.524 percent
+    assert fields(lines[1])[5:] == ["18.26", "0.52"]
+
+
+def test_miller_extremes_in_both_orders():
+    results = reports()
+    forward = report.miller_table(results).splitlines()
+    for result in results:
+        result["miller"] = result["miller"][::-1]
+    assert report.miller_table(results).splitlines() == forward
+    # second arc: middle 0.11 / 2.14, largest 0.11 / 2.08, least -0.02 / 1.91
+    assert fields(forward[2]) == ["tt", "2.1400", "2.0300", "0.1100", "5.14", "5.29", "-1.05"]

@@ -1,0 +1,371 @@
+import dataclasses
+import itertools
+import os
+import re
+
+import pytest
+
+from zapincap import build, kit, library
+from zapincap import spec as specmod
+from zapincap.build import BuildError
+from zapincap.cells import NetlistError
+from zapincap.logic import evaluate
+
+NETLIST = "tests/cases/library_cells.spice"
+SLEWS = [0.01, 0.05, 0.2, 0.8]
+LOADS = [0.0005, 0.003, 0.02, 0.1]
+INV_2 = "sky130_fd_sc_hd__inv_2"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+
+def case_cell(name, inputs, output, function, which="own"):
+    return specmod.Cell(name=name, library=which, netlist=NETLIST if which == "own" else "kit", inputs=inputs,
+                        output=output, function=function, index_cell="sky130_fd_sc_hd__inv_1",
+                        nfet="sky130_fd_pr__nfet_01v8", pfet="sky130_fd_pr__pfet_01v8")
+
+
+A21OI = case_cell("zc_case_a21oi", ["A1", "A2", "B"], "Y", "!((A1&A2)|B)")
+BUF = case_cell("zc_case_buf", ["A"], "X", "A")
+
+
+@pytest.fixture(scope="module")
+def spec():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    return specmod.load()
+
+
+@pytest.fixture(scope="module")
+def kit_spec(spec):
+    nand = case_cell(NAND2, ["A", "B"], "Y", "!(A&B)", which="kit")
+    return dataclasses.replace(spec, cells={INV_2: spec.cell(INV_2), NAND2: nand}, pending=[])
+
+
+@pytest.fixture(scope="module")
+def shipped(spec):
+    path = spec.path(spec.kit["liberty"].format(corner=spec.corner("tt").kit_corner))
+    return kit.read_pin_capacitances(path, [(INV_2, "A"), (NAND2, "A"), (NAND2, "B")])
+
+
+def table(seed):
+    # entries differ within a table and from every table of another whole seed
+    return {"index_1": list(SLEWS), "index_2": list(LOADS),
+            "values": [[round(seed + 0.01 * i + 0.001 * j, 6) for j in range(len(LOADS))]
+                       for i in range(len(SLEWS))]}
+
+
+def heldout(points, passed=True):
+    return {"worst_pct": max(abs(p["error_pct"]) for p in points), "median_pct": 0.5, "passed": passed,
+            "count": len(points), "points": points}
+
+
+def heldout_point(error_pct, slew, measured=2.0):
+    return {"predicted": measured * (1 + error_pct / 100), "measured": measured, "error_pct": error_pct,
+            "passed": abs(error_pct) <= 5.0, "slew": slew, "load": 0.004, "dvn": 0.05, "dvp": -0.03}
+
+
+def playback(capacitance, low, high, failing=()):
+    entries = {}
+    for name, value in (("capacitance", capacitance), ("range_low", low), ("range_high", high)):
+        direct = value * (1.08 if name in failing else 1.001)
+        entries[name] = {"written": value, "direct": direct, "error_pct": 100 * (value - direct) / direct,
+                         "passed": name not in failing}
+    return entries
+
+
+def output_edge(cell, pin, edge, state):
+    high = evaluate(cell.function, dict(state, **{pin: 1}))
+    return edge if high else ("fall" if edge == "rise" else "rise")
+
+
+def result(cell, pin, edge, state=(), capacitance=2.0, low=1.8, high=2.2, seed=1, edge_out=None,
+           points=None, heldout_passed=True, failing=()):
+    state = dict(state)
+    return {"arc": {"cell": cell.name, "pin": pin, "edge": edge, "state": state, "corner": "tt"},
+            "output_edge": edge_out or output_edge(cell, pin, edge, state),
+            "delay": table(seed), "transition": table(seed + 0.5),
+            "figures": {"capacitance": capacitance, "range": [low, high]},
+            "heldout": {"physics": heldout(points or [heldout_point(1.0, 0.1)], heldout_passed)},
+            "playback": playback(capacitance, low, high, failing)}
+
+
+def all_results(cell, chosen=None):
+    """One result per pin, side state and edge; chosen maps (pin, edge, state) to keyword arguments."""
+    chosen = chosen or {}
+    results = []
+    seed = 1
+    for pin in cell.inputs:
+        for state in build.sensitizing_states(cell, pin):
+            for edge in ("rise", "fall"):
+                results.append(result(cell, pin, edge, state, seed=seed, **chosen.get((pin, edge, state), {})))
+                seed += 1
+    return results
+
+
+def timing_of(model, pin):
+    return [arc for arc in model["outputs"][0]["timing"] if arc["related_pin"] == pin]
+
+
+# capacitance and range over side states
+
+B_STATES = [(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+B_FIGURES = {
+    ("B", "rise", B_STATES[0]): {"capacitance": 2.31, "low": 2.10, "high": 2.60},
+    ("B", "rise", B_STATES[1]): {"capacitance": 2.52, "low": 2.05, "high": 2.58},
+    ("B", "rise", B_STATES[2]): {"capacitance": 2.44, "low": 2.20, "high": 2.71},
+    ("B", "fall", B_STATES[0]): {"capacitance": 2.29, "low": 1.95, "high": 2.40},
+    ("B", "fall", B_STATES[1]): {"capacitance": 2.18, "low": 2.01, "high": 2.47},
+    ("B", "fall", B_STATES[2]): {"capacitance": 2.36, "low": 1.99, "high": 2.39},
+}
+
+
+def test_b_states_are_the_sensitizing_ones():
+    assert build.sensitizing_states(A21OI, "B") == B_STATES
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_largest_state_and_widest_range_in_every_order(spec, order):
+    results = all_results(A21OI, B_FIGURES)
+    b_results = [r for r in results if r["arc"]["pin"] == "B"]
+    others = [r for r in results if r["arc"]["pin"] != "B"]
+    ordered = [r for index in order for r in b_results if r["arc"]["state"] == dict(B_STATES[index])]
+    model = library.cell_model(spec, A21OI, ordered + others)
+    pin = next(p for p in model["pins"] if p["name"] == "B")
+    assert pin["rise_capacitance"] == 2.52
+    assert pin["fall_capacitance"] == 2.36
+    assert pin["rise_capacitance_range"] == [2.05, 2.71]
+    assert pin["fall_capacitance_range"] == [1.95, 2.47]
+
+
+def test_two_states_of_unequal_capacitance_both_orders(spec):
+    low_state, high_state = B_STATES[0], B_STATES[1]
+    chosen = {("B", "rise", low_state): {"capacitance": 2.10, "low": 1.90, "high": 2.30},
+              ("B", "rise", high_state): {"capacitance": 2.40, "low": 2.00, "high": 2.60}}
+    kept = [r for r in all_results(A21OI, chosen)
+            if r["arc"]["pin"] != "B" or r["arc"]["state"] in (dict(low_state), dict(high_state))]
+    for results in (kept, kept[::-1]):
+        pin = next(p for p in library.cell_model(spec, A21OI, results)["pins"] if p["name"] == "B")
+        assert pin["rise_capacitance"] == 2.40
+        assert pin["rise_capacitance_range"] == [1.90, 2.60]
+
+
+# timing groups
+
+def test_one_group_per_side_state_with_when(spec):
+    results = all_results(A21OI)
+    model = library.cell_model(spec, A21OI, results)
+    groups = timing_of(model, "B")
+    assert sorted(arc["when"] for arc in groups) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    for arc in groups:
+        state = {part.lstrip("!"): 0 if part.startswith("!") else 1 for part in arc["when"].split("&")}
+        rise = next(r for r in results
+                    if r["arc"]["pin"] == "B" and r["arc"]["edge"] == "rise" and r["arc"]["state"] == state)
+        assert arc["tables"]["cell_fall"] == rise["delay"]
+    for pin in ("A1", "A2"):
+        groups = timing_of(model, pin)
+        assert len(groups) == 1
+        assert groups[0]["when"] is None
+    assert {arc["timing_sense"] for arc in model["outputs"][0]["timing"]} == {"negative_unate"}
+
+
+def test_timing_sense_of_inverting_and_following_arcs(spec):
+    inverter = library.cell_model(spec, spec.cell("zc_inv_1"), all_results(spec.cell("zc_inv_1")))
+    follower = library.cell_model(spec, BUF, all_results(BUF))
+    assert [arc["timing_sense"] for arc in inverter["outputs"][0]["timing"]] == ["negative_unate"]
+    assert [arc["timing_sense"] for arc in follower["outputs"][0]["timing"]] == ["positive_unate"]
+    assert [arc["when"] for arc in follower["outputs"][0]["timing"]] == [None]
+
+
+def test_input_rise_with_output_fall_fills_cell_fall(spec):
+    cell = spec.cell("zc_inv_1")
+    rising = result(cell, "A", "rise", seed=1)
+    falling = result(cell, "A", "fall", seed=3)
+    assert rising["output_edge"] == "fall"
+    tables = library.cell_model(spec, cell, [rising, falling])["outputs"][0]["timing"][0]["tables"]
+    assert tables["cell_fall"] == table(1)
+    assert tables["fall_transition"] == table(1.5)
+    assert tables["cell_rise"] == table(3)
+    assert tables["rise_transition"] == table(3.5)
+
+
+def test_follower_rise_fills_cell_rise(spec):
+    tables = library.cell_model(spec, BUF, [result(BUF, "A", "rise", seed=1),
+                                            result(BUF, "A", "fall", seed=3)])["outputs"][0]["timing"][0]["tables"]
+    assert tables["cell_rise"] == table(1)
+    assert tables["rise_transition"] == table(1.5)
+    assert tables["cell_fall"] == table(3)
+
+
+def test_pin_without_fall_result_fails(spec):
+    cell = spec.cell("zc_inv_1")
+    with pytest.raises(BuildError, match="pin A has no fall result"):
+        library.cell_model(spec, cell, [result(cell, "A", "rise")])
+
+
+def test_state_with_two_senses_fails(spec):
+    cell = spec.cell("zc_inv_1")
+    results = [result(cell, "A", "rise"), result(cell, "A", "fall", edge_out="fall")]
+    with pytest.raises(BuildError, match="senses"):
+        library.cell_model(spec, cell, results)
+
+
+# area
+
+def test_own_area_from_device_count(spec):
+    assert library.own_area(spec, spec.cell("zc_inv_1")) == pytest.approx(3 * 0.46 * 2.72, abs=1e-9)
+    assert library.own_area(spec, spec.cell("zc_inv_1")) == pytest.approx(3.7536, abs=1e-9)
+    assert library.own_area(spec, A21OI) == pytest.approx(7 * 0.46 * 2.72, abs=1e-9)
+
+
+def test_own_area_missing_netlist_fails(spec):
+    cell = dataclasses.replace(A21OI, netlist="tests/cases/absent_cells.spice")
+    with pytest.raises(NetlistError, match="missing"):
+        library.own_area(spec, cell)
+
+
+def test_kit_area_from_lef(spec):
+    assert library.kit_area(spec, spec.cell(INV_2)) == pytest.approx(1.38 * 2.72, abs=1e-9)
+
+
+def test_kit_area_cell_missing_from_lef(spec):
+    cell = case_cell("sky130_fd_sc_hd__inv_99", ["A"], "Y", "!A", which="kit")
+    with pytest.raises(BuildError, match="no SIZE for sky130_fd_sc_hd__inv_99"):
+        library.kit_area(spec, cell)
+
+
+def test_kit_area_missing_lef(spec, tmp_path):
+    moved = dataclasses.replace(spec, kit=dict(spec.kit, spice=str(tmp_path / "spice" / "case.spice")))
+    with pytest.raises(BuildError, match="LEF .* is missing"):
+        library.kit_area(moved, spec.cell(INV_2))
+
+
+def test_kit_area_macro_without_size(spec, tmp_path):
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "lef" / "case.lef").write_text(
+        f"MACRO {INV_2}\n  CLASS CORE ;\nEND {INV_2}\nMACRO other\n  SIZE 1.0 BY 2.0 ;\nEND other\n")
+    moved = dataclasses.replace(spec, kit=dict(spec.kit, spice=str(tmp_path / "spice" / "case.spice")))
+    with pytest.raises(BuildError, match="no SIZE"):
+        library.kit_area(moved, spec.cell(INV_2))
+
+
+# kit median
+
+def kit_results(spec, shipped, errors):
+    """Kit cell results whose written capacitance misses the shipped value by the given percent."""
+    results = []
+    for (cell_name, pin, edge), error in errors.items():
+        cell = spec.cell(cell_name)
+        value = shipped[(cell_name, pin)][f"{edge}_capacitance"] * (1 + error / 100)
+        state = build.sensitizing_states(cell, pin)[0]
+        results.append(result(cell, pin, edge, state, capacitance=value, low=0.9 * value, high=1.1 * value))
+    return results
+
+
+def test_kit_median_of_two_unequal_values_both_orders(kit_spec, shipped):
+    spec = dataclasses.replace(kit_spec, cells={INV_2: kit_spec.cell(INV_2)})
+    for rise, fall in ((-10.0, 30.0), (30.0, -10.0)):
+        results = kit_results(spec, shipped, {(INV_2, "A", "rise"): rise, (INV_2, "A", "fall"): fall})
+        for ordered in (results, results[::-1]):
+            median = library.kit_median(spec, ordered, "tt", set())
+            assert median["median_pct"] == pytest.approx(20.0, abs=1e-9)
+            signed = {e["edge"]: e["error_pct"] for e in median["entries"]}
+            assert signed == pytest.approx({"rise": rise, "fall": fall}, abs=1e-9)
+
+
+def test_kit_median_of_six_values_both_orders(kit_spec, shipped):
+    keys = [(INV_2, "A", "rise"), (INV_2, "A", "fall"), (NAND2, "A", "rise"), (NAND2, "A", "fall"),
+            (NAND2, "B", "rise"), (NAND2, "B", "fall")]
+    errors = [-5.0, 40.0, 12.0, -30.0, 33.0, -8.0]
+    for shift in (0, 3):
+        assigned = dict(zip(keys, errors[shift:] + errors[:shift]))
+        results = kit_results(kit_spec, shipped, assigned)
+        for ordered in (results, results[::-1]):
+            median = library.kit_median(kit_spec, ordered, "tt", set())
+            assert len(median["entries"]) == 6
+            assert median["median_pct"] == pytest.approx((12.0 + 30.0) / 2, abs=1e-9)
+
+
+def test_kit_median_with_every_kit_cell_left_out_fails(kit_spec, shipped):
+    results = kit_results(kit_spec, shipped, {(INV_2, "A", "rise"): 1.0, (INV_2, "A", "fall"): 1.0})
+    with pytest.raises(BuildError, match="no kit cell was built at tt"):
+        library.kit_median(kit_spec, results, "tt", {(INV_2, "tt"), (NAND2, "tt")})
+    with pytest.raises(BuildError, match="no kit cell was built at tt"):
+        library.kit_median(kit_spec, [], "tt", set())
+
+
+def test_kit_median_of_cell_absent_from_kit_fails(spec):
+    absent = case_cell("sky130_fd_sc_hd__inv_99", ["A"], "Y", "!A", which="kit")
+    alone = dataclasses.replace(spec, cells={absent.name: absent}, pending=[])
+    results = [result(absent, "A", "rise"), result(absent, "A", "fall")]
+    with pytest.raises(kit.KitError, match="no cell sky130_fd_sc_hd__inv_99"):
+        library.kit_median(alone, results, "tt", set())
+
+
+# histogram
+
+def bins(text):
+    counts = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([+-]\d+\.\d) to\s+([+-]\d+\.\d) %\s+#*\s*(\d+)", line)
+        assert match, line
+        counts[round(float(match.group(1)))] = int(match.group(3))
+    return counts
+
+
+def test_histogram_counts_each_value_once():
+    values = [-12.0, -10.0, -3.0, 0.0, 4.99, 5.0, 17.5]
+    counts = bins(library.histogram(values))
+    assert counts == {-15: 1, -10: 1, -5: 1, 0: 2, 5: 1, 10: 0, 15: 1}
+    assert bins(library.histogram(values[::-1])) == counts
+
+
+def test_histogram_fractional_width_counts_each_value_once():
+    text = library.histogram([3.0, 7.4], width=2.5)
+    assert sum(int(line.split()[-1]) for line in text.splitlines()) == 2
+
+
+def test_histogram_of_nothing_fails():
+    with pytest.raises(BuildError, match="no values"):
+        library.histogram([])
+
+
+# gate rows
+
+def test_gate_rows_pass_and_miss_from_results(spec):
+    cell = spec.cell("zc_inv_1")
+    clean = result(cell, "A", "rise")
+    missed = result(cell, "A", "fall", points=[heldout_point(6.1, 0.2, 2.1), heldout_point(-1.0, 0.4)],
+                    heldout_passed=False, failing=("range_high",))
+    rows = library.gate_rows(spec, [clean, missed])
+    verdicts = {(row["gate"], row["item"]): row["passed"] for row in rows}
+    assert verdicts == {
+        ("heldout", "zc_inv_1/tt/A/rise"): True,
+        ("playback", "zc_inv_1/tt/A/rise/capacitance"): True,
+        ("playback", "zc_inv_1/tt/A/rise/range_low"): True,
+        ("playback", "zc_inv_1/tt/A/rise/range_high"): True,
+        ("heldout", "zc_inv_1/tt/A/fall"): False,
+        ("playback", "zc_inv_1/tt/A/fall/capacitance"): True,
+        ("playback", "zc_inv_1/tt/A/fall/range_low"): True,
+        ("playback", "zc_inv_1/tt/A/fall/range_high"): False,
+    }
+    heldout_row = next(row for row in rows if row["item"] == "zc_inv_1/tt/A/fall")
+    assert heldout_row["worst_pct"] == pytest.approx(6.1)
+    assert (heldout_row["cell"], heldout_row["corner"]) == ("zc_inv_1", "tt")
+    assert heldout_row["value"].startswith("fit 2.2281 fF against direct 2.1000 fF at 0.2 ns")
+
+
+@pytest.mark.parametrize("larger", [-6.1, 6.1])
+def test_worst_heldout_point_is_largest_magnitude_both_orders(spec, larger):
+    cell = spec.cell("zc_inv_1")
+    smaller = -5.2 if larger > 0 else 5.2
+    points = [heldout_point(smaller, 0.3), heldout_point(larger, 0.7)]
+    for ordered in (points, points[::-1]):
+        row = library.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
+        predicted = 2.0 * (1 + larger / 100)
+        assert row["value"].startswith(f"fit {predicted:.4f} fF against direct 2.0000 fF at 0.7 ns")
+
+
+def test_gate_row_names_the_side_state(spec):
+    rows = library.gate_rows(spec, [result(A21OI, "B", "rise", B_STATES[1])])
+    assert rows[0]["item"] == "zc_case_a21oi/tt/B/rise/!A1&A2"
+    assert rows[1]["item"] == "zc_case_a21oi/tt/B/rise/!A1&A2/capacitance"
