@@ -1,21 +1,12 @@
 import dataclasses
-import os
 import re
 
 import pytest
 
 from zapincap import gates, kit, report
-from zapincap import spec as specmod
 from zapincap.measure import miller_share
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

@@ -91,3 +91,19 @@ def test_missing_centre_fails():
     made = [r for r in records() if r["slew"] != 0.3]
     with pytest.raises(BuildError, match="centre at slew 0.3 ns, load 0.0055 pF was not simulated"):
         misses(made)
+
+
+def test_range_ends_pick_least_and_greatest_in_both_orders():
+    values = [2.10, 1.83, 2.14, 1.95]
+    assert build.range_ends(values) == (1, 2)
+    reverse = values[::-1]
+    assert build.range_ends(reverse) == (2, 1)
+
+
+def test_range_ends_take_the_first_of_equal_values():
+    assert build.range_ends([1.9, 1.8, 1.8, 2.0, 2.0]) == (1, 3)
+
+
+def test_range_ends_of_nothing_fail():
+    with pytest.raises(build.BuildError):
+        build.range_ends([])

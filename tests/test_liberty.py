@@ -1,24 +1,14 @@
 import copy
-import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from zapincap import kit, liberty
+from zapincap import liberty
 from zapincap.liberty import LibertyError
 
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
-
-
-@pytest.fixture(scope="module")
-def header():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    return kit.read_header(Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
 def grid(rows, columns, seed):

@@ -1,6 +1,5 @@
 import dataclasses
 import itertools
-import os
 import re
 
 import pytest
@@ -26,13 +25,6 @@ def case_cell(name, inputs, output, function, which="own"):
 
 A21OI = case_cell("zc_case_a21oi", ["A1", "A2", "B"], "Y", "!((A1&A2)|B)")
 BUF = case_cell("zc_case_buf", ["A"], "X", "A")
-
-
-@pytest.fixture(scope="module")
-def spec():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

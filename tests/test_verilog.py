@@ -1,11 +1,9 @@
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from zapincap import kit, liberty, verilog
-from zapincap import spec as specmod
+from zapincap import liberty, verilog
 from zapincap.liberty import LibertyError
 from zapincap.logic import FunctionError
 
@@ -14,18 +12,6 @@ PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "pr
 SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.65]
 LOADS = [0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.068]
 SPECIFY = re.compile(r"\s*\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);")
-
-
-@pytest.fixture(scope="module")
-def spec():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    return specmod.load()
-
-
-@pytest.fixture(scope="module")
-def header(spec):
-    return kit.read_header(spec.path(spec.kit["liberty"].format(corner=spec.corner("tt").kit_corner)))
 
 
 def table(base, slews=SLEWS, loads=LOADS):

@@ -1,23 +1,14 @@
 import json
-import os
 from pathlib import Path
 
 import pytest
 
-from zapincap import kit, liberty, yosys
+from zapincap import liberty, yosys
 
 CASES = Path(__file__).parent / "cases"
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 SLEWS = [0.01, 0.03, 0.1, 0.3, 1.0]
 LOADS = [0.0005, 0.002, 0.008, 0.03, 0.12]
-
-
-@pytest.fixture(scope="module")
-def header():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    return kit.read_header(Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
 def rc_tables(rise_kohm, fall_kohm, self_pf):

@@ -137,6 +137,15 @@ def centre_misses(records, slews, loads, keys, pct, floor):
     return sorted(misses, key=lambda miss: -miss["usage"])
 
 
+def range_ends(values):
+    """Positions of the least and greatest value, the first one on a tie."""
+    if not values:
+        raise BuildError("no values to take a range from")
+    low = min(range(len(values)), key=lambda i: (values[i], i))
+    high = max(range(len(values)), key=lambda i: (values[i], -i))
+    return low, high
+
+
 # sessions
 
 class ArcRunner:
@@ -273,8 +282,7 @@ class ArcRunner:
         # liberty figures from the measured grid at nominal thresholds
         lookup = {(round(r["slew"], 12), round(r["load"], 15)): r for r in grid["records"]}
         measured_index = [lookup[(round(s, 12), round(l, 15))]["c_edge"] for s, l in index_points]
-        low_index = min(range(len(measured_index)), key=lambda i: (measured_index[i], i))
-        high_index = max(range(len(measured_index)), key=lambda i: (measured_index[i], -i))
+        low_index, high_index = range_ends(measured_index)
         figures = {
             "capacitance": statistics.fmean(measured_index),
             "range": [measured_index[low_index], measured_index[high_index]],

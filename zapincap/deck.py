@@ -146,6 +146,40 @@ def include_path(netlist, folder):
     return Path(os.path.relpath(Path(netlist).resolve(), Path(folder).resolve()))
 
 
+def swing_levels(plan):
+    vdd = plan.corner.vdd
+    return (0.0, vdd) if plan.edge == "rise" else (vdd, 0.0)
+
+
+def plan_values(plan, folder, side_lines):
+    """Template values that every deck of a plan takes alike."""
+    v_start, v_end = swing_levels(plan)
+    return {
+        "cell": plan.cell.name,
+        "pin": plan.pin,
+        "edge": plan.edge,
+        "state": " ".join(f"{k}={v}" for k, v in sorted(plan.state.items())) or "no side inputs",
+        "corner": plan.corner.name,
+        "models": plan.models,
+        "process": plan.corner.process,
+        "netlist": include_path(plan.netlist, folder),
+        "netlist_digest": digest(plan.netlist),
+        "temp": number(plan.corner.temp),
+        "vdd": number(plan.corner.vdd),
+        "v_start": number(v_start),
+        "v_end": number(v_end),
+        "side_sources": "\n".join(side_lines),
+        "subckt": plan.cell.name,
+        "slews": vector(point.slew * 1e-9 for point in plan.points),
+        "loads": vector(point.load * 1e-12 for point in plan.points),
+        "nparams": vector(point.nparam for point in plan.points),
+        "pparams": vector(point.pparam for point in plan.points),
+        "indices": " ".join(str(index) for index in range(len(plan.points))),
+        "nparam_name": parameter_name(plan.cell.nfet),
+        "pparam_name": parameter_name(plan.cell.pfet),
+    }
+
+
 def session_deck(plan, folder=None):
     if plan.edge not in ("rise", "fall"):
         raise DeckError(f"edge must be rise or fall, not {plan.edge}")
@@ -161,37 +195,16 @@ def session_deck(plan, folder=None):
         side_nodes[name] = node
         side_lines.append(f"vside_{name.lower()} {node} 0 {number(vdd if level else 0.0)}")
 
-    v_start, v_end = (0.0, vdd) if plan.edge == "rise" else (vdd, 0.0)
+    v_start, v_end = swing_levels(plan)
     out_first, out_second = (0.2 * vdd, 0.8 * vdd) if rising_out else (0.8 * vdd, 0.2 * vdd)
     ramp_lines, pwl = breakpoints(v_start, v_end)
-    values = {
-        "cell": plan.cell.name,
-        "pin": plan.pin,
-        "edge": plan.edge,
-        "state": " ".join(f"{k}={v}" for k, v in sorted(plan.state.items())) or "no side inputs",
-        "corner": plan.corner.name,
-        "models": plan.models,
-        "process": plan.corner.process,
-        "netlist": include_path(plan.netlist, folder),
-        "netlist_digest": digest(plan.netlist),
-        "temp": number(plan.corner.temp),
-        "vdd": number(vdd),
-        "v_start": number(v_start),
-        "v_end": number(v_end),
-        "side_sources": "\n".join(side_lines),
+    values = plan_values(plan, folder, side_lines)
+    values.update({
         "connections": cellmod.connections(port_list, plan.cell, plan.pin, side_nodes),
-        "subckt": plan.cell.name,
         "r_open": R_OPEN,
         "r_short": R_SHORT,
         "v_hold": number(0.0 if rising_out else vdd),
-        "slews": vector(point.slew * 1e-9 for point in plan.points),
-        "loads": vector(point.load * 1e-12 for point in plan.points),
-        "nparams": vector(point.nparam for point in plan.points),
-        "pparams": vector(point.pparam for point in plan.points),
         "settles": vector(settle_ns(point.load) * 1e-9 for point in plan.points),
-        "indices": " ".join(str(index) for index in range(len(plan.points))),
-        "nparam_name": parameter_name(plan.cell.nfet),
-        "pparam_name": parameter_name(plan.cell.pfet),
         "t_lead": number(LEAD_NS * 1e-9),
         "max_step": number(MAX_STEP_NS * 1e-9),
         "ramp_segments": RAMP_SEGMENTS,
@@ -202,6 +215,6 @@ def session_deck(plan, folder=None):
         "out_sense": "rise" if rising_out else "fall",
         "v_out_first": number(out_first),
         "v_out_second": number(out_second),
-    }
+    })
     template = (DECKS / "session.sp").read_text()
     return render(template, values), rising_out

@@ -1,8 +1,8 @@
-from pathlib import Path
 
 from . import cells as cellmod
 from . import ngspice
-from .deck import APPLIED_NAMES, DECKS, check_applied, digest, include_path, number, output_rises, parameter_name, render, vector
+from .deck import (APPLIED_NAMES, DECKS, check_applied, number, output_rises, plan_values, render,
+                   swing_levels, vector)
 
 KNOTS_IN_RAMP = 32
 KNOTS_AFTER = 16
@@ -48,40 +48,19 @@ def direct_deck(plan, tail_override=None, folder=None):
     nodes = cellmod.connections(port_list, plan.cell, plan.pin, side_nodes).split()
     nodes = [supplies.get(node, {"pin": "dut_in", "out": "dut_out"}.get(node, node)) for node in nodes]
 
-    v_start, v_end = (0.0, vdd) if plan.edge == "rise" else (vdd, 0.0)
+    v_start, v_end = swing_levels(plan)
     knot_lines, pwl = knots(v_start, v_end)
     tails = [tail_override if tail_override else tail_ns(point.load) for point in plan.points]
-    values = {
-        "cell": plan.cell.name,
-        "pin": plan.pin,
-        "edge": plan.edge,
-        "state": " ".join(f"{k}={v}" for k, v in sorted(plan.state.items())) or "no side inputs",
-        "corner": plan.corner.name,
-        "models": plan.models,
-        "process": plan.corner.process,
-        "netlist": include_path(plan.netlist, folder),
-        "netlist_digest": digest(plan.netlist),
-        "temp": number(plan.corner.temp),
-        "vdd": number(vdd),
-        "v_start": number(v_start),
-        "v_end": number(v_end),
-        "side_sources": "\n".join(side_lines),
+    values = plan_values(plan, folder, side_lines)
+    values.update({
         "connections": " ".join(nodes),
-        "subckt": plan.cell.name,
-        "slews": vector(point.slew * 1e-9 for point in plan.points),
-        "loads": vector(point.load * 1e-12 for point in plan.points),
-        "nparams": vector(point.nparam for point in plan.points),
-        "pparams": vector(point.pparam for point in plan.points),
         "tails": vector(tail * 1e-9 for tail in tails),
-        "indices": " ".join(str(index) for index in range(len(plan.points))),
-        "nparam_name": parameter_name(plan.cell.nfet),
-        "pparam_name": parameter_name(plan.cell.pfet),
         "t_lead": number(LEAD_NS * 1e-9),
         "knots": knot_lines,
         "pwl": pwl,
         "print_step": number(1e-12),
         "max_step": number(MAX_STEP_NS * 1e-9),
-    }
+    })
     return render((DECKS / "pin_direct.sp").read_text(), values)
 
 

@@ -1,5 +1,4 @@
 import json
-from pathlib import Path
 
 from . import library as libmod
 from .build import BUILD, BuildError, left_out
