@@ -87,7 +87,8 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
      - the fit had ten parameters, two aliased, and short learning curves were underdetermined
      - medium
      - six capacitance parameters with one constant, and fits of fewer than eight points refused
-     - ``tests/test_surrogate.py``; learning curves stand in ``signoff/pending``
+     - ``tests/test_surrogate.py``; the learning curves of ``doc/results.rst``, whose 8-point fits are
+       marked underdetermined where the rule applies
 
 Second review
 -------------

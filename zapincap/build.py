@@ -240,7 +240,7 @@ class ArcRunner:
         box = surrogate.Box.from_index(self.slews, self.loads)
         design = surrogate.design(sampling["train_points"], seeds["train"], box)
         train = self.session("train", [self.point(**p) for p in design])["points"]
-        candidates = surrogate.design(64, seeds["candidates"], box)
+        candidates = surrogate.design(surrogate.CANDIDATE_COUNT, seeds["candidates"], box)
         refinement = 0
         while True:
             candidate = surrogate.refine_step(train, timing, candidates, limits,
@@ -261,6 +261,11 @@ class ArcRunner:
         measured = self.direct("direct", direct_points)
         heldout = measured[:len(heldout_design)]
         index_direct = measured[len(heldout_design):]
+
+        # learning curves refit a separate 20-point design and never change the frozen model
+        learning_design = surrogate.design(sampling["max_train_points"], seeds["learning"], box)
+        learning = self.session("learning", [self.point(**p) for p in learning_design])["points"]
+        curve = surrogate.learning_curve(learning, heldout, timing, limits)
 
         errors = {}
         for name, model in (("physics", physics), ("peer", peer)):
@@ -325,8 +330,9 @@ class ArcRunner:
             "miller": [{"slew": r["slew"], "load": r["load"], "c_edge": r["c_edge"],
                         "c_edge_hold": r["c_edge_hold"], "share": measure.miller_share(r)}
                        for r in index_records],
+            "learning_curve": curve,
             "physics": physics.to_dict(),
-            "simulated_points": len(grid["records"]) + len(train) + len(direct_points),
+            "simulated_points": len(grid["records"]) + len(train) + len(direct_points) + len(learning),
             "sessions": self.sessions,
         }
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -98,6 +98,27 @@ def results_rst(results, gate_rows, run):
 
     rows = []
     for result in results:
+        for row in result["learning_curve"]:
+            if row["underdetermined"]:
+                rows.append([arc_name(result), str(row["points"]), "underdetermined", "", ""])
+            else:
+                rows.append([arc_name(result), str(row["points"]), f"{row['worst_pct']:.2f}",
+                             f"{row['median_pct']:.2f}", "pass" if row["passed"] else "miss"])
+    lines += ["Learning curves", "---------------", "",
+              "Each row refits the physics form on the first points of a separate 20-point Latin hypercube",
+              "and scores it on the arc's 12 held-out points. These fits write nothing.", ""]
+    lines += _rst_table("Held-out error of the physics form against training points, in percent",
+                        ["arc", "points", "worst", "median", "bound"], rows)
+    misses = [f"{arc_name(result)} at {row['points']} points ({row['worst_pct']:.2f} percent)"
+              for result in results for row in result["learning_curve"]
+              if not row["underdetermined"] and not row["passed"]]
+    if misses:
+        lines += ["These fits miss the held-out bound for " + ", ".join(misses) + ". The written",
+                  "libraries do not use them, but they show how much the error of a fit on this many",
+                  "points depends on where its points fall.", ""]
+
+    rows = []
+    for result in results:
         figures = result["figures"]
         rows.append([arc_name(result), result["arc"]["corner"], f"{figures['capacitance']:.4f}",
                      f"{figures['range'][0]:.4f} to {figures['range'][1]:.4f}", f"{result['c_full']:.4f}"])
