@@ -81,7 +81,7 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
    * - DR-12
      - 11 of 36 cell centres of inv_1 cell_fall missed 5 percent or 2 ps
      - medium
-     - every centre is simulated, and a row and column are added at a missed centre, up to three each
+     - every centre is simulated, and a row and column are added at a missed centre, up to six each
      - ``tests/test_grid.py``; the between-point items of ``signoff run``
    * - DR-13
      - the fit had ten parameters, two aliased, and short learning curves were underdetermined

@@ -13,7 +13,7 @@ def arc_name(result):
 
 def arcs_table(results):
     lines = [f"{'arc':34} {'corner':6} {'points':>6} {'train':>5} {'loo %':>6} {'phys %':>7} {'peer %':>7} "
-             f"{'dense %':>7} {'form %':>6} {'C fF':>7} {'range fF':>15} {'C_full':>7}"]
+             f"{'dense %':>7} {'form %':>6} {'missed':>6} {'C fF':>7} {'range fF':>15} {'C_full':>7}"]
     for result in results:
         figures = result["figures"]
         lines.append(
@@ -21,6 +21,7 @@ def arcs_table(results):
             f"{result['train_points']:5d} {result['leave_one_out_worst_pct']:6.2f} "
             f"{result['heldout']['physics']['worst_pct']:7.2f} {result['heldout']['peer']['worst_pct']:7.2f} "
             f"{result['dense_grid']['worst_pct']:7.2f} {result['dense_form']['worst_pct']:6.2f} "
+            f"{len(result['grid']['misses']):6d} "
             f"{figures['capacitance']:7.4f} "
             f"{figures['range'][0]:7.4f}-{figures['range'][1]:7.4f} {result['c_full']:7.4f}")
     return "\n".join(lines)
