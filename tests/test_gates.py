@@ -129,15 +129,15 @@ def report_result(cell, pin, edge, state, rows, figures):
             "heldout": {"physics": {"worst_pct": figures[3]}, "peer": {"worst_pct": figures[4]}},
             "dense_grid": {"worst_pct": figures[5]}, "dense_form": {"worst_pct": figures[6]},
             "figures": {"capacitance": figures[7], "range": [figures[8], figures[9]]}, "c_full": figures[10],
-            "miller": rows}
+            "grid": {"misses": [{}] * figures[11]}, "miller": rows}
 
 
 def reports():
     first = report_result("zc_inv_1", "A", "rise", {}, miller_rows(EDGES, HOLDS),
-                          (262, 10, 1.68, 1.27, 5.17, 1.37, 1.10, 2.0039, 1.8313, 2.1423, 2.1403))
+                          (262, 10, 1.68, 1.27, 5.17, 1.37, 1.10, 2.0039, 1.8313, 2.1423, 2.1403, 0))
     second = report_result("zc_case_a21oi", "B", "fall", {"A1": 0, "A2": 1},
                            miller_rows(EDGES, HOLDS_NEGATIVE),
-                           (176, 12, 1.66, 0.56, 3.03, 2.48, 1.14, 1.9615, 1.8128, 2.1413, 2.1404))
+                           (176, 12, 1.66, 0.56, 3.03, 2.48, 1.14, 1.9615, 1.8128, 2.1413, 2.1404, 2))
     return [first, second]
 
 
@@ -150,9 +150,9 @@ def test_arcs_table_columns():
     assert len(lines) == 3
     assert lines[1].startswith("zc_inv_1 A rise ")
     assert lines[2].startswith("zc_case_a21oi B fall A10A21 ")
-    assert fields(lines[1]) == ["tt", "262", "10", "1.68", "1.27", "5.17", "1.37", "1.10",
+    assert fields(lines[1]) == ["tt", "262", "10", "1.68", "1.27", "5.17", "1.37", "1.10", "0",
                                 "2.0039", "1.8313", "2.1423", "2.1403"]
-    assert fields(lines[2]) == ["tt", "176", "12", "1.66", "0.56", "3.03", "2.48", "1.14",
+    assert fields(lines[2]) == ["tt", "176", "12", "1.66", "0.56", "3.03", "2.48", "1.14", "2",
                                 "1.9615", "1.8128", "2.1413", "2.1404"]
 
 
