@@ -27,15 +27,20 @@ def arcs_table(results):
     return "\n".join(lines)
 
 
+def middle_point(rows):
+    """The row at the middle slew and middle load of the index grid."""
+    slews = sorted({row["slew"] for row in rows})
+    loads = sorted({row["load"] for row in rows})
+    middle = (slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2])
+    return middle, next(row for row in rows if (row["slew"], row["load"]) == middle)
+
+
 def miller_table(results):
     lines = [f"{'arc':34} {'corner':6} {'C_edge fF':>9} {'hold fF':>8} {'Miller fF':>9} {'share %':>7} "
              f"{'max share %':>11} {'min share %':>11}"]
     for result in results:
         rows = result["miller"]
-        slews = sorted({row["slew"] for row in rows})
-        loads = sorted({row["load"] for row in rows})
-        middle = (slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2])
-        reference = next(row for row in rows if (row["slew"], row["load"]) == middle)
+        _, reference = middle_point(rows)
         shares = [100 * row["share"] for row in rows]
         lines.append(
             f"{arc_name(result):34} {result['arc']['corner']:6} {reference['c_edge']:9.4f} "
@@ -130,10 +135,7 @@ def results_rst(results, gate_rows, run):
     rows = []
     for result in results:
         miller = result["miller"]
-        slews = sorted({row["slew"] for row in miller})
-        loads = sorted({row["load"] for row in miller})
-        middle = (slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2])
-        reference = next(row for row in miller if (row["slew"], row["load"]) == middle)
+        middle, reference = middle_point(miller)
         shares = [100 * row["share"] for row in miller]
         rows.append([arc_name(result), f"{middle[0]:.4g} ns, {middle[1] * 1000:.4g} fF",
                      f"{reference['c_edge'] - reference['c_edge_hold']:.4f}", f"{100 * reference['share']:.2f}",
