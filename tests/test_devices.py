@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from zapincap import devices, ngspice
-from zapincap.devices import CORNERS, Corner, Device, DeviceError
+from zapincap.devices import Corner, Device, DeviceError, known_corners
+
+CORNERS = known_corners()
 
 CASES = Path(__file__).parent / "cases"
 SS_FILE = CASES / "devices_parameters_ss.spice"
@@ -128,9 +130,9 @@ def test_garbled_table_fails():
 def test_temperature_limits():
     assert devices.as_corner(Corner("hot", "ss", 1.6, 125.0)).temp == 125.0
     assert devices.as_corner(Corner("cold", "ff", 1.95, -40.0)).temp == -40.0
-    with pytest.raises(DeviceError, match="limit of -40 to 125 C"):
+    with pytest.raises(DeviceError, match="outside the specification.s -40.0 to 125.0 C"):
         devices.as_corner(Corner("hot", "ss", 1.6, 125.1))
-    with pytest.raises(DeviceError, match="limit of -40 to 125 C"):
+    with pytest.raises(DeviceError, match="outside the specification.s -40.0 to 125.0 C"):
         devices.as_corner(Corner("cold", "ff", 1.95, -40.1))
 
 

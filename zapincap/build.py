@@ -163,7 +163,6 @@ class ArcRunner:
         self.nominal_n = device_table["devices"][devmod.device_name(self.cell.nfet)]["corner_value"]
         self.nominal_p = device_table["devices"][devmod.device_name(self.cell.pfet)]["corner_value"]
         self.sessions = 0
-        self.session_seconds = 0.0
 
     def point(self, slew, load, dvn=0.0, dvp=0.0):
         nparam = (devmod.parameter_for_shift(self.cell.nfet, dvn, self.device_table, self.corner_key())
@@ -182,7 +181,6 @@ class ArcRunner:
     def session(self, name, points):
         result = measure.run_plan(self.plan(points), self.folder / name, allowed=devmod.KIT_WARNINGS)
         self.sessions += 1
-        self.session_seconds += result["wall_seconds"]
         return result
 
     def direct(self, name, points):

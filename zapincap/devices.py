@@ -7,12 +7,11 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from zapincap import ngspice
+from zapincap import ngspice, spec
 
 KIT = "sky130A"
 PREFIX = "sky130_fd_pr__"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMP_LIMITS = (-40.0, 125.0)
 
 CURRENT_PER_SQUARE = 100e-9
 DRAIN_BIAS = 0.1
@@ -74,11 +73,10 @@ class Device:
         return CURRENT_PER_SQUARE * self.w / self.l
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.80, 25.0),
-    "ss": Corner("ss", "ss", 1.60, 100.0),
-    "ff": Corner("ff", "ff", 1.95, -40.0),
-}
+def known_corners():
+    """The corners of library.toml."""
+    return {name: Corner(entry.name, entry.process, entry.vdd, entry.temp)
+            for name, entry in spec.load().corners.items()}
 
 DEVICES = (
     Device("nfet_01v8", 0.65, 0.15, ("zc_inv_1", "zc_inv_lvtp_1", "sky130_fd_sc_hd__inv_2")),
@@ -91,9 +89,10 @@ DEVICES = (
 
 def as_corner(corner):
     if isinstance(corner, str):
-        if corner not in CORNERS:
-            raise DeviceError(f"unknown corner {corner}, known are {', '.join(CORNERS)}")
-        corner = CORNERS[corner]
+        corners = known_corners()
+        if corner not in corners:
+            raise DeviceError(f"unknown corner {corner}, known are {', '.join(corners)}")
+        corner = corners[corner]
     elif not isinstance(corner, Corner):
         fields = {}
         for key in ("name", "process", "vdd", "temp"):
@@ -104,9 +103,10 @@ def as_corner(corner):
         corner = Corner(str(fields["name"]), str(fields["process"]), float(fields["vdd"]), float(fields["temp"]))
     if corner.process not in PROCESSES:
         raise DeviceError(f"process section {corner.process} is not one of {', '.join(PROCESSES)}")
-    low, high = TEMP_LIMITS
-    if not low <= corner.temp <= high:
-        raise DeviceError(f"temperature {corner.temp} C lies outside the limit of {low:g} to {high:g} C")
+    try:
+        spec.check_temperature(corner.temp, spec.read_bounds())
+    except spec.SpecError as error:
+        raise DeviceError(str(error)) from None
     if not corner.vdd > 0:
         raise DeviceError(f"supply {corner.vdd} V must be positive")
     return corner
@@ -372,7 +372,7 @@ def render_rst(table):
 
 def main(args=None):
     parser = argparse.ArgumentParser(prog="zapincap devices")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(known_corners()))
     parser.add_argument("--build", default="build")
     options = parser.parse_args(args)
 
