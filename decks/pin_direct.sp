@@ -28,9 +28,11 @@ foreach index {{indices}}
   reset
   option temp = {{temp}}
 
-  let edge_length = table_slew[$index] / 0.6
+  let edge_length = table_slew[$index] / {{slew_span}}
   let edge_begin = {{t_lead}}
   let edge_finish = edge_begin + edge_length
+  let lower_cross = edge_begin + {{window_begin}} * edge_length
+  let upper_cross = edge_begin + {{window_end}} * edge_length
   let run_end = edge_finish + table_tail[$index]
 {{knots}}
   alter @vstim[pwl] = [ {{pwl}} ]
@@ -38,6 +40,7 @@ foreach index {{indices}}
   alter cl $&cap_value
 
   tran {{print_step}} $&run_end 0 {{max_step}}
+  meas tran charge_window integ i(vmeter) from=$&lower_cross to=$&upper_cross
   meas tran charge_ramp integ i(vmeter) from=$&edge_begin to=$&edge_finish
   meas tran charge_settled integ i(vmeter) from=$&edge_begin to=$&run_end
   echo "zc: point = $index"
@@ -45,7 +48,8 @@ foreach index {{indices}}
   echo "zc: pparam = $&value_p"
   echo "zc: ramp = $&edge_length"
   echo "zc: load = $&cap_value"
-  echo "zc: q_edge = $&charge_ramp"
+  echo "zc: q_edge = $&charge_window"
+  echo "zc: q_ramp = $&charge_ramp"
   echo "zc: q_full = $&charge_settled"
 end
 quit

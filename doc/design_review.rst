@@ -18,7 +18,8 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
      - high
      - the Miller term is a logistic step in the position of the output edge within the input ramp
      - ``form %`` column of ``build/reports/arcs.txt`` from ``zapincap build``: the form fitted to every
-       grid point of the arc; ``tests/test_surrogate.py`` recovers the form's parameters
+       grid point of the arc, reported for every arc; ``tests/test_surrogate.py`` recovers the form's
+       parameters
    * - DR-2
      - OpenSTA loads the next stage with the range ends, so scalar playback alone missed a swap
      - high
@@ -35,15 +36,15 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
    * - DR-4
      - the kit median of an edge charge at one point sat at 24.5 percent, on the bound
      - high
-     - the written scalars are the mean C_edge over the index grid (see case 1 below), and the median is
-       gated at every corner built
+     - the written scalars are the mean C_edge over the index grid (DR-15), with C_edge taken between the
+       slew thresholds (DR-24), and the median is gated at every corner built
      - kit median row of ``zapincap validate`` with its histogram in ``build/reports/kit_median_tt.txt``
    * - DR-5
      - a fault reusing the whole hold pass crashed on its failed crossing measures
      - medium
      - the hold pass measures charges only, and the fault replaces only the free-pass charges of one pin
-     - ``[[fault]] hold_pass_as_free_pass`` in ``signoff/own_cells.toml``, caught by the held-out rows of
-       zc_inv_1 A
+     - ``[[fault]] hold_pass_as_free_pass`` in ``signoff/own_cells.toml``, caught by the unseen-point rows
+       of zc_inv_1 A, whose direct runs the patch does not touch
    * - DR-6
      - ``reset`` restored the template's ramp, load and temperature, so every point ran at the same values
      - high
@@ -86,42 +87,105 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
    * - DR-13
      - the fit had ten parameters, two aliased, and short learning curves were underdetermined
      - medium
-     - six capacitance parameters with one constant, and fits of fewer than eight points refused
+     - one constant C_0, seven capacitance parameters with the overshoot's C_out (eight with the channel
+       share), and fits of fewer points than the parameter count plus two refused
      - ``tests/test_surrogate.py``; the learning curves of ``doc/results.rst``, whose 8-point fits are
-       marked underdetermined where the rule applies
+       marked underdetermined
 
-Second review
--------------
+Second and third rounds
+-----------------------
 
-Four more cases were found by reading the plan. Each was checked as below.
+The first library build and a second reading of the plan gave DR-14 to DR-18, and a review of the changed
+plan gave DR-19 to DR-25.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 20 40
+   :widths: 6 26 8 30 30
 
-   * - case
+   * - id
      - failing case
-     - state
-     - check and fix
-   * - 1
+     - severity
+     - fix
+     - covered by
+   * - DR-14
+     - the frozen ten-point fit of zc_inv_lvtp_1 A rise was 12.28 percent off at 0.01 ns into 0.5 fF,
+       where the input pushed the output to 2.40 V, and no held-out point fell in that corner
+     - high
+     - the overshoot term, the four slew and load corners in every training design, the unseen-point
+       gate on every measured grid point, and Liberty written from the grid filled by the frozen fit
+     - unseen-point rows of ``zapincap build``; the overshoot hand calculation in
+       ``tests/test_measure.py``; ``tests/test_surrogate.py`` for the corners; that corner's error in
+       ``doc/results.rst``
+   * - DR-15
      - rise and fall capacitance taken from C_full are equal by construction, so a swap cannot be seen
-     - fixed
-     - held for the plan: C_full of zc_inv_1 A was 2.1403 fF rising and 2.1404 fF falling in the
-       ``zapincap build --sample ci`` run of 2026-12-19. The scalars are now the mean C_edge over the
-       index grid (2.0039 and 1.9615 fF in that run), and C_full is reported beside them. The swap fault
-       comes with zc_nor2_1 and must fail on a scalar.
-   * - 2
+     - high
+     - the scalars are the mean C_edge of each edge over the index grid, and C_full is reported beside them
+     - playback rows of ``zapincap validate``; ``tests/test_playback.py`` swaps rise and fall in a copy of a
+       written file and sees playback fail. The swap fault on zc_nor2_1 A is not built yet and stands in
+       ``signoff/pending``
+   * - DR-16
      - no rule said which side state supplies the timing table of a pin with several sensitizing states
-     - not built yet
-     - one timing group is written per sensitizing state with its ``when`` condition; the timed chain in
-       the slowest and fastest states stands in ``signoff/pending`` with zc_a21oi_1
-   * - 3
-     - refinement stopped on the held-out points, so they were no longer held out
-     - fixed
-     - refinement stops on leave-one-out errors of the training points, and the held-out design is run
+     - medium
+     - one timing group per sensitizing state with its ``when`` condition, and the chain run in the
+       slowest and fastest states
+     - ``tests/test_library.py`` for the groups; the chain in both states is not built yet and stands with
+       zc_a21oi_1 in ``signoff/pending``
+   * - DR-17
+     - refinement that tests on the held-out points makes them no longer held out
+     - medium
+     - refinement stops on leave-one-out errors of the training points, and the unseen points are run
        once after the model is frozen
-   * - 4
+     - ``tests/test_surrogate.py`` refinement tests; ``zapincap/build.py`` runs the direct session after
+       the fit
+   * - DR-18
      - on mux2_1 the hold pass and the fit follow the output, not the node driven by the pin's own stage
-     - not built yet
-     - the hold and the edge timing of a multi-stage cell are to be taken on the probe netlist's node
-       driven by the pin's stage; stands in ``signoff/pending`` with sky130_fd_sc_hd__mux2_1
+     - medium
+     - the hold pass holds the node driven by the pin's stage, and u follows that node
+     - not built yet: stands with sky130_fd_sc_hd__mux2_1 in ``signoff/pending``
+   * - DR-19
+     - a pending row that leaves a kit cell out shrinks the kit median
+     - high
+     - the median is taken over every kit cell characterised, and a row names an own or a kit cell by its
+       prefix with its measured miss
+     - not built yet: the median still skips left-out cells; stands in ``signoff/pending``
+   * - DR-20
+     - the form left 5.27 percent on the whole grid of zc_inv_lvtp_1 A fall, which the overshoot term
+       cannot remove
+     - high
+     - the form is proved on the whole grid of every arc, and the channel-share term joins it where the
+       form leaves more than half the bound
+     - ``form_proofs`` of every ``arc.json``; the form columns of ``doc/results.rst``
+   * - DR-21
+     - the driver-off fit of zc_einvp_1 A was held to driver-on charges
+     - high
+     - driver-off arcs with their own sweep and form, and Z with its own sweep
+     - not built yet: stands with zc_einvp_1 in ``signoff/pending``
+   * - DR-22
+     - 484 s of CI on two cores for 8 arcs would put the 68 arcs of the mission near 69 minutes
+     - high
+     - the FET part of the model library, one session an arc, the hold pass at index and training points,
+       fewer direct runs, learning curves outside CI and faults that reuse finished sessions
+     - partly built: direct runs are now the held-out points and the two range-end points only; the rest
+       stands in ``signoff/pending``
+   * - DR-23
+     - the select pin of mux2_1 drives no node of the data path
+     - medium
+     - the hold pass holds every node that the pin's own devices drive, and u follows the nearest that
+       switches
+     - not built yet: stands with sky130_fd_sc_hd__mux2_1 in ``signoff/pending``
+   * - DR-24
+     - the ramp charge averaged over the grid lay at 24.3 percent median error against the kit at tt
+       and 25.9 percent at ss
+     - high
+     - C_edge is the charge while the input is between the header's slew thresholds, over that part of
+       the swing, and the ramp charge and C_full are reported beside it
+     - the linear-capacitor and Miller hand calculations in ``tests/test_measure.py``; the kit median row
+       of ``zapincap build``; the ss median stands with the ss corner in ``signoff/pending``
+   * - DR-25
+     - the kit's plain netlists carry none of the layout's wiring and came out 19 percent low at the
+       median, so the kit library failed the arcs check against the extracted layout
+     - high
+     - the kit cells are characterised from a C-only extraction of the kit's layout as well, and the kit
+       library and its sign-off move to it as a whole
+     - not built yet: stands in ``signoff/pending``; the kit library is still built from the plain
+       netlists

@@ -21,15 +21,14 @@ def grid(seed):
 
 
 def result(cell, pin, edge, output_edge, capacitance, state=None):
-    point = {"predicted": capacitance * 1.01, "measured": capacitance, "error_pct": 1.0, "passed": True,
-             "slew": 0.1, "load": 0.01, "dvn": 0.0, "dvp": 0.0}
+    point = {"source": "direct", "slew": 0.1, "load": 0.01, "dvn": 0.0, "dvp": 0.0,
+             "predicted": capacitance * 1.01, "measured": capacitance, "error_pct": 1.0, "passed": True,
+             "usage": 0.2}
     return {"arc": {"cell": cell, "pin": pin, "edge": edge, "state": state or {}, "corner": "tt"},
             "output_edge": output_edge, "delay": grid(1), "transition": grid(2),
-            "figures": {"capacitance": capacitance, "range": [0.9 * capacitance, 1.1 * capacitance]},
-            "heldout": {"physics": {"worst_pct": 1.0, "median_pct": 1.0, "passed": True, "count": 1,
-                                    "points": [point]}},
-            "playback": {name: {"written": capacitance, "direct": capacitance, "error_pct": 0.0, "passed": True}
-                         for name in ("capacitance", "range_low", "range_high")}}
+            "figures": {"capacitance": capacitance, "range": [0.9 * capacitance, 1.1 * capacitance],
+                        "range_points": [[1.0, 0.001], [0.01, 0.1]]},
+            "measured_index_mean": capacitance, "unseen_points": [point], "unseen_worst": point}
 
 
 # kit median gate
@@ -55,13 +54,13 @@ def test_kit_median_gate_at_the_bound(spec, shipped, tmp_path, monkeypatch, marg
 
 # judging against the pending list
 
-def row(cell, corner, passed, gate="heldout"):
+def row(cell, corner, passed, gate="unseen"):
     return {"gate": gate, "item": f"{cell}/{corner}/A/rise", "passed": passed, "worst_pct": 1.0,
             "cell": cell, "corner": corner, "value": ""}
 
 
 def pending_spec(spec, *cells, corner="tt"):
-    rows = [(f"own_cells:liberty:{cell}/{corner}/present", "misses its held-out bound") for cell in cells]
+    rows = [(f"own_cells:liberty:{cell}/{corner}/present", "misses its unseen-point bound") for cell in cells]
     rows.append(("zapincap:cell:zc_inv_1 not built yet", "a project row names no liberty presence"))
     return dataclasses.replace(spec, pending=rows)
 
@@ -106,6 +105,23 @@ def test_corner_miss_without_cell_is_returned(spec):
     assert stale == []
 
 
+def test_left_out_cell_is_stale_on_passing_unseen_rows_alone(spec):
+    rows = [row("zc_inv_lvtn_1", "tt", True), row("zc_inv_lvtn_1", "tt", True),
+            row("zc_inv_lvtn_1", "tt", False, gate="playback")]
+    unlisted, stale = gates.judge(pending_spec(spec, "zc_inv_lvtn_1"), rows)
+    assert unlisted == []
+    assert stale == [("zc_inv_lvtn_1", "tt")]
+
+
+def test_left_out_cell_with_a_failing_unseen_row_is_not_stale(spec):
+    for ordered in ([True, False], [False, True]):
+        rows = [row("zc_inv_lvtn_1", "tt", passed) for passed in ordered]
+        rows.append(row("zc_inv_lvtn_1", "tt", True, gate="playback"))
+        unlisted, stale = gates.judge(pending_spec(spec, "zc_inv_lvtn_1"), rows)
+        assert unlisted == []
+        assert stale == []
+
+
 # arc and miller reports
 
 def miller_rows(edges, holds):
@@ -113,7 +129,8 @@ def miller_rows(edges, holds):
     rows = []
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            record = {"slew": slew, "load": load, "c_edge": edges[i][j], "c_edge_hold": holds[i][j]}
+            record = {"slew": slew, "load": load, "c_edge": edges[i][j], "c_edge_hold": holds[i][j],
+                      "v_out_max": 1.8 + 0.01 * i, "v_out_min": -0.01 * j}
             rows.append(dict(record, share=miller_share(record)))
     return rows
 
@@ -123,21 +140,30 @@ HOLDS = [[1.90, 1.88, 1.86], [1.85, 1.83, 1.84], [1.81, 1.80, 1.79]]
 HOLDS_NEGATIVE = [[1.93, 1.90, 1.92], [1.95, 2.03, 1.97], [2.05, 2.08, 2.10]]
 
 
+def summary(worst_pct):
+    return {"worst_pct": worst_pct, "median_pct": worst_pct / 2, "passed": worst_pct <= 5.0, "count": 12}
+
+
 def report_result(cell, pin, edge, state, rows, figures):
     return {"arc": {"cell": cell, "pin": pin, "edge": edge, "state": state, "corner": "tt"},
             "simulated_points": figures[0], "train_points": figures[1], "leave_one_out_worst_pct": figures[2],
-            "heldout": {"physics": {"worst_pct": figures[3]}, "peer": {"worst_pct": figures[4]}},
-            "dense_grid": {"worst_pct": figures[5]}, "dense_form": {"worst_pct": figures[6]},
-            "figures": {"capacitance": figures[7], "range": [figures[8], figures[9]]}, "c_full": figures[10],
-            "grid": {"misses": [{}] * figures[11]}, "miller": rows}
+            "unseen": {"physics": {"heldout": summary(figures[3]), "grid": summary(figures[4])},
+                       "peer": {"heldout": summary(figures[5]), "grid": summary(figures[6])}},
+            "form_on_grid": dict(summary(figures[7]), parameters={}),
+            "figures": {"capacitance": figures[8], "range": [figures[9], figures[10]]},
+            "c_ramp": figures[11], "c_full": figures[12],
+            "grid": {"misses": [{}] * figures[13]}, "miller": rows}
 
 
 def reports():
+    # the peer column takes the larger of its held-out and grid figures, held-out in one arc, grid in the other
     first = report_result("zc_inv_1", "A", "rise", {}, miller_rows(EDGES, HOLDS),
-                          (262, 10, 1.68, 1.27, 5.17, 1.37, 1.10, 2.0039, 1.8313, 2.1423, 2.1403, 0))
+                          (262, 10, 1.68, 1.27, 1.37, 5.17, 4.02, 1.10, 2.0039, 1.8313, 2.1423, 1.9821, 2.1403,
+                           0))
     second = report_result("zc_case_a21oi", "B", "fall", {"A1": 0, "A2": 1},
                            miller_rows(EDGES, HOLDS_NEGATIVE),
-                           (176, 12, 1.66, 0.56, 3.03, 2.48, 1.14, 1.9615, 1.8128, 2.1413, 2.1404, 2))
+                           (176, 12, 1.66, 0.56, 2.48, 3.03, 3.88, 1.14, 1.9615, 1.8128, 2.1413, 1.9377, 2.1404,
+                            2))
     return [first, second]
 
 
@@ -148,12 +174,23 @@ def fields(line):
 def test_arcs_table_columns():
     lines = report.arcs_table(reports()).splitlines()
     assert len(lines) == 3
+    assert lines[0].split() == ["arc", "corner", "points", "train", "loo", "%", "held", "%", "grid", "%", "peer",
+                                "%", "form", "%", "missed", "C", "fF", "range", "fF", "C_ramp", "C_full"]
     assert lines[1].startswith("zc_inv_1 A rise ")
     assert lines[2].startswith("zc_case_a21oi B fall A10A21 ")
-    assert fields(lines[1]) == ["tt", "262", "10", "1.68", "1.27", "5.17", "1.37", "1.10", "0",
-                                "2.0039", "1.8313", "2.1423", "2.1403"]
-    assert fields(lines[2]) == ["tt", "176", "12", "1.66", "0.56", "3.03", "2.48", "1.14", "2",
-                                "1.9615", "1.8128", "2.1413", "2.1404"]
+    assert fields(lines[1]) == ["tt", "262", "10", "1.68", "1.27", "1.37", "5.17", "1.10", "0",
+                                "2.0039", "1.8313", "2.1423", "1.9821", "2.1403"]
+    assert fields(lines[2]) == ["tt", "176", "12", "1.66", "0.56", "2.48", "3.88", "1.14", "2",
+                                "1.9615", "1.8128", "2.1413", "1.9377", "2.1404"]
+
+
+def test_arcs_table_peer_column_both_orders():
+    results = reports()
+    forward = report.arcs_table(results).splitlines()
+    for result in results:
+        peer = result["unseen"]["peer"]
+        peer["heldout"], peer["grid"] = peer["grid"], peer["heldout"]
+    assert report.arcs_table(results).splitlines() == forward
 
 
 def test_miller_part_and_share_at_the_middle_point():

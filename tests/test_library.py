@@ -46,23 +46,16 @@ def table(seed):
                        for i in range(len(SLEWS))]}
 
 
-def heldout(points, passed=True):
-    return {"worst_pct": max(abs(p["error_pct"]) for p in points), "median_pct": 0.5, "passed": passed,
-            "count": len(points), "points": points}
+def unseen_point(error_pct, slew, measured=2.0, source="direct"):
+    predicted = measured * (1 + error_pct / 100)
+    usage = abs(predicted - measured) / max(0.05 * measured, 0.05)
+    return {"source": source, "slew": slew, "load": 0.004, "dvn": 0.05, "dvp": -0.03, "predicted": predicted,
+            "measured": measured, "error_pct": error_pct, "passed": usage <= 1, "usage": usage}
 
 
-def heldout_point(error_pct, slew, measured=2.0):
-    return {"predicted": measured * (1 + error_pct / 100), "measured": measured, "error_pct": error_pct,
-            "passed": abs(error_pct) <= 5.0, "slew": slew, "load": 0.004, "dvn": 0.05, "dvp": -0.03}
-
-
-def playback(capacitance, low, high, failing=()):
-    entries = {}
-    for name, value in (("capacitance", capacitance), ("range_low", low), ("range_high", high)):
-        direct = value * (1.08 if name in failing else 1.001)
-        entries[name] = {"written": value, "direct": direct, "error_pct": 100 * (value - direct) / direct,
-                         "passed": name not in failing}
-    return entries
+def direct_run(slew, load, c_edge):
+    return {"slew": slew, "load": load, "dvn": 0.0, "dvp": 0.0, "c_edge": c_edge,
+            "c_ramp": round(0.96 * c_edge, 6), "c_full": round(1.04 * c_edge, 6)}
 
 
 def output_edge(cell, pin, edge, state):
@@ -70,15 +63,17 @@ def output_edge(cell, pin, edge, state):
     return edge if high else ("fall" if edge == "rise" else "rise")
 
 
-def result(cell, pin, edge, state=(), capacitance=2.0, low=1.8, high=2.2, seed=1, edge_out=None,
-           points=None, heldout_passed=True, failing=()):
+def result(cell, pin, edge, state=(), capacitance=2.0, low=1.8, high=2.2, seed=1, edge_out=None, points=None):
     state = dict(state)
     return {"arc": {"cell": cell.name, "pin": pin, "edge": edge, "state": state, "corner": "tt"},
             "output_edge": edge_out or output_edge(cell, pin, edge, state),
             "delay": table(seed), "transition": table(seed + 0.5),
-            "figures": {"capacitance": capacitance, "range": [low, high]},
-            "heldout": {"physics": heldout(points or [heldout_point(1.0, 0.1)], heldout_passed)},
-            "playback": playback(capacitance, low, high, failing)}
+            "figures": {"capacitance": capacitance, "range": [low, high],
+                        "range_points": [[SLEWS[-1], LOADS[0]], [SLEWS[0], LOADS[-1]]]},
+            "measured_index_mean": 1.001 * capacitance,
+            "range_direct": [direct_run(SLEWS[-1], LOADS[0], 1.001 * low),
+                             direct_run(SLEWS[0], LOADS[-1], 1.001 * high)],
+            "unseen_points": points or [unseen_point(1.0, 0.1)]}
 
 
 def all_results(cell, chosen=None):
@@ -326,38 +321,93 @@ def test_histogram_of_nothing_fails():
 def test_gate_rows_pass_and_miss_from_results(spec):
     cell = spec.cell("zc_inv_1")
     clean = result(cell, "A", "rise")
-    missed = result(cell, "A", "fall", points=[heldout_point(6.1, 0.2, 2.1), heldout_point(-1.0, 0.4)],
-                    heldout_passed=False, failing=("range_high",))
+    missed = result(cell, "A", "fall", points=[unseen_point(6.1, 0.2, 2.1), unseen_point(-1.0, 0.4)])
     rows = library.gate_rows(spec, [clean, missed])
     verdicts = {(row["gate"], row["item"]): row["passed"] for row in rows}
-    assert verdicts == {
-        ("heldout", "zc_inv_1/tt/A/rise"): True,
-        ("playback", "zc_inv_1/tt/A/rise/capacitance"): True,
-        ("playback", "zc_inv_1/tt/A/rise/range_low"): True,
-        ("playback", "zc_inv_1/tt/A/rise/range_high"): True,
-        ("heldout", "zc_inv_1/tt/A/fall"): False,
-        ("playback", "zc_inv_1/tt/A/fall/capacitance"): True,
-        ("playback", "zc_inv_1/tt/A/fall/range_low"): True,
-        ("playback", "zc_inv_1/tt/A/fall/range_high"): False,
-    }
-    heldout_row = next(row for row in rows if row["item"] == "zc_inv_1/tt/A/fall")
-    assert heldout_row["worst_pct"] == pytest.approx(6.1)
-    assert (heldout_row["cell"], heldout_row["corner"]) == ("zc_inv_1", "tt")
-    assert heldout_row["value"].startswith("fit 2.2281 fF against direct 2.1000 fF at 0.2 ns")
+    assert verdicts == {("unseen", "zc_inv_1/tt/A/rise"): True, ("unseen", "zc_inv_1/tt/A/fall"): False}
+    assert len(rows) == 2
+    unseen_row = next(row for row in rows if row["item"] == "zc_inv_1/tt/A/fall")
+    assert unseen_row["worst_pct"] == pytest.approx(6.1)
+    assert (unseen_row["cell"], unseen_row["corner"]) == ("zc_inv_1", "tt")
+    assert unseen_row["value"] == ("fit 2.2281 fF against direct 2.1000 fF at 0.2 ns, 4 fF, dVn +0.050 V, "
+                                   "dVp -0.030 V, 2 points")
 
 
 @pytest.mark.parametrize("larger", [-6.1, 6.1])
-def test_worst_heldout_point_is_largest_magnitude_both_orders(spec, larger):
+def test_worst_unseen_point_is_largest_magnitude_both_orders(spec, larger):
     cell = spec.cell("zc_inv_1")
     smaller = -5.2 if larger > 0 else 5.2
-    points = [heldout_point(smaller, 0.3), heldout_point(larger, 0.7)]
+    points = [unseen_point(smaller, 0.3), unseen_point(larger, 0.7)]
     for ordered in (points, points[::-1]):
         row = library.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
         predicted = 2.0 * (1 + larger / 100)
         assert row["value"].startswith(f"fit {predicted:.4f} fF against direct 2.0000 fF at 0.7 ns")
+        assert row["worst_pct"] == pytest.approx(6.1)
+
+
+class FixedFit:
+    """Answers a set value for each slew, as a frozen fit would for its point."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def predict(self, slew, load, dvn, dvp):
+        return self.values[slew]
+
+
+def record(slew, c_edge):
+    return {"slew": slew, "load": 0.004, "dvn": 0.02, "dvp": -0.01, "c_edge": c_edge}
+
+
+def limits_of(spec):
+    limits = {key: spec.bounds["capacitance"][key] for key in ("heldout_pct", "heldout_ff")}
+    assert limits == {"heldout_pct": 5.0, "heldout_ff": 0.05}
+    return limits
+
+
+@pytest.mark.parametrize("heavier", ["direct", "grid"])
+def test_worst_unseen_point_by_usage_both_orders(spec, heavier):
+    # +10 % of 0.4 fF is 0.04 fF, 0.8 of its 0.05 fF floor; +4.5 % of 2.0 fF is 0.09 fF, 0.9 of 0.1 fF
+    cell = spec.cell("zc_inv_1")
+    lighter = "grid" if heavier == "direct" else "direct"
+    light = build.unseen_points(FixedFit({0.3: 0.44}), [record(0.3, 0.4)], lighter, limits_of(spec))["points"]
+    heavy = build.unseen_points(FixedFit({0.7: 2.09}), [record(0.7, 2.0)], heavier, limits_of(spec))["points"]
+    points = light + heavy
+    assert [point["usage"] for point in points] == pytest.approx([0.8, 0.9])
+    for ordered in (points, points[::-1]):
+        row = library.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
+        assert row["passed"] is True
+        assert row["worst_pct"] == pytest.approx(4.5)
+        assert row["value"].startswith(f"fit 2.0900 fF against {heavier} 2.0000 fF at 0.7 ns")
+
+
+@pytest.mark.parametrize("past", [True, False])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("measured, allowed", [(2.0, 0.1), (0.5, 0.05)])
+def test_unseen_point_at_the_bound(spec, measured, allowed, sign, past):
+    # 5 % of 2.0 fF is 0.1 fF; 5 % of 0.5 fF is 0.025 fF, under the 0.05 fF floor
+    offset = allowed + (1e-6 if past else -1e-6)
+    fit = FixedFit({0.1: measured + sign * offset, 0.4: 2.01})
+    points = build.unseen_points(fit, [record(0.1, measured), record(0.4, 2.0)], "grid", limits_of(spec))["points"]
+    cell = spec.cell("zc_inv_1")
+    for ordered in (points, points[::-1]):
+        row = library.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
+        assert row["passed"] is (not past)
+        assert row["worst_pct"] == pytest.approx(100 * offset / measured)
+        assert row["value"].startswith(f"fit {measured + sign * offset:.4f} fF against grid {measured:.4f} fF")
+
+
+def test_result_without_unseen_points_fails(spec):
+    cell = spec.cell("zc_inv_1")
+    empty = result(cell, "A", "rise")
+    empty["unseen_points"] = []
+    absent = result(cell, "A", "fall")
+    del absent["unseen_points"]
+    for broken in (empty, absent):
+        with pytest.raises(BuildError, match="has no unseen points"):
+            library.gate_rows(spec, [result(cell, "A", "rise"), broken])
 
 
 def test_gate_row_names_the_side_state(spec):
     rows = library.gate_rows(spec, [result(A21OI, "B", "rise", B_STATES[1])])
-    assert rows[0]["item"] == "zc_case_a21oi/tt/B/rise/!A1&A2"
-    assert rows[1]["item"] == "zc_case_a21oi/tt/B/rise/!A1&A2/capacitance"
+    assert [row["item"] for row in rows] == ["zc_case_a21oi/tt/B/rise/!A1&A2"]

@@ -1,6 +1,5 @@
 import itertools
 import json
-import math
 import os
 import statistics
 from concurrent.futures import ProcessPoolExecutor
@@ -149,8 +148,9 @@ def range_ends(values):
 # sessions
 
 class ArcRunner:
-    def __init__(self, spec, arc, load_index, slew_index, device_table):
+    def __init__(self, spec, arc, load_index, slew_index, device_table, thresholds):
         self.spec = spec
+        self.thresholds = dict(thresholds)
         self.arc = arc
         self.cell = spec.cell(arc.cell)
         self.corner = spec.corner(arc.corner)
@@ -176,7 +176,7 @@ class ArcRunner:
 
     def plan(self, points):
         return deckmod.SessionPlan(self.cell, self.arc.pin, self.arc.edge, self.arc.side, self.corner,
-                                   self.netlist, self.models, points)
+                                   self.netlist, self.models, points, self.thresholds)
 
     def session(self, name, points):
         result = measure.run_plan(self.plan(points), self.folder / name, allowed=devmod.KIT_WARNINGS)
@@ -235,77 +235,66 @@ class ArcRunner:
         transition_table = grid_table(grid["records"], grid["slews"], grid["loads"], "transition")
         timing = surrogate.table_timing(delay_table, transition_table)
 
+        # the form on the whole grid, with each point's measured timing; where it leaves more than
+        # half the bound, the channel-share term joins the form that the training points fit
+        proofs = [form_proof(grid["records"], (), limits)]
+        terms = ()
+        if proofs[0]["worst_pct"] > limits["heldout_pct"] / 2:
+            proofs.append(form_proof(grid["records"], ("channel_share",), limits))
+            if proofs[1]["worst_pct"] < proofs[0]["worst_pct"]:
+                terms = ("channel_share",)
+
         box = surrogate.Box.from_index(self.slews, self.loads)
-        design = surrogate.design(sampling["train_points"], seeds["train"], box)
+        design = surrogate.training_design(sampling["train_points"], seeds["train"], box, timing)
         train = self.session("train", [self.point(**p) for p in design])["points"]
         candidates = surrogate.design(surrogate.CANDIDATE_COUNT, seeds["candidates"], box)
         refinement = 0
         while True:
             candidate = surrogate.refine_step(train, timing, candidates, limits,
-                                              max_points=sampling["max_train_points"])
+                                              max_points=sampling["max_train_points"], terms=terms)
             if candidate is None:
                 break
             refinement += 1
             train += self.session(f"refine_{refinement}", [self.point(**candidate)])["points"]
-        physics = surrogate.PhysicsFit.fit(train, timing)
+        physics = surrogate.PhysicsFit.fit(train, timing, terms=terms)
         peer = surrogate.PeerFit.fit(train)
-        loo = surrogate.leave_one_out(train, timing, limits)
+        loo = surrogate.leave_one_out(train, timing, limits, terms=terms)
 
-        # the frozen model meets the held-out design and the index grid once
-        heldout_design = surrogate.design(sampling["heldout_points"], seeds["heldout"], box)
+        # the frozen fit fills the index grid at nominal thresholds, and that grid is written
         index_points = [(s, l) for s in self.slews for l in self.loads]
+        filled = [float(physics.predict(s, l, 0.0, 0.0)) for s, l in index_points]
+        low_index, high_index = range_ends(filled)
+        figures = {
+            "capacitance": statistics.fmean(filled),
+            "range": [filled[low_index], filled[high_index]],
+            "range_points": [list(index_points[low_index]), list(index_points[high_index])],
+            "filled": {"index_1": list(self.slews), "index_2": list(self.loads),
+                       "values": [filled[row * len(self.loads):(row + 1) * len(self.loads)]
+                                  for row in range(len(self.slews))]},
+        }
+
+        # direct runs at the held-out design and at the two grid points that set the range ends
+        heldout_design = surrogate.design(sampling["heldout_points"], seeds["heldout"], box)
         direct_points = [self.point(**p) for p in heldout_design]
-        direct_points += [self.point(s, l) for s, l in index_points]
+        direct_points += [self.point(*index_points[low_index]), self.point(*index_points[high_index])]
         measured = self.direct("direct", direct_points)
         heldout = measured[:len(heldout_design)]
-        index_direct = measured[len(heldout_design):]
+        range_direct = measured[len(heldout_design):]
 
-        # learning curves refit a separate 20-point design and never change the frozen model
-        learning_design = surrogate.design(sampling["max_train_points"], seeds["learning"], box)
+        # learning curves refit a separate design and never change the frozen model
+        learning_design = surrogate.training_design(sampling["max_train_points"], seeds["learning"], box, timing)
         learning = self.session("learning", [self.point(**p) for p in learning_design])["points"]
-        curve = surrogate.learning_curve(learning, heldout, timing, limits)
+        curve = surrogate.learning_curve(learning, heldout, timing, limits, terms=terms)
 
-        errors = {}
+        unseen = {}
         for name, model in (("physics", physics), ("peer", peer)):
-            predicted = [float(model.predict(p["slew"], p["load"], p["dvn"], p["dvp"])) for p in heldout]
-            point_errors = [surrogate.point_error(value, p["c_edge"], limits["heldout_pct"], limits["heldout_ff"])
-                            for value, p in zip(predicted, heldout)]
-            errors[name] = dict(surrogate.summary(point_errors),
-                                points=[{"predicted": v, "measured": p["c_edge"], "error_pct": e.percent,
-                                         "passed": e.passed, **{k: p[k] for k in ("slew", "load", "dvn", "dvp")}}
-                                        for v, p, e in zip(predicted, heldout, point_errors)])
+            unseen[name] = {"heldout": unseen_points(model, heldout, "direct", limits),
+                            "grid": unseen_points(model, grid["records"], "grid", limits)}
+        unseen_rows = unseen["physics"]["heldout"]["points"] + unseen["physics"]["grid"]["points"]
+        worst = max(unseen_rows, key=lambda row: row["usage"])
 
-        # the ten-point fit on every grid point it never saw, and the form fitted to the whole grid
-        dense = [surrogate.point_error(float(physics.predict(r["slew"], r["load"], 0.0, 0.0)), r["c_edge"],
-                                       limits["heldout_pct"], limits["heldout_ff"]) for r in grid["records"]]
-        dense_fit = surrogate.PhysicsFit.fit(grid["records"], None)
-        dense_form = [surrogate.point_error(dense_fit.predict_measured(r), r["c_edge"],
-                                            limits["heldout_pct"], limits["heldout_ff"]) for r in grid["records"]]
-
-        # liberty figures from the measured grid at nominal thresholds
         lookup = {(round(r["slew"], 12), round(r["load"], 15)): r for r in grid["records"]}
-        measured_index = [lookup[(round(s, 12), round(l, 15))]["c_edge"] for s, l in index_points]
-        low_index, high_index = range_ends(measured_index)
-        figures = {
-            "capacitance": statistics.fmean(measured_index),
-            "range": [measured_index[low_index], measured_index[high_index]],
-            "range_points": [list(index_points[low_index]), list(index_points[high_index])],
-        }
-        playback = {
-            "capacitance": {"written": figures["capacitance"],
-                            "direct": statistics.fmean(p["c_edge"] for p in index_direct)},
-            "range_low": {"written": measured_index[low_index], "direct": index_direct[low_index]["c_edge"],
-                          "slew": index_points[low_index][0], "load": index_points[low_index][1]},
-            "range_high": {"written": measured_index[high_index], "direct": index_direct[high_index]["c_edge"],
-                           "slew": index_points[high_index][0], "load": index_points[high_index][1]},
-        }
-        for entry in playback.values():
-            error = surrogate.point_error(entry["written"], entry["direct"],
-                                          limits["heldout_pct"], limits["heldout_ff"])
-            entry.update(error_pct=error.percent, passed=error.passed)
-
-        index_records = [r for r in grid["records"]
-                         if any(math.isclose(r["slew"], s) and math.isclose(r["load"], l) for s, l in index_points)]
+        index_records = [lookup[(round(s, 12), round(l, 15))] for s, l in index_points]
         result = {
             "arc": {"cell": self.arc.cell, "pin": self.arc.pin, "edge": self.arc.edge,
                     "state": dict(self.arc.state), "corner": self.arc.corner},
@@ -318,15 +307,21 @@ class ArcRunner:
             "train_points": len(train),
             "refinements": refinement,
             "leave_one_out_worst_pct": max(abs(e.percent) for e in loo),
-            "heldout": errors,
-            "dense_grid": surrogate.summary(dense),
-            "dense_form": surrogate.summary(dense_form),
+            "unseen": {name: {part: {key: value for key, value in entry.items() if key != "points"}
+                              for part, entry in parts.items()} for name, parts in unseen.items()},
+            "unseen_worst": worst,
+            "unseen_points": unseen_rows,
+            "form_on_grid": next(proof for proof in proofs if tuple(proof["terms"]) == terms),
+            "form_proofs": proofs,
+            "terms": list(terms),
             "figures": figures,
-            "playback": playback,
+            "measured_index_mean": statistics.fmean(r["c_edge"] for r in index_records),
+            "range_direct": range_direct,
+            "c_ramp": statistics.fmean(r["c_ramp"] for r in index_records),
             "c_full": statistics.fmean(r["c_full"] for r in index_records),
-            "c_full_direct": statistics.fmean(p["c_full"] for p in index_direct),
             "miller": [{"slew": r["slew"], "load": r["load"], "c_edge": r["c_edge"],
-                        "c_edge_hold": r["c_edge_hold"], "share": measure.miller_share(r)}
+                        "c_edge_hold": r["c_edge_hold"], "share": measure.miller_share(r),
+                        "v_out_max": r["v_out_max"], "v_out_min": r["v_out_min"]}
                        for r in index_records],
             "learning_curve": curve,
             "physics": physics.to_dict(),
@@ -338,9 +333,38 @@ class ArcRunner:
         return result
 
 
+def form_proof(records, terms, limits):
+    """The form fitted to every grid point with each point's measured timing, and its errors there."""
+    fit = surrogate.PhysicsFit.fit(records, None, terms=terms, hold=False)
+    errors = [surrogate.point_error(fit.predict_measured(r), r["c_edge"], limits["heldout_pct"], limits["heldout_ff"])
+              for r in records]
+    worst = max(range(len(records)), key=lambda i: abs(errors[i].percent))
+    return dict(surrogate.summary(errors), terms=list(terms), parameters=fit.parameters,
+                worst_point={"slew": records[worst]["slew"], "load": records[worst]["load"],
+                             "error_pct": errors[worst].percent})
+
+
+def unseen_points(model, records, source, limits):
+    """Errors of a frozen fit at points it never saw, each with the share of its allowance used."""
+    rows = []
+    for record in records:
+        predicted = float(model.predict(record["slew"], record["load"], record["dvn"], record["dvp"]))
+        error = surrogate.point_error(predicted, record["c_edge"], limits["heldout_pct"], limits["heldout_ff"])
+        allowed = surrogate.allowance(record["c_edge"], limits["heldout_pct"], limits["heldout_ff"])
+        rows.append({"source": source, "slew": record["slew"], "load": record["load"], "dvn": record["dvn"],
+                     "dvp": record["dvp"], "predicted": predicted, "measured": record["c_edge"],
+                     "error_pct": error.percent, "passed": error.passed,
+                     "usage": abs(predicted - record["c_edge"]) / allowed})
+    if not rows:
+        raise BuildError(f"no {source} points to hold the fit to")
+    magnitudes = [abs(row["error_pct"]) for row in rows]
+    return {"worst_pct": max(magnitudes), "median_pct": statistics.median(magnitudes),
+            "passed": all(row["passed"] for row in rows), "count": len(rows), "points": rows}
+
+
 def _run_arc(job):
-    spec, arc, loads, slews, device_table = job
-    return ArcRunner(spec, arc, loads, slews, device_table).run()
+    spec, arc, loads, slews, device_table, thresholds = job
+    return ArcRunner(spec, arc, loads, slews, device_table, thresholds).run()
 
 
 def device_table(spec, corner):
@@ -364,11 +388,12 @@ def characterise(spec, cell_names, corner_names, jobs=None, progress=print):
         header, load_indices = indices(spec, corner, cell_names)
         devices = device_table(spec, corner)
         arcs = arcs_of(spec, cell_names, [corner])
-        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices) for arc in arcs]
+        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices, header["thresholds"])
+                for arc in arcs]
         with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
             for arc, result in zip(arcs, pool.map(_run_arc, work)):
                 progress(f"{corner} {arc.label}: {result['simulated_points']} points in "
-                         f"{result['sessions']} sessions, held-out worst "
-                         f"{result['heldout']['physics']['worst_pct']:.2f} %")
+                         f"{result['sessions']} sessions, unseen worst "
+                         f"{result['unseen_worst']['error_pct']:+.2f} % ({result['unseen_worst']['source']})")
                 results.append(result)
     return results

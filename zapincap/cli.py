@@ -51,10 +51,19 @@ def command_write(args):
 
 def command_validate(args):
     spec = specmod.load(args.library)
-    _, corners = selection(spec, args)
+    cells, corners = selection(spec, args)
     rows = gates.read_rows()
+    leave_out = build.left_out(spec)
     for corner in corners:
-        own_path, _ = libmod.library_path(spec, corner, "own")
+        results = [r for r in libmod.read_results(corner) if r["arc"]["cell"] in cells]
+        if not results:
+            raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
+        for name in cells:
+            if not any(r["arc"]["cell"] == name for r in results):
+                rows.append({"gate": "playback", "item": f"{name}/{corner}", "passed": False,
+                             "worst_pct": float("nan"), "cell": name, "corner": corner,
+                             "value": f"no arc results of {name} under build/arcs/{corner}"})
+        rows += libmod.playback_rows(spec, corner, results, leave_out)
         try:
             chain_rows = chain.run(corner=corner)
             for row in chain_rows:

@@ -20,7 +20,8 @@ SETTLE_POINTS = 14
 _placeholder = re.compile(r"\{\{\s*([a-z_]+)\s*\}\}")
 
 APPLIED_NAMES = ("nparam", "pparam", "ramp", "load")
-SESSION_NAMES = APPLIED_NAMES + ("q_edge", "q_full", "delay", "transition", "v_out_end", "q_edge_hold", "q_full_hold")
+SESSION_NAMES = APPLIED_NAMES + ("q_edge", "q_ramp", "q_full", "delay", "transition", "v_out_end", "v_out_max",
+                                 "v_out_min", "q_edge_hold", "q_ramp_hold", "q_full_hold")
 
 
 class DeckError(ValueError):
@@ -57,13 +58,13 @@ def vector(values):
     return " ".join(f"({number(value)})" for value in values)
 
 
-def check_applied(raw, point):
+def check_applied(raw, point, span):
     """The values ngspice reports having applied must be the ones asked for.
 
     echo prints six significant digits, which sets the tolerance.
     """
     wanted = {"nparam": point.nparam, "pparam": point.pparam,
-              "ramp": point.slew / 0.6 * 1e-9, "load": point.load * 1e-12}
+              "ramp": point.slew / span * 1e-9, "load": point.load * 1e-12}
     for name, value in wanted.items():
         if abs(raw[name] - value) > 1e-5 * abs(value) + (1e-6 if name.endswith("param") else 0):
             raise DeckError(f"ngspice applied {name} {raw[name]:.9g}, not {value:.9g}")
@@ -98,23 +99,71 @@ class SessionPlan:
     netlist: Path
     models: Path
     points: list = field(default_factory=list)
+    thresholds: dict = None
 
     @property
     def label(self):
         side = "".join(f"{name}{level}" for name, level in sorted(self.state.items())) or "none"
         return f"{self.cell.name}.{self.pin}.{self.edge}.{side}.{self.corner.name}"
 
+    @property
+    def window(self):
+        return slew_window(self.thresholds, self.edge)
+
+
+def _fraction(thresholds, name):
+    if not thresholds or name not in thresholds:
+        raise DeckError(f"the plan has no {name} from the kit header")
+    value = float(thresholds[name]) / 100
+    if not 0 <= value <= 1:
+        raise DeckError(f"{name} {100 * value} is outside 0 to 100 percent")
+    return value
+
+
+def slew_window(thresholds, edge):
+    """Span of the slew thresholds and the ramp fractions at which the input crosses them.
+
+    A straight ramp lasts slew / span. A falling input passes the upper threshold first.
+    """
+    lower = _fraction(thresholds, f"slew_lower_threshold_pct_{edge}")
+    upper = _fraction(thresholds, f"slew_upper_threshold_pct_{edge}")
+    if not lower < upper:
+        raise DeckError(f"slew thresholds of the {edge} edge need lower below upper, got {lower}, {upper}")
+    span = upper - lower
+    if edge == "rise":
+        return span, lower, upper
+    return span, 1 - upper, 1 - lower
+
+
+def output_levels(thresholds, rising_out, vdd):
+    """Delay level of the output and its two transition levels in the order the output crosses them."""
+    sense = "rise" if rising_out else "fall"
+    lower = _fraction(thresholds, f"slew_lower_threshold_pct_{sense}") * vdd
+    upper = _fraction(thresholds, f"slew_upper_threshold_pct_{sense}") * vdd
+    delay = _fraction(thresholds, f"output_threshold_pct_{sense}") * vdd
+    return delay, ((lower, upper) if rising_out else (upper, lower))
+
+
+def input_level(thresholds, edge, vdd):
+    return _fraction(thresholds, f"input_threshold_pct_{edge}") * vdd
+
 
 def settle_ns(load_pf):
     return SETTLE_BASE_NS + SETTLE_NS_PER_PF * load_pf
 
 
-def breakpoints(v_start, v_end):
+def ramp_fractions(window=()):
+    """Breakpoint fractions of the ramp: equal segments and the two slew threshold crossings."""
+    fractions = {round(index / RAMP_SEGMENTS, 12) for index in range(1, RAMP_SEGMENTS)}
+    fractions |= {round(value, 12) for value in window if 0 < value < 1}
+    return sorted(fractions)
+
+
+def breakpoints(v_start, v_end, window=()):
     """Control lines and the PWL list of a ramp cut into collinear segments."""
     lines = []
     pairs = [f"0 {number(v_start)}", f"$&t_start {number(v_start)}"]
-    for index in range(1, RAMP_SEGMENTS):
-        fraction = index / RAMP_SEGMENTS
+    for index, fraction in enumerate(ramp_fractions(window), 1):
         lines.append(f"  let ramp_{index} = t_start + {number(fraction)} * ramp")
         level = v_start + (v_end - v_start) * fraction
         pairs.append(f"$&ramp_{index} {number(level)}")
@@ -154,6 +203,7 @@ def swing_levels(plan):
 def plan_values(plan, folder, side_lines):
     """Template values that every deck of a plan takes alike."""
     v_start, v_end = swing_levels(plan)
+    span, begin, end = plan.window
     return {
         "cell": plan.cell.name,
         "pin": plan.pin,
@@ -177,6 +227,9 @@ def plan_values(plan, folder, side_lines):
         "indices": " ".join(str(index) for index in range(len(plan.points))),
         "nparam_name": parameter_name(plan.cell.nfet),
         "pparam_name": parameter_name(plan.cell.pfet),
+        "slew_span": number(span),
+        "window_begin": number(begin),
+        "window_end": number(end),
     }
 
 
@@ -196,8 +249,8 @@ def session_deck(plan, folder=None):
         side_lines.append(f"vside_{name.lower()} {node} 0 {number(vdd if level else 0.0)}")
 
     v_start, v_end = swing_levels(plan)
-    out_first, out_second = (0.2 * vdd, 0.8 * vdd) if rising_out else (0.8 * vdd, 0.2 * vdd)
-    ramp_lines, pwl = breakpoints(v_start, v_end)
+    out_delay, (out_first, out_second) = output_levels(plan.thresholds, rising_out, vdd)
+    ramp_lines, pwl = breakpoints(v_start, v_end, plan.window[1:])
     values = plan_values(plan, folder, side_lines)
     values.update({
         "connections": cellmod.connections(port_list, plan.cell, plan.pin, side_nodes),
@@ -210,7 +263,8 @@ def session_deck(plan, folder=None):
         "ramp_segments": RAMP_SEGMENTS,
         "breakpoints": ramp_lines,
         "pwl": pwl,
-        "v_half": number(0.5 * vdd),
+        "v_in_delay": number(input_level(plan.thresholds, plan.edge, vdd)),
+        "v_out_delay": number(out_delay),
         "in_sense": plan.edge,
         "out_sense": "rise" if rising_out else "fall",
         "v_out_first": number(out_first),

@@ -10,7 +10,7 @@ LEAD_NS = 0.2
 MAX_STEP_NS = 0.008
 TAIL_BASE_NS = 4.0
 TAIL_NS_PER_PF = 70.0
-NAMES = APPLIED_NAMES + ("q_edge", "q_full")
+NAMES = APPLIED_NAMES + ("q_edge", "q_ramp", "q_full")
 
 
 def tail_ns(load_pf):
@@ -65,14 +65,16 @@ def direct_deck(plan, tail_override=None, folder=None):
 
 
 def run_direct(plan, folder, allowed=()):
-    """C_edge and C_full in fF of each point of plan from the direct template."""
+    """C_edge, C_ramp and C_full in fF of each point of plan from the direct template."""
     session = ngspice.run_session(folder, direct_deck(plan, folder=folder), NAMES, allowed)
     if len(session.points) != len(plan.points):
         raise ngspice.SessionError(f"{folder}: {len(session.points)} points for {len(plan.points)} run")
     swing = plan.corner.vdd if plan.edge == "rise" else -plan.corner.vdd
+    span = plan.window[0]
     results = []
     for raw, point in zip(session.points, plan.points):
-        check_applied(raw, point)
+        check_applied(raw, point, span)
         results.append({"slew": point.slew, "load": point.load, "dvn": point.dvn, "dvp": point.dvp,
-                        "c_edge": raw["q_edge"] / swing * 1e15, "c_full": raw["q_full"] / swing * 1e15})
+                        "c_edge": raw["q_edge"] / (span * swing) * 1e15, "c_ramp": raw["q_ramp"] / swing * 1e15,
+                        "c_full": raw["q_full"] / swing * 1e15})
     return results

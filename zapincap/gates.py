@@ -34,11 +34,15 @@ def write_kit_report(median, bound):
 
 
 def judge(spec, rows):
-    """Misses by cells not on the pending list, and pending rows whose cell no longer misses."""
+    """Misses by cells not on the pending list, and pending rows whose cell no longer misses.
+
+    A left-out cell is judged by its unseen-point rows, since nothing of it is written to play back.
+    """
     leave_out = left_out(spec)
     unlisted = [row for row in rows if not row["passed"] and (row["cell"], row["corner"]) not in leave_out]
-    missing_cells = {(row["cell"], row["corner"]) for row in rows if not row["passed"] and row["cell"]}
-    judged_cells = {(row["cell"], row["corner"]) for row in rows if row["cell"]}
+    model_rows = [row for row in rows if row["gate"] == "unseen" and row["cell"]]
+    missing_cells = {(row["cell"], row["corner"]) for row in model_rows if not row["passed"]}
+    judged_cells = {(row["cell"], row["corner"]) for row in model_rows}
     stale = sorted(pair for pair in leave_out if pair in judged_cells and pair not in missing_cells)
     return unlisted, stale
 

@@ -108,25 +108,100 @@ def write(spec, corner, results, leave_out):
     return written
 
 
+def arc_item(arc):
+    item = f"{arc['cell']}/{arc['corner']}/{arc['pin']}/{arc['edge']}"
+    if arc["state"]:
+        item += "/" + when_of(arc["state"])
+    return item
+
+
 def gate_rows(spec, results):
-    """One row per arc for the held-out and playback gates."""
+    """One unseen-point row per arc: the frozen fit's worst point among held-out and grid points."""
     rows = []
     for result in results:
         arc = result["arc"]
-        base = f"{arc['cell']}/{arc['corner']}/{arc['pin']}/{arc['edge']}"
-        if arc["state"]:
-            base += "/" + when_of(arc["state"])
-        heldout = result["heldout"]["physics"]
-        worst = max(heldout["points"], key=lambda p: abs(p["error_pct"]))
-        rows.append({"gate": "heldout", "item": base, "passed": heldout["passed"],
-                     "worst_pct": heldout["worst_pct"], "cell": arc["cell"], "corner": arc["corner"],
-                     "value": f"fit {worst['predicted']:.4f} fF against direct {worst['measured']:.4f} fF "
-                              f"at {worst['slew']:.4g} ns, {worst['load']:.4g} pF, dVn {worst['dvn']:+.3f} V, "
-                              f"dVp {worst['dvp']:+.3f} V"})
-        for name, entry in result["playback"].items():
-            rows.append({"gate": "playback", "item": f"{base}/{name}", "passed": entry["passed"],
-                         "worst_pct": abs(entry["error_pct"]), "cell": arc["cell"], "corner": arc["corner"],
-                         "value": f"written {entry['written']:.4f} fF against direct {entry['direct']:.4f} fF"})
+        points = result.get("unseen_points")
+        if not points:
+            raise BuildError(f"{arc_item(arc)} has no unseen points")
+        worst = max(points, key=lambda point: point["usage"])
+        rows.append({"gate": "unseen", "item": arc_item(arc), "passed": all(p["passed"] for p in points),
+                     "worst_pct": abs(worst["error_pct"]), "cell": arc["cell"], "corner": arc["corner"],
+                     "value": f"fit {worst['predicted']:.4f} fF against {worst['source']} {worst['measured']:.4f} fF "
+                              f"at {worst['slew']:.4g} ns, {worst['load'] * 1000:.4g} fF, dVn {worst['dvn']:+.3f} V, "
+                              f"dVp {worst['dvp']:+.3f} V, {len(points)} points"})
+    return rows
+
+
+def _playback_row(spec, item, cell, corner, written, reference, what):
+    bounds = spec.bounds["capacitance"]
+    error = 100 * (written - reference) / reference
+    allowed = max(bounds["heldout_pct"] / 100 * abs(reference), bounds["heldout_ff"])
+    return {"gate": "playback", "item": item, "passed": abs(written - reference) <= allowed,
+            "worst_pct": abs(error), "cell": cell, "corner": corner,
+            "value": f"written {written:.4f} fF against {what} {reference:.4f} fF"}
+
+
+def playback_rows(spec, corner, results, leave_out):
+    """Each written pin figure, read back from the .lib, against the measured grid and direct runs.
+
+    The scalars meet the mean measured C_edge of their edge over the index grid in the side state
+    that sets them, and the range ends meet the direct runs at the grid points that set them.
+    """
+    rows = []
+    for which in ("own", "kit"):
+        names = [name for name, cell in spec.cells.items()
+                 if cell.library == which and any(r["arc"]["cell"] == name for r in results)]
+        if not names:
+            continue
+        path, _ = library_path(spec, corner, which)
+        try:
+            written_library = liberty.read_library(path)
+            present = written_library.cell_names()
+        except liberty.LibertyError as error:
+            rows += [{"gate": "playback", "item": f"{name}/{corner}", "passed": False, "worst_pct": float("nan"),
+                      "cell": name, "corner": corner, "value": str(error)} for name in names]
+            continue
+        for name in names:
+            cell = spec.cell(name)
+            if (name, corner) in leave_out:
+                if name in present:
+                    rows.append({"gate": "playback", "item": f"{name}/{corner}", "passed": False,
+                                 "worst_pct": float("nan"), "cell": None, "corner": corner,
+                                 "value": f"signoff/pending leaves {name} out, yet {path} holds it"})
+                continue
+            if name not in present:
+                rows.append({"gate": "playback", "item": f"{name}/{corner}", "passed": False,
+                             "worst_pct": float("nan"), "cell": name, "corner": corner,
+                             "value": f"{path} has no cell {name}"})
+                continue
+            mine = [r for r in results if r["arc"]["cell"] == name]
+            for pin in cell.inputs:
+                try:
+                    written = written_library.pin_capacitance(name, pin)
+                except liberty.LibertyError as error:
+                    rows.append({"gate": "playback", "item": f"{name}/{corner}/{pin}", "passed": False,
+                                 "worst_pct": float("nan"), "cell": name, "corner": corner, "value": str(error)})
+                    continue
+                for edge in ("rise", "fall"):
+                    arcs = [r for r in mine if r["arc"]["pin"] == pin and r["arc"]["edge"] == edge]
+                    if not arcs:
+                        raise BuildError(f"{name} pin {pin} has no {edge} result at {corner}")
+                    item = f"{name}/{corner}/{pin}/{edge}"
+                    largest = max(arcs, key=lambda r: r["figures"]["capacitance"])
+                    lowest = min(arcs, key=lambda r: r["figures"]["range"][0])
+                    highest = max(arcs, key=lambda r: r["figures"]["range"][1])
+                    low_point, high_point = lowest["range_direct"][0], highest["range_direct"][1]
+                    rows.append(_playback_row(spec, f"{item}/capacitance", name, corner,
+                                              written[f"{edge}_capacitance"], largest["measured_index_mean"],
+                                              f"mean measured C_edge over the index grid of {arc_item(largest['arc'])}"))
+                    rows.append(_playback_row(spec, f"{item}/range_low", name, corner,
+                                              written[f"{edge}_capacitance_range"][0], low_point["c_edge"],
+                                              f"direct run at {low_point['slew']:.4g} ns, "
+                                              f"{low_point['load'] * 1000:.4g} fF"))
+                    rows.append(_playback_row(spec, f"{item}/range_high", name, corner,
+                                              written[f"{edge}_capacitance_range"][1], high_point["c_edge"],
+                                              f"direct run at {high_point['slew']:.4g} ns, "
+                                              f"{high_point['load'] * 1000:.4g} fF"))
     return rows
 
 

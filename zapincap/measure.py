@@ -16,8 +16,9 @@ def capacitance_ff(charge, swing):
     return charge / swing * 1e15
 
 
-def point_record(raw, point, swing, vdd, rising_out):
-    deckmod.check_applied(raw, point)
+def point_record(raw, point, swing, vdd, rising_out, span):
+    """One point in package units. swing is the signed input swing; the edge window spans span of it."""
+    deckmod.check_applied(raw, point, span)
     end_level = vdd if rising_out else 0.0
     if abs(raw["v_out_end"] - end_level) > deckmod.SETTLED_FRACTION * vdd:
         raise MeasureError(f"output ended at {raw['v_out_end']:.4f} V, not settled at {end_level} V "
@@ -29,12 +30,16 @@ def point_record(raw, point, swing, vdd, rising_out):
         "load": point.load,
         "dvn": point.dvn,
         "dvp": point.dvp,
-        "c_edge": capacitance_ff(raw["q_edge"], swing),
+        "c_edge": capacitance_ff(raw["q_edge"], span * swing),
+        "c_ramp": capacitance_ff(raw["q_ramp"], swing),
         "c_full": capacitance_ff(raw["q_full"], swing),
-        "c_edge_hold": capacitance_ff(raw["q_edge_hold"], swing),
+        "c_edge_hold": capacitance_ff(raw["q_edge_hold"], span * swing),
+        "c_ramp_hold": capacitance_ff(raw["q_ramp_hold"], swing),
         "c_full_hold": capacitance_ff(raw["q_full_hold"], swing),
         "delay": raw["delay"] * 1e9,
         "transition": raw["transition"] * 1e9,
+        "v_out_max": raw["v_out_max"],
+        "v_out_min": raw["v_out_min"],
     }
 
 
@@ -45,10 +50,11 @@ def run_plan(plan, folder, allowed=()):
         raise MeasureError(f"{plan.label}: {len(session.points)} points printed for {len(plan.points)} run")
     vdd = plan.corner.vdd
     swing = vdd if plan.edge == "rise" else -vdd
+    span = plan.window[0]
     records = []
     for raw, point in zip(session.points, plan.points):
         try:
-            records.append(point_record(raw, point, swing, vdd, rising_out))
+            records.append(point_record(raw, point, swing, vdd, rising_out, span))
         except (MeasureError, deckmod.DeckError) as error:
             raise MeasureError(f"{plan.label}: {error}") from None
     result = {

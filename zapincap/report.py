@@ -12,18 +12,20 @@ def arc_name(result):
 
 
 def arcs_table(results):
-    lines = [f"{'arc':34} {'corner':6} {'points':>6} {'train':>5} {'loo %':>6} {'phys %':>7} {'peer %':>7} "
-             f"{'dense %':>7} {'form %':>6} {'missed':>6} {'C fF':>7} {'range fF':>15} {'C_full':>7}"]
+    lines = [f"{'arc':34} {'corner':6} {'points':>6} {'train':>5} {'loo %':>6} {'held %':>7} {'grid %':>7} "
+             f"{'peer %':>7} {'form %':>6} {'missed':>6} {'C fF':>7} {'range fF':>15} {'C_ramp':>7} {'C_full':>7}"]
     for result in results:
         figures = result["figures"]
+        physics = result["unseen"]["physics"]
+        peer = result["unseen"]["peer"]
         lines.append(
             f"{arc_name(result):34} {result['arc']['corner']:6} {result['simulated_points']:6d} "
             f"{result['train_points']:5d} {result['leave_one_out_worst_pct']:6.2f} "
-            f"{result['heldout']['physics']['worst_pct']:7.2f} {result['heldout']['peer']['worst_pct']:7.2f} "
-            f"{result['dense_grid']['worst_pct']:7.2f} {result['dense_form']['worst_pct']:6.2f} "
-            f"{len(result['grid']['misses']):6d} "
-            f"{figures['capacitance']:7.4f} "
-            f"{figures['range'][0]:7.4f}-{figures['range'][1]:7.4f} {result['c_full']:7.4f}")
+            f"{physics['heldout']['worst_pct']:7.2f} {physics['grid']['worst_pct']:7.2f} "
+            f"{max(peer['heldout']['worst_pct'], peer['grid']['worst_pct']):7.2f} "
+            f"{result['form_on_grid']['worst_pct']:6.2f} {len(result['grid']['misses']):6d} "
+            f"{figures['capacitance']:7.4f} {figures['range'][0]:7.4f}-{figures['range'][1]:7.4f} "
+            f"{result['c_ramp']:7.4f} {result['c_full']:7.4f}")
     return "\n".join(lines)
 
 
@@ -58,10 +60,11 @@ def write_all(spec, results, corners):
         "simulated_points": result["simulated_points"],
         "sessions": result["sessions"],
         "train_points": result["train_points"],
-        "heldout_physics_worst_pct": result["heldout"]["physics"]["worst_pct"],
-        "heldout_peer_worst_pct": result["heldout"]["peer"]["worst_pct"],
-        "dense_grid_worst_pct": result["dense_grid"]["worst_pct"],
-        "dense_form_worst_pct": result["dense_form"]["worst_pct"],
+        "unseen_heldout_worst_pct": result["unseen"]["physics"]["heldout"]["worst_pct"],
+        "unseen_grid_worst_pct": result["unseen"]["physics"]["grid"]["worst_pct"],
+        "peer_heldout_worst_pct": result["unseen"]["peer"]["heldout"]["worst_pct"],
+        "peer_grid_worst_pct": result["unseen"]["peer"]["grid"]["worst_pct"],
+        "form_on_grid_worst_pct": result["form_on_grid"]["worst_pct"],
     } for result in chosen}
     (REPORTS / "arcs.json").write_text(json.dumps(summary, indent=1))
 
@@ -74,6 +77,10 @@ def _rst_table(title, header, rows):
     return lines + [""]
 
 
+def _point(row):
+    return f"{row['slew']:.4g} ns, {row['load'] * 1000:.4g} fF"
+
+
 def results_rst(results, gate_rows, run):
     """The results document, from the arc results and the validated gate rows of one run."""
     lines = ["Results", "=======", "",
@@ -82,25 +89,33 @@ def results_rst(results, gate_rows, run):
 
     rows = []
     for result in results:
+        physics = result["unseen"]["physics"]
+        peer = result["unseen"]["peer"]
+        worst = result["unseen_worst"]
         rows.append([arc_name(result), result["arc"]["corner"], str(result["simulated_points"]),
-                     str(result["train_points"]), f"{result['heldout']['physics']['worst_pct']:.2f}",
-                     f"{result['heldout']['peer']['worst_pct']:.2f}",
-                     f"{result['dense_form']['worst_pct']:.2f}", f"{result['dense_grid']['worst_pct']:.2f}"])
+                     str(result["train_points"]), f"{physics['heldout']['worst_pct']:.2f}",
+                     f"{physics['grid']['worst_pct']:.2f}",
+                     f"{peer['heldout']['worst_pct']:.2f} / {peer['grid']['worst_pct']:.2f}",
+                     f"{result['form_on_grid']['worst_pct']:.2f}",
+                     f"{worst['error_pct']:+.2f} at {_point(worst)} ({worst['source']})"])
+    counts = sorted({result["unseen"]["physics"]["heldout"]["count"] for result in results})
     lines += ["Surrogate", "---------", "",
-              "Held-out errors are the worst of the 12 held-out points of each arc. The form column is the",
-              "physics form fitted to every point of the arc's timing grid with the measured delay and",
-              "transition, and the grid column is the frozen training fit on the same points at nominal",
-              "thresholds, none of which it was trained on.", ""]
+              f"The held-out column is the frozen fit against the direct runs of each arc's held-out design "
+              f"({' or '.join(str(count) for count in counts)} points), and the grid column is the same fit "
+              "against every measured point of the arc's timing grid at nominal thresholds. The peer column "
+              "gives the Gaussian-process peer on the same two sets. The form column is the physics form "
+              "fitted to the whole grid with each point's measured delay and transition.", ""]
     lines += _rst_table("Simulated points and worst errors in percent",
-                        ["arc", "corner", "points", "training", "physics", "peer", "form on grid",
-                         "fit on grid"], rows)
-    outside = [result for result in results if not result["dense_grid"]["passed"]]
-    if outside:
-        names = ", ".join(f"{arc_name(result)} ({result['dense_grid']['worst_pct']:.2f} percent)"
-                          for result in outside)
-        lines += ["The held-out gate passed, but the frozen fit misses the held-out bound on the timing grid of "
-                  f"{names}. The held-out design did not sample that part of the box, and the physics form",
-                  "has no term for an output pushed past its rail at the fastest slews and lightest loads.", ""]
+                        ["arc", "corner", "points", "training", "held-out", "grid", "peer", "form on grid",
+                         "worst unseen point"], rows)
+    missed = [result for result in results
+              if not (result["unseen"]["physics"]["heldout"]["passed"] and result["unseen"]["physics"]["grid"]["passed"])]
+    if missed:
+        names = ", ".join(f"{arc_name(result)} ({result['unseen_worst']['error_pct']:+.2f} percent at "
+                          f"{_point(result['unseen_worst'])}, {result['unseen_worst']['source']})" for result in missed)
+        lines += [f"The frozen fit misses the unseen-point bound on {names}.", ""]
+    else:
+        lines += ["Every arc's frozen fit meets the unseen-point bound on both sets.", ""]
 
     rows = []
     for result in results:
@@ -111,26 +126,28 @@ def results_rst(results, gate_rows, run):
                 rows.append([arc_name(result), str(row["points"]), f"{row['worst_pct']:.2f}",
                              f"{row['median_pct']:.2f}", "pass" if row["passed"] else "miss"])
     lines += ["Learning curves", "---------------", "",
-              "Each row refits the physics form on the first points of a separate 20-point Latin hypercube",
-              "and scores it on the arc's 12 held-out points. These fits write nothing.", ""]
+              "Each row refits the physics form on the first points of a separate training design and scores "
+              "it on the arc's held-out direct runs. These fits write nothing.", ""]
     lines += _rst_table("Held-out error of the physics form against training points, in percent",
                         ["arc", "points", "worst", "median", "bound"], rows)
     misses = [f"{arc_name(result)} at {row['points']} points ({row['worst_pct']:.2f} percent)"
               for result in results for row in result["learning_curve"]
               if not row["underdetermined"] and not row["passed"]]
     if misses:
-        lines += ["These fits miss the held-out bound for " + ", ".join(misses) + ". The written",
-                  "libraries do not use them, but they show how much the error of a fit on this many",
-                  "points depends on where its points fall.", ""]
+        lines += ["These learning-curve fits miss the bound: " + ", ".join(misses) + ".", ""]
 
     rows = []
     for result in results:
         figures = result["figures"]
         rows.append([arc_name(result), result["arc"]["corner"], f"{figures['capacitance']:.4f}",
-                     f"{figures['range'][0]:.4f} to {figures['range'][1]:.4f}", f"{result['c_full']:.4f}"])
-    lines += ["Written capacitance", "-------------------", ""]
-    lines += _rst_table("Written C_edge mean and range, and C_full, in fF",
-                        ["arc", "corner", "mean C_edge", "range", "C_full"], rows)
+                     f"{result['measured_index_mean']:.4f}",
+                     f"{figures['range'][0]:.4f} to {figures['range'][1]:.4f}", f"{result['c_ramp']:.4f}",
+                     f"{result['c_full']:.4f}"])
+    lines += ["Written capacitance", "-------------------", "",
+              "The written mean is the frozen fit's mean over the index grid at nominal thresholds, beside the "
+              "measured mean of the same grid. C_ramp and C_full are measured means over the index grid.", ""]
+    lines += _rst_table("Mean C_edge written and measured, the written range, C_ramp and C_full, in fF",
+                        ["arc", "corner", "written", "measured", "range", "C_ramp", "C_full"], rows)
 
     rows = []
     for result in results:
@@ -141,15 +158,18 @@ def results_rst(results, gate_rows, run):
                      f"{reference['c_edge'] - reference['c_edge_hold']:.4f}", f"{100 * reference['share']:.2f}",
                      f"{min(shares):.2f} to {max(shares):.2f}"])
     lines += ["Miller share", "------------", "",
-              "The Miller part is the free C_edge less the hold C_edge. A negative share means the output",
-              "was pushed past its rail by the input edge before it switched, so the free pass drew less",
-              "charge than the hold pass.", ""]
+              "The Miller part is the free C_edge less the hold C_edge. A negative share means that the input "
+              "edge pushed the output past its rail before it switched, so the free pass drew less charge than "
+              "the hold pass.", ""]
     lines += _rst_table("Miller part at the middle index point and the share over the index grid",
                         ["arc", "point", "Miller fF", "share %", "share range %"], rows)
 
     rows = [[row["gate"], row["item"], "pass" if row["passed"] else "miss", f"{row['worst_pct']:.2f}",
-             row["value"]] for row in gate_rows if row["gate"] in ("kit_median", "chain", "yosys_link")]
-    lines += ["Gates", "-----", ""]
-    lines += _rst_table("Kit median, timed chain and Yosys", ["gate", "item", "result", "percent", "value"],
+             row["value"]] for row in gate_rows if row["gate"] in ("playback", "kit_median", "chain", "yosys_link")]
+    lines += ["Gates", "-----", "",
+              "Playback reads each written library back and compares every pin's rise and fall capacitance with "
+              "the measured mean C_edge over the index grid, and each range end with a direct run at the grid "
+              "point that sets it.", ""]
+    lines += _rst_table("Playback, kit median, timed chain and Yosys", ["gate", "item", "result", "percent", "value"],
                         rows)
     return "\n".join(lines)

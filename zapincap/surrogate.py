@@ -1,3 +1,4 @@
+import itertools
 import math
 import warnings
 from dataclasses import dataclass
@@ -12,7 +13,9 @@ from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
 from zapincap import table
 
-PARAMETER_NAMES = ("C_0", "c_n", "c_p", "C_m", "u_0", "w")
+PARAMETER_NAMES = ("C_0", "c_n", "c_p", "C_m", "u_0", "w", "C_out")
+EXTRA_TERMS = {"channel_share": "K_s"}
+FACTOR_KEYS = ("k_n", "k_p", "a_n", "a_p")
 MINIMUM_POINTS = len(PARAMETER_NAMES) + 2
 INPUT_KEYS = ("slew", "load", "dvn", "dvp")
 POINT_KEYS = INPUT_KEYS + ("c_edge", "delay", "transition")
@@ -28,10 +31,14 @@ PEER_SEED = 0
 # liberty slew is the 20-80 percent time, so a straight edge lasts slew / 0.6
 RAMP_FRACTION = 0.6
 
-_LOWER = {"C_0": 0.0, "c_n": -np.inf, "c_p": -np.inf, "C_m": 0.0, "u_0": -np.inf, "w": 1e-3}
-_U0_OFFSETS = (0.0, -0.5, 0.5)
-_W_FACTORS = (1.0, 0.5, 2.0)
-_MAX_EVALUATIONS = 2000
+_LOWER = {"C_0": 0.0, "c_n": -np.inf, "c_p": -np.inf, "C_m": 0.0, "u_0": -np.inf, "w": 1e-3, "C_out": 0.0,
+          "K_s": -np.inf}
+# an output capacitance past this leaves the overshoot term at zero anyway
+_UPPER = {"C_out": 1e4}
+_U0_STARTS = (0.5, 1.0, 1.5)
+_W_STARTS = (0.1, 0.3, 0.6)
+_COUT_STARTS = (1.0, 10.0)
+_MAX_EVALUATIONS = 4000
 
 
 class FitError(ValueError):
@@ -99,6 +106,96 @@ def design(count, seed, box):
     return scale_design(latin_hypercube(count, seed), box)
 
 
+def training_design(count, seed, box, timing=None):
+    """The four slew and load corners of the box at drawn threshold shifts, then a Latin hypercube.
+
+    The Miller term changes fastest at the corners, and a small hypercube can miss the fastest
+    slew at the lightest load, so every training design holds them. With the arc's nominal timing,
+    the hypercube's slew axis is laid out in the position u of the output edge over the whole box,
+    and its load axis over the loads that reach that u, so that the points spread over the Miller
+    step and not only over the slew range.
+    """
+    corners = [(slew, load) for slew in box.slew for load in box.load]
+    if int(count) != count or count < len(corners) + 1:
+        raise ValueError(f"a training design needs a whole count above {len(corners)}, got {count}")
+    rng = np.random.default_rng(seed)
+    points = []
+    for slew, load in corners:
+        dvn, dvp = (float(low + rng.random() * (high - low)) for low, high in (box.dvn, box.dvp))
+        points.append({"slew": float(slew), "load": float(load), "dvn": dvn, "dvp": dvp})
+    rest = design(int(count) - len(corners), seed, box)
+    if timing is not None:
+        unit = latin_hypercube(int(count) - len(corners), seed)
+        for point, (position_share, load_share) in zip(rest, unit[:, :2]):
+            point["slew"], point["load"] = place_position(position_share, load_share, box, timing)
+    return points + rest
+
+
+def _position_at(slew, load, timing):
+    delay, transition = timing(slew, load)
+    if not transition > 0:
+        raise FitError(f"timing gave transition {transition} ns at slew {slew}, load {load}")
+    return math.asinh(float(edge_position(slew, delay, transition)))
+
+
+def _solve(function, low, high, target, steps=60):
+    """Log-axis bisection for function(x) = target between low and high, which must bracket it."""
+    ends = (low, high)
+
+    def at(log_value):
+        # exp(log(x)) can land one unit in the last place outside the table
+        return min(max(math.exp(log_value), ends[0]), ends[1])
+
+    low, high = math.log(low), math.log(high)
+    rising = function(at(high)) > function(at(low))
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if (function(at(middle)) < target) == rising:
+            low = middle
+        else:
+            high = middle
+    return at((low + high) / 2)
+
+
+def place_position(position_share, load_share, box, timing):
+    """Slew and load of a point whose asinh(u) lies position_share of the way over the box.
+
+    asinh follows u near zero and its logarithm above one, so the spread holds for the negative
+    u of an output pushed past its rail as well as for the slow plateau. u grows with slew and
+    falls with load, so the loads that reach a given u run from the one that reaches it at the
+    fastest slew to the one that reaches it at the slowest, and load_share picks among them on a
+    log axis.
+    """
+    for name, share in (("position", position_share), ("load", load_share)):
+        if not 0 <= share <= 1:
+            raise ValueError(f"{name} share must lie within 0 to 1, got {share}")
+    (slew_low, slew_high), (load_low, load_high) = box.slew, box.load
+    corner = {(s, l): _position_at(s, l, timing) for s in box.slew for l in box.load}
+    lowest, highest = min(corner.values()), max(corner.values())
+    target = lowest + position_share * (highest - lowest)
+
+    fastest = lambda load: _position_at(slew_low, load, timing)
+    slowest = lambda load: _position_at(slew_high, load, timing)
+    first = load_low if fastest(load_low) <= target else _solve(fastest, load_low, load_high, target)
+    last = load_high if slowest(load_high) >= target else _solve(slowest, load_low, load_high, target)
+    if last < first:
+        first, last = last, first
+    # the log-axis steps can round a box end outward by one unit in the last place
+    load = min(max(first * (last / first) ** load_share, load_low), load_high)
+
+    at_load = lambda slew: _position_at(slew, load, timing)
+    if target <= at_load(slew_low):
+        slew = slew_low
+    elif target >= at_load(slew_high):
+        slew = slew_high
+    else:
+        slew = _solve(at_load, slew_low, slew_high, target)
+    if abs(at_load(slew) - target) > 1e-6 * max(1.0, abs(target)):
+        raise FitError(f"u does not grow with slew and fall with load at load {load} pF, so no slew in the box "
+                       f"places asinh(u) at {target:.6g}")
+    return float(slew), float(load)
+
+
 # timing
 
 def table_timing(delay_table, transition_table):
@@ -112,33 +209,48 @@ def table_timing(delay_table, transition_table):
 
 
 def fit_threshold_factor(points, timing):
-    """Fitted k_n and k_p, and the shifted points left out for a delay of the other sign.
+    """Timing of shifted points against the tables: a drive scale and a switching-point shift.
 
-    A delay near zero, at a slow ramp into a light load, can change sign with
-    the shift and then has no logarithm; such points are left out and counted.
+    The transition scales by exp(k_n dVn + k_p dVp), since a threshold shift changes the drive.
+    The delay scales alike and also moves by the ramp times a_n dVn + a_p dVp, since the input
+    crosses the shifted switching point earlier or later. Both fits are linear least squares.
     """
-    rows = []
-    targets = []
-    dropped = 0
-    for point in points:
-        if point["dvn"] == 0 and point["dvp"] == 0:
-            continue
-        nominal, _ = timing(point["slew"], point["load"])
-        ratio = point["delay"] / nominal if nominal != 0 else math.nan
-        if not ratio > 0:
-            dropped += 1
-            continue
-        rows.append((point["dvn"], point["dvp"]))
-        targets.append(math.log(ratio))
-    if not rows:
-        if dropped:
-            raise FitError(f"all {dropped} shifted points have a delay of the other sign from the table's")
-        return {"k_n": 0.0, "k_p": 0.0}, 0
-    solution = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
-    return {"k_n": float(solution[0]), "k_p": float(solution[1])}, dropped
+    shifted = [point for point in points if point["dvn"] != 0 or point["dvp"] != 0]
+    if not shifted:
+        return dict.fromkeys(FACTOR_KEYS, 0.0)
+    if len(shifted) < 2:
+        raise FitError(f"{len(shifted)} shifted point cannot set two threshold sensitivities")
+    shifts = np.array([(point["dvn"], point["dvp"]) for point in shifted])
+    nominal = [timing(point["slew"], point["load"]) for point in shifted]
+    ratios = np.array([point["transition"] / transition for point, (_, transition) in zip(shifted, nominal)])
+    if not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise FitError("a shifted point has a transition of no positive ratio to the table's")
+    k_n, k_p = np.linalg.lstsq(shifts, np.log(ratios), rcond=None)[0]
+    scale = np.exp(shifts @ np.array([k_n, k_p]))
+    ramps = np.array([point["slew"] for point in shifted]) / RAMP_FRACTION
+    moved = np.array([point["delay"] - delay * factor for point, (delay, _), factor in zip(shifted, nominal, scale)])
+    a_n, a_p = np.linalg.lstsq(shifts * ramps[:, None], moved, rcond=None)[0]
+    return {"k_n": float(k_n), "k_p": float(k_p), "a_n": float(a_n), "a_p": float(a_p)}
+
+
+def shifted_timing(delay, transition, slew, dvn, dvp, factor):
+    scale = np.exp(factor["k_n"] * np.asarray(dvn, dtype=float) + factor["k_p"] * np.asarray(dvp, dtype=float))
+    move = (factor["a_n"] * np.asarray(dvn, dtype=float) + factor["a_p"] * np.asarray(dvp, dtype=float))
+    return delay * scale + move * np.asarray(slew, dtype=float) / RAMP_FRACTION, transition * scale
 
 
 # physics form
+
+def parameter_names(terms=()):
+    unknown = set(terms) - set(EXTRA_TERMS)
+    if unknown:
+        raise FitError(f"unknown form terms {sorted(unknown)}")
+    return PARAMETER_NAMES + tuple(EXTRA_TERMS[term] for term in EXTRA_TERMS if term in terms)
+
+
+def minimum_points(terms=()):
+    return len(parameter_names(terms)) + 2
+
 
 def edge_position(slew, delay, transition):
     ramp = np.asarray(slew, dtype=float) / RAMP_FRACTION
@@ -147,15 +259,39 @@ def edge_position(slew, delay, transition):
     return (ramp - start) / edge
 
 
-def _form(vector, dvn, dvp, position):
-    c_0, c_n, c_p, c_m, u_0, w = vector
-    return c_0 + c_n * dvn + c_p * dvp + c_m * expit((position - u_0) / w)
+def overshoot(c_m, load_ff, c_out):
+    """Coupling charge over the swing lost while the output floats: the divider C_m^2 / (C_m + C_L + C_out)."""
+    total = np.asarray(c_m, dtype=float) + np.asarray(load_ff, dtype=float) + np.asarray(c_out, dtype=float)
+    if np.any(~np.isfinite(total)) or np.any(total <= 0):
+        raise FitError("the coupling, load and output capacitance add up to no positive capacitance")
+    return np.asarray(c_m, dtype=float) ** 2 / total
 
 
-def physics_form(parameters, slew, dvn, dvp, delay, transition):
-    vector = [parameters[name] for name in PARAMETER_NAMES]
-    return _form(vector, np.asarray(dvn, dtype=float), np.asarray(dvp, dtype=float),
-                 edge_position(slew, delay, transition))
+def _form(values, inputs):
+    step = expit((inputs["position"] - values["u_0"]) / values["w"])
+    floating = overshoot(values["C_m"], inputs["load_ff"], values["C_out"])
+    capacitance = (values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
+                   + values["C_m"] * step - floating * (1 - step))
+    if "K_s" in values:
+        # the conducting device's channel charge leaves partly through the drain, which moves
+        # the output off its rail by an amount that grows with the input's slope
+        capacitance = capacitance + values["K_s"] * step / inputs["slew"]
+    return capacitance
+
+
+def _hold(values, inputs):
+    return values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
+
+
+def form_inputs(slew, load, dvn, dvp, delay, transition):
+    return {"position": edge_position(slew, delay, transition),
+            "slew": np.asarray(slew, dtype=float),
+            "load_ff": 1000 * np.asarray(load, dtype=float),
+            "dvn": np.asarray(dvn, dtype=float), "dvp": np.asarray(dvp, dtype=float)}
+
+
+def physics_form(parameters, slew, load, dvn, dvp, delay, transition):
+    return _form(parameters, form_inputs(slew, load, dvn, dvp, delay, transition))
 
 
 def _checked_points(points, keys=POINT_KEYS):
@@ -172,126 +308,110 @@ def _checked_points(points, keys=POINT_KEYS):
                 raise FitError(f"point {number} has a non-numeric {key}: {point[key]!r}") from None
             if not math.isfinite(values[key]):
                 raise FitError(f"point {number} has a non-finite {key}: {point[key]!r}")
-        for key in ("slew", "load", "c_edge", "transition"):
+        for key in ("slew", "load", "c_edge", "c_edge_hold", "transition"):
             if key in values and not values[key] > 0:
                 raise FitError(f"point {number} has a non-positive {key}: {values[key]}")
         checked.append(values)
     return checked
 
 
-def _default_start(capacitance):
-    return {"C_0": float(np.min(capacitance)), "c_n": 0.0, "c_p": 0.0,
-            "C_m": float(np.ptp(capacitance)), "u_0": 0.5, "w": 0.2}
-
-
-def _start_vector(start, capacitance):
-    merged = _default_start(capacitance)
+def _starts(names, capacitance, hold, start):
+    first = {"C_0": float(np.mean(hold)) if hold is not None else float(np.min(capacitance)),
+             "c_n": 0.0, "c_p": 0.0, "C_m": float(np.ptp(capacitance)), "u_0": 1.0, "w": 0.3,
+             "C_out": 1.0, "K_s": 0.0}
     if start is not None:
-        unknown = set(start) - set(PARAMETER_NAMES)
+        unknown = set(start) - set(names)
         if unknown:
             raise FitError(f"start holds unknown parameters {sorted(unknown)}")
         for name, value in start.items():
             if not math.isfinite(float(value)):
                 raise FitError(f"start {name} is not finite: {value!r}")
-            merged[name] = float(value)
-    return merged
-
-
-def _timing_at(points, timing, factor):
-    delays = []
-    transitions = []
-    for point in points:
-        delay, transition = timing(point["slew"], point["load"])
-        scale = math.exp(factor["k_n"] * point["dvn"] + factor["k_p"] * point["dvp"])
-        delays.append(delay * scale)
-        transitions.append(transition * scale)
-    transitions = np.array(transitions)
-    if not np.all(np.isfinite(transitions)) or np.any(transitions <= 0):
-        raise FitError("the timing gave a non-positive or non-finite transition")
-    return np.array(delays), transitions
+            first[name] = float(value)
+    for centre, width, output in itertools.product(_U0_STARTS, _W_STARTS, _COUT_STARTS):
+        trial = dict(first)
+        if start is None or "u_0" not in start:
+            trial["u_0"] = centre
+        if start is None or "w" not in start:
+            trial["w"] = width
+        if start is None or "C_out" not in start:
+            trial["C_out"] = output
+        yield [trial[name] for name in names]
 
 
 class PhysicsFit:
     kind = "physics"
 
-    def __init__(self, parameters, threshold_factor, timing=None, timing_source="table", diagnostics=None):
-        self.parameters = {name: float(parameters[name]) for name in PARAMETER_NAMES}
-        self.threshold_factor = {"k_n": float(threshold_factor["k_n"]), "k_p": float(threshold_factor["k_p"])}
+    def __init__(self, parameters, threshold_factor, timing=None, timing_source="table", diagnostics=None,
+                 terms=()):
+        self.terms = tuple(terms)
+        self.names = parameter_names(self.terms)
+        self.parameters = {name: float(parameters[name]) for name in self.names}
+        missing = [key for key in FACTOR_KEYS if key not in threshold_factor]
+        if missing:
+            raise FitError(f"threshold factor lacks {', '.join(missing)}")
+        self.threshold_factor = {key: float(threshold_factor[key]) for key in FACTOR_KEYS}
         self.timing = timing
         self.timing_source = timing_source
         self.diagnostics = dict(diagnostics or {})
 
     @classmethod
-    def fit(cls, points, timing, start=None):
-        """Fit the six capacitance parameters on relative error.
+    def fit(cls, points, timing, start=None, terms=(), hold=True):
+        """Fit the form on relative error, with each point's own measured delay and transition.
 
-        With timing None each point's own measured delay and transition place
-        the output edge, which is how the form is proven on a dense grid; such a
-        fit predicts only through predict_measured.
+        With timing None the fit is the proof of the form on a dense grid and predicts only through
+        predict_measured. With hold, the hold pass of every point pins C_0, c_n and c_p, since the
+        output held at its rail leaves only those terms.
         """
-        points = _checked_points(points)
-        if len(points) < MINIMUM_POINTS:
-            raise UnderdeterminedFit(f"{len(points)} points for {len(PARAMETER_NAMES)} parameters, "
-                                     f"at least {MINIMUM_POINTS} are needed")
+        names = parameter_names(terms)
+        required = POINT_KEYS + (("c_edge_hold",) if hold else ())
+        points = _checked_points(points, required)
+        needed = len(names) + 2
+        if len(points) < needed:
+            raise UnderdeterminedFit(f"{len(points)} points for {len(names)} parameters, at least {needed} are needed")
 
-        if timing is None:
-            factor, dropped = {"k_n": 0.0, "k_p": 0.0}, 0
-            delay = np.array([point["delay"] for point in points])
-            transition = np.array([point["transition"] for point in points])
-            source = "measured"
-        else:
-            factor, dropped = fit_threshold_factor(points, timing)
-            delay, transition = _timing_at(points, timing, factor)
-            source = "table"
-
-        slew = np.array([point["slew"] for point in points])
-        dvn = np.array([point["dvn"] for point in points])
-        dvp = np.array([point["dvp"] for point in points])
-        measured = np.array([point["c_edge"] for point in points])
-        position = edge_position(slew, delay, transition)
+        factor = fit_threshold_factor(points, timing) if timing is not None else dict.fromkeys(FACTOR_KEYS, 0.0)
+        column = {key: np.array([point[key] for point in points]) for key in required}
+        inputs = form_inputs(column["slew"], column["load"], column["dvn"], column["dvp"], column["delay"],
+                             column["transition"])
+        measured = column["c_edge"]
+        held = column["c_edge_hold"] if hold else None
 
         def residual(vector):
-            return (_form(vector, dvn, dvp, position) - measured) / measured
+            values = dict(zip(names, vector))
+            free = (_form(values, inputs) - measured) / measured
+            if held is None:
+                return free
+            return np.concatenate([free, (_hold(values, inputs) - held) / measured])
 
-        def jacobian(vector):
-            _, _, _, c_m, u_0, w = vector
-            step = expit((position - u_0) / w)
-            slope = c_m * step * (1 - step) / w
-            columns = (np.ones_like(position), dvn, dvp, step, -slope, -slope * (position - u_0) / w)
-            return np.column_stack(columns) / measured[:, None]
-
-        first = _start_vector(start, measured)
-        lower = np.array([_LOWER[name] for name in PARAMETER_NAMES])
-        upper = np.full(len(PARAMETER_NAMES), np.inf)
+        lower = np.array([_LOWER[name] for name in names])
+        upper = np.array([_UPPER.get(name, np.inf) for name in names])
         best = None
         failures = []
-        for offset in _U0_OFFSETS:
-            for factor_w in _W_FACTORS:
-                trial = dict(first, u_0=first["u_0"] + offset, w=first["w"] * factor_w)
-                x0 = np.clip([trial[name] for name in PARAMETER_NAMES], lower, upper)
-                result = least_squares(residual, x0, jac=jacobian, bounds=(lower, upper), x_scale="jac",
-                                       method="trf", max_nfev=_MAX_EVALUATIONS)
-                if result.status <= 0:
-                    failures.append(result.message)
-                    continue
-                if best is None or result.cost < best.cost:
-                    best = result
+        for x0 in _starts(names, measured, held, start):
+            result = least_squares(residual, np.clip(x0, lower, upper), bounds=(lower, upper), x_scale="jac",
+                                   method="trf", max_nfev=_MAX_EVALUATIONS)
+            if result.status <= 0:
+                failures.append(result.message)
+                continue
+            if best is None or result.cost < best.cost:
+                best = result
         if best is None:
             raise FitError(f"no start converged: {failures[0]}")
 
-        errors = 100 * residual(best.x)
+        errors = 100 * residual(best.x)[:len(points)]
         diagnostics = {"points": len(points), "cost": float(best.cost),
-                       "worst_training_pct": float(np.max(np.abs(errors))), "timing_dropped": dropped,
-                       "starts": len(_U0_OFFSETS) * len(_W_FACTORS), "failed_starts": len(failures)}
-        parameters = dict(zip(PARAMETER_NAMES, (float(value) for value in best.x)))
-        return cls(parameters, factor, timing, source, diagnostics)
+                       "worst_training_pct": float(np.max(np.abs(errors))), "hold": bool(hold),
+                       "starts": len(_U0_STARTS) * len(_W_STARTS) * len(_COUT_STARTS),
+                       "failed_starts": len(failures)}
+        parameters = dict(zip(names, (float(value) for value in best.x)))
+        return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics, terms)
 
     def timing_at(self, slew, load, dvn, dvp):
         if self.timing is None:
             raise FitError("this fit has no timing, so it predicts only from measured delay and transition")
         delay, transition = self.timing(slew, load)
-        scale = math.exp(self.threshold_factor["k_n"] * dvn + self.threshold_factor["k_p"] * dvp)
-        return delay * scale, transition * scale
+        delay, transition = shifted_timing(delay, transition, slew, dvn, dvp, self.threshold_factor)
+        return float(delay), float(transition)
 
     def predict(self, slew, load, dvn, dvp):
         if self.timing_source != "table":
@@ -303,18 +423,19 @@ class PhysicsFit:
             delay, transition = self.timing_at(flat[0][i], flat[1][i], flat[2][i], flat[3][i])
             if not transition > 0:
                 raise FitError(f"timing gave transition {transition} ns at slew {flat[0][i]}, load {flat[1][i]}")
-            values[i] = physics_form(self.parameters, flat[0][i], flat[2][i], flat[3][i], delay, transition)
+            values[i] = physics_form(self.parameters, flat[0][i], flat[1][i], flat[2][i], flat[3][i], delay,
+                                     transition)
         if inputs[0].ndim == 0:
             return float(values[0])
         return values.reshape(inputs[0].shape)
 
     def predict_measured(self, point):
         point = _checked_points([point], INPUT_KEYS + ("delay", "transition"))[0]
-        return float(physics_form(self.parameters, point["slew"], point["dvn"], point["dvp"],
+        return float(physics_form(self.parameters, point["slew"], point["load"], point["dvn"], point["dvp"],
                                   point["delay"], point["transition"]))
 
     def to_dict(self):
-        return {"kind": self.kind, "parameters": dict(self.parameters),
+        return {"kind": self.kind, "terms": list(self.terms), "parameters": dict(self.parameters),
                 "threshold_factor": dict(self.threshold_factor),
                 "timing_source": self.timing_source, "diagnostics": dict(self.diagnostics)}
 
@@ -322,11 +443,16 @@ class PhysicsFit:
     def from_dict(cls, data, timing=None):
         if data.get("kind") != cls.kind:
             raise FitError(f"not a physics fit: kind {data.get('kind')!r}")
-        missing = [name for name in PARAMETER_NAMES if name not in data.get("parameters", {})]
+        terms = tuple(data.get("terms", ()))
+        names = parameter_names(terms)
+        missing = [name for name in names if name not in data.get("parameters", {})]
         if missing:
             raise FitError(f"physics fit lacks {', '.join(missing)}")
+        extra = sorted(set(data["parameters"]) - set(names))
+        if extra:
+            raise FitError(f"physics fit holds {', '.join(extra)}, which its terms {list(terms)} do not use")
         return cls(data["parameters"], data["threshold_factor"], timing,
-                   data.get("timing_source", "table"), data.get("diagnostics"))
+                   data.get("timing_source", "table"), data.get("diagnostics"), terms)
 
 
 # peer
@@ -467,15 +593,16 @@ def _bound_values(bounds):
 
 # refinement
 
-def leave_one_out(points, timing, bounds, start=None):
+def leave_one_out(points, timing, bounds, start=None, terms=()):
     pct, floor_ff = _bound_values(bounds)
-    if len(points) - 1 < MINIMUM_POINTS:
+    needed = minimum_points(terms)
+    if len(points) - 1 < needed:
         raise UnderdeterminedFit(f"leave-one-out of {len(points)} points fits {len(points) - 1}, "
-                                 f"at least {MINIMUM_POINTS} are needed")
+                                 f"at least {needed} are needed")
     errors = []
     for index, point in enumerate(points):
         rest = points[:index] + points[index + 1:]
-        fit = PhysicsFit.fit(rest, timing, start)
+        fit = PhysicsFit.fit(rest, timing, start, terms)
         if timing is None:
             predicted = fit.predict_measured(point)
         else:
@@ -502,7 +629,7 @@ def _same_inputs(first, second):
     return all(math.isclose(first[key], second[key], rel_tol=1e-9, abs_tol=1e-12) for key in INPUT_KEYS)
 
 
-def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start=None):
+def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start=None, terms=()):
     """Next candidate to simulate, or None once leave-one-out meets the bound or max_points are used.
 
     The stop rule sees only the training points. With too few points for
@@ -513,8 +640,8 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     _bound_values(bounds)
     if len(points) >= max_points:
         return None
-    if len(points) - 1 >= MINIMUM_POINTS:
-        if all(error.passed for error in leave_one_out(points, timing, bounds, start)):
+    if len(points) - 1 >= minimum_points(terms):
+        if all(error.passed for error in leave_one_out(points, timing, bounds, start, terms)):
             return None
 
     unused = [candidate for candidate in candidates
@@ -522,14 +649,14 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     if not unused:
         raise FitError("every candidate is already a training point")
     unused_checked = _checked_points(unused, INPUT_KEYS)
-    physics = PhysicsFit.fit(points, timing, start)
+    physics = PhysicsFit.fit(points, timing, start, terms)
     peer = PeerFit.fit(points)
     columns = [np.array([candidate[key] for candidate in unused_checked]) for key in INPUT_KEYS]
     index = pick_candidate(list(physics.predict(*columns)), list(peer.predict(*columns)))
     return dict(unused[index])
 
 
-def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=None):
+def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=None, terms=()):
     pct, floor_ff = _bound_values(bounds)
     heldout = _checked_points(heldout, INPUT_KEYS + ("c_edge",))
     if not heldout:
@@ -538,10 +665,10 @@ def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=
     for size in sizes:
         if size > len(points):
             continue
-        row = {"points": size, "underdetermined": size < MINIMUM_POINTS,
+        row = {"points": size, "underdetermined": size < minimum_points(terms),
                "worst_pct": None, "median_pct": None, "passed": None}
         if not row["underdetermined"]:
-            fit = PhysicsFit.fit(points[:size], timing, start)
+            fit = PhysicsFit.fit(points[:size], timing, start, terms)
             predicted = fit.predict(*(np.array([point[key] for point in heldout]) for key in INPUT_KEYS))
             errors = [point_error(value, point["c_edge"], pct, floor_ff)
                       for value, point in zip(predicted, heldout)]
