@@ -10,10 +10,14 @@ from zapincap import surrogate
 from zapincap.table import TableError
 
 BOUNDS = {"heldout_pct": 5.0, "heldout_ff": 0.05}
-TRUE = {"C_0": 1.84, "c_n": 0.6, "c_p": -0.4, "C_m": 0.31, "u_0": 0.55, "w": 0.18, "C_out": 1.2}
-SHARE = dict(TRUE, K_s=0.002)
+TRUE = {"C_0": 1.84, "c_n": 0.6, "c_p": -0.4, "C_m": 0.31, "u_1": 1.4, "p": 1.3, "C_out": 1.2}
+RAMPED = {"C_0": 1.84, "c_n": 0.6, "c_p": -0.4, "C_m": 0.31, "u_0": 0.55, "w": 0.18, "C_out": 1.2}
+SHARE = dict(TRUE, C_ch=1.5)
+PUSH = dict(TRUE, K_s=0.002)
 FACTOR = {"k_n": 1.5, "k_p": -1.2, "a_n": 0.2, "a_p": -0.15}
-CHANNEL = ("channel_share",)
+CHANNEL = ("channel_share_floating",)
+SWITCHED = ("channel_share_switched",)
+RAMP = ("ramp_step",)
 BOX = surrogate.Box((0.01, 1.5), (0.0005, 0.05))
 
 
@@ -37,6 +41,14 @@ def measure(inputs, parameters=TRUE, factor=FACTOR, noise=0.0, rng=None):
 
 def with_share(inputs):
     return measure(inputs, SHARE)
+
+
+def with_push(inputs):
+    return measure(inputs, PUSH)
+
+
+def with_ramp(inputs):
+    return measure(inputs, RAMPED)
 
 
 def rippled(inputs):
@@ -163,9 +175,12 @@ def test_limits_match_the_specification():
 
 
 def test_form_terms_and_their_point_counts():
-    assert surrogate.parameter_names() == ("C_0", "c_n", "c_p", "C_m", "u_0", "w", "C_out")
-    assert surrogate.parameter_names(CHANNEL) == surrogate.parameter_names() + ("K_s",)
-    assert (surrogate.minimum_points(), surrogate.minimum_points(CHANNEL)) == (9, 10)
+    assert surrogate.parameter_names() == ("C_0", "c_n", "c_p", "C_m", "u_1", "p", "C_out")
+    assert surrogate.parameter_names(RAMP) == ("C_0", "c_n", "c_p", "C_m", "u_0", "w", "C_out")
+    assert surrogate.parameter_names(RAMP + SWITCHED) == ("C_0", "c_n", "c_p", "C_m", "u_0", "w", "C_out", "K_s")
+    assert surrogate.parameter_names(CHANNEL) == surrogate.parameter_names() + ("C_ch",)
+    assert surrogate.parameter_names(SWITCHED) == surrogate.parameter_names() + ("K_s",)
+    assert (surrogate.minimum_points(), surrogate.minimum_points(CHANNEL), surrogate.minimum_points(SWITCHED)) == (9, 10, 10)
     with pytest.raises(surrogate.FitError, match="unknown form terms"):
         surrogate.parameter_names(("gate_leak",))
 
@@ -321,19 +336,48 @@ def test_threshold_factor_refuses_transition_of_no_positive_ratio(transition):
 # physics form
 
 def test_form_against_hand_calculation():
-    # T_in 0.5, T_out 0.2, t_start 0.25 + 0.1 - 0.1 = 0.25, u = 1.25, f = 1 / (1 + exp(-1)) = 0.7310586
+    # T_in 0.5, T_out 0.2, t_start 0.25 + 0.1 - 0.1 = 0.25, so u = 1.25
     assert surrogate.edge_position(0.3, 0.1, 0.12) == pytest.approx(1.25)
-    parameters = {"C_0": 1.8, "c_n": 0.5, "c_p": -0.3, "C_m": 0.3, "u_0": 1.0, "w": 0.25, "C_out": 1.7}
+    parameters = {"C_0": 1.8, "c_n": 0.5, "c_p": -0.3, "C_m": 0.3, "u_1": 1.5, "p": 1.2, "C_out": 1.7}
 
-    # load 0.004 pF is 4 fF, overshoot 0.3^2 / (0.3 + 4 + 1.7) = 0.015 fF, times 1 - f = 0.2689414 is 0.0040341 fF
+    # power step (1.25 / 1.5) ^ 1.2 = 0.8034938, none before u of zero and all of it from u_1 on
+    assert surrogate.power_step(1.25, 1.5, 1.2) == pytest.approx(0.8034938, abs=1e-7)
+    assert surrogate.power_step(-0.3, 1.5, 1.2) == 0.0
+    assert surrogate.power_step(2.0, 1.5, 1.2) == 1.0
+
+    # slew 0.3 over transition 0.12 is r = 2.5, and (1 - exp(-2.5)) / 2.5 = 0.3671660 of the push remains
+    assert surrogate.restoring_share(2.5) == pytest.approx(0.3671660, abs=1e-7)
+
+    # load 0.004 pF is 4 fF, overshoot 0.3^2 / (0.3 + 4 + 1.7) = 0.015 fF, times 0.3671660 and 1 - f = 0.1965062
     assert surrogate.overshoot(0.3, 4.0, 1.7) == pytest.approx(0.015, abs=1e-12)
     value = surrogate.physics_form(parameters, 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
-    assert value == pytest.approx(1.8 + 0.025 - 0.006 + 0.3 * 0.7310586 - 0.015 * 0.2689414, abs=1e-6)
-    assert value == pytest.approx(2.0342835, abs=1e-6)
+    assert value == pytest.approx(1.8 + 0.025 - 0.006 + 0.3 * 0.8034938 - 0.015 * 0.3671660 * 0.1965062, abs=1e-6)
+    assert value == pytest.approx(2.0589659, abs=1e-6)
 
-    # channel share 0.006 fF ns / 0.3 ns = 0.02 fF, times f gives 0.0146212 fF
+    # a channel share of 0.9 fF makes the floating coupling 1.2 fF: 1.44 / 6.9 = 0.2086957 fF
+    value = surrogate.physics_form(dict(parameters, C_ch=0.9), 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
+    assert value == pytest.approx(1.819 + 0.3 * 0.8034938 - 0.2086957 * 0.3671660 * 0.1965062, abs=1e-6)
+    assert value == pytest.approx(2.0449906, abs=1e-6)
+
+    # a switched-output push of 0.006 fF ns over a 0.3 ns slew is 0.02 fF, times f = 0.0160699 fF
     value = surrogate.physics_form(dict(parameters, K_s=0.006), 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
-    assert value == pytest.approx(2.0342835 + 0.0146212, abs=1e-6)
+    assert value == pytest.approx(2.0589659 + 0.0160699, abs=1e-6)
+
+    # the ramp runs from u 0.75 to 1.25, rounded over 0.35 * 0.25 = 0.0875:
+    # 0.0875 * (ln(1 + exp(0.5 / 0.0875)) - ln 2) / 0.5 = 0.0875 * (5.7175788 - 0.6931472) / 0.5 = 0.8792755
+    assert surrogate.ramp_step(1.25, 1.0, 0.25) == pytest.approx(0.8792755, abs=1e-7)
+    assert surrogate.ramp_step(1.0, 1.0, 0.25) == pytest.approx(0.5, abs=1e-12)
+    assert surrogate.ramp_step(3.0, 1.0, 0.25) == pytest.approx(1.0, abs=1e-9)
+    assert surrogate.ramp_step(-1.0, 1.0, 0.25) == pytest.approx(0.0, abs=1e-9)
+    ramped = {"C_0": 1.8, "c_n": 0.5, "c_p": -0.3, "C_m": 0.3, "u_0": 1.0, "w": 0.25, "C_out": 1.7}
+    value = surrogate.physics_form(ramped, 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
+    assert value == pytest.approx(1.819 + 0.3 * 0.8792755 - 0.015 * 0.3671660 * 0.1207245, abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan")])
+def test_restoring_share_refuses_no_positive_ratio(ratio):
+    with pytest.raises(surrogate.FitError, match="must be positive"):
+        surrogate.restoring_share(ratio)
 
 
 @pytest.mark.parametrize("load_ff", [-2.0, -2.5, float("nan")])
@@ -346,7 +390,8 @@ def test_overshoot_just_above_zero_total():
     assert surrogate.overshoot(0.3, -1.999, 1.7) == pytest.approx(90.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("make, parameters, terms", [(measure, TRUE, ()), (with_share, SHARE, CHANNEL)])
+@pytest.mark.parametrize("make, parameters, terms", [(measure, TRUE, ()), (with_share, SHARE, CHANNEL),
+                                                     (with_push, PUSH, SWITCHED), (with_ramp, RAMPED, RAMP)])
 @pytest.mark.parametrize("hold", [True, False])
 def test_fit_recovers_known_parameters(make, parameters, terms, hold):
     fit = surrogate.PhysicsFit.fit(training(make=make), timing, terms=terms, hold=hold)
@@ -380,7 +425,21 @@ def test_fit_with_noise_stays_within_bound():
     fit = surrogate.PhysicsFit.fit(points, timing)
     assert fit.parameters["C_0"] == pytest.approx(TRUE["C_0"], rel=0.01)
     assert fit.parameters["C_m"] == pytest.approx(TRUE["C_m"], rel=0.05)
-    assert fit.parameters["u_0"] == pytest.approx(TRUE["u_0"], abs=0.05)
+    assert fit.parameters["u_1"] == pytest.approx(TRUE["u_1"], abs=0.05)
+    held = heldout()
+    errors = [surrogate.point_error(value, point["c_edge"], 5.0, 0.05)
+              for value, point in zip(fit.predict(*columns(held)), held)]
+    assert surrogate.summary(errors)["worst_pct"] < 1.0
+
+
+def test_fit_with_noise_on_the_placed_design_stays_within_bound():
+    rng = np.random.default_rng(11)
+    points = [measure(inputs, noise=0.003, rng=rng)
+              for inputs in surrogate.training_design(20, surrogate.TRAIN_SEED, BOX, timing)]
+    fit = surrogate.PhysicsFit.fit(points, timing)
+    assert fit.parameters["C_0"] == pytest.approx(TRUE["C_0"], rel=0.01)
+    assert fit.parameters["C_m"] == pytest.approx(TRUE["C_m"], rel=0.05)
+    assert fit.parameters["u_1"] == pytest.approx(TRUE["u_1"], abs=0.05)
     held = heldout()
     errors = [surrogate.point_error(value, point["c_edge"], 5.0, 0.05)
               for value, point in zip(fit.predict(*columns(held)), held)]
@@ -388,16 +447,17 @@ def test_fit_with_noise_stays_within_bound():
 
 
 def test_fit_from_given_start():
-    start = {"C_0": 1.7, "C_m": 0.4, "u_0": 0.3, "w": 0.3, "C_out": 3.0}
+    start = {"C_0": 1.7, "C_m": 0.4, "u_1": 1.0, "p": 1.0, "C_out": 3.0}
     fit = surrogate.PhysicsFit.fit(training(), timing, start=start)
     assert fit.parameters == pytest.approx(TRUE, rel=1e-6)
     with pytest.raises(surrogate.FitError, match="unknown parameters"):
         surrogate.PhysicsFit.fit(training(), timing, start={"C_ov": 1.0})
     with pytest.raises(surrogate.FitError, match="unknown parameters"):
-        surrogate.PhysicsFit.fit(training(), timing, start={"K_s": 0.0})
+        surrogate.PhysicsFit.fit(training(), timing, start={"C_ch": 0.0})
 
 
-@pytest.mark.parametrize("make, parameters, terms", [(measure, TRUE, ()), (with_share, SHARE, CHANNEL)])
+@pytest.mark.parametrize("make, parameters, terms", [(measure, TRUE, ()), (with_share, SHARE, CHANNEL),
+                                                     (with_push, PUSH, SWITCHED), (with_ramp, RAMPED, RAMP)])
 def test_fit_on_measured_timing_for_dense_grid(make, parameters, terms):
     points = training(14, make)
     fit = surrogate.PhysicsFit.fit(points, None, terms=terms, hold=False)
@@ -411,6 +471,7 @@ def test_fit_on_measured_timing_for_dense_grid(make, parameters, terms):
 @pytest.mark.parametrize("make, terms, message", [
     (measure, (), "8 points for 7 parameters"),
     (with_share, CHANNEL, "9 points for 8 parameters"),
+    (with_push, SWITCHED, "9 points for 8 parameters"),
 ])
 def test_fit_refuses_underdetermined(make, terms, message):
     needed = surrogate.minimum_points(terms)
@@ -434,7 +495,7 @@ def test_fit_refuses_garbled_point(change, message):
         surrogate.PhysicsFit.fit(points, timing)
 
 
-@pytest.mark.parametrize("make, terms", [(measure, ()), (with_share, CHANNEL)])
+@pytest.mark.parametrize("make, terms", [(measure, ()), (with_share, CHANNEL), (with_push, SWITCHED)])
 def test_physics_fit_round_trips_through_json(make, terms):
     fit = surrogate.PhysicsFit.fit(training(make=make), timing, terms=terms)
     data = json.loads(json.dumps(fit.to_dict()))
@@ -450,8 +511,8 @@ def test_physics_fit_round_trips_through_json(make, terms):
 
 def test_physics_fit_from_dict_refuses_missing_or_unknown_terms():
     data = surrogate.PhysicsFit.fit(training(make=with_share), timing, terms=CHANNEL).to_dict()
-    del data["parameters"]["K_s"]
-    with pytest.raises(surrogate.FitError, match="lacks K_s"):
+    del data["parameters"]["C_ch"]
+    with pytest.raises(surrogate.FitError, match="lacks C_ch"):
         surrogate.PhysicsFit.from_dict(data, timing)
     data["terms"] = ["gate_leak"]
     with pytest.raises(surrogate.FitError, match="unknown form terms"):
@@ -462,7 +523,7 @@ def test_physics_fit_from_dict_refuses_a_stray_parameter_or_missing_factor():
     data = surrogate.PhysicsFit.fit(training(make=with_share), timing, terms=CHANNEL).to_dict()
     stray = json.loads(json.dumps(data))
     stray["terms"] = []
-    with pytest.raises(surrogate.FitError, match="holds K_s"):
+    with pytest.raises(surrogate.FitError, match="holds C_ch"):
         surrogate.PhysicsFit.from_dict(stray, timing)
     for key in surrogate.FACTOR_KEYS:
         short = json.loads(json.dumps(data))
@@ -475,8 +536,22 @@ def test_place_position_refuses_timing_whose_u_falls_with_slew():
     # the delay grows faster than the ramp here, so u falls as the slew grows
     def falling(slew, load):
         return 3.0 * slew + 8.0 * load, 0.05 + 6.0 * load
-    with pytest.raises(surrogate.FitError, match="does not grow with slew"):
+    with pytest.raises(surrogate.FitError, match="no load of the box reaches"):
         surrogate.place_position(0.5, 0.5, BOX, falling)
+
+
+def test_place_position_where_u_grows_with_load_at_the_fastest_slew():
+    # an output pushed past its rail: at the fastest slew u rises with load, so only light loads
+    # reach a negative u, and every placed point must still hit its target
+    def pushed(slew, load):
+        return 0.02 + 8.0 * load + 0.1 * slew + 0.03 * math.exp(-slew / 0.02) * (0.05 - load) / 0.05, \
+            0.015 + 6.0 * load + 0.05 * slew
+    corners = [math.asinh(surrogate.edge_position(s, *pushed(s, l))) for s in BOX.slew for l in BOX.load]
+    for share in (0.0, 0.2, 0.6, 1.0):
+        for load_share in (0.0, 1.0):
+            slew, load = surrogate.place_position(share, load_share, BOX, pushed)
+            reached = math.asinh(surrogate.edge_position(slew, *pushed(slew, load)))
+            assert reached == pytest.approx(min(corners) + share * (max(corners) - min(corners)), abs=1e-6)
 
 
 def test_form_cannot_follow_ripple_and_the_bound_catches_it():

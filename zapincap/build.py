@@ -235,14 +235,9 @@ class ArcRunner:
         transition_table = grid_table(grid["records"], grid["slews"], grid["loads"], "transition")
         timing = surrogate.table_timing(delay_table, transition_table)
 
-        # the form on the whole grid, with each point's measured timing; where it leaves more than
-        # half the bound, the channel-share term joins the form that the training points fit
-        proofs = [form_proof(grid["records"], (), limits)]
-        terms = ()
-        if proofs[0]["worst_pct"] > limits["heldout_pct"] / 2:
-            proofs.append(form_proof(grid["records"], ("channel_share",), limits))
-            if proofs[1]["worst_pct"] < proofs[0]["worst_pct"]:
-                terms = ("channel_share",)
+        # the form proved on the whole grid with each point's measured timing picks the terms
+        terms, proofs = surrogate.choose_terms(lambda terms: form_proof(grid["records"], terms, limits),
+                                               limits["heldout_pct"])
 
         box = surrogate.Box.from_index(self.slews, self.loads)
         design = surrogate.training_design(sampling["train_points"], seeds["train"], box, timing)

@@ -6,15 +6,20 @@ from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import least_squares
-from scipy.special import expit
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
 from zapincap import table
 
-PARAMETER_NAMES = ("C_0", "c_n", "c_p", "C_m", "u_0", "w", "C_out")
-EXTRA_TERMS = {"channel_share": "K_s"}
+PARAMETER_NAMES = ("C_0", "c_n", "c_p", "C_m", "u_1", "p", "C_out")
+RAMP_NAMES = ("u_0", "w")
+# the channel share of a conducting device, into a floating output before the edge or pushing the
+# switched output off its rail after it
+EXTRA_TERMS = {"channel_share_floating": "C_ch", "channel_share_switched": "K_s"}
+SHAPE_TERMS = ("ramp_step",)
+SHARE_TERMS = (("channel_share_switched",), ("channel_share_floating",))
+RAMP_TERMS = (("ramp_step",), ("ramp_step", "channel_share_switched"), ("ramp_step", "channel_share_floating"))
 FACTOR_KEYS = ("k_n", "k_p", "a_n", "a_p")
 MINIMUM_POINTS = len(PARAMETER_NAMES) + 2
 INPUT_KEYS = ("slew", "load", "dvn", "dvp")
@@ -30,14 +35,16 @@ PEER_SEED = 0
 
 # liberty slew is the 20-80 percent time, so a straight edge lasts slew / 0.6
 RAMP_FRACTION = 0.6
+ROUNDING = 0.35
+LOAD_STEPS = 201
 
-_LOWER = {"C_0": 0.0, "c_n": -np.inf, "c_p": -np.inf, "C_m": 0.0, "u_0": -np.inf, "w": 1e-3, "C_out": 0.0,
-          "K_s": -np.inf}
+_LOWER = {"C_0": 0.0, "c_n": -np.inf, "c_p": -np.inf, "C_m": 0.0, "u_1": 1e-3, "p": 1e-3, "u_0": -np.inf,
+          "w": 1e-3, "C_out": 0.0, "C_ch": 0.0, "K_s": -np.inf}
 # an output capacitance past this leaves the overshoot term at zero anyway
 _UPPER = {"C_out": 1e4}
-_U0_STARTS = (0.5, 1.0, 1.5)
-_W_STARTS = (0.1, 0.3, 0.6)
+_STEP_STARTS = {"u_1": (0.5, 1.0, 1.5), "p": (0.7, 1.0, 1.5), "u_0": (0.5, 1.0, 1.5), "w": (0.3, 0.6, 1.2)}
 _COUT_STARTS = (1.0, 10.0)
+_COUPLING_STARTS = (0.0, 2.0)
 _MAX_EVALUATIONS = 4000
 
 
@@ -157,31 +164,31 @@ def _solve(function, low, high, target, steps=60):
     return at((low + high) / 2)
 
 
-def place_position(position_share, load_share, box, timing):
+def place_position(position_share, load_share, box, timing, steps=LOAD_STEPS):
     """Slew and load of a point whose asinh(u) lies position_share of the way over the box.
 
     asinh follows u near zero and its logarithm above one, so the spread holds for the negative
-    u of an output pushed past its rail as well as for the slow plateau. u grows with slew and
-    falls with load, so the loads that reach a given u run from the one that reaches it at the
-    fastest slew to the one that reaches it at the slowest, and load_share picks among them on a
-    log axis.
+    u of an output pushed past its rail as well as for the slow plateau. u grows with slew at every
+    load, so a load reaches the target when the target lies between its u at the fastest and at
+    the slowest slew. load_share picks among the loads that reach it, on a log axis of steps loads,
+    because at the fastest slews u need not fall with load.
     """
     for name, share in (("position", position_share), ("load", load_share)):
         if not 0 <= share <= 1:
             raise ValueError(f"{name} share must lie within 0 to 1, got {share}")
     (slew_low, slew_high), (load_low, load_high) = box.slew, box.load
-    corner = {(s, l): _position_at(s, l, timing) for s in box.slew for l in box.load}
-    lowest, highest = min(corner.values()), max(corner.values())
+    corner = [_position_at(s, l, timing) for s in box.slew for l in box.load]
+    lowest, highest = min(corner), max(corner)
     target = lowest + position_share * (highest - lowest)
 
-    fastest = lambda load: _position_at(slew_low, load, timing)
-    slowest = lambda load: _position_at(slew_high, load, timing)
-    first = load_low if fastest(load_low) <= target else _solve(fastest, load_low, load_high, target)
-    last = load_high if slowest(load_high) >= target else _solve(slowest, load_low, load_high, target)
-    if last < first:
-        first, last = last, first
-    # the log-axis steps can round a box end outward by one unit in the last place
-    load = min(max(first * (last / first) ** load_share, load_low), load_high)
+    loads = [min(max(load_low * (load_high / load_low) ** (k / (steps - 1)), load_low), load_high)
+             for k in range(steps)]
+    margin = 1e-9 * max(1.0, abs(target))
+    reach = [load for load in loads
+             if _position_at(slew_low, load, timing) - margin <= target <= _position_at(slew_high, load, timing) + margin]
+    if not reach:
+        raise FitError(f"no load of the box reaches asinh(u) {target:.6g} between its fastest and slowest slew")
+    load = reach[round(load_share * (len(reach) - 1))]
 
     at_load = lambda slew: _position_at(slew, load, timing)
     if target <= at_load(slew_low):
@@ -191,8 +198,8 @@ def place_position(position_share, load_share, box, timing):
     else:
         slew = _solve(at_load, slew_low, slew_high, target)
     if abs(at_load(slew) - target) > 1e-6 * max(1.0, abs(target)):
-        raise FitError(f"u does not grow with slew and fall with load at load {load} pF, so no slew in the box "
-                       f"places asinh(u) at {target:.6g}")
+        raise FitError(f"u does not grow with slew at load {load} pF, so no slew in the box places asinh(u) at "
+                       f"{target:.6g}")
     return float(slew), float(load)
 
 
@@ -242,10 +249,31 @@ def shifted_timing(delay, transition, slew, dvn, dvp, factor):
 # physics form
 
 def parameter_names(terms=()):
-    unknown = set(terms) - set(EXTRA_TERMS)
+    unknown = set(terms) - set(EXTRA_TERMS) - set(SHAPE_TERMS)
     if unknown:
         raise FitError(f"unknown form terms {sorted(unknown)}")
-    return PARAMETER_NAMES + tuple(EXTRA_TERMS[term] for term in EXTRA_TERMS if term in terms)
+    names = PARAMETER_NAMES
+    if "ramp_step" in terms:
+        names = names[:4] + RAMP_NAMES + names[6:]
+    return names + tuple(EXTRA_TERMS[term] for term in EXTRA_TERMS if term in terms)
+
+
+def choose_terms(prove, bound_pct):
+    """Terms of the form that the training points fit, from proofs of the form on the whole grid.
+
+    prove(terms) fits the form to every grid point with its measured timing and returns a record
+    with its worst error. The base form stands unless it leaves more than half the bound. Then the
+    channel-share terms are proved, and only where none of them brings the form within the bound
+    are the ramp-step forms proved too, because the ramp's free start is one more thing that ten
+    points can misplace. The form that leaves least is kept, the one of fewer terms on a tie.
+    """
+    proofs = [prove(())]
+    if proofs[0]["worst_pct"] > bound_pct / 2:
+        proofs += [prove(terms) for terms in SHARE_TERMS]
+        if min(proof["worst_pct"] for proof in proofs) > bound_pct:
+            proofs += [prove(terms) for terms in RAMP_TERMS]
+    chosen = min(proofs, key=lambda proof: (proof["worst_pct"], len(proof["terms"])))
+    return tuple(chosen["terms"]), proofs
 
 
 def minimum_points(terms=()):
@@ -267,14 +295,59 @@ def overshoot(c_m, load_ff, c_out):
     return np.asarray(c_m, dtype=float) ** 2 / total
 
 
+def power_step(position, end, power):
+    """Share of the Miller charge reached at edge position u: none until the output edge starts
+    inside the input ramp, (u / end) ** power after that, and all of it from end on.
+
+    The share of the output swing inside the input window grows as the edge moves into it, a little
+    faster than in proportion because the switching device's gate-drain capacitance rises as it
+    enters its linear region.
+    """
+    return np.clip(np.asarray(position, dtype=float) / end, 0.0, 1.0) ** power
+
+
+def ramp_step(position, centre, half_width):
+    """Share of the Miller charge reached at edge position u: a ramp from centre - half_width to
+    centre + half_width, rounded at both ends over ROUNDING of the half-width.
+
+    An output pushed past its rail turns back before its measured edge starts, so the ramp may
+    start at a negative u.
+    """
+    position = np.asarray(position, dtype=float)
+    soft = ROUNDING * half_width
+    lower = np.logaddexp(0.0, (position - centre + half_width) / soft)
+    upper = np.logaddexp(0.0, (position - centre - half_width) / soft)
+    return soft * (lower - upper) / (2 * half_width)
+
+
+def restoring_share(ratio):
+    """Share of the pushed charge that the device still holding the output has not taken back.
+
+    That device restores the output on the time scale of the output edge itself, so over an input
+    ramp of ratio output transitions it keeps (1 - exp(-ratio)) / ratio of the divider charge.
+    """
+    ratio = np.asarray(ratio, dtype=float)
+    if np.any(~np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise FitError("the ratio of input slew to output transition must be positive")
+    return -np.expm1(-ratio) / ratio
+
+
 def _form(values, inputs):
-    step = expit((inputs["position"] - values["u_0"]) / values["w"])
-    floating = overshoot(values["C_m"], inputs["load_ff"], values["C_out"])
+    if "u_1" in values:
+        step = power_step(inputs["position"], values["u_1"], values["p"])
+    else:
+        step = ramp_step(inputs["position"], values["u_0"], values["w"])
+
+    # a conducting device hands part of its channel charge to the drain, so the floating output
+    # couples to the gate through more than the Miller capacitance alone
+    coupling = values["C_m"] + values.get("C_ch", 0.0)
+    floating = overshoot(coupling, inputs["load_ff"], values["C_out"]) * restoring_share(inputs["ratio"])
     capacitance = (values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
                    + values["C_m"] * step - floating * (1 - step))
+
+    # once the output has switched inside the window, the device that pulled it over conducts in its
+    # linear region and its channel charge pushes the output off its rail in proportion to the slope
     if "K_s" in values:
-        # the conducting device's channel charge leaves partly through the drain, which moves
-        # the output off its rail by an amount that grows with the input's slope
         capacitance = capacitance + values["K_s"] * step / inputs["slew"]
     return capacitance
 
@@ -285,6 +358,7 @@ def _hold(values, inputs):
 
 def form_inputs(slew, load, dvn, dvp, delay, transition):
     return {"position": edge_position(slew, delay, transition),
+            "ratio": np.asarray(slew, dtype=float) / np.asarray(transition, dtype=float),
             "slew": np.asarray(slew, dtype=float),
             "load_ff": 1000 * np.asarray(load, dtype=float),
             "dvn": np.asarray(dvn, dtype=float), "dvp": np.asarray(dvp, dtype=float)}
@@ -317,8 +391,7 @@ def _checked_points(points, keys=POINT_KEYS):
 
 def _starts(names, capacitance, hold, start):
     first = {"C_0": float(np.mean(hold)) if hold is not None else float(np.min(capacitance)),
-             "c_n": 0.0, "c_p": 0.0, "C_m": float(np.ptp(capacitance)), "u_0": 1.0, "w": 0.3,
-             "C_out": 1.0, "K_s": 0.0}
+             "c_n": 0.0, "c_p": 0.0, "C_m": float(np.ptp(capacitance)), "C_out": 1.0, "C_ch": 0.0, "K_s": 0.0}
     if start is not None:
         unknown = set(start) - set(names)
         if unknown:
@@ -327,15 +400,19 @@ def _starts(names, capacitance, hold, start):
             if not math.isfinite(float(value)):
                 raise FitError(f"start {name} is not finite: {value!r}")
             first[name] = float(value)
-    for centre, width, output in itertools.product(_U0_STARTS, _W_STARTS, _COUT_STARTS):
-        trial = dict(first)
-        if start is None or "u_0" not in start:
-            trial["u_0"] = centre
-        if start is None or "w" not in start:
-            trial["w"] = width
-        if start is None or "C_out" not in start:
-            trial["C_out"] = output
+
+    position, shape = ("u_1", "p") if "u_1" in names else RAMP_NAMES
+    grid = {position: _STEP_STARTS[position], shape: _STEP_STARTS[shape], "C_out": _COUT_STARTS}
+    if "C_ch" in names:
+        grid["C_ch"] = _COUPLING_STARTS
+    varied = [name for name in grid if start is None or name not in start]
+    for values in itertools.product(*(grid[name] for name in varied)):
+        trial = dict(first, **dict(zip(varied, values)))
         yield [trial[name] for name in names]
+
+
+def start_count(names, start=None):
+    return sum(1 for _ in _starts(names, np.ones(2), None, start))
 
 
 class PhysicsFit:
@@ -401,7 +478,7 @@ class PhysicsFit:
         errors = 100 * residual(best.x)[:len(points)]
         diagnostics = {"points": len(points), "cost": float(best.cost),
                        "worst_training_pct": float(np.max(np.abs(errors))), "hold": bool(hold),
-                       "starts": len(_U0_STARTS) * len(_W_STARTS) * len(_COUT_STARTS),
+                       "starts": start_count(names, start),
                        "failed_starts": len(failures)}
         parameters = dict(zip(names, (float(value) for value in best.x)))
         return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics, terms)
