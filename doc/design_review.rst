@@ -113,9 +113,9 @@ plan gave DR-19 to DR-25.
      - high
      - the overshoot term, the four slew and load corners in every training design, the unseen-point
        gate on every measured grid point, and Liberty written from the grid filled by the frozen fit
-     - unseen-point rows of ``zapincap build``; the overshoot hand calculation in
-       ``tests/test_measure.py``; ``tests/test_surrogate.py`` for the corners; that corner's error in
-       ``doc/results.rst``
+     - unseen-point rows of ``zapincap build``, in which that corner now stands at -1.02 percent (run of
+       ``doc/results.rst``); the overshoot hand calculation in ``tests/test_measure.py``;
+       ``tests/test_surrogate.py`` for the corners
    * - DR-15
      - rise and fall capacitance taken from C_full are equal by construction, so a swap cannot be seen
      - high
@@ -154,7 +154,10 @@ plan gave DR-19 to DR-25.
      - high
      - the form is proved on the whole grid of every arc, and the channel-share term joins it where the
        form leaves more than half the bound
-     - ``form_proofs`` of every ``arc.json``; the form columns of ``doc/results.rst``
+     - ``form_proofs`` of every ``arc.json`` and the form column of ``doc/results.rst``: zc_inv_lvtp_1 A
+       fall went from 7.60 to 3.25 percent with the switched-output share, and A rise from 9.14 to 3.51
+       with the ramp step and the floating-output share, both still over half the bound;
+       ``tests/test_surrogate.py`` for the choice of terms
    * - DR-21
      - the driver-off fit of zc_einvp_1 A was held to driver-on charges
      - high

@@ -723,3 +723,73 @@ def test_learning_curve_with_channel_share():
     for row in rows[1:]:
         assert not row["underdetermined"] and row["passed"]
         assert row["worst_pct"] < 1e-6 and row["median_pct"] <= row["worst_pct"]
+
+
+# choice of terms from the whole-grid proof
+
+def prover(figures):
+    calls = []
+
+    def prove(terms):
+        calls.append(tuple(terms))
+        return {"terms": list(terms), "worst_pct": figures[tuple(terms)]}
+    return prove, calls
+
+
+ALL_TERMS = [()] + list(surrogate.SHARE_TERMS) + list(surrogate.RAMP_TERMS)
+
+
+def test_base_form_within_half_the_bound_stands_alone():
+    prove, calls = prover({(): 2.5})
+    terms, proofs = surrogate.choose_terms(prove, 5.0)
+    assert terms == () and calls == [()] and len(proofs) == 1
+
+
+def test_share_terms_just_past_half_the_bound():
+    figures = dict.fromkeys(ALL_TERMS, 9.0)
+    figures.update({(): 2.51, SWITCHED: 2.2, CHANNEL: 2.4})
+    prove, calls = prover(figures)
+    assert surrogate.choose_terms(prove, 5.0)[0] == SWITCHED
+    assert calls == [(), SWITCHED, CHANNEL]
+
+    figures.update({SWITCHED: 2.4, CHANNEL: 2.2})
+    prove, _ = prover(figures)
+    assert surrogate.choose_terms(prove, 5.0)[0] == CHANNEL
+
+
+def test_share_term_that_does_not_help_leaves_the_base_form():
+    figures = dict.fromkeys(ALL_TERMS, 9.0)
+    figures.update({(): 3.0, SWITCHED: 3.0, CHANNEL: 3.1})
+    prove, _ = prover(figures)
+    assert surrogate.choose_terms(prove, 5.0)[0] == ()
+
+
+def test_ramp_step_only_where_no_share_term_meets_the_bound():
+    figures = {(): 7.6, SWITCHED: 5.0, CHANNEL: 6.0, RAMP: 3.0, RAMP + SWITCHED: 2.0, RAMP + CHANNEL: 4.0}
+    prove, calls = prover(figures)
+    assert surrogate.choose_terms(prove, 5.0)[0] == SWITCHED
+    assert calls == [(), SWITCHED, CHANNEL]
+
+    figures[SWITCHED] = 5.01
+    prove, calls = prover(figures)
+    assert surrogate.choose_terms(prove, 5.0)[0] == RAMP + SWITCHED
+    assert calls == ALL_TERMS
+
+    figures.update({RAMP + SWITCHED: 4.0, RAMP + CHANNEL: 2.0})
+    prove, _ = prover(figures)
+    assert surrogate.choose_terms(prove, 5.0)[0] == RAMP + CHANNEL
+
+
+def test_garbled_proof_fails():
+    with pytest.raises(KeyError):
+        surrogate.choose_terms(lambda terms: {"terms": list(terms)}, 5.0)
+
+
+def test_points_at_nominal_thresholds_pin_the_threshold_terms():
+    points = [dict(point, dvn=0.0, dvp=0.0) for point in training(14)]
+    for point in points:
+        point["c_edge"] = float(surrogate.physics_form(TRUE, point["slew"], point["load"], 0.0, 0.0,
+                                                       point["delay"], point["transition"]))
+    fit = surrogate.PhysicsFit.fit(points, None, hold=False)
+    assert (fit.parameters["c_n"], fit.parameters["c_p"]) == (0.0, 0.0)
+    assert fit.parameters["C_0"] == pytest.approx(TRUE["C_0"], rel=1e-6)

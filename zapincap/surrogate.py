@@ -453,18 +453,23 @@ class PhysicsFit:
         measured = column["c_edge"]
         held = column["c_edge_hold"] if hold else None
 
+        # points that all sit at nominal thresholds leave c_n and c_p at zero
+        pinned = {name: 0.0 for name, key in (("c_n", "dvn"), ("c_p", "dvp")) if not np.any(column[key] != 0)}
+        fitted = [name for name in names if name not in pinned]
+
         def residual(vector):
-            values = dict(zip(names, vector))
+            values = dict(pinned, **dict(zip(fitted, vector)))
             free = (_form(values, inputs) - measured) / measured
             if held is None:
                 return free
             return np.concatenate([free, (_hold(values, inputs) - held) / measured])
 
-        lower = np.array([_LOWER[name] for name in names])
-        upper = np.array([_UPPER.get(name, np.inf) for name in names])
+        lower = np.array([_LOWER[name] for name in fitted])
+        upper = np.array([_UPPER.get(name, np.inf) for name in fitted])
         best = None
         failures = []
-        for x0 in _starts(names, measured, held, start):
+        for trial in _starts(names, measured, held, start):
+            x0 = [value for name, value in zip(names, trial) if name not in pinned]
             result = least_squares(residual, np.clip(x0, lower, upper), bounds=(lower, upper), x_scale="jac",
                                    method="trf", max_nfev=_MAX_EVALUATIONS)
             if result.status <= 0:
@@ -480,7 +485,7 @@ class PhysicsFit:
                        "worst_training_pct": float(np.max(np.abs(errors))), "hold": bool(hold),
                        "starts": start_count(names, start),
                        "failed_starts": len(failures)}
-        parameters = dict(zip(names, (float(value) for value in best.x)))
+        parameters = dict(pinned, **dict(zip(fitted, (float(value) for value in best.x))))
         return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics, terms)
 
     def timing_at(self, slew, load, dvn, dvp):
