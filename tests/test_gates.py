@@ -209,3 +209,33 @@ def test_miller_extremes_in_both_orders():
     assert report.miller_table(results).splitlines() == forward
     # second arc: middle 0.11 / 2.14, largest 0.11 / 2.08, least -0.02 / 1.91
     assert fields(forward[2]) == ["tt", "2.1400", "2.0300", "0.1100", "5.14", "5.29", "-1.05"]
+
+
+# results document
+
+def document_result(result, worst_pct, passed, terms):
+    worst = {"source": "grid", "slew": 0.01, "load": 0.0005, "error_pct": worst_pct}
+    result = dict(result, terms=terms, unseen_worst=worst, measured_index_mean=2.0,
+                  learning_curve=[{"points": 8, "underdetermined": True},
+                                  {"points": 10, "underdetermined": False, "worst_pct": 6.2, "median_pct": 1.1,
+                                   "passed": False}])
+    result["unseen"] = {"physics": {"heldout": dict(result["unseen"]["physics"]["heldout"], count=12),
+                                    "grid": dict(result["unseen"]["physics"]["grid"], passed=passed)},
+                        "peer": result["unseen"]["peer"]}
+    return result
+
+
+def test_results_document_names_terms_and_every_miss():
+    first, second = reports()
+    results = [document_result(first, -1.02, True, []),
+               document_result(second, 5.4, False, ["ramp_step", "channel_share_floating"])]
+    text = report.results_rst(results, [], "a test run")
+    assert "Every figure below comes from the run ``a test run``." in text
+    assert "     - ramp step, floating share\n" in text
+    assert "     - base\n" in text
+    assert "The frozen fit misses the unseen-point bound on zc_case_a21oi B fall A10A21 (+5.40 percent" in text
+    assert "Every arc's frozen fit meets" not in text
+    assert "zc_case_a21oi B fall A10A21 at 10 points (6.20 percent)" in text
+
+    text = report.results_rst(results[:1], [], "a test run")
+    assert "Every arc's frozen fit meets the unseen-point bound on both sets." in text

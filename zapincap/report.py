@@ -3,6 +3,8 @@ import json
 from .build import BUILD
 
 REPORTS = BUILD / "reports"
+TERM_NAMES = {"channel_share_floating": "floating share", "channel_share_switched": "switched share",
+              "ramp_step": "ramp step"}
 
 
 def arc_name(result):
@@ -97,17 +99,19 @@ def results_rst(results, gate_rows, run):
                      f"{physics['grid']['worst_pct']:.2f}",
                      f"{peer['heldout']['worst_pct']:.2f} / {peer['grid']['worst_pct']:.2f}",
                      f"{result['form_on_grid']['worst_pct']:.2f}",
+                     ", ".join(TERM_NAMES[term] for term in result.get("terms", [])) or "base",
                      f"{worst['error_pct']:+.2f} at {_point(worst)} ({worst['source']})"])
     counts = sorted({result["unseen"]["physics"]["heldout"]["count"] for result in results})
     lines += ["Surrogate", "---------", "",
               f"The held-out column is the frozen fit against the direct runs of each arc's held-out design "
               f"({' or '.join(str(count) for count in counts)} points), and the grid column is the same fit "
               "against every measured point of the arc's timing grid at nominal thresholds. The peer column "
-              "gives the Gaussian-process peer on the same two sets. The form column is the physics form "
-              "fitted to the whole grid with each point's measured delay and transition.", ""]
+              "gives the Gaussian-process peer on the same two sets. The form-on-grid column is the physics form "
+              "fitted to the whole grid with each point's measured delay and transition, and the form column "
+              "names the terms that the whole-grid proof added to the base form.", ""]
     lines += _rst_table("Simulated points and worst errors in percent",
                         ["arc", "corner", "points", "training", "held-out", "grid", "peer", "form on grid",
-                         "worst unseen point"], rows)
+                         "form", "worst unseen point"], rows)
     missed = [result for result in results
               if not (result["unseen"]["physics"]["heldout"]["passed"] and result["unseen"]["physics"]["grid"]["passed"])]
     if missed:
