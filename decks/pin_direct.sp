@@ -1,6 +1,6 @@
 * zapincap direct pin run {{cell}} {{pin}} {{edge}} {{state}} {{corner}}
 * netlist digest {{netlist_digest}}
-.lib "{{models}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 .temp {{temp}}
 
@@ -11,6 +11,10 @@ vmeter stim dut_in 0
 {{side_sources}}
 xcell {{connections}} {{subckt}}
 cl dut_out 0 1f
+
+* temperature read back as a voltage
+bheat heat 0 v = temper
+rheat heat 0 1
 
 .control
 set noaskquit
@@ -43,11 +47,13 @@ foreach index {{indices}}
   meas tran charge_window integ i(vmeter) from=$&lower_cross to=$&upper_cross
   meas tran charge_ramp integ i(vmeter) from=$&edge_begin to=$&edge_finish
   meas tran charge_settled integ i(vmeter) from=$&edge_begin to=$&run_end
+  meas tran heat_applied find v(heat) at=$&edge_begin
   echo "zc: point = $index"
   echo "zc: nparam = $&value_n"
   echo "zc: pparam = $&value_p"
   echo "zc: ramp = $&edge_length"
   echo "zc: load = $&cap_value"
+  echo "zc: temp = $&heat_applied"
   echo "zc: q_edge = $&charge_window"
   echo "zc: q_ramp = $&charge_ramp"
   echo "zc: q_full = $&charge_settled"

@@ -1,6 +1,6 @@
 * zapincap session {{cell}} {{pin}} {{edge}} {{state}} {{corner}}
 * netlist digest {{netlist_digest}}
-.lib "{{models}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 .temp {{temp}}
 
@@ -11,6 +11,10 @@ vam drive pin 0
 {{side_sources}}
 xdut {{connections}} {{subckt}}
 cload out 0 1f
+
+* the circuit temperature as a voltage, echoed at every point
+btemp temp_sense 0 v = temper
+rtemp temp_sense 0 1
 
 * hold source, open in the free pass and closed in the hold pass
 rhold out held {{r_open}}
@@ -23,6 +27,7 @@ compose load_list values {{loads}}
 compose nparam_list values {{nparams}}
 compose pparam_list values {{pparams}}
 compose settle_list values {{settles}}
+compose hold_list values {{holds}}
 
 foreach k {{indices}}
   let nparam = nparam_list[$k]
@@ -60,11 +65,13 @@ foreach k {{indices}}
   meas tran v_out_end find v(out) at=$&t_last
   meas tran v_out_max max v(out) from=$&t_start to=$&t_stop
   meas tran v_out_min min v(out) from=$&t_start to=$&t_stop
+  meas tran temp_applied find v(temp_sense) at=$&t_start
   echo "zc: point = $k"
   echo "zc: nparam = $&nparam"
   echo "zc: pparam = $&pparam"
   echo "zc: ramp = $&ramp"
   echo "zc: load = $&load"
+  echo "zc: temp = $&temp_applied"
   echo "zc: q_edge = $&q_edge"
   echo "zc: q_ramp = $&q_ramp"
   echo "zc: q_full = $&q_full"
@@ -74,15 +81,19 @@ foreach k {{indices}}
   echo "zc: v_out_max = $&v_out_max"
   echo "zc: v_out_min = $&v_out_min"
 
-  * hold pass
-  alter rhold {{r_short}}
-  tran $&t_step $&t_stop 0 {{max_step}}
-  meas tran q_edge_hold integ i(vam) from=$&t_window_begin to=$&t_window_end
-  meas tran q_ramp_hold integ i(vam) from=$&t_start to=$&t_end
-  meas tran q_full_hold integ i(vam) from=$&t_start to=$&t_stop
-  echo "zc: q_edge_hold = $&q_edge_hold"
-  echo "zc: q_ramp_hold = $&q_ramp_hold"
-  echo "zc: q_full_hold = $&q_full_hold"
+  * hold pass, at the points that ask for it
+  let hold = hold_list[$k]
+  echo "zc: hold = $&hold"
+  if hold > 0.5
+    alter rhold {{r_short}}
+    tran $&t_step $&t_stop 0 {{max_step}}
+    meas tran q_edge_hold integ i(vam) from=$&t_window_begin to=$&t_window_end
+    meas tran q_ramp_hold integ i(vam) from=$&t_start to=$&t_end
+    meas tran q_full_hold integ i(vam) from=$&t_start to=$&t_stop
+    echo "zc: q_edge_hold = $&q_edge_hold"
+    echo "zc: q_ramp_hold = $&q_ramp_hold"
+    echo "zc: q_full_hold = $&q_full_hold"
+  end
 end
 quit
 .endc

@@ -49,8 +49,10 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
      - ``reset`` restored the template's ramp, load and temperature, so every point ran at the same values
      - high
      - temperature, ramp and load are applied again after every ``reset``, and ngspice echoes the applied
-       values, which the parser compares with the requested ones
-     - two-point session test in ``tests/test_measure.py``; ``check_applied`` on every point of every run
+       values, the temperature read through a source of value ``temper``, which the parser compares with
+       the requested ones
+     - two-point session test in ``tests/test_measure.py``; ``check_applied`` on every point of every run,
+       with its limits in ``tests/test_deck.py``
    * - DR-7
      - ``alterparam`` of the vth0 shift erased the ss corner's own offset
      - high
@@ -147,7 +149,8 @@ plan gave DR-19 to DR-25.
      - high
      - the median is taken over every kit cell characterised, and a row names an own or a kit cell by its
        prefix with its measured miss
-     - not built yet: the median still skips left-out cells; stands in ``signoff/pending``
+     - ``tests/test_library.py`` counts a left-out kit cell in the median and fails on a kit cell
+       without results; ``tests/test_spec.py`` holds ``left_out`` to the prefix and the measured figure
    * - DR-20
      - the form left 5.27 percent on the whole grid of zc_inv_lvtp_1 A fall, which the overshoot term
        cannot remove
@@ -168,8 +171,11 @@ plan gave DR-19 to DR-25.
      - high
      - the FET part of the model library, one session an arc, the hold pass at index and training points,
        fewer direct runs, learning curves outside CI and faults that reuse finished sessions
-     - partly built: direct runs are now the held-out points and the two range-end points only; the rest
-       stands in ``signoff/pending``
+     - partly built: the FET part (``tests/test_models.py`` requires equal results with the whole section at
+       tt, ss and ff), the hold pass at index, training and refinement points only, direct runs at the
+       held-out and range-end points, learning curves in ``make library`` only, and fault copies that reuse
+       the copied sessions; the cost of every arc is in ``doc/results.rst``. One session an arc is not
+       built and stands in ``signoff/pending``
    * - DR-23
      - the select pin of mux2_1 drives no node of the data path
      - medium

@@ -21,6 +21,9 @@ PLANES = {
 CASE_INV_B_RANGES = {"rise": (0.0025, 0.0036), "fall": (0.0021, 0.0031)}
 
 TT = spec.Corner("tt", "tt_025C_1v80", "tt", 1.8, 25.0)
+# the kit header's slew thresholds, 20 and 80 percent on both edges
+THRESHOLDS = {f"slew_{end}_threshold_pct_{edge}": value for end, value in (("lower", 20.0), ("upper", 80.0))
+              for edge in ("rise", "fall")}
 SS = spec.Corner("ss", "ss_100C_1v60", "ss", 1.6, 100.0)
 
 GOOD_LOG = """\
@@ -196,7 +199,7 @@ def test_spice_delay_not_positive_fails():
 
 
 def test_deck_is_filled():
-    text = chain.deck_text(chain.SLEW_NS, chain.LOAD_PF, TT, "MODELS")
+    text = chain.deck_text(chain.SLEW_NS, chain.LOAD_PF, TT, "MODELS", THRESHOLDS)
     first, *rest = text.splitlines()
     assert first.startswith("* ")
     assert ".lib \"MODELS\" tt" in rest
@@ -209,6 +212,19 @@ def test_deck_is_filled():
     assert times[2] - times[1] == pytest.approx(ramp)
     assert times[4] - times[3] == pytest.approx(ramp)
     assert times == sorted(times)
+
+
+def test_deck_ramps_follow_each_edge_of_the_header():
+    # 10 to 70 percent on the rise, 30 to 80 on the fall: ramps of slew / 0.6 and slew / 0.5
+    skewed = dict(THRESHOLDS, slew_lower_threshold_pct_rise=10.0, slew_upper_threshold_pct_rise=70.0,
+                  slew_lower_threshold_pct_fall=30.0)
+    text = chain.deck_text(0.12, chain.LOAD_PF, TT, "MODELS", skewed)
+    source = next(line for line in text.splitlines() if line.startswith("vin "))
+    times = [float(word.rstrip("n")) for word in source.split("(")[1].rstrip(")").split()[0::2]]
+    assert times[2] - times[1] == pytest.approx(0.12 / 0.6)
+    assert times[4] - times[3] == pytest.approx(0.12 / 0.5)
+    with pytest.raises(ChainError, match="no slew_upper_threshold_pct_rise from the kit header"):
+        chain.deck_text(0.12, chain.LOAD_PF, TT, "MODELS", {"slew_lower_threshold_pct_rise": 20.0})
 
 
 # liberty
@@ -272,7 +288,7 @@ def test_sta_error_fails_end_to_end(tmp_path):
 # ngspice end to end
 
 def test_spice_chain_against_second_deck(tmp_path):
-    delays = chain.run_spice(chain.SLEW_NS, chain.LOAD_PF, TT, models(), tmp_path / "template")
+    delays = chain.run_spice(chain.SLEW_NS, chain.LOAD_PF, TT, models(), THRESHOLDS, tmp_path / "template")
     assert (tmp_path / "template" / ".spiceinit").read_text() == "set num_threads=1\n"
 
     # same chain from a pulse source, timed from crossing times

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import cells, deck, direct, ngspice, spec
+from zapincap import cells, deck, direct, models, ngspice, spec
 from zapincap.cells import NetlistError
 from zapincap.deck import DeckError, Point, SessionPlan
 
@@ -35,7 +35,7 @@ OFF_GRID = dict(KIT, slew_lower_threshold_pct_rise=12.0, slew_lower_threshold_pc
 
 
 def plan(points, edge="rise", thresholds=KIT, cell=INV):
-    return SessionPlan(cell, "A", edge, {}, TT, ROOT / "cells" / f"{cell.name}.spice", Path("sky130.lib.spice"),
+    return SessionPlan(cell, "A", edge, {}, TT, ROOT / "cells" / f"{cell.name}.spice", models.fet_part_path(TT.process),
                        points, thresholds)
 
 
@@ -181,7 +181,7 @@ def test_output_and_input_levels():
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_plan_without_thresholds_fails(edge):
-    bare = SessionPlan(INV, "A", edge, {}, TT, ROOT / "cells" / "zc_inv_1.spice", Path("sky130.lib.spice"),
+    bare = SessionPlan(INV, "A", edge, {}, TT, ROOT / "cells" / "zc_inv_1.spice", models.fet_part_path(TT.process),
                        [Point(0.1, 0.005, 0.0, 0.0)])
     for make in (deck.session_deck, direct.direct_deck):
         with pytest.raises(DeckError, match="from the kit header"):
@@ -259,39 +259,40 @@ def test_ngspice_indexes_a_one_value_list(tmp_path):
 
 WANTED = Point(slew=0.3, load=0.05, nparam=0.03, pparam=-0.03)
 SPAN = 0.6
-APPLIED = {"nparam": 0.03, "pparam": -0.03, "ramp": 0.5e-9, "load": 5e-14}
+APPLIED = {"nparam": 0.03, "pparam": -0.03, "ramp": 0.5e-9, "load": 5e-14, "temp": 25.0}
+TEMP = 25.0
 
 
 def tolerance(name):
     value = APPLIED[name]
-    return 1e-5 * abs(value) + (1e-6 if name.endswith("param") else 0)
+    return 1e-5 * abs(value) + deck.APPLIED_FLOORS.get(name, 0.0)
 
 
 @pytest.mark.parametrize("name", deck.APPLIED_NAMES)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_applied_within_tolerance_passes(name, sign):
-    deck.check_applied(dict(APPLIED, **{name: APPLIED[name] + sign * 0.99 * tolerance(name)}), WANTED, SPAN)
+    deck.check_applied(dict(APPLIED, **{name: APPLIED[name] + sign * 0.99 * tolerance(name)}), WANTED, SPAN, TEMP)
 
 
 @pytest.mark.parametrize("name", deck.APPLIED_NAMES)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_applied_just_outside_tolerance_fails(name, sign):
     with pytest.raises(DeckError, match=f"ngspice applied {name}"):
-        deck.check_applied(dict(APPLIED, **{name: APPLIED[name] + sign * 1.01 * tolerance(name)}), WANTED, SPAN)
+        deck.check_applied(dict(APPLIED, **{name: APPLIED[name] + sign * 1.01 * tolerance(name)}), WANTED, SPAN, TEMP)
 
 
 def test_applied_nominal_parameter_zero():
     point = Point(0.3, 0.05, 0.0, 0.0)
-    deck.check_applied(dict(APPLIED, nparam=0.99e-6, pparam=-0.99e-6), point, SPAN)
+    deck.check_applied(dict(APPLIED, nparam=0.99e-6, pparam=-0.99e-6), point, SPAN, TEMP)
     with pytest.raises(DeckError, match="ngspice applied pparam"):
-        deck.check_applied(dict(APPLIED, nparam=0.0, pparam=-1.01e-6), point, SPAN)
+        deck.check_applied(dict(APPLIED, nparam=0.0, pparam=-1.01e-6), point, SPAN, TEMP)
 
 
 def test_applied_ramp_follows_the_span():
     # a 10-90 percent slew of 0.3 ns is a ramp of 0.375 ns, not the 20-80 percent one's 0.5 ns
-    deck.check_applied(dict(APPLIED, ramp=0.375e-9), WANTED, 0.8)
+    deck.check_applied(dict(APPLIED, ramp=0.375e-9), WANTED, 0.8, TEMP)
     with pytest.raises(DeckError, match="ngspice applied ramp 5e-10, not 3.75e-10"):
-        deck.check_applied(APPLIED, WANTED, 0.8)
+        deck.check_applied(APPLIED, WANTED, 0.8, TEMP)
 
 
 # breakpoints

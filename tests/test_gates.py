@@ -60,7 +60,8 @@ def row(cell, corner, passed, gate="unseen"):
 
 
 def pending_spec(spec, *cells, corner="tt"):
-    rows = [(f"own_cells:liberty:{cell}/{corner}/present", "misses its unseen-point bound") for cell in cells]
+    rows = [(f"own_cells:liberty:{cell}/{corner}/present", "misses its unseen-point bound at 6.10 %")
+            for cell in cells]
     rows.append(("zapincap:cell:zc_inv_1 not built yet", "a project row names no liberty presence"))
     return dataclasses.replace(spec, pending=rows)
 
@@ -215,7 +216,8 @@ def test_miller_extremes_in_both_orders():
 
 def document_result(result, worst_pct, passed, terms):
     worst = {"source": "grid", "slew": 0.01, "load": 0.0005, "error_pct": worst_pct}
-    result = dict(result, terms=terms, unseen_worst=worst, measured_index_mean=2.0,
+    result = dict(result, terms=terms, unseen_worst=worst, measured_index_mean=2.0, sessions=7, model_loads=7,
+                  cpu_seconds=12.25,
                   learning_curve=[{"points": 8, "underdetermined": True},
                                   {"points": 10, "underdetermined": False, "worst_pct": 6.2, "median_pct": 1.1,
                                    "passed": False}])
@@ -239,3 +241,15 @@ def test_results_document_names_terms_and_every_miss():
 
     text = report.results_rst(results[:1], [], "a test run")
     assert "Every arc's frozen fit meets the unseen-point bound on both sets." in text
+    assert "The 1 arcs took 12.2 CPU seconds, 12.2 an arc." in text
+
+
+def test_results_document_names_arcs_without_learning_curves():
+    first, second = reports()
+    with_curve = document_result(first, -1.02, True, [])
+    without = dict(document_result(second, 2.0, True, []), learning_curve=None)
+    text = report.results_rst([with_curve, without], [], "a test run")
+    assert "This run made no learning curves for zc_case_a21oi B fall A10A21, because" in text
+    assert "zc_inv_1 A rise at 10 points (6.20 percent)" in text
+    text = report.results_rst([without], [], "a test run")
+    assert "Held-out error of the physics form against training points" not in text

@@ -253,7 +253,7 @@ def test_kit_median_of_two_unequal_values_both_orders(kit_spec, shipped):
     for rise, fall in ((-10.0, 30.0), (30.0, -10.0)):
         results = kit_results(spec, shipped, {(INV_2, "A", "rise"): rise, (INV_2, "A", "fall"): fall})
         for ordered in (results, results[::-1]):
-            median = library.kit_median(spec, ordered, "tt", set())
+            median = library.kit_median(spec, ordered, "tt", [INV_2])
             assert median["median_pct"] == pytest.approx(20.0, abs=1e-9)
             signed = {e["edge"]: e["error_pct"] for e in median["entries"]}
             assert signed == pytest.approx({"rise": rise, "fall": fall}, abs=1e-9)
@@ -267,17 +267,27 @@ def test_kit_median_of_six_values_both_orders(kit_spec, shipped):
         assigned = dict(zip(keys, errors[shift:] + errors[:shift]))
         results = kit_results(kit_spec, shipped, assigned)
         for ordered in (results, results[::-1]):
-            median = library.kit_median(kit_spec, ordered, "tt", set())
+            median = library.kit_median(kit_spec, ordered, "tt", [INV_2, NAND2])
             assert len(median["entries"]) == 6
             assert median["median_pct"] == pytest.approx((12.0 + 30.0) / 2, abs=1e-9)
 
 
-def test_kit_median_with_every_kit_cell_left_out_fails(kit_spec, shipped):
+def test_kit_median_counts_a_kit_cell_that_pending_leaves_out(kit_spec, shipped):
+    # the median no longer looks at pending rows, so a left-out cell keeps its two values
     results = kit_results(kit_spec, shipped, {(INV_2, "A", "rise"): 1.0, (INV_2, "A", "fall"): 1.0})
+    left = dataclasses.replace(kit_spec, pending=[(f"kit_cells:liberty:{INV_2}/tt/present",
+                                                   "misses its unseen-point bound at 6.10 %")])
+    median = library.kit_median(left, [r for r in results if r["arc"]["cell"] == INV_2], "tt", [INV_2])
+    assert [entry["cell"] for entry in median["entries"]] == [INV_2, INV_2]
+
+
+def test_kit_median_of_a_kit_cell_without_results_or_of_no_kit_cell_fails(kit_spec, shipped):
+    results = kit_results(kit_spec, shipped, {(INV_2, "A", "rise"): 1.0, (INV_2, "A", "fall"): 1.0})
+    only_inverter = [r for r in results if r["arc"]["cell"] == INV_2]
+    with pytest.raises(BuildError, match=f"kit cell {NAND2} of the build has no arc results at tt"):
+        library.kit_median(kit_spec, only_inverter, "tt", [INV_2, NAND2])
     with pytest.raises(BuildError, match="no kit cell was built at tt"):
-        library.kit_median(kit_spec, results, "tt", {(INV_2, "tt"), (NAND2, "tt")})
-    with pytest.raises(BuildError, match="no kit cell was built at tt"):
-        library.kit_median(kit_spec, [], "tt", set())
+        library.kit_median(kit_spec, [], "tt", [])
 
 
 def test_kit_median_of_cell_absent_from_kit_fails(spec):
@@ -285,7 +295,7 @@ def test_kit_median_of_cell_absent_from_kit_fails(spec):
     alone = dataclasses.replace(spec, cells={absent.name: absent}, pending=[])
     results = [result(absent, "A", "rise"), result(absent, "A", "fall")]
     with pytest.raises(kit.KitError, match="no cell sky130_fd_sc_hd__inv_99"):
-        library.kit_median(alone, results, "tt", set())
+        library.kit_median(alone, results, "tt", [absent.name])
 
 
 # histogram

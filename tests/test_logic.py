@@ -25,6 +25,31 @@ def test_truth_tables(function, inputs, truth):
         assert evaluate(function, state) == int(truth(state)), state
 
 
+# exclusive-or binds tighter than and
+
+@pytest.mark.parametrize("function, levels, liberty, left_to_right", [
+    ("A&B^C", {"A": 0, "B": 0, "C": 1}, 0, 1),
+    ("C^A&B", {"A": 0, "B": 0, "C": 1}, 0, 1),
+    ("A B^C", {"A": 0, "B": 1, "C": 1}, 0, 1),
+    ("C^B*A", {"A": 0, "B": 1, "C": 1}, 0, 1),
+])
+def test_exclusive_or_precedence(function, levels, liberty, left_to_right):
+    assert liberty != left_to_right
+    assert evaluate(function, levels) == liberty
+
+
+@pytest.mark.parametrize("function, truth", [
+    ("A&B^C", lambda v: v["A"] and (v["B"] != v["C"])),
+    ("C^A&B", lambda v: (v["C"] != v["A"]) and v["B"]),
+    ("A^B&C^A", lambda v: (v["A"] != v["B"]) and (v["C"] != v["A"])),
+    ("A|B^C", lambda v: v["A"] or (v["B"] != v["C"])),
+])
+def test_exclusive_or_truth_tables(function, truth):
+    for levels in itertools.product((0, 1), repeat=3):
+        state = dict(zip("ABC", levels))
+        assert evaluate(function, state) == int(truth(state)), state
+
+
 @pytest.mark.parametrize("function, message", [
     ("", "ends early"),
     ("!(A&B", "unclosed parenthesis"),
@@ -34,6 +59,9 @@ def test_truth_tables(function, inputs, truth):
     ("|A", "'|' out of place"),
     ("'A", "\"'\" out of place"),
     ("A$B", "cannot read function"),
+    ("A&B^", "ends early"),
+    ("A^&B", "'&' out of place"),
+    ("A^^B", "'\\^' out of place"),
     ("!(A|C)", "names C, which has no level"),
 ])
 def test_garbled_functions_fail(function, message):

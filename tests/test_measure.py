@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import deck, devices, direct, kit, measure, ngspice, spec, surrogate
+from zapincap import deck, devices, direct, kit, measure, models, ngspice, spec, surrogate
 from zapincap.deck import Point, SessionPlan
 from zapincap.measure import MeasureError
 
@@ -34,7 +34,7 @@ RESET_POINTS = [Point(0.1, 0.005, 0.0, 0.0), Point(0.3, 0.05, 0.03, -0.03)]
 SS_SLEW, SS_LOAD = 0.12, 0.013
 
 
-def models():
+def library():
     return SPEC.path(SPEC.kit["models"])
 
 
@@ -140,18 +140,18 @@ def ss_nominal():
 
 # jobs, each one ngspice session
 
-def hand_session(name, edge, points, folder):
-    plan = SessionPlan(hand_cell(name), "A", edge, {}, TT, HAND_CELLS, models(), points, thresholds(TT.name))
+def hand_session(name, edge, points, fet, folder):
+    plan = SessionPlan(hand_cell(name), "A", edge, {}, TT, HAND_CELLS, fet, points, thresholds(TT.name))
     return measure.run_plan(plan, folder)
 
 
-def hand_direct(name, edge, points, folder):
-    plan = SessionPlan(hand_cell(name), "A", edge, {}, TT, HAND_CELLS, models(), points, thresholds(TT.name))
+def hand_direct(name, edge, points, fet, folder):
+    plan = SessionPlan(hand_cell(name), "A", edge, {}, TT, HAND_CELLS, fet, points, thresholds(TT.name))
     return direct.run_direct(plan, folder)
 
 
-def inverter_session(corner, points, folder):
-    plan = SessionPlan(INV, "A", "rise", {}, corner, SPEC.path(INV.netlist), models(), points,
+def inverter_session(corner, points, fet, folder):
+    plan = SessionPlan(INV, "A", "rise", {}, corner, SPEC.path(INV.netlist), fet, points,
                        thresholds(corner.name))
     return measure.run_plan(plan, folder, allowed=devices.KIT_WARNINGS)
 
@@ -175,7 +175,7 @@ def unaltered_ss(slew, load, folder):
     knots += [(t_end, vdd)]
     knots += [(t_end + 2.0 ** -k * settle, vdd) for k in range(deck.SETTLE_POINTS, 0, -1)]
     knots += [(t_stop, vdd)]
-    values = {"models": models(), "netlist": SPEC.path(INV.netlist), "temp": deck.number(SS.temp),
+    values = {"models": library(), "netlist": SPEC.path(INV.netlist), "temp": deck.number(SS.temp),
               "vdd": deck.number(vdd), "pwl": " ".join(f"{deck.number(t)} {deck.number(v)}" for t, v in knots),
               "load": deck.number(load * 1e-12), "t_step": deck.number(ramp / deck.RAMP_SEGMENTS),
               "t_stop": deck.number(t_stop), "max_step": deck.number(deck.MAX_STEP_NS * 1e-9),
@@ -185,22 +185,26 @@ def unaltered_ss(slew, load, folder):
     return [{"delay": p["delay"] * 1e9, "transition": p["transition"] * 1e9} for p in session.points]
 
 
-def jobs():
+def jobs(fet):
     n_ss, p_ss = ss_nominal()
+    tt, ss = fet[TT.name], fet[SS.name]
     return {
-        "cap_rise": (hand_session, "zc_hand_cap", "rise", CAP_POINTS),
-        "cap_fall": (hand_session, "zc_hand_cap", "fall", CAP_POINTS),
-        "miller_rise": (hand_session, "zc_hand_miller", "rise", MILLER_POINTS),
-        "miller_fall": (hand_session, "zc_hand_miller", "fall", MILLER_POINTS),
-        "miller_direct_fall": (hand_direct, "zc_hand_miller", "fall", MILLER_POINTS),
-        "cap_direct_rise": (hand_direct, "zc_hand_cap", "rise", CAP_POINTS),
-        "cap_direct_fall": (hand_direct, "zc_hand_cap", "fall", CAP_POINTS),
-        "overshoot_rise": (hand_session, "zc_hand_overshoot", "rise", OVERSHOOT_POINTS),
-        "overshoot_fall": (hand_session, "zc_hand_overshoot", "fall", OVERSHOOT_POINTS),
-        "reset_forward": (inverter_session, TT, RESET_POINTS),
-        "reset_reverse": (inverter_session, TT, RESET_POINTS[::-1]),
-        "reset_single": (inverter_session, TT, RESET_POINTS[1:]),
-        "ss_session": (inverter_session, SS, [Point(SS_SLEW, SS_LOAD, n_ss, p_ss), Point(SS_SLEW, SS_LOAD, 0.0, 0.0)]),
+        "cap_rise": (hand_session, "zc_hand_cap", "rise", CAP_POINTS, tt),
+        "cap_mixed_hold": (hand_session, "zc_hand_cap", "rise",
+                           [Point(0.6, 0.02, 0.0, 0.0, hold=False), Point(0.01, 0.001, 0.0, 0.0)], tt),
+        "cap_fall": (hand_session, "zc_hand_cap", "fall", CAP_POINTS, tt),
+        "miller_rise": (hand_session, "zc_hand_miller", "rise", MILLER_POINTS, tt),
+        "miller_fall": (hand_session, "zc_hand_miller", "fall", MILLER_POINTS, tt),
+        "miller_direct_fall": (hand_direct, "zc_hand_miller", "fall", MILLER_POINTS, tt),
+        "cap_direct_rise": (hand_direct, "zc_hand_cap", "rise", CAP_POINTS, tt),
+        "cap_direct_fall": (hand_direct, "zc_hand_cap", "fall", CAP_POINTS, tt),
+        "overshoot_rise": (hand_session, "zc_hand_overshoot", "rise", OVERSHOOT_POINTS, tt),
+        "overshoot_fall": (hand_session, "zc_hand_overshoot", "fall", OVERSHOOT_POINTS, tt),
+        "reset_forward": (inverter_session, TT, RESET_POINTS, tt),
+        "reset_reverse": (inverter_session, TT, RESET_POINTS[::-1], tt),
+        "reset_single": (inverter_session, TT, RESET_POINTS[1:], tt),
+        "ss_session": (inverter_session, SS, [Point(SS_SLEW, SS_LOAD, n_ss, p_ss), Point(SS_SLEW, SS_LOAD, 0.0, 0.0)],
+                       ss),
         "ss_unaltered": (unaltered_ss, SS_SLEW, SS_LOAD),
     }
 
@@ -210,7 +214,7 @@ def runs(tmp_path_factory):
     # every session of this module starts at once, a process each so that each
     # worker's child CPU time is its own session's, and each test waits for its own
     folder = tmp_path_factory.mktemp("sessions")
-    work = jobs()
+    work = jobs({corner.name: models.write_fet_part(SPEC, corner.process, folder / "models") for corner in (TT, SS)})
     with ProcessPoolExecutor(max_workers=min(len(work), os.cpu_count() or 1)) as pool:
         yield {name: pool.submit(job, *args, folder / name) for name, (job, *args) in work.items()}
 
@@ -421,20 +425,20 @@ def test_ss_nominal_values_are_the_kit_offsets():
 # the edge charges over 0.6 of the 1.8 V swing, the ramp and full ones over all of it
 RAW = {"nparam": 0.0, "pparam": 0.0, "ramp": 0.5e-9, "load": 5e-14, "q_edge": 2.16e-15, "q_ramp": 3.78e-15,
        "q_full": 3.96e-15, "delay": 5e-11, "transition": 4e-11, "v_out_end": 0.0, "v_out_max": 1.85,
-       "v_out_min": -0.01, "q_edge_hold": 1.944e-15, "q_ramp_hold": 3.33e-15, "q_full_hold": 3.42e-15}
+       "v_out_min": -0.01, "temp": 25.0, "hold": 1.0, "q_edge_hold": 1.944e-15, "q_ramp_hold": 3.33e-15, "q_full_hold": 3.42e-15}
 POINT = Point(0.3, 0.05, 0.0, 0.0, dvn=0.01, dvp=-0.02)
 SPAN = 0.6
 
 
 def test_record_in_package_units():
-    record = measure.point_record(RAW, POINT, 1.8, 1.8, False, SPAN)
+    record = measure.point_record(RAW, POINT, 1.8, 1.8, False, SPAN, 25.0)
     assert record == {"slew": 0.3, "load": 0.05, "dvn": 0.01, "dvp": -0.02,
                       "c_edge": pytest.approx(2.0), "c_ramp": pytest.approx(2.1), "c_full": pytest.approx(2.2),
                       "c_edge_hold": pytest.approx(1.8), "c_ramp_hold": pytest.approx(1.85),
                       "c_full_hold": pytest.approx(1.9), "delay": pytest.approx(0.05),
                       "transition": pytest.approx(0.04), "v_out_max": 1.85, "v_out_min": -0.01}
     falling = {key: -RAW[key] if key.startswith("q_") else RAW[key] for key in RAW}
-    record = measure.point_record(dict(falling, v_out_end=1.8), POINT, -1.8, 1.8, True, SPAN)
+    record = measure.point_record(dict(falling, v_out_end=1.8), POINT, -1.8, 1.8, True, SPAN, 25.0)
     assert record["c_edge"] == pytest.approx(2.0)
     assert record["c_ramp"] == pytest.approx(2.1)
     assert record["c_full_hold"] == pytest.approx(1.9)
@@ -442,36 +446,36 @@ def test_record_in_package_units():
 
 def test_record_edge_charge_over_the_span():
     # 10-90 percent thresholds: the same window charge over 0.8 of the swing, and a ramp of slew / 0.8
-    record = measure.point_record(dict(RAW, ramp=0.375e-9), POINT, 1.8, 1.8, False, 0.8)
+    record = measure.point_record(dict(RAW, ramp=0.375e-9), POINT, 1.8, 1.8, False, 0.8, 25.0)
     assert record["c_edge"] == pytest.approx(1.5)
     assert record["c_edge_hold"] == pytest.approx(1.35)
     assert record["c_ramp"] == pytest.approx(2.1)
     assert record["c_full"] == pytest.approx(2.2)
     with pytest.raises(deck.DeckError, match="ngspice applied ramp"):
-        measure.point_record(RAW, POINT, 1.8, 1.8, False, 0.8)
+        measure.point_record(RAW, POINT, 1.8, 1.8, False, 0.8, 25.0)
 
 
 @pytest.mark.parametrize("rising_out, end", [(False, 0.0089), (True, 1.8 - 0.0089), (True, 1.8 + 0.0089)])
 def test_output_settled_just_inside(rising_out, end):
-    measure.point_record(dict(RAW, v_out_end=end), POINT, 1.8, 1.8, rising_out, SPAN)
+    measure.point_record(dict(RAW, v_out_end=end), POINT, 1.8, 1.8, rising_out, SPAN, 25.0)
 
 
 @pytest.mark.parametrize("rising_out, end", [(False, 0.0091), (False, -0.0091), (True, 1.8 - 0.0091),
                                              (True, 1.8 + 0.0091), (True, 0.0)])
 def test_output_not_settled_fails(rising_out, end):
     with pytest.raises(MeasureError, match="not settled"):
-        measure.point_record(dict(RAW, v_out_end=end), POINT, 1.8, 1.8, rising_out, SPAN)
+        measure.point_record(dict(RAW, v_out_end=end), POINT, 1.8, 1.8, rising_out, SPAN, 25.0)
 
 
 @pytest.mark.parametrize("transition", [0.0, -4e-11])
 def test_non_positive_transition_fails(transition):
     with pytest.raises(MeasureError, match="non-positive output transition"):
-        measure.point_record(dict(RAW, transition=transition), POINT, 1.8, 1.8, False, SPAN)
+        measure.point_record(dict(RAW, transition=transition), POINT, 1.8, 1.8, False, SPAN, 25.0)
 
 
 def test_applied_values_are_checked():
     with pytest.raises(deck.DeckError, match="ngspice applied load"):
-        measure.point_record(dict(RAW, load=5e-13), POINT, 1.8, 1.8, False, SPAN)
+        measure.point_record(dict(RAW, load=5e-13), POINT, 1.8, 1.8, False, SPAN, 25.0)
 
 
 def test_zero_swing_fails():
@@ -487,15 +491,44 @@ def test_miller_part_and_share():
     assert measure.miller(swapped) == pytest.approx(-0.314)
 
 
+# a point without its hold pass
+
+@pytest.mark.spice
+def test_session_runs_the_hold_pass_only_where_asked(runs):
+    without, held = runs["cap_mixed_hold"].result()["points"]
+    assert "c_edge_hold" not in without and without["c_edge"] == pytest.approx(C_GATE, rel=0.01)
+    assert held["c_edge_hold"] == pytest.approx(C_GATE, rel=0.01)
+
+
+FREE_ONLY = {key: value for key, value in RAW.items() if not key.endswith("_hold")}
+
+
+def test_record_without_hold_pass_has_no_hold_figures():
+    record = measure.point_record(dict(FREE_ONLY, hold=0.0), Point(0.3, 0.05, 0.0, 0.0, hold=False),
+                                  1.8, 1.8, False, SPAN, 25.0)
+    assert "c_edge_hold" not in record and record["c_edge"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("raw, hold, message", [
+    (dict(FREE_ONLY, hold=0.0), True, "flag 0.0, the point asked for True"),
+    (dict(RAW, hold=1.0), False, "flag 1.0, the point asked for False"),
+    (dict(FREE_ONLY, hold=1.0, q_edge_hold=1e-15), True, "printed only q_edge_hold"),
+    (dict(FREE_ONLY, hold=0.0, q_full_hold=1e-15), False, "without a hold pass printed q_full_hold"),
+])
+def test_hold_pass_must_match_the_point(raw, hold, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.point_record(raw, Point(0.3, 0.05, 0.0, 0.0, hold=hold), 1.8, 1.8, False, SPAN, 25.0)
+
+
 def fake_session(points):
-    def run_session(folder, text, expected, allowed=()):
+    def run_session(folder, text, expected, allowed=(), optional=()):
         return ngspice.Session(folder=Path(folder), points=points)
     return run_session
 
 
 def test_fewer_points_than_planned_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(measure.ngspice, "run_session", fake_session([dict(RAW, v_out_end=0.0)]))
-    plan = SessionPlan(INV, "A", "rise", {}, TT, SPEC.path(INV.netlist), Path("sky130.lib.spice"),
+    plan = SessionPlan(INV, "A", "rise", {}, TT, SPEC.path(INV.netlist), models.fet_part_path(TT.process),
                        [POINT, Point(0.1, 0.005, 0.0, 0.0)], thresholds(TT.name))
     with pytest.raises(MeasureError, match="1 points printed for 2 run"):
         measure.run_plan(plan, tmp_path)
@@ -503,7 +536,7 @@ def test_fewer_points_than_planned_fails(tmp_path, monkeypatch):
 
 def test_point_error_names_the_session(tmp_path, monkeypatch):
     monkeypatch.setattr(measure.ngspice, "run_session", fake_session([dict(RAW, v_out_end=0.9)]))
-    plan = SessionPlan(INV, "A", "rise", {}, TT, SPEC.path(INV.netlist), Path("sky130.lib.spice"), [POINT],
+    plan = SessionPlan(INV, "A", "rise", {}, TT, SPEC.path(INV.netlist), models.fet_part_path(TT.process), [POINT],
                        thresholds(TT.name))
     with pytest.raises(MeasureError, match=r"zc_inv_1\.A\.rise\.none\.tt: output ended at 0\.9000 V"):
         measure.run_plan(plan, tmp_path)

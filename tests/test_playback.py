@@ -342,7 +342,7 @@ def test_cell_missing_from_library_fails(case_spec, header, folder):
 
 
 def pending_leaves_out(spec, name):
-    pending = [(f"own_cells:liberty:{name}/tt/present", "misses its unseen-point bound")]
+    pending = [(f"own_cells:liberty:{name}/tt/present", "misses its unseen-point bound at 6.10 %")]
     return dataclasses.replace(spec, pending=pending)
 
 

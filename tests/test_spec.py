@@ -1,3 +1,5 @@
+import dataclasses
+import re
 import shutil
 from pathlib import Path
 
@@ -40,6 +42,13 @@ pfet = "sky130_fd_pr__pfet_01v8"
 
 [build]
 corners = ["cold", "hot"]
+
+[seeds]
+train = 1
+heldout = 2
+candidates = 3
+peer = 4
+learning = 5
 """
 
 
@@ -122,16 +131,26 @@ PENDING = """\
 # unmet figures, a row each
 
 own_cells:liberty:zc_inv_lvtp_1/tt/present fall delay 6.2 % over the arcs bound
-own_cells:liberty:zc_inv_1/ss/present  corner not built yet
+own_cells:liberty:zc_inv_1/ss/present  unseen points 5.30 % at the fast, light corner
 own_cells:mapping   one cell class only
 """
+
+
+@pytest.mark.parametrize("seed, text", [("peer", 'peer = "4"'), ("learning", "learning = 5.5"), ("train", "")])
+def test_missing_or_garbled_seed_fails(tmp_path, seed, text):
+    path = library(tmp_path)
+    body = path.read_text()
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(f"{seed} ="))
+    path.write_text(body + "\n" + text + "\n")
+    with pytest.raises(SpecError, match=f"lacks a whole-number {seed}"):
+        spec.load(path, root=tmp_path)
 
 
 def test_pending_rows_parse(tmp_path):
     loaded = spec.load(library(tmp_path, pending=PENDING), root=tmp_path)
     assert loaded.pending == [
         ("own_cells:liberty:zc_inv_lvtp_1/tt/present", "fall delay 6.2 % over the arcs bound"),
-        ("own_cells:liberty:zc_inv_1/ss/present", "corner not built yet"),
+        ("own_cells:liberty:zc_inv_1/ss/present", "unseen points 5.30 % at the fast, light corner"),
         ("own_cells:mapping", "one cell class only"),
     ]
 
@@ -144,14 +163,60 @@ def test_pending_row_without_key_or_reason_fails(tmp_path, row):
         spec.read_pending(tmp_path)
 
 
-def test_left_out_reads_present_rows(tmp_path):
-    loaded = spec.load(library(tmp_path, pending=PENDING), root=tmp_path)
-    assert build.left_out(loaded) == {("zc_inv_lvtp_1", "tt"), ("zc_inv_1", "ss")}
+def test_left_out_reads_present_rows(spec, tmp_path):
+    rows = dataclasses.replace(spec, pending=[
+        ("own_cells:liberty:zc_inv_lvtp_1/tt/present", "fall delay 6.2 % over the arcs bound"),
+        ("own_cells:liberty:zc_inv_1/ss/present", "unseen points 5.30 % at the fast, light corner")])
+    assert build.left_out(rows) == {("zc_inv_lvtp_1", "tt"), ("zc_inv_1", "ss")}
 
 
-def test_left_out_ignores_other_rows(tmp_path):
-    rows = ("own_cells:liberty:zc_inv_1/tt/timing reason\n"
-            "own_cells:arcs:zc_inv_1/tt/present reason\n"
-            "own_cells:mapping reason\n")
+def test_left_out_ignores_rows_of_other_checks(tmp_path):
+    rows = ("own_cells:arcs:zc_inv_1/tt/present reason\n"
+            "own_cells:mapping reason\n"
+            "zapincap:cell:zc_nor2_1 not built yet\n")
     loaded = spec.load(library(tmp_path, pending=rows), root=tmp_path)
     assert build.left_out(loaded) == set()
+
+
+KIT_CELL = "sky130_fd_sc_hd__inv_2"
+
+
+def with_pending(spec_, *rows):
+    return dataclasses.replace(spec_, pending=list(rows))
+
+
+def test_left_out_honours_the_library_prefix(spec):
+    figure = "misses its unseen-point bound at 6.10 %"
+    own = with_pending(spec, ("own_cells:liberty:tt/present", figure))
+    kit = with_pending(spec, ("kit_cells:liberty:tt/present", figure))
+    own_cells = {name for name, cell in spec.cells.items() if cell.library == "own"}
+    kit_cells = {name for name, cell in spec.cells.items() if cell.library == "kit"}
+    assert own_cells and kit_cells
+    assert build.left_out(own) == {(name, "tt") for name in own_cells}
+    assert build.left_out(kit) == {(name, "tt") for name in kit_cells}
+    one = with_pending(spec, (f"kit_cells:liberty:{KIT_CELL}/ss/present", "0.08 fF over the floor"))
+    assert build.left_out(one) == {(KIT_CELL, "ss")}
+
+
+@pytest.mark.parametrize("key, reason, message", [
+    ("signoff:liberty:zc_inv_1/tt/present", "6.1 %", "names own_cells or kit_cells"),
+    ("own_cells:liberty:zc_inv_1/tt/timing", "6.1 %", "is not NAME:liberty:CELL/CORNER/present"),
+    ("own_cells:liberty:zc_inv_1/tt/present:extra", "6.1 %", "is not NAME:liberty:CELL/CORNER/present"),
+    ("own_cells:liberty:a/zc_inv_1/tt/present", "6.1 %", "names no cell and corner"),
+    ("own_cells:liberty:/tt/present", "6.1 %", "names no cell and corner"),
+    ("own_cells:liberty:zc_inv_9/tt/present", "6.1 %", "names cell zc_inv_9, which library.toml lacks"),
+    ("own_cells:liberty:zc_inv_1/nokit/present", "6.1 %", "names corner nokit, which library.toml lacks"),
+    ("own_cells:liberty:sky130_fd_sc_hd__inv_2/tt/present", "6.1 %", "is not a own cell"),
+    ("kit_cells:liberty:zc_inv_1/tt/present", "6.1 %", "is not a kit cell"),
+    ("own_cells:liberty:zc_inv_1/tt/present", "misses its bound", "gives no measured figure"),
+    ("own_cells:liberty:zc_inv_1/tt/present", "misses its bound by 6 points", "gives no measured figure"),
+])
+def test_left_out_refuses_a_malformed_or_unmeasured_row(spec, key, reason, message):
+    with pytest.raises(build.BuildError, match=re.escape(message)):
+        build.left_out(with_pending(spec, (key, reason)))
+
+
+@pytest.mark.parametrize("reason", ["6.10 %", "at 6 percent", "0.06 fF over", "5.3% over"])
+def test_left_out_takes_a_measured_figure_in_each_unit(spec, reason):
+    assert build.left_out(with_pending(spec, ("own_cells:liberty:zc_inv_1/tt/present", reason))) == {
+        ("zc_inv_1", "tt")}

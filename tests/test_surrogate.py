@@ -596,6 +596,54 @@ def test_peer_refuses_underdetermined_and_garbled():
         surrogate.PeerFit.fit(points)
 
 
+# peer seed
+
+def scattered_training():
+    # five percent scatter on ten points leaves the peer's likelihood with more than one optimum
+    rng = np.random.default_rng(3)
+    return [dict(point, c_edge=point["c_edge"] * (1 + 0.05 * rng.standard_normal())) for point in training()]
+
+
+def test_peer_seed_reaches_the_regressor():
+    points = training()
+    assert surrogate.PeerFit.fit(points).regressor.random_state == surrogate.PEER_SEED
+    assert surrogate.PeerFit.fit(points, seed=4409).regressor.random_state == 4409
+    assert surrogate.PeerFit.fit(points, seed=2 ** 32 - 1).regressor.random_state == 2 ** 32 - 1
+    theta = surrogate.PeerFit.fit(points).to_dict()["theta"]
+    assert surrogate.PeerFit.fit(points, theta=theta, seed=4409).regressor.random_state == 4409
+
+
+def test_peer_seed_sets_the_optimizer_restarts():
+    points = scattered_training()
+    held = columns(heldout())
+    first, second = (surrogate.PeerFit.fit(points, seed=seed) for seed in (surrogate.PEER_SEED, 4409))
+    assert np.array_equal(surrogate.PeerFit.fit(points, seed=4409).predict(*held), second.predict(*held))
+    likelihoods = [fit.regressor.log_marginal_likelihood_value_ for fit in (first, second)]
+    assert abs(likelihoods[0] - likelihoods[1]) > 0.5
+    assert np.max(np.abs(first.predict(*held) - second.predict(*held))) > 0.05
+
+
+@pytest.mark.parametrize("seed", [-1, 2 ** 32, None, 1.5, True, "4409"])
+def test_peer_refuses_garbled_seed(seed):
+    with pytest.raises(surrogate.FitError, match="peer seed must be a whole number"):
+        surrogate.PeerFit.fit(training(), seed=seed)
+
+
+def test_refine_fits_the_peer_with_its_seed(monkeypatch):
+    seeds = []
+    fit = surrogate.PeerFit.fit
+
+    def recording(points, **options):
+        seeds.append(options.get("seed"))
+        return fit(points, **options)
+
+    monkeypatch.setattr(surrogate.PeerFit, "fit", recording)
+    points = training(10, rippled)
+    surrogate.refine_step(points, timing, candidates(), BOUNDS)
+    surrogate.refine_step(points, timing, candidates(), BOUNDS, peer_seed=4409)
+    assert seeds == [surrogate.PEER_SEED, 4409]
+
+
 # error and bound
 
 def test_point_error_percent_limit():

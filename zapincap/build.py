@@ -1,6 +1,7 @@
 import itertools
 import json
 import os
+import re
 import statistics
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -9,7 +10,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import deck as deckmod
 from . import devices as devmod
-from . import direct, kit, measure, surrogate, table
+from . import direct, kit, measure, models, ngspice, surrogate, table
 from .logic import evaluate
 
 BUILD = Path("build")
@@ -64,23 +65,45 @@ def arcs_of(spec, cell_names, corner_names):
     return arcs
 
 
-def left_out(spec):
-    """(cell, corner) pairs that signoff/pending names as absent from the written libraries.
+LIBRARY_PREFIXES = {"own_cells": "own", "kit_cells": "kit"}
+_measured = re.compile(r"[0-9](?:\.[0-9]+)?\s*(?:%|percent\b|fF\b)")
 
-    A row CELL/CORNER/present leaves out one cell, a row CORNER/present every cell of the corner.
+
+def left_out(spec):
+    """(cell, corner) pairs that signoff/pending leaves out of the written libraries.
+
+    own_cells:liberty:CELL/CORNER/present leaves out an own cell, kit_cells:liberty:CELL/CORNER/present
+    a kit cell, and own_cells:liberty:CORNER/present or kit_cells:liberty:CORNER/present every cell of
+    that library at the corner. Each such row must give the measured miss in its reason.
     """
     cells = set()
-    for key, _ in spec.pending:
+    for key, reason in spec.pending:
         parts = key.split(":")
-        if len(parts) != 3 or parts[1] != "liberty" or not parts[2].endswith("/present"):
+        if len(parts) < 2 or parts[1] != "liberty":
             continue
-        item = parts[2].split("/")
-        if len(item) == 3:
-            cells.add((item[0], item[1]))
-        elif len(item) == 2:
-            cells.update((name, item[0]) for name in spec.cells)
+        if parts[0] not in LIBRARY_PREFIXES:
+            raise BuildError(f"signoff/pending row {key}: a liberty row names own_cells or kit_cells")
+        which = LIBRARY_PREFIXES[parts[0]]
+        if len(parts) != 3 or not parts[2].endswith("/present"):
+            raise BuildError(f"signoff/pending row {key} is not NAME:liberty:CELL/CORNER/present")
+        item = parts[2].split("/")[:-1]
+        if len(item) not in (1, 2) or not all(item):
+            raise BuildError(f"signoff/pending row {key} names no cell and corner")
+        corner = item[-1]
+        if corner not in spec.corners:
+            raise BuildError(f"signoff/pending row {key} names corner {corner}, which library.toml lacks")
+        if len(item) == 2:
+            name = item[0]
+            if name not in spec.cells:
+                raise BuildError(f"signoff/pending row {key} names cell {name}, which library.toml lacks")
+            if spec.cell(name).library != which:
+                raise BuildError(f"signoff/pending row {key} names {name}, which is not a {which} cell")
+            chosen = [name]
         else:
-            raise BuildError(f"signoff/pending row {key} names no cell or corner")
+            chosen = [name for name, cell in spec.cells.items() if cell.library == which]
+        if not _measured.search(reason):
+            raise BuildError(f"signoff/pending row {key} gives no measured figure for its miss")
+        cells.update((name, corner) for name in chosen)
     return cells
 
 
@@ -148,8 +171,9 @@ def range_ends(values):
 # sessions
 
 class ArcRunner:
-    def __init__(self, spec, arc, load_index, slew_index, device_table, thresholds):
+    def __init__(self, spec, arc, load_index, slew_index, device_table, thresholds, learning=True):
         self.spec = spec
+        self.learning = learning
         self.thresholds = dict(thresholds)
         self.arc = arc
         self.cell = spec.cell(arc.cell)
@@ -159,17 +183,20 @@ class ArcRunner:
         self.device_table = device_table
         self.folder = BUILD / "arcs" / arc.corner / arc.label
         self.netlist = cellmod.netlist_for(spec, self.cell, BUILD / "netlists")
-        self.models = spec.path(spec.kit["models"])
-        self.nominal_n = device_table["devices"][devmod.device_name(self.cell.nfet)]["corner_value"]
-        self.nominal_p = device_table["devices"][devmod.device_name(self.cell.pfet)]["corner_value"]
+        self.models = models.fet_part_path(self.corner.process)
+        self.size_n, self.size_p = devmod.cell_sizes(spec, self.cell)
+        self.nominal_n = devmod.parameter_for_shift(self.cell.nfet, self.size_n, 0.0, device_table, self.corner_key())
+        self.nominal_p = devmod.parameter_for_shift(self.cell.pfet, self.size_p, 0.0, device_table, self.corner_key())
         self.sessions = 0
+        self.cpu_seconds = 0.0
+        self.wall_seconds = 0.0
 
-    def point(self, slew, load, dvn=0.0, dvp=0.0):
-        nparam = (devmod.parameter_for_shift(self.cell.nfet, dvn, self.device_table, self.corner_key())
+    def point(self, slew, load, dvn=0.0, dvp=0.0, hold=True):
+        nparam = (devmod.parameter_for_shift(self.cell.nfet, self.size_n, dvn, self.device_table, self.corner_key())
                   if dvn else self.nominal_n)
-        pparam = (devmod.parameter_for_shift(self.cell.pfet, dvp, self.device_table, self.corner_key())
+        pparam = (devmod.parameter_for_shift(self.cell.pfet, self.size_p, dvp, self.device_table, self.corner_key())
                   if dvp else self.nominal_p)
-        return deckmod.Point(slew, load, nparam, pparam, dvn, dvp)
+        return deckmod.Point(slew, load, nparam, pparam, dvn, dvp, hold)
 
     def corner_key(self):
         return devmod.Corner(self.corner.name, self.corner.process, self.corner.vdd, self.corner.temp)
@@ -180,21 +207,29 @@ class ArcRunner:
 
     def session(self, name, points):
         result = measure.run_plan(self.plan(points), self.folder / name, allowed=devmod.KIT_WARNINGS)
-        self.sessions += 1
+        self.count_session(name)
         return result
 
     def direct(self, name, points):
         records = direct.run_direct(self.plan(points), self.folder / name, allowed=devmod.KIT_WARNINGS)
-        self.sessions += 1
+        self.count_session(name)
         return records
+
+    def count_session(self, name):
+        # a reused session keeps the times of the run that made it
+        times = json.loads((self.folder / name / "session.done").read_text())
+        self.sessions += 1
+        self.cpu_seconds += times["cpu_seconds"]
+        self.wall_seconds += times["wall_seconds"]
 
     # timing grid with centres, and midpoints where a centre misses
     def grid(self):
         bounds = self.spec.build
         slews, loads = list(self.slews), list(self.loads)
-        wanted = [(s, l) for s in slews for l in loads]
-        wanted += [(s, l) for s in midpoints(slews) for l in midpoints(loads)]
-        records = self.session("grid", [self.point(s, l) for s, l in wanted])["points"]
+        # the hold pass runs at the index points only, which the Miller report reads
+        plan = [self.point(s, l) for s in slews for l in loads]
+        plan += [self.point(s, l, hold=False) for s in midpoints(slews) for l in midpoints(loads)]
+        records = self.session("grid", plan)["points"]
         added = {"rows": [], "columns": []}
         round_number = 0
         while True:
@@ -219,7 +254,8 @@ class ArcRunner:
             needed = [(s, l) for s, l in needed if (round(s, 12), round(l, 15)) not in have]
             round_number += 1
             if needed:
-                records += self.session(f"grid_{round_number}", [self.point(s, l) for s, l in needed])["points"]
+                records += self.session(f"grid_{round_number}",
+                                        [self.point(s, l, hold=False) for s, l in needed])["points"]
         misses = centre_misses(records, slews, loads, ("delay", "transition"),
                                bounds["delay_pct"], bounds["delay_ps"] / 1000)
         return {"slews": slews, "loads": loads, "records": records, "added": added, "misses": misses}
@@ -246,13 +282,14 @@ class ArcRunner:
         refinement = 0
         while True:
             candidate = surrogate.refine_step(train, timing, candidates, limits,
-                                              max_points=sampling["max_train_points"], terms=terms)
+                                              max_points=sampling["max_train_points"], terms=terms,
+                                              peer_seed=seeds["peer"])
             if candidate is None:
                 break
             refinement += 1
             train += self.session(f"refine_{refinement}", [self.point(**candidate)])["points"]
         physics = surrogate.PhysicsFit.fit(train, timing, terms=terms)
-        peer = surrogate.PeerFit.fit(train)
+        peer = surrogate.PeerFit.fit(train, seed=seeds["peer"])
         loo = surrogate.leave_one_out(train, timing, limits, terms=terms)
 
         # the frozen fit fills the index grid at nominal thresholds, and that grid is written
@@ -277,9 +314,11 @@ class ArcRunner:
         range_direct = measured[len(heldout_design):]
 
         # learning curves refit a separate design and never change the frozen model
-        learning_design = surrogate.training_design(sampling["max_train_points"], seeds["learning"], box, timing)
-        learning = self.session("learning", [self.point(**p) for p in learning_design])["points"]
-        curve = surrogate.learning_curve(learning, heldout, timing, limits, terms=terms)
+        curve, learning = None, []
+        if self.learning:
+            learning_design = surrogate.training_design(sampling["max_train_points"], seeds["learning"], box, timing)
+            learning = self.session("learning", [self.point(**p) for p in learning_design])["points"]
+            curve = surrogate.learning_curve(learning, heldout, timing, limits, terms=terms)
 
         unseen = {}
         for name, model in (("physics", physics), ("peer", peer)):
@@ -322,6 +361,9 @@ class ArcRunner:
             "physics": physics.to_dict(),
             "simulated_points": len(grid["records"]) + len(train) + len(direct_points) + len(learning),
             "sessions": self.sessions,
+            "model_loads": self.sessions,
+            "cpu_seconds": round(self.cpu_seconds, 2),
+            "wall_seconds": round(self.wall_seconds, 2),
         }
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "arc.json").write_text(json.dumps(result, indent=1))
@@ -357,38 +399,58 @@ def unseen_points(model, records, source, limits):
             "passed": all(row["passed"] for row in rows), "count": len(rows), "points": rows}
 
 
+ARC_ERRORS = (BuildError, surrogate.FitError, measure.MeasureError, deckmod.DeckError, ngspice.SessionError,
+              table.TableError, devmod.DeviceError, cellmod.NetlistError, models.ModelError)
+
+
 def _run_arc(job):
-    spec, arc, loads, slews, device_table, thresholds = job
-    return ArcRunner(spec, arc, loads, slews, device_table, thresholds).run()
+    """The arc's result, or a failure that names the arc, so that one arc cannot stop the others."""
+    spec, arc, loads, slews, device_table, thresholds, learning = job
+    try:
+        return ArcRunner(spec, arc, loads, slews, device_table, thresholds, learning).run()
+    except ARC_ERRORS as error:
+        side = ", ".join(f"{name}={level}" for name, level in arc.state) or "no side inputs"
+        return {"failed": True, "label": arc.label, "cell": arc.cell, "corner": arc.corner,
+                "error": f"{arc.cell} pin {arc.pin} {arc.edge} ({side}) at {arc.corner}: "
+                         f"{type(error).__name__}: {error}"}
 
 
 def device_table(spec, corner):
+    """The corner's device table, measured once and then read back after the checks that it still fits."""
     path = devmod.table_path(corner, BUILD)
-    cached = None
+    wanted = devmod.library_devices(spec)
     if path.is_file():
-        cached = json.loads(path.read_text())
-    if cached:
-        return cached
-    table_data = devmod.measure_devices(corner, folder=BUILD / "devices" / corner,
+        try:
+            return devmod.check_table(json.loads(path.read_text()), corner, wanted, source=str(path))
+        except (devmod.DeviceError, json.JSONDecodeError) as error:
+            print(f"measuring the devices again: {error}")
+    table_data = devmod.measure_devices(corner, devices=wanted, folder=BUILD / "devices" / corner,
                                         command=f"zapincap devices --corner {corner}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(table_data, indent=1))
     return table_data
 
 
-def characterise(spec, cell_names, corner_names, jobs=None, progress=print):
+def characterise(spec, cell_names, corner_names, jobs=None, progress=print, learning=True):
+    """Results of the arcs that finished and the failures of those that did not."""
     jobs = jobs or os.cpu_count() or 1
     results = []
+    failures = []
     for corner in corner_names:
         header, load_indices = indices(spec, corner, cell_names)
         devices = device_table(spec, corner)
+        models.write_fet_part(spec, spec.corner(corner).process)
         arcs = arcs_of(spec, cell_names, [corner])
-        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices, header["thresholds"])
+        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices, header["thresholds"], learning)
                 for arc in arcs]
         with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
             for arc, result in zip(arcs, pool.map(_run_arc, work)):
+                if result.get("failed"):
+                    progress(f"{corner} {arc.label}: FAILED {result['error']}")
+                    failures.append(result)
+                    continue
                 progress(f"{corner} {arc.label}: {result['simulated_points']} points in "
                          f"{result['sessions']} sessions, unseen worst "
                          f"{result['unseen_worst']['error_pct']:+.2f} % ({result['unseen_worst']['source']})")
                 results.append(result)
-    return results
+    return results, failures

@@ -2,6 +2,10 @@ import re
 from pathlib import Path
 
 SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+_number = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -54,6 +58,21 @@ def devices(lines):
         sizes = dict(re.findall(r"(\w+)=(\S+)", line))
         found.append({"name": words[0], "model": model, "w": sizes.get("w"), "l": sizes.get("l")})
     return found
+
+
+def spice_number(text):
+    """Value of a SPICE number with its scale suffix (650000u is 0.65)."""
+    match = _number.match(str(text).strip())
+    if not match:
+        raise NetlistError(f"cannot read {text} as a number")
+    value, scale = match.groups()
+    return float(value) * (SCALES[scale.lower()] if scale else 1.0)
+
+
+def cell_lines(spec, cell):
+    """The cell's subcircuit, from its own netlist or from the kit's SPICE."""
+    path = spec.path(cell.netlist) if cell.library == "own" else spec.path(spec.kit["spice"])
+    return read_subckt(path, cell.name)
 
 
 def netlist_for(spec, cell, folder):

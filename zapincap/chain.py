@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zapincap import ngspice, spec
+from zapincap import deck, kit, ngspice, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "decks" / "chain.sp"
@@ -64,19 +64,24 @@ def check_liberty(files, corner):
                 raise ChainError(f"{path} has {attribute} {match.group(1)}, the run is at {wanted}")
 
 
-def deck_text(slew, load, corner, models, cells=ROOT / "cells"):
+def deck_text(slew, load, corner, models, thresholds, cells=ROOT / "cells"):
     if not slew > 0 or not load > 0:
         raise ChainError(f"slew {slew} ns and load {load} pF must be positive")
-    ramp = slew / 0.6
+    try:
+        rise_ramp = slew / deck.slew_window(thresholds, "rise")[0]
+        fall_ramp = slew / deck.slew_window(thresholds, "fall")[0]
+    except deck.DeckError as error:
+        raise ChainError(str(error)) from None
+    ramp = max(rise_ramp, fall_ramp)
 
     # settling allowance in ns, held to account by the output levels measured before each edge
     settle = 2.0 + 2 * ramp + 100.0 * load
     rise_start = 0.1
-    rise_end = rise_start + ramp
+    rise_end = rise_start + rise_ramp
     fall_start = rise_end + settle
-    fall_end = fall_start + ramp
+    fall_end = fall_start + fall_ramp
     settled = fall_end + settle
-    step = min(0.001, ramp / 50)
+    step = min(0.001, min(rise_ramp, fall_ramp) / 50)
 
     # a measure at the very end of the run can fall out of interval by rounding
     stop = settled + 10 * step
@@ -87,8 +92,8 @@ def deck_text(slew, load, corner, models, cells=ROOT / "cells"):
     return DECK.read_text().format(**values)
 
 
-def run_spice(slew, load, corner, models, folder=RUNS / "spice"):
-    text = deck_text(slew, load, corner, models)
+def run_spice(slew, load, corner, models, thresholds, folder=RUNS / "spice"):
+    text = deck_text(slew, load, corner, models, thresholds)
 
     # start from an empty folder, because the deck only includes the cell netlists and an
     # earlier log of the same deck text may predate an edit of them
@@ -299,7 +304,11 @@ def run(liberty=None, slew=SLEW_NS, load=LOAD_PF, corner="tt", folder=RUNS, repo
 
     folder = Path(folder)
     timed, annotated = run_sta_pair(folder, liberty, NETLIST, TOP, slew, load)
-    spice = run_spice(slew, load, point, models, folder / "spice")
+    try:
+        thresholds = kit.read_header(project.path(project.kit["liberty"].format(corner=point.kit_corner)))["thresholds"]
+    except kit.KitError as error:
+        raise ChainError(str(error)) from None
+    spice = run_spice(slew, load, point, models, thresholds, folder / "spice")
     rows = compare(timed, spice, bound)
 
     report.parent.mkdir(parents=True, exist_ok=True)

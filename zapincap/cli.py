@@ -2,7 +2,7 @@ import argparse
 import sys
 import time
 
-from . import build, chain, devices, gates, report, verilog, yosys
+from . import build, chain, devices, gates, models, report, verilog, yosys
 from . import library as libmod
 from . import spec as specmod
 
@@ -16,6 +16,8 @@ def selection(spec, args):
         corners = spec.build["corners"]
     if args.corner:
         corners = [spec.corner(name).name for name in args.corner]
+    if args.cells:
+        cells = [spec.cell(name).name for name in args.cells]
     return cells, corners
 
 
@@ -23,15 +25,27 @@ def command_build(args):
     spec = specmod.load(args.library)
     cells, corners = selection(spec, args)
     start = time.monotonic()
-    results = build.characterise(spec, cells, corners, jobs=args.jobs)
     leave_out = build.left_out(spec)
+    # learning curves cost a 20-point session an arc, so the CI sample leaves them to make library
+    results, failures = build.characterise(spec, cells, corners, jobs=args.jobs, learning=args.sample == "all")
+
+    # a cell with a failed arc is not written, and every finished arc keeps its result and report
+    broken = {(failure["cell"], failure["corner"]) for failure in failures}
+    finished = [r for r in results if (r["arc"]["cell"], r["arc"]["corner"]) not in broken]
     for corner in corners:
-        written = libmod.write(spec, corner, [r for r in results if r["arc"]["corner"] == corner], leave_out)
+        written = libmod.write(spec, corner, [r for r in finished if r["arc"]["corner"] == corner],
+                               leave_out | broken)
         for which, path in written.items():
             print(f"wrote {which} library {path}")
-    rows = gates.accuracy_rows(spec, results, corners)
-    gates.write_rows(rows)
     report.write_all(spec, results, corners)
+    if failures:
+        (gates.REPORTS / "gates.json").unlink(missing_ok=True)
+        print(f"{len(failures)} arcs failed:")
+        for failure in failures:
+            print(f"failed: {failure['error']}")
+        return 1
+    rows = gates.accuracy_rows(spec, results, corners, cells)
+    gates.write_rows(rows)
     print(f"characterised {len(results)} arcs in {time.monotonic() - start:.0f} s")
     return 0
 
@@ -53,6 +67,7 @@ def command_validate(args):
     spec = specmod.load(args.library)
     cells, corners = selection(spec, args)
     rows = gates.read_rows()
+    stored = len(rows)
     leave_out = build.left_out(spec)
     for corner in corners:
         results = [r for r in libmod.read_results(corner) if r["arc"]["cell"] in cells]
@@ -65,11 +80,11 @@ def command_validate(args):
                              "value": f"no arc results of {name} under build/arcs/{corner}"})
         rows += libmod.playback_rows(spec, corner, results, leave_out)
         try:
-            chain_rows = chain.run(corner=corner)
-            for row in chain_rows:
-                rows.append({"gate": "chain", "item": f"{corner}/{row['side']}", "passed": True,
+            for row in chain.run(corner=corner):
+                rows.append({"gate": "chain", "item": f"{corner}/{row['side']}", "passed": row["passed"],
                              "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
-                             "value": f"OpenSTA {row['sta_ns']:.5f} ns against ngspice {row['spice_ns']:.5f} ns"})
+                             "value": f"OpenSTA {row['sta_ns']:.5f} ns against ngspice {row['spice_ns']:.5f} ns, "
+                                      f"bound {row['bound_pct']:g} %"})
         except chain.ChainError as error:
             rows.append({"gate": "chain", "item": corner, "passed": False, "worst_pct": float("nan"),
                          "cell": None, "corner": corner, "value": str(error)})
@@ -83,6 +98,8 @@ def command_validate(args):
             except (yosys.YosysError, OSError, ValueError) as error:
                 rows.append({"gate": "yosys_link", "item": f"{corner}/{which}", "passed": False,
                              "worst_pct": float("nan"), "cell": None, "corner": corner, "value": str(error)})
+    results = [r for corner in corners for r in libmod.read_results(corner)]
+    rows += gates.missing_rows(spec, cells, corners, results, rows, stored)
     print(gates.format_rows(rows))
     gates.write_rows(rows, "validated")
     unlisted, stale = gates.judge(spec, rows)
@@ -138,6 +155,7 @@ def main(argv=None):
         sub.add_argument("library", nargs="?", default=None, help="library.toml")
         sub.add_argument("--sample", choices=("ci", "all"), default="all")
         sub.add_argument("--corner", action="append")
+        sub.add_argument("--cells", nargs="+", metavar="NAME", help="these cells of library.toml only")
         sub.add_argument("--jobs", type=int, default=None)
         sub.set_defaults(function=function)
     commands.choices["report"].add_argument("--rst", help="write the results document here")
@@ -146,10 +164,18 @@ def main(argv=None):
     sub = commands.add_parser("devices")
     sub.add_argument("rest", nargs=argparse.REMAINDER)
     sub.set_defaults(function=lambda args: devices.main(args.rest))
+    # the devices stage keeps options of its own, which a subparser's remainder would refuse
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["devices"]:
+        try:
+            return devices.main(argv[1:])
+        except (specmod.SpecError, devices.DeviceError) as error:
+            print(f"zapincap: {error}", file=sys.stderr)
+            return 2
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (specmod.SpecError, build.BuildError) as error:
+    except (specmod.SpecError, build.BuildError, models.ModelError, devices.DeviceError) as error:
         print(f"zapincap: {error}", file=sys.stderr)
         return 2
 

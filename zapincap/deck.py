@@ -19,9 +19,10 @@ SETTLE_POINTS = 14
 
 _placeholder = re.compile(r"\{\{\s*([a-z_]+)\s*\}\}")
 
-APPLIED_NAMES = ("nparam", "pparam", "ramp", "load")
+APPLIED_NAMES = ("nparam", "pparam", "ramp", "load", "temp")
+HOLD_NAMES = ("q_edge_hold", "q_ramp_hold", "q_full_hold")
 SESSION_NAMES = APPLIED_NAMES + ("q_edge", "q_ramp", "q_full", "delay", "transition", "v_out_end", "v_out_max",
-                                 "v_out_min", "q_edge_hold", "q_ramp_hold", "q_full_hold")
+                                 "v_out_min", "hold")
 
 
 class DeckError(ValueError):
@@ -58,15 +59,18 @@ def vector(values):
     return " ".join(f"({number(value)})" for value in values)
 
 
-def check_applied(raw, point, span):
+APPLIED_FLOORS = {"nparam": 1e-6, "pparam": 1e-6, "temp": 1e-3}
+
+
+def check_applied(raw, point, span, temp):
     """The values ngspice reports having applied must be the ones asked for.
 
     echo prints six significant digits, which sets the tolerance.
     """
     wanted = {"nparam": point.nparam, "pparam": point.pparam,
-              "ramp": point.slew / span * 1e-9, "load": point.load * 1e-12}
+              "ramp": point.slew / span * 1e-9, "load": point.load * 1e-12, "temp": temp}
     for name, value in wanted.items():
-        if abs(raw[name] - value) > 1e-5 * abs(value) + (1e-6 if name.endswith("param") else 0):
+        if abs(raw[name] - value) > 1e-5 * abs(value) + APPLIED_FLOORS.get(name, 0.0):
             raise DeckError(f"ngspice applied {name} {raw[name]:.9g}, not {value:.9g}")
 
 
@@ -87,6 +91,7 @@ class Point:
     pparam: float
     dvn: float = 0.0
     dvp: float = 0.0
+    hold: bool = True
 
 
 @dataclass
@@ -210,8 +215,7 @@ def plan_values(plan, folder, side_lines):
         "edge": plan.edge,
         "state": " ".join(f"{k}={v}" for k, v in sorted(plan.state.items())) or "no side inputs",
         "corner": plan.corner.name,
-        "models": plan.models,
-        "process": plan.corner.process,
+        "models": include_path(plan.models, folder),
         "netlist": include_path(plan.netlist, folder),
         "netlist_digest": digest(plan.netlist),
         "temp": number(plan.corner.temp),
@@ -258,6 +262,7 @@ def session_deck(plan, folder=None):
         "r_short": R_SHORT,
         "v_hold": number(0.0 if rising_out else vdd),
         "settles": vector(settle_ns(point.load) * 1e-9 for point in plan.points),
+        "holds": vector(1 if point.hold else 0 for point in plan.points),
         "t_lead": number(LEAD_NS * 1e-9),
         "max_step": number(MAX_STEP_NS * 1e-9),
         "ramp_segments": RAMP_SEGMENTS,

@@ -7,11 +7,14 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from zapincap import ngspice, spec
+from zapincap import cells as cellmod
+from zapincap import ngspice
+from zapincap import spec as specmod
 
 KIT = "sky130A"
 PREFIX = "sky130_fd_pr__"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TABLE_FORMAT = 2
 
 CURRENT_PER_SQUARE = 100e-9
 DRAIN_BIAS = 0.1
@@ -76,15 +79,7 @@ class Device:
 def known_corners():
     """The corners of library.toml."""
     return {name: Corner(entry.name, entry.process, entry.vdd, entry.temp)
-            for name, entry in spec.load().corners.items()}
-
-DEVICES = (
-    Device("nfet_01v8", 0.65, 0.15, ("zc_inv_1", "zc_inv_lvtp_1", "sky130_fd_sc_hd__inv_2")),
-    Device("nfet_01v8_lvt", 0.65, 0.15, ("zc_inv_lvtn_1",)),
-    Device("pfet_01v8", 1.0, 0.15, ("zc_inv_1",)),
-    Device("pfet_01v8_hvt", 1.0, 0.15, ("zc_inv_lvtn_1", "sky130_fd_sc_hd__inv_2")),
-    Device("pfet_01v8_lvt", 2.33, 0.35, ("zc_inv_lvtp_1",)),
-)
+            for name, entry in specmod.load().corners.items()}
 
 
 def as_corner(corner):
@@ -104,8 +99,8 @@ def as_corner(corner):
     if corner.process not in PROCESSES:
         raise DeviceError(f"process section {corner.process} is not one of {', '.join(PROCESSES)}")
     try:
-        spec.check_temperature(corner.temp, spec.read_bounds())
-    except spec.SpecError as error:
+        specmod.check_temperature(corner.temp, specmod.read_bounds())
+    except specmod.SpecError as error:
         raise DeviceError(str(error)) from None
     if not corner.vdd > 0:
         raise DeviceError(f"supply {corner.vdd} V must be positive")
@@ -115,6 +110,71 @@ def as_corner(corner):
 def device_name(device):
     name = device.model if isinstance(device, Device) else str(device)
     return name[len(PREFIX):] if name.startswith(PREFIX) else name
+
+
+def as_size(size):
+    """(W, L) in um, rounded to 1e-6 um so that sizes read from different netlists compare equal."""
+    try:
+        w, l = (float(value) for value in size)
+    except (TypeError, ValueError):
+        raise DeviceError(f"size {size!r} is not a (W, L) pair in um") from None
+    if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
+        raise DeviceError(f"size {size!r} needs a positive W and L in um")
+    return round(w, 6), round(l, 6)
+
+
+def size_key(size):
+    w, l = as_size(size)
+    return f"{w!r}/{l!r}"
+
+
+def cell_sizes(spec, cell):
+    """(W, L) in um of the cell's nfet and of its pfet, read from its netlist.
+
+    Every device of one polarity must be the model that library.toml gives and have one size,
+    because one shift parameter moves the threshold of each size by a different amount.
+    """
+    try:
+        found = cellmod.devices(cellmod.cell_lines(spec, cell))
+    except (cellmod.NetlistError, specmod.SpecError) as error:
+        raise DeviceError(f"{cell.name}: {error}") from None
+
+    models = {"n": device_name(cell.nfet), "p": device_name(cell.pfet)}
+    sizes = {"n": {}, "p": {}}
+    for device in found:
+        model = device_name(device["model"])
+        polarity = {"nfet": "n", "pfet": "p"}.get(model[:4])
+        if polarity is None:
+            raise DeviceError(f"{cell.name}: {device['name']} is a {model}, neither an nfet nor a pfet")
+        if model != models[polarity]:
+            raise DeviceError(f"{cell.name}: {device['name']} is a {model}, but library.toml gives "
+                              f"{models[polarity]} as the cell's {polarity}fet")
+        try:
+            size = as_size((cellmod.spice_number(device["w"]), cellmod.spice_number(device["l"])))
+        except (cellmod.NetlistError, DeviceError) as error:
+            raise DeviceError(f"{cell.name}: {device['name']} has no readable size "
+                              f"(w={device['w']} l={device['l']}): {error}") from None
+        sizes[polarity].setdefault(size, []).append(device["name"])
+
+    for polarity, model in models.items():
+        if not sizes[polarity]:
+            raise DeviceError(f"{cell.name}: the netlist holds no {model}")
+        if len(sizes[polarity]) > 1:
+            listed = ", ".join(f"{' '.join(names)} at {size_key(size)}" for size, names in sizes[polarity].items())
+            raise DeviceError(f"{cell.name}: its {model} devices have {len(sizes[polarity])} sizes ({listed} um), "
+                              f"and one shift parameter moves their thresholds by different amounts, "
+                              f"so the cell is refused")
+    return next(iter(sizes["n"])), next(iter(sizes["p"]))
+
+
+def library_devices(spec=None):
+    """Every device model at every size at which the cells of library.toml use it."""
+    spec = spec or specmod.load()
+    users = {}
+    for cell in spec.cells.values():
+        for model, size in zip((cell.nfet, cell.pfet), cell_sizes(spec, cell)):
+            users.setdefault((device_name(model), size), []).append(cell.name)
+    return tuple(Device(model, w, l, tuple(names)) for (model, (w, l)), names in sorted(users.items()))
 
 
 def kit_paths(kit=KIT, root=None):
@@ -171,9 +231,10 @@ def _check_devices(devices):
     for device in devices:
         if device.polarity not in "np":
             raise DeviceError(f"device {device.model} is neither an nfet nor a pfet")
-        if device.model in seen:
-            raise DeviceError(f"device {device.model} is listed twice, and both would share one shift parameter")
-        seen.add(device.model)
+        key = (device.model, as_size((device.w, device.l)))
+        if key in seen:
+            raise DeviceError(f"device {device.model} at {size_key(key[1])} um is listed twice")
+        seen.add(key)
     return devices
 
 
@@ -231,7 +292,7 @@ def check_temperatures(text, temp, count, source="log"):
 
 
 def check_point(device, point, corner_value, step=STEP):
-    name = device.model
+    name = f"{device.model} at {size_key((device.w, device.l))} um"
     if abs(point["threshold"] - point["threshold_plain"]) > PLAIN_TOLERANCE_V:
         raise DeviceError(f"{name}: threshold {point['threshold']:.6f} V at the parameter's corner value "
                           f"differs from {point['threshold_plain']:.6f} V of the kit as loaded")
@@ -248,9 +309,9 @@ def check_point(device, point, corner_value, step=STEP):
     return gain
 
 
-def measure_devices(corner, devices=DEVICES, folder=None, kit=KIT, root=None, command=None):
+def measure_devices(corner, devices=None, folder=None, kit=KIT, root=None, command=None):
     corner = as_corner(corner)
-    devices = _check_devices(devices)
+    devices = _check_devices(library_devices() if devices is None else devices)
     library, _ = kit_paths(kit, root)
     corner_values = read_corner_values(parameters_file(corner.process, kit, root),
                                        [device.parameter for device in devices])
@@ -268,9 +329,10 @@ def measure_devices(corner, devices=DEVICES, folder=None, kit=KIT, root=None, co
     for device, point in zip(devices, session.points):
         value = corner_values[device.parameter]
         gain = check_point(device, point, value)
-        entries[device.model] = {
-            "w_um": device.w,
-            "l_um": device.l,
+        w, l = as_size((device.w, device.l))
+        entries.setdefault(device.model, {})[size_key((w, l))] = {
+            "w_um": w,
+            "l_um": l,
             "cells": list(device.cells),
             "current_a": device.current,
             "threshold_v": point["threshold"],
@@ -281,6 +343,7 @@ def measure_devices(corner, devices=DEVICES, folder=None, kit=KIT, root=None, co
             "gain_v_per_unit": gain,
         }
     return {
+        "format": TABLE_FORMAT,
         "kit": kit,
         "corner": asdict(corner),
         "run": {
@@ -298,19 +361,52 @@ def _field(mapping, key, what):
     return mapping[key]
 
 
-def parameter_for_shift(device, shift_v, table, corner):
-    """Parameter value that moves the measured threshold by shift_v.
+def _check_format(table, source, corner_name):
+    if not isinstance(table, dict):
+        raise DeviceError(f"{source} is not a mapping")
+    if table.get("format") != TABLE_FORMAT:
+        raise DeviceError(f"{source} has format {table.get('format')}, not {TABLE_FORMAT} with gains keyed by "
+                          f"model and size, so it is stale; run zapincap devices --corner {corner_name} again")
+
+
+def check_table(table, corner, wanted=(), source="device table"):
+    """Refuse a table of another corner, one written before gains were keyed by size, or one lacking a wanted device."""
+    corner = as_corner(corner)
+    _check_format(table, source, corner.name)
+    measured = _field(table, "corner", source)
+    if measured != asdict(corner):
+        raise DeviceError(f"{source} was measured at {measured}, not at {asdict(corner)}")
+    for model, sizes in _field(table, "devices", source).items():
+        if not isinstance(sizes, dict) or not sizes:
+            raise DeviceError(f"{source} holds no sizes for {model}")
+        for key, entry in sizes.items():
+            size = (_field(entry, "w_um", f"{model} {key}"), _field(entry, "l_um", f"{model} {key}"))
+            if size_key(size) != key:
+                raise DeviceError(f"{source}: {model} entry {key} holds W/L {size_key(size)}")
+    for device in wanted:
+        table_entry(table, device.model, (device.w, device.l), source)
+    return table
+
+
+def table_entry(table, device, size, source="device table"):
+    name = device_name(device)
+    key = size_key(size)
+    sizes = _field(table, "devices", source).get(name)
+    if sizes is None:
+        raise DeviceError(f"{source} holds no entry for {name}")
+    if key not in sizes:
+        raise DeviceError(f"{source} holds no gain for {name} at W/L {key} um, only at {', '.join(sizes)} um")
+    return sizes[key]
+
+
+def parameter_for_shift(device, size, shift_v, table, corner):
+    """Parameter value that moves the measured threshold of the device at size (W, L) by shift_v.
 
     A positive shift raises the threshold magnitude, abs(Vtp) for a pfet.
     """
-    corner = as_corner(corner)
-    measured = _field(table, "corner", "the table")
-    if measured != asdict(corner):
-        raise DeviceError(f"device table was measured at {measured}, not at {asdict(corner)}")
-    name = device_name(device)
-    entry = _field(table, "devices", "the table").get(name)
-    if entry is None:
-        raise DeviceError(f"device table holds no entry for {name}")
+    check_table(table, corner)
+    name = f"{device_name(device)} at {size_key(size)} um"
+    entry = table_entry(table, device, size)
     gain = entry.get("gain_v_per_unit")
     if gain is None or not math.isfinite(gain) or gain == 0:
         raise DeviceError(f"device table holds no gain for {name}, so a shift of {shift_v} V cannot be converted")
@@ -338,6 +434,7 @@ def render_rst(table):
         _field(corner, key, "its corner")
     for key in ("command", "date"):
         _field(run, key, "its run")
+    _check_format(table, "the table", corner["name"])
     lines = [
         f"Measured by ``{run['command']}`` on {run['date']} at corner {corner['name']} "
         f"(process section {corner['process']}, {corner['vdd']:.2f} V, {corner['temp']:g} C).",
@@ -356,17 +453,20 @@ def render_rst(table):
         "     - parameter at corner",
         "     - gain (V per unit)",
     ]
-    for name, entry in _field(table, "devices", "the table").items():
-        for key in ("w_um", "l_um", "cells", "threshold_v", "corner_value", "gain_v_per_unit"):
-            _field(entry, key, name)
-        lines += [
-            f"   * - {name}",
-            f"     - {entry['w_um']:.2f}/{entry['l_um']:.2f}",
-            f"     - {', '.join(entry['cells']) or '-'}",
-            f"     - {entry['threshold_v']:.4f}",
-            f"     - {entry['corner_value']:+g}",
-            f"     - {entry['gain_v_per_unit']:+.3f}",
-        ]
+    for name, sizes in _field(table, "devices", "the table").items():
+        if not isinstance(sizes, dict) or not sizes:
+            raise DeviceError(f"device table holds no sizes for {name}")
+        for size, entry in sizes.items():
+            for key in ("w_um", "l_um", "cells", "threshold_v", "corner_value", "gain_v_per_unit"):
+                _field(entry, key, f"{name} {size}")
+            lines += [
+                f"   * - {name}",
+                f"     - {entry['w_um']:.2f}/{entry['l_um']:.2f}",
+                f"     - {', '.join(entry['cells']) or '-'}",
+                f"     - {entry['threshold_v']:.4f}",
+                f"     - {entry['corner_value']:+g}",
+                f"     - {entry['gain_v_per_unit']:+.3f}",
+            ]
     return "\n".join(lines) + "\n"
 
 

@@ -73,7 +73,7 @@ def run_direct(plan, folder, allowed=()):
     span = plan.window[0]
     results = []
     for raw, point in zip(session.points, plan.points):
-        check_applied(raw, point, span)
+        check_applied(raw, point, span, plan.corner.temp)
         results.append({"slew": point.slew, "load": point.load, "dvn": point.dvn, "dvp": point.dvp,
                         "c_edge": raw["q_edge"] / (span * swing) * 1e15, "c_ramp": raw["q_ramp"] / swing * 1e15,
                         "c_full": raw["q_full"] / swing * 1e15})

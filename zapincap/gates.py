@@ -6,12 +6,13 @@ from .build import BUILD, BuildError, left_out
 REPORTS = BUILD / "reports"
 
 
-def accuracy_rows(spec, results, corners):
+def accuracy_rows(spec, results, corners, cells=None):
     rows = libmod.gate_rows(spec, results)
     bound = spec.bounds["capacitance"]["kit_median_pct"]
-    leave_out = left_out(spec)
+    if cells is None:
+        cells = sorted({result["arc"]["cell"] for result in results})
     for corner in corners:
-        median = libmod.kit_median(spec, results, corner, leave_out)
+        median = libmod.kit_median(spec, results, corner, cells)
         rows.append({"gate": "kit_median", "item": corner, "passed": median["median_pct"] <= bound,
                      "worst_pct": median["median_pct"], "cell": None, "corner": corner,
                      "value": f"median {median['median_pct']:.2f} % over {len(median['entries'])} values"})
@@ -45,6 +46,45 @@ def judge(spec, rows):
     judged_cells = {(row["cell"], row["corner"]) for row in model_rows}
     stale = sorted(pair for pair in leave_out if pair in judged_cells and pair not in missing_cells)
     return unlisted, stale
+
+
+def _missing(item, corner, what):
+    # no pending row can excuse a missing row, so it names no cell for judge
+    return {"gate": "complete", "item": item, "passed": False, "worst_pct": float("nan"), "cell": None,
+            "corner": corner, "value": f"no {what} row"}
+
+
+def missing_rows(spec, cells, corners, results, rows, stored):
+    """A failing row for every row that a whole validation must hold and these rows lack.
+
+    Every built arc needs its unseen-point row, every pin and edge of a written cell its three
+    playback rows, and every corner its kit median, max and min chain and own and kit Yosys rows.
+    """
+    missing = [] if stored else [_missing("build/reports/gates.json", None, "stored gate")]
+    have = {(row["gate"], row["item"]) for row in rows}
+    leave_out = left_out(spec)
+    for corner in corners:
+        built = [r for r in results if r["arc"]["corner"] == corner and r["arc"]["cell"] in cells]
+        for result in built:
+            arc = result["arc"]
+            if ("unseen", libmod.arc_item(arc)) not in have:
+                missing.append(_missing(libmod.arc_item(arc), corner, "unseen-point"))
+            if (arc["cell"], corner) in leave_out:
+                continue
+            for name in ("capacitance", "range_low", "range_high"):
+                item = f"{arc['cell']}/{corner}/{arc['pin']}/{arc['edge']}/{name}"
+                if ("playback", item) not in have:
+                    missing.append(_missing(item, corner, "playback"))
+        kinds = {spec.cell(name).library for name in cells}
+        needed = [("kit_median", corner)] if "kit" in kinds else []
+        if "own" in kinds:
+            needed += [("chain", f"{corner}/max"), ("chain", f"{corner}/min")]
+        needed += [("yosys_link", f"{corner}/{which}") for which in sorted(kinds)]
+        failed_chain = ("chain", corner) in have
+        for gate, item in needed:
+            if (gate, item) not in have and not (gate == "chain" and failed_chain):
+                missing.append(_missing(item, corner, gate))
+    return missing
 
 
 def format_rows(rows):

@@ -205,14 +205,21 @@ def playback_rows(spec, corner, results, leave_out):
     return rows
 
 
-def kit_median(spec, results, corner, leave_out):
-    """Median error of written rise and fall capacitance of kit cells against the shipped values."""
+def kit_median(spec, results, corner, cells):
+    """Median error of the rise and fall capacitance of the kit cells among cells against the shipped values.
+
+    Every kit cell of the build counts, left out of the written library or not, so that no pending
+    row can take a cell out of the median, and each must have its arc results.
+    """
     path = spec.path(spec.kit["liberty"].format(corner=spec.corner(corner).kit_corner))
     pins = []
-    for name, cell in spec.cells.items():
-        if cell.library == "kit" and (name, corner) not in leave_out:
-            if any(r["arc"]["cell"] == name and r["arc"]["corner"] == corner for r in results):
-                pins += [(name, pin) for pin in cell.inputs]
+    for name in cells:
+        cell = spec.cell(name)
+        if cell.library != "kit":
+            continue
+        if not any(r["arc"]["cell"] == name and r["arc"]["corner"] == corner for r in results):
+            raise BuildError(f"kit cell {name} of the build has no arc results at {corner} for the kit median")
+        pins += [(name, pin) for pin in cell.inputs]
     if not pins:
         raise BuildError(f"no kit cell was built at {corner}, so the kit median cannot be taken")
     shipped = kit.read_pin_capacitances(path, pins)

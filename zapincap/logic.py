@@ -22,8 +22,8 @@ def _tokens(text):
     return tokens
 
 
-def evaluate(function, levels):
-    """Value (0 or 1) of a Liberty function string at the given input levels."""
+def parse(function):
+    """Tree of a Liberty function string: ("pin", name), ("not", x) or (operator, left, right)."""
     tokens = _tokens(function)
     position = 0
 
@@ -37,48 +37,68 @@ def evaluate(function, levels):
         return token
 
     def expression():
-        value = term()
+        node = term()
         while peek() in ("|", "+"):
             take()
-            value = value | term()
-        return value
+            node = ("or", node, term())
+        return node
 
     def term():
-        value = factor()
-        while peek() in ("&", "*", "^") or (peek() not in (None, ")", "|", "+")):
-            operator = peek()
-            if operator in ("&", "*"):
+        node = exclusive()
+        while peek() not in (None, ")", "|", "+"):
+            if peek() in ("&", "*"):
                 take()
-                value = value & factor()
-            elif operator == "^":
-                take()
-                value = value ^ factor()
-            else:
-                value = value & factor()
-        return value
+            node = ("and", node, exclusive())
+        return node
+
+    def exclusive():
+        node = factor()
+        while peek() == "^":
+            take()
+            node = ("xor", node, factor())
+        return node
 
     def factor():
         token = take()
         if token is None:
             raise FunctionError(f"function {function!r} ends early")
         if token == "!":
-            value = 1 - factor()
+            node = ("not", factor())
         elif token == "(":
-            value = expression()
+            node = expression()
             if take() != ")":
                 raise FunctionError(f"function {function!r} has an unclosed parenthesis")
         elif token in (")", "&", "|", "*", "+", "^", "'"):
             raise FunctionError(f"function {function!r} has {token!r} out of place")
         else:
-            if token not in levels:
-                raise FunctionError(f"function {function!r} names {token}, which has no level")
-            value = 1 if levels[token] else 0
+            node = ("pin", token)
         while peek() == "'":
             take()
-            value = 1 - value
-        return value
+            node = ("not", node)
+        return node
 
-    result = expression()
+    tree = expression()
     if position != len(tokens):
         raise FunctionError(f"function {function!r} has trailing {tokens[position:]}")
-    return result
+    return tree
+
+
+def evaluate(function, levels):
+    """Value (0 or 1) of a Liberty function string at the given input levels."""
+
+    def value(node):
+        kind = node[0]
+        if kind == "pin":
+            if node[1] not in levels:
+                raise FunctionError(f"function {function!r} names {node[1]}, which has no level")
+            return 1 if levels[node[1]] else 0
+        if kind == "not":
+            return 1 - value(node[1])
+        left, right = value(node[1]), value(node[2])
+        if kind == "and":
+            return left & right
+        if kind == "or":
+            return left | right
+        return left ^ right
+
+    return value(parse(function))

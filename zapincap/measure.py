@@ -16,16 +16,16 @@ def capacitance_ff(charge, swing):
     return charge / swing * 1e15
 
 
-def point_record(raw, point, swing, vdd, rising_out, span):
+def point_record(raw, point, swing, vdd, rising_out, span, temp):
     """One point in package units. swing is the signed input swing; the edge window spans span of it."""
-    deckmod.check_applied(raw, point, span)
+    deckmod.check_applied(raw, point, span, temp)
     end_level = vdd if rising_out else 0.0
     if abs(raw["v_out_end"] - end_level) > deckmod.SETTLED_FRACTION * vdd:
         raise MeasureError(f"output ended at {raw['v_out_end']:.4f} V, not settled at {end_level} V "
                            f"(slew {point.slew} ns, load {point.load} pF)")
     if raw["transition"] <= 0:
         raise MeasureError(f"non-positive output transition {raw['transition']}")
-    return {
+    record = {
         "slew": point.slew,
         "load": point.load,
         "dvn": point.dvn,
@@ -33,19 +33,28 @@ def point_record(raw, point, swing, vdd, rising_out, span):
         "c_edge": capacitance_ff(raw["q_edge"], span * swing),
         "c_ramp": capacitance_ff(raw["q_ramp"], swing),
         "c_full": capacitance_ff(raw["q_full"], swing),
-        "c_edge_hold": capacitance_ff(raw["q_edge_hold"], span * swing),
-        "c_ramp_hold": capacitance_ff(raw["q_ramp_hold"], swing),
-        "c_full_hold": capacitance_ff(raw["q_full_hold"], swing),
         "delay": raw["delay"] * 1e9,
         "transition": raw["transition"] * 1e9,
         "v_out_max": raw["v_out_max"],
         "v_out_min": raw["v_out_min"],
     }
+    held = [name for name in deckmod.HOLD_NAMES if name in raw]
+    if raw["hold"] != (1.0 if point.hold else 0.0):
+        raise MeasureError(f"ngspice ran the hold pass flag {raw['hold']}, the point asked for {point.hold}")
+    if point.hold and len(held) != len(deckmod.HOLD_NAMES):
+        raise MeasureError(f"the hold pass printed only {', '.join(held) or 'nothing'}")
+    if not point.hold and held:
+        raise MeasureError(f"a point without a hold pass printed {', '.join(held)}")
+    if point.hold:
+        record.update(c_edge_hold=capacitance_ff(raw["q_edge_hold"], span * swing),
+                      c_ramp_hold=capacitance_ff(raw["q_ramp_hold"], swing),
+                      c_full_hold=capacitance_ff(raw["q_full_hold"], swing))
+    return record
 
 
 def run_plan(plan, folder, allowed=()):
     text, rising_out = deckmod.session_deck(plan, folder)
-    session = ngspice.run_session(folder, text, deckmod.SESSION_NAMES, allowed)
+    session = ngspice.run_session(folder, text, deckmod.SESSION_NAMES, allowed, optional=deckmod.HOLD_NAMES)
     if len(session.points) != len(plan.points):
         raise MeasureError(f"{plan.label}: {len(session.points)} points printed for {len(plan.points)} run")
     vdd = plan.corner.vdd
@@ -54,7 +63,7 @@ def run_plan(plan, folder, allowed=()):
     records = []
     for raw, point in zip(session.points, plan.points):
         try:
-            records.append(point_record(raw, point, swing, vdd, rising_out, span))
+            records.append(point_record(raw, point, swing, vdd, rising_out, span, plan.corner.temp))
         except (MeasureError, deckmod.DeckError) as error:
             raise MeasureError(f"{plan.label}: {error}") from None
     result = {

@@ -50,10 +50,10 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
 
-def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECONDS, reuse=True):
+def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECONDS, reuse=True, optional=()):
     """Run one ngspice process on deck_text in folder and parse its points.
 
-    expected lists the names every point must print exactly once. allowed
+    expected lists the names every point must print exactly once, optional those it may print once. allowed
     holds (pattern, reason) pairs for warning lines that the deck accepts.
     With reuse, a folder whose finished run had the same deck is parsed again
     without simulating.
@@ -67,7 +67,8 @@ def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECON
         timing = json.loads(done.read_text())
         session = Session(folder=folder, wall_seconds=timing["wall_seconds"],
                           cpu_seconds=timing["cpu_seconds"], reused=True)
-        session.points = parse_log(log.read_text(errors="replace"), expected, allowed, source=str(log))
+        session.points = parse_log(log.read_text(errors="replace"), expected, allowed, source=str(log),
+                                   optional=optional)
         return session
     done.unlink(missing_ok=True)
     write_spiceinit(folder)
@@ -97,7 +98,7 @@ def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECON
         raise SessionError(f"{folder}: CPU time {cpu:.1f} s exceeds wall time {wall:.1f} s, "
                            "so ngspice ran more than one thread")
     session = Session(folder=folder, wall_seconds=wall, cpu_seconds=cpu)
-    session.points = parse_log(text, expected, allowed, source=str(log))
+    session.points = parse_log(text, expected, allowed, source=str(log), optional=optional)
     done.write_text(json.dumps({"wall_seconds": round(wall, 3), "cpu_seconds": round(cpu, 3)}))
     return session
 
@@ -121,7 +122,7 @@ def check_trouble(text, allowed=(), source="log"):
         raise SessionError(f"{source}:{number}: ngspice reported: {stripped}")
 
 
-def parse_log(text, expected, allowed=(), source="log"):
+def parse_log(text, expected, allowed=(), source="log", optional=()):
     """Points from 'zc: name = value' lines, each opened by 'zc: point = k'."""
     check_trouble(text, allowed, source)
     points = []
@@ -152,7 +153,7 @@ def parse_log(text, expected, allowed=(), source="log"):
             raise SessionError(f"{source}:{number}: {name} printed before the first point")
         if name in current:
             raise SessionError(f"{source}:{number}: {name} printed twice for point {len(points) - 1}")
-        if name not in expected:
+        if name not in expected and name not in optional:
             raise SessionError(f"{source}:{number}: unexpected measurement {name}")
         current[name] = value
     if current is None:

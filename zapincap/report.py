@@ -123,19 +123,24 @@ def results_rst(results, gate_rows, run):
 
     rows = []
     for result in results:
-        for row in result["learning_curve"]:
+        for row in result["learning_curve"] or []:
             if row["underdetermined"]:
                 rows.append([arc_name(result), str(row["points"]), "underdetermined", "", ""])
             else:
                 rows.append([arc_name(result), str(row["points"]), f"{row['worst_pct']:.2f}",
                              f"{row['median_pct']:.2f}", "pass" if row["passed"] else "miss"])
-    lines += ["Learning curves", "---------------", "",
-              "Each row refits the physics form on the first points of a separate training design and scores "
-              "it on the arc's held-out direct runs. These fits write nothing.", ""]
-    lines += _rst_table("Held-out error of the physics form against training points, in percent",
-                        ["arc", "points", "worst", "median", "bound"], rows)
+    lines += ["Learning curves", "---------------", ""]
+    skipped = [arc_name(result) for result in results if result["learning_curve"] is None]
+    if rows:
+        lines += ["Each row refits the physics form on the first points of a separate training design and scores "
+                  "it on the arc's held-out direct runs. These fits write nothing.", ""]
+        lines += _rst_table("Held-out error of the physics form against training points, in percent",
+                            ["arc", "points", "worst", "median", "bound"], rows)
+    if skipped:
+        lines += ["This run made no learning curves for " + ", ".join(skipped) + ", because a build of the CI "
+                  "sample leaves them to ``make library``.", ""]
     misses = [f"{arc_name(result)} at {row['points']} points ({row['worst_pct']:.2f} percent)"
-              for result in results for row in result["learning_curve"]
+              for result in results for row in result["learning_curve"] or []
               if not row["underdetermined"] and not row["passed"]]
     if misses:
         lines += ["These learning-curve fits miss the bound: " + ", ".join(misses) + ".", ""]
@@ -167,6 +172,18 @@ def results_rst(results, gate_rows, run):
               "the hold pass.", ""]
     lines += _rst_table("Miller part at the middle index point and the share over the index grid",
                         ["arc", "point", "Miller fF", "share %", "share range %"], rows)
+
+    rows = [[arc_name(result), str(result["simulated_points"]), str(result["sessions"]),
+             str(result["model_loads"]), f"{result['cpu_seconds']:.1f}"] for result in results]
+    total = sum(result["cpu_seconds"] for result in results)
+    lines += ["Cost", "----", "",
+              "Each session loads the FET part of the kit's model library once. The CPU time is ngspice's own, "
+              "summed over the sessions of the arc as they first ran, and a session reused from an earlier "
+              "build counts its first run.", ""]
+    lines += _rst_table("Simulated points, sessions, model loads and CPU seconds of each arc",
+                        ["arc", "points", "sessions", "model loads", "CPU s"], rows)
+    lines += [f"The {len(results)} arcs took {total:.1f} CPU seconds, {total / max(len(results), 1):.1f} an arc.",
+              ""]
 
     rows = [[row["gate"], row["item"], "pass" if row["passed"] else "miss", f"{row['worst_pct']:.2f}",
              row["value"]] for row in gate_rows if row["gate"] in ("playback", "kit_median", "chain", "yosys_link")]

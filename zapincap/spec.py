@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 KITS = ("sky130",)
+SEED_NAMES = ("train", "heldout", "candidates", "peer", "learning")
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -165,6 +166,9 @@ def load(path=None, root=ROOT):
     for name in data["build"].get("corners", []):
         if name not in corners:
             raise SpecError(f"{path}: build corner {name} is not defined")
+    missing = [name for name in SEED_NAMES if not isinstance(data.get("seeds", {}).get(name), int)]
+    if missing:
+        raise SpecError(f"{path}: [seeds] lacks a whole-number {', '.join(missing)}")
     for name in data.get("ci", {}).get("cells", []):
         if name not in cells:
             raise SpecError(f"{path}: CI cell {name} is not defined")

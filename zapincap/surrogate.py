@@ -473,12 +473,15 @@ class PhysicsFit:
             result = least_squares(residual, np.clip(x0, lower, upper), bounds=(lower, upper), x_scale="jac",
                                    method="trf", max_nfev=_MAX_EVALUATIONS)
             if result.status <= 0:
-                failures.append(result.message)
+                failures.append(result)
                 continue
             if best is None or result.cost < best.cost:
                 best = result
         if best is None:
-            raise FitError(f"no start converged: {failures[0]}")
+            last = min(failures, key=lambda result: result.cost)
+            figures = ", ".join(f"{name} {value:.4g}" for name, value in zip(fitted, last.x))
+            raise FitError(f"no start of {len(failures)} converged on {len(points)} points; the best stopped at "
+                           f"a relative cost of {last.cost:.3g} with {figures}: {last.message}")
 
         errors = 100 * residual(best.x)[:len(points)]
         diagnostics = {"points": len(points), "cost": float(best.cost),
@@ -559,17 +562,19 @@ class PeerFit:
         self.notes = list(notes)
 
     @classmethod
-    def fit(cls, points, *, theta=None):
+    def fit(cls, points, *, theta=None, seed=PEER_SEED):
+        if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 <= seed < 2 ** 32:
+            raise FitError(f"the peer seed must be a whole number from 0 to 2**32 - 1, not {seed!r}")
         points = _checked_points(points, INPUT_KEYS + ("c_edge",))
         if len(points) < MINIMUM_POINTS:
             raise UnderdeterminedFit(f"{len(points)} points for the peer, at least {MINIMUM_POINTS} are needed")
         kernel = _peer_kernel()
         if theta is None:
-            regressor = GaussianProcessRegressor(kernel, normalize_y=True, random_state=PEER_SEED,
+            regressor = GaussianProcessRegressor(kernel, normalize_y=True, random_state=seed,
                                                  n_restarts_optimizer=2)
         else:
             regressor = GaussianProcessRegressor(kernel.clone_with_theta(np.asarray(theta, dtype=float)),
-                                                 normalize_y=True, random_state=PEER_SEED, optimizer=None)
+                                                 normalize_y=True, random_state=seed, optimizer=None)
 
         # a length scale on its bound is kept as a note, since a design at
         # nominal thresholds leaves the shift inputs constant
@@ -711,7 +716,8 @@ def _same_inputs(first, second):
     return all(math.isclose(first[key], second[key], rel_tol=1e-9, abs_tol=1e-12) for key in INPUT_KEYS)
 
 
-def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start=None, terms=()):
+def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start=None, terms=(),
+                peer_seed=PEER_SEED):
     """Next candidate to simulate, or None once leave-one-out meets the bound or max_points are used.
 
     The stop rule sees only the training points. With too few points for
@@ -732,7 +738,7 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
         raise FitError("every candidate is already a training point")
     unused_checked = _checked_points(unused, INPUT_KEYS)
     physics = PhysicsFit.fit(points, timing, start, terms)
-    peer = PeerFit.fit(points)
+    peer = PeerFit.fit(points, seed=peer_seed)
     columns = [np.array([candidate[key] for candidate in unused_checked]) for key in INPUT_KEYS]
     index = pick_candidate(list(physics.predict(*columns)), list(peer.predict(*columns)))
     return dict(unused[index])

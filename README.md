@@ -24,7 +24,7 @@ The project needs the `signoff` command. Only a run whose last line is `SIGNOFF 
 
 | command | does |
 |---|---|
-| `zapincap build [library.toml] [--sample ci]` | devices, sessions, fits, direct runs, Liberty under `build/lib/CORNER/`, reports under `build/reports/` |
+| `zapincap build [library.toml] [--sample ci] [--cells NAME ...]` | devices, sessions, fits, direct runs, Liberty under `build/lib/CORNER/`, reports under `build/reports/` |
 | `zapincap validate [--sample ci]` | the accuracy gates: held-out points, Liberty playback, kit median, timed chain, Yosys link |
 | `zapincap devices [--corner tt]` | threshold and vth0 shift gain of each 1.8 V device at its size in the cells |
 | `zapincap write`, `zapincap report`, `zapincap verilog` | Liberty, reports or own-cell Verilog again from the arc results |
