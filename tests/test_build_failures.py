@@ -71,4 +71,4 @@ def test_a_fit_that_never_converges_gives_its_last_figures(monkeypatch):
                        "delay": 0.02 + slew / 10, "transition": 0.02 + load * 5})
     with pytest.raises(surrogate.FitError, match=r"no start of \d+ converged on 10 points; the best stopped at "
                                                  r"a relative cost of .* with C_0 .*, u_1 .*"):
-        surrogate.PhysicsFit.fit(points, None, hold=False)
+        surrogate.PhysicsFit.fit(points, None, hold=False, spans=(0.6, 0.6))

@@ -24,8 +24,9 @@ def test_fit_converges_on_the_fall_arc_of_a_series_pfet_stack(tmp_path):
         return measure.run_plan(plan, tmp_path / name)["points"]
 
     grid = run("grid", [deck.Point(s, l, 0.0, 0.0) for s in SLEWS for l in LOADS])
+    spans = (deck.slew_window(header["thresholds"], "fall")[0], deck.slew_window(header["thresholds"], "rise")[0])
     timing = surrogate.table_timing(build.grid_table(grid, SLEWS, LOADS, "delay"),
-                                    build.grid_table(grid, SLEWS, LOADS, "transition"))
+                                    build.grid_table(grid, SLEWS, LOADS, "transition"), spans)
     box = surrogate.Box.from_index(SLEWS, LOADS)
     design = surrogate.training_design(12, SPEC.seeds["train"], box, timing)
     train = run("train", [deck.Point(p["slew"], p["load"], 0.0, 0.0) for p in design])

@@ -21,8 +21,14 @@ RAMP = ("ramp_step",)
 BOX = surrogate.Box((0.01, 1.5), (0.0005, 0.05))
 
 
+SPANS = surrogate.Spans(0.6, 0.6)
+
+
 def timing(slew, load):
     return 0.02 + 8.0 * load + 0.1 * slew, 0.015 + 6.0 * load + 0.05 * slew
+
+
+timing.spans = SPANS
 
 
 def measure(inputs, parameters=TRUE, factor=FACTOR, noise=0.0, rng=None):
@@ -31,7 +37,8 @@ def measure(inputs, parameters=TRUE, factor=FACTOR, noise=0.0, rng=None):
     scale = math.exp(factor["k_n"] * dvn + factor["k_p"] * dvp)
     move = (factor["a_n"] * dvn + factor["a_p"] * dvp) * inputs["slew"] / 0.6
     delay, transition = delay * scale + move, transition * scale
-    c_edge = float(surrogate.physics_form(parameters, inputs["slew"], inputs["load"], dvn, dvp, delay, transition))
+    c_edge = float(surrogate.physics_form(parameters, inputs["slew"], inputs["load"], dvn, dvp, delay, transition,
+                                          SPANS))
     c_edge_hold = parameters["C_0"] + parameters["c_n"] * dvn + parameters["c_p"] * dvp
     if noise:
         c_edge *= 1 + noise * rng.standard_normal()
@@ -227,7 +234,7 @@ def grid_timing(slews, loads):
              "values": [[timing(slew, load)[0] for load in loads] for slew in slews]}
     transition = {"index_1": slews, "index_2": loads,
                   "values": [[timing(slew, load)[1] for load in loads] for slew in slews]}
-    return surrogate.table_timing(delay, transition)
+    return surrogate.table_timing(delay, transition, SPANS)
 
 
 def test_place_position_on_table_timing_stays_on_the_table():
@@ -281,7 +288,7 @@ def test_table_timing_off_grid_in_last_interval():
              "values": [[0.01, 0.02, 0.04], [0.03, 0.3, 0.9], [0.06, 0.5, 1.4]]}
     transition = {"index_1": index_1, "index_2": index_2,
                   "values": [[0.02, 0.03, 0.05], [0.04, 0.2, 0.7], [0.07, 0.4, 1.1]]}
-    lookup = surrogate.table_timing(delay, transition)
+    lookup = surrogate.table_timing(delay, transition, SPANS)
 
     # slew 0.5, load 0.05: weight log(5)/log(10) along both axes of the last cell
     t = math.log(5) / math.log(10)
@@ -296,7 +303,7 @@ def test_table_timing_off_grid_in_last_interval():
 def test_shifted_timing_against_hand_calculation():
     # scale exp(1.5 * 0.1 - 1.2 * -0.05) = exp(0.21) = 1.2336781, ramp 0.6 / 0.6 = 1 ns,
     # move (0.2 * 0.1 - 0.15 * -0.05) * 1 = 0.0275 ns
-    delay, transition = surrogate.shifted_timing(0.2, 0.1, 0.6, 0.1, -0.05, FACTOR)
+    delay, transition = surrogate.shifted_timing(0.2, 0.1, 0.6, 0.1, -0.05, FACTOR, SPANS)
     assert (delay, transition) == pytest.approx((0.2742356, 0.1233678), abs=1e-7)
 
 
@@ -337,7 +344,7 @@ def test_threshold_factor_refuses_transition_of_no_positive_ratio(transition):
 
 def test_form_against_hand_calculation():
     # T_in 0.5, T_out 0.2, t_start 0.25 + 0.1 - 0.1 = 0.25, so u = 1.25
-    assert surrogate.edge_position(0.3, 0.1, 0.12) == pytest.approx(1.25)
+    assert surrogate.edge_position(0.3, 0.1, 0.12, SPANS) == pytest.approx(1.25)
     parameters = {"C_0": 1.8, "c_n": 0.5, "c_p": -0.3, "C_m": 0.3, "u_1": 1.5, "p": 1.2, "C_out": 1.7}
 
     # power step (1.25 / 1.5) ^ 1.2 = 0.8034938, none before u of zero and all of it from u_1 on
@@ -350,17 +357,17 @@ def test_form_against_hand_calculation():
 
     # load 0.004 pF is 4 fF, overshoot 0.3^2 / (0.3 + 4 + 1.7) = 0.015 fF, times 0.3671660 and 1 - f = 0.1965062
     assert surrogate.overshoot(0.3, 4.0, 1.7) == pytest.approx(0.015, abs=1e-12)
-    value = surrogate.physics_form(parameters, 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
+    value = surrogate.physics_form(parameters, 0.3, 0.004, 0.05, 0.02, 0.1, 0.12, SPANS)
     assert value == pytest.approx(1.8 + 0.025 - 0.006 + 0.3 * 0.8034938 - 0.015 * 0.3671660 * 0.1965062, abs=1e-6)
     assert value == pytest.approx(2.0589659, abs=1e-6)
 
     # a channel share of 0.9 fF makes the floating coupling 1.2 fF: 1.44 / 6.9 = 0.2086957 fF
-    value = surrogate.physics_form(dict(parameters, C_ch=0.9), 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
+    value = surrogate.physics_form(dict(parameters, C_ch=0.9), 0.3, 0.004, 0.05, 0.02, 0.1, 0.12, SPANS)
     assert value == pytest.approx(1.819 + 0.3 * 0.8034938 - 0.2086957 * 0.3671660 * 0.1965062, abs=1e-6)
     assert value == pytest.approx(2.0449906, abs=1e-6)
 
     # a switched-output push of 0.006 fF ns over a 0.3 ns slew is 0.02 fF, times f = 0.0160699 fF
-    value = surrogate.physics_form(dict(parameters, K_s=0.006), 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
+    value = surrogate.physics_form(dict(parameters, K_s=0.006), 0.3, 0.004, 0.05, 0.02, 0.1, 0.12, SPANS)
     assert value == pytest.approx(2.0589659 + 0.0160699, abs=1e-6)
 
     # the ramp runs from u 0.75 to 1.25, rounded over 0.35 * 0.25 = 0.0875:
@@ -370,8 +377,33 @@ def test_form_against_hand_calculation():
     assert surrogate.ramp_step(3.0, 1.0, 0.25) == pytest.approx(1.0, abs=1e-9)
     assert surrogate.ramp_step(-1.0, 1.0, 0.25) == pytest.approx(0.0, abs=1e-9)
     ramped = {"C_0": 1.8, "c_n": 0.5, "c_p": -0.3, "C_m": 0.3, "u_0": 1.0, "w": 0.25, "C_out": 1.7}
-    value = surrogate.physics_form(ramped, 0.3, 0.004, 0.05, 0.02, 0.1, 0.12)
+    value = surrogate.physics_form(ramped, 0.3, 0.004, 0.05, 0.02, 0.1, 0.12, SPANS)
     assert value == pytest.approx(1.819 + 0.3 * 0.8792755 - 0.015 * 0.3671660 * 0.1207245, abs=1e-6)
+
+
+def test_edge_position_takes_each_edge_its_own_span():
+    # input 20-80 (span 0.6): T_in 0.5; output 10-90 (span 0.8): T_out 0.15;
+    # t_start 0.25 + 0.1 - 0.075 = 0.275, so u = (0.5 - 0.275) / 0.15 = 1.5
+    assert surrogate.edge_position(0.3, 0.1, 0.12, (0.6, 0.8)) == pytest.approx(1.5)
+    assert surrogate.edge_position(0.3, 0.1, 0.12, (0.8, 0.6)) != pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("spans, message", [(None, "no slew-threshold spans"), ((0.0, 0.6), "input span"),
+                                            ((0.6, 1.01), "output span"), ((0.6, "0.6"), "output span")])
+def test_spans_refused_when_missing_or_out_of_range(spans, message):
+    with pytest.raises(surrogate.FitError, match=message):
+        surrogate.edge_position(0.3, 0.1, 0.12, spans)
+
+
+def test_fit_without_timing_or_spans_fails_and_spans_round_trip():
+    points = training()
+    with pytest.raises(surrogate.FitError, match="no slew-threshold spans"):
+        surrogate.PhysicsFit.fit(points, None)
+    data = surrogate.PhysicsFit.fit(points, timing).to_dict()
+    assert data["spans"] == [0.6, 0.6]
+    del data["spans"]
+    with pytest.raises(surrogate.FitError, match="no slew-threshold spans"):
+        surrogate.PhysicsFit.from_dict(data, timing)
 
 
 @pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan")])
@@ -460,7 +492,7 @@ def test_fit_from_given_start():
                                                      (with_push, PUSH, SWITCHED), (with_ramp, RAMPED, RAMP)])
 def test_fit_on_measured_timing_for_dense_grid(make, parameters, terms):
     points = training(14, make)
-    fit = surrogate.PhysicsFit.fit(points, None, terms=terms, hold=False)
+    fit = surrogate.PhysicsFit.fit(points, None, terms=terms, hold=False, spans=SPANS)
     assert fit.timing_source == "measured"
     assert fit.parameters == pytest.approx(parameters, rel=1e-6)
     assert fit.predict_measured(points[5]) == pytest.approx(points[5]["c_edge"], rel=1e-9)
@@ -536,6 +568,7 @@ def test_place_position_refuses_timing_whose_u_falls_with_slew():
     # the delay grows faster than the ramp here, so u falls as the slew grows
     def falling(slew, load):
         return 3.0 * slew + 8.0 * load, 0.05 + 6.0 * load
+    falling.spans = SPANS
     with pytest.raises(surrogate.FitError, match="no load of the box reaches"):
         surrogate.place_position(0.5, 0.5, BOX, falling)
 
@@ -546,11 +579,12 @@ def test_place_position_where_u_grows_with_load_at_the_fastest_slew():
     def pushed(slew, load):
         return 0.02 + 8.0 * load + 0.1 * slew + 0.03 * math.exp(-slew / 0.02) * (0.05 - load) / 0.05, \
             0.015 + 6.0 * load + 0.05 * slew
-    corners = [math.asinh(surrogate.edge_position(s, *pushed(s, l))) for s in BOX.slew for l in BOX.load]
+    pushed.spans = SPANS
+    corners = [math.asinh(surrogate.edge_position(s, *pushed(s, l), SPANS)) for s in BOX.slew for l in BOX.load]
     for share in (0.0, 0.2, 0.6, 1.0):
         for load_share in (0.0, 1.0):
             slew, load = surrogate.place_position(share, load_share, BOX, pushed)
-            reached = math.asinh(surrogate.edge_position(slew, *pushed(slew, load)))
+            reached = math.asinh(surrogate.edge_position(slew, *pushed(slew, load), SPANS))
             assert reached == pytest.approx(min(corners) + share * (max(corners) - min(corners)), abs=1e-6)
 
 
@@ -837,7 +871,7 @@ def test_points_at_nominal_thresholds_pin_the_threshold_terms():
     points = [dict(point, dvn=0.0, dvp=0.0) for point in training(14)]
     for point in points:
         point["c_edge"] = float(surrogate.physics_form(TRUE, point["slew"], point["load"], 0.0, 0.0,
-                                                       point["delay"], point["transition"]))
-    fit = surrogate.PhysicsFit.fit(points, None, hold=False)
+                                                       point["delay"], point["transition"], SPANS))
+    fit = surrogate.PhysicsFit.fit(points, None, hold=False, spans=SPANS)
     assert (fit.parameters["c_n"], fit.parameters["c_p"]) == (0.0, 0.0)
     assert fit.parameters["C_0"] == pytest.approx(TRUE["C_0"], rel=1e-6)

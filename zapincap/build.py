@@ -269,10 +269,13 @@ class ArcRunner:
         grid = self.grid()
         delay_table = grid_table(grid["records"], grid["slews"], grid["loads"], "delay")
         transition_table = grid_table(grid["records"], grid["slews"], grid["loads"], "transition")
-        timing = surrogate.table_timing(delay_table, transition_table)
+        output_edge = "rise" if deckmod.output_rises(self.cell, self.arc.pin, self.arc.edge, self.arc.side) else "fall"
+        spans = (deckmod.slew_window(self.thresholds, self.arc.edge)[0],
+                 deckmod.slew_window(self.thresholds, output_edge)[0])
+        timing = surrogate.table_timing(delay_table, transition_table, spans)
 
         # the form proved on the whole grid with each point's measured timing picks the terms
-        terms, proofs = surrogate.choose_terms(lambda terms: form_proof(grid["records"], terms, limits),
+        terms, proofs = surrogate.choose_terms(lambda terms: form_proof(grid["records"], terms, limits, spans),
                                                limits["heldout_pct"])
 
         box = surrogate.Box.from_index(self.slews, self.loads)
@@ -332,8 +335,7 @@ class ArcRunner:
         result = {
             "arc": {"cell": self.arc.cell, "pin": self.arc.pin, "edge": self.arc.edge,
                     "state": dict(self.arc.state), "corner": self.arc.corner},
-            "output_edge": "rise" if deckmod.output_rises(self.cell, self.arc.pin, self.arc.edge,
-                                                           self.arc.side) else "fall",
+            "output_edge": output_edge,
             "grid": {"slews": grid["slews"], "loads": grid["loads"], "added": grid["added"],
                      "misses": grid["misses"], "points": len(grid["records"])},
             "delay": delay_table,
@@ -370,9 +372,9 @@ class ArcRunner:
         return result
 
 
-def form_proof(records, terms, limits):
+def form_proof(records, terms, limits, spans):
     """The form fitted to every grid point with each point's measured timing, and its errors there."""
-    fit = surrogate.PhysicsFit.fit(records, None, terms=terms, hold=False)
+    fit = surrogate.PhysicsFit.fit(records, None, terms=terms, hold=False, spans=spans)
     errors = [surrogate.point_error(fit.predict_measured(r), r["c_edge"], limits["heldout_pct"], limits["heldout_ff"])
               for r in records]
     worst = max(range(len(records)), key=lambda i: abs(errors[i].percent))

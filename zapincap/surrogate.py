@@ -33,8 +33,6 @@ MAX_POINTS = 20
 LEARNING_SIZES = (8, 10, 14, 20)
 PEER_SEED = 0
 
-# liberty slew is the 20-80 percent time, so a straight edge lasts slew / 0.6
-RAMP_FRACTION = 0.6
 ROUNDING = 0.35
 LOAD_STEPS = 201
 
@@ -50,6 +48,26 @@ _MAX_EVALUATIONS = 4000
 
 class FitError(ValueError):
     pass
+
+
+class Spans(NamedTuple):
+    """Shares of the swing between the header's slew thresholds of the input and the output edge.
+
+    A straight edge lasts its slew over its span, slew / 0.6 for the 20 and 80 percent thresholds
+    of sky130_fd_sc_hd.
+    """
+    input: float
+    output: float
+
+
+def checked_spans(spans):
+    if spans is None:
+        raise FitError("no slew-threshold spans were given, so no edge length can be taken from a slew")
+    spans = Spans(*spans)
+    for name, value in spans._asdict().items():
+        if not (isinstance(value, (int, float)) and 0 < value <= 1):
+            raise FitError(f"the {name} span must lie above 0 and at most 1, not {value!r}")
+    return spans
 
 
 class UnderdeterminedFit(FitError):
@@ -142,7 +160,7 @@ def _position_at(slew, load, timing):
     delay, transition = timing(slew, load)
     if not transition > 0:
         raise FitError(f"timing gave transition {transition} ns at slew {slew}, load {load}")
-    return math.asinh(float(edge_position(slew, delay, transition)))
+    return math.asinh(float(edge_position(slew, delay, transition, timing.spans)))
 
 
 def _solve(function, low, high, target, steps=60):
@@ -205,13 +223,14 @@ def place_position(position_share, load_share, box, timing, steps=LOAD_STEPS):
 
 # timing
 
-def table_timing(delay_table, transition_table):
+def table_timing(delay_table, transition_table, spans):
     def timing(slew, load):
         delay = table.interpolate(delay_table["index_1"], delay_table["index_2"], delay_table["values"],
                                   slew, load, log_axes=True)
         transition = table.interpolate(transition_table["index_1"], transition_table["index_2"],
                                        transition_table["values"], slew, load, log_axes=True)
         return delay, transition
+    timing.spans = checked_spans(spans)
     return timing
 
 
@@ -234,16 +253,17 @@ def fit_threshold_factor(points, timing):
         raise FitError("a shifted point has a transition of no positive ratio to the table's")
     k_n, k_p = np.linalg.lstsq(shifts, np.log(ratios), rcond=None)[0]
     scale = np.exp(shifts @ np.array([k_n, k_p]))
-    ramps = np.array([point["slew"] for point in shifted]) / RAMP_FRACTION
+    ramps = np.array([point["slew"] for point in shifted]) / checked_spans(timing.spans).input
     moved = np.array([point["delay"] - delay * factor for point, (delay, _), factor in zip(shifted, nominal, scale)])
     a_n, a_p = np.linalg.lstsq(shifts * ramps[:, None], moved, rcond=None)[0]
     return {"k_n": float(k_n), "k_p": float(k_p), "a_n": float(a_n), "a_p": float(a_p)}
 
 
-def shifted_timing(delay, transition, slew, dvn, dvp, factor):
+def shifted_timing(delay, transition, slew, dvn, dvp, factor, spans):
     scale = np.exp(factor["k_n"] * np.asarray(dvn, dtype=float) + factor["k_p"] * np.asarray(dvp, dtype=float))
     move = (factor["a_n"] * np.asarray(dvn, dtype=float) + factor["a_p"] * np.asarray(dvp, dtype=float))
-    return delay * scale + move * np.asarray(slew, dtype=float) / RAMP_FRACTION, transition * scale
+    ramp = np.asarray(slew, dtype=float) / checked_spans(spans).input
+    return delay * scale + move * ramp, transition * scale
 
 
 # physics form
@@ -280,9 +300,10 @@ def minimum_points(terms=()):
     return len(parameter_names(terms)) + 2
 
 
-def edge_position(slew, delay, transition):
-    ramp = np.asarray(slew, dtype=float) / RAMP_FRACTION
-    edge = np.asarray(transition, dtype=float) / RAMP_FRACTION
+def edge_position(slew, delay, transition, spans):
+    spans = checked_spans(spans)
+    ramp = np.asarray(slew, dtype=float) / spans.input
+    edge = np.asarray(transition, dtype=float) / spans.output
     start = ramp / 2 + np.asarray(delay, dtype=float) - edge / 2
     return (ramp - start) / edge
 
@@ -356,16 +377,16 @@ def _hold(values, inputs):
     return values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
 
 
-def form_inputs(slew, load, dvn, dvp, delay, transition):
-    return {"position": edge_position(slew, delay, transition),
+def form_inputs(slew, load, dvn, dvp, delay, transition, spans):
+    return {"position": edge_position(slew, delay, transition, spans),
             "ratio": np.asarray(slew, dtype=float) / np.asarray(transition, dtype=float),
             "slew": np.asarray(slew, dtype=float),
             "load_ff": 1000 * np.asarray(load, dtype=float),
             "dvn": np.asarray(dvn, dtype=float), "dvp": np.asarray(dvp, dtype=float)}
 
 
-def physics_form(parameters, slew, load, dvn, dvp, delay, transition):
-    return _form(parameters, form_inputs(slew, load, dvn, dvp, delay, transition))
+def physics_form(parameters, slew, load, dvn, dvp, delay, transition, spans):
+    return _form(parameters, form_inputs(slew, load, dvn, dvp, delay, transition, spans))
 
 
 def _checked_points(points, keys=POINT_KEYS):
@@ -419,7 +440,8 @@ class PhysicsFit:
     kind = "physics"
 
     def __init__(self, parameters, threshold_factor, timing=None, timing_source="table", diagnostics=None,
-                 terms=()):
+                 terms=(), spans=None):
+        self.spans = checked_spans(spans if spans is not None else getattr(timing, "spans", None))
         self.terms = tuple(terms)
         self.names = parameter_names(self.terms)
         self.parameters = {name: float(parameters[name]) for name in self.names}
@@ -432,13 +454,15 @@ class PhysicsFit:
         self.diagnostics = dict(diagnostics or {})
 
     @classmethod
-    def fit(cls, points, timing, start=None, terms=(), hold=True):
+    def fit(cls, points, timing, start=None, terms=(), hold=True, spans=None):
         """Fit the form on relative error, with each point's own measured delay and transition.
 
         With timing None the fit is the proof of the form on a dense grid and predicts only through
         predict_measured. With hold, the hold pass of every point pins C_0, c_n and c_p, since the
-        output held at its rail leaves only those terms.
+        output held at its rail leaves only those terms. The slew-threshold spans come with the timing,
+        or as spans where there is none.
         """
+        spans = checked_spans(spans if spans is not None else getattr(timing, "spans", None))
         names = parameter_names(terms)
         required = POINT_KEYS + (("c_edge_hold",) if hold else ())
         points = _checked_points(points, required)
@@ -449,7 +473,7 @@ class PhysicsFit:
         factor = fit_threshold_factor(points, timing) if timing is not None else dict.fromkeys(FACTOR_KEYS, 0.0)
         column = {key: np.array([point[key] for point in points]) for key in required}
         inputs = form_inputs(column["slew"], column["load"], column["dvn"], column["dvp"], column["delay"],
-                             column["transition"])
+                             column["transition"], spans)
         measured = column["c_edge"]
         held = column["c_edge_hold"] if hold else None
 
@@ -489,13 +513,14 @@ class PhysicsFit:
                        "starts": start_count(names, start),
                        "failed_starts": len(failures)}
         parameters = dict(pinned, **dict(zip(fitted, (float(value) for value in best.x))))
-        return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics, terms)
+        return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics, terms,
+                   spans)
 
     def timing_at(self, slew, load, dvn, dvp):
         if self.timing is None:
             raise FitError("this fit has no timing, so it predicts only from measured delay and transition")
         delay, transition = self.timing(slew, load)
-        delay, transition = shifted_timing(delay, transition, slew, dvn, dvp, self.threshold_factor)
+        delay, transition = shifted_timing(delay, transition, slew, dvn, dvp, self.threshold_factor, self.spans)
         return float(delay), float(transition)
 
     def predict(self, slew, load, dvn, dvp):
@@ -509,7 +534,7 @@ class PhysicsFit:
             if not transition > 0:
                 raise FitError(f"timing gave transition {transition} ns at slew {flat[0][i]}, load {flat[1][i]}")
             values[i] = physics_form(self.parameters, flat[0][i], flat[1][i], flat[2][i], flat[3][i], delay,
-                                     transition)
+                                     transition, self.spans)
         if inputs[0].ndim == 0:
             return float(values[0])
         return values.reshape(inputs[0].shape)
@@ -517,11 +542,11 @@ class PhysicsFit:
     def predict_measured(self, point):
         point = _checked_points([point], INPUT_KEYS + ("delay", "transition"))[0]
         return float(physics_form(self.parameters, point["slew"], point["load"], point["dvn"], point["dvp"],
-                                  point["delay"], point["transition"]))
+                                  point["delay"], point["transition"], self.spans))
 
     def to_dict(self):
         return {"kind": self.kind, "terms": list(self.terms), "parameters": dict(self.parameters),
-                "threshold_factor": dict(self.threshold_factor),
+                "threshold_factor": dict(self.threshold_factor), "spans": list(self.spans),
                 "timing_source": self.timing_source, "diagnostics": dict(self.diagnostics)}
 
     @classmethod
@@ -536,8 +561,10 @@ class PhysicsFit:
         extra = sorted(set(data["parameters"]) - set(names))
         if extra:
             raise FitError(f"physics fit holds {', '.join(extra)}, which its terms {list(terms)} do not use")
+        if "spans" not in data:
+            raise FitError("physics fit holds no slew-threshold spans")
         return cls(data["parameters"], data["threshold_factor"], timing,
-                   data.get("timing_source", "table"), data.get("diagnostics"), terms)
+                   data.get("timing_source", "table"), data.get("diagnostics"), terms, data["spans"])
 
 
 # peer
@@ -680,7 +707,7 @@ def _bound_values(bounds):
 
 # refinement
 
-def leave_one_out(points, timing, bounds, start=None, terms=()):
+def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None):
     pct, floor_ff = _bound_values(bounds)
     needed = minimum_points(terms)
     if len(points) - 1 < needed:
@@ -689,7 +716,7 @@ def leave_one_out(points, timing, bounds, start=None, terms=()):
     errors = []
     for index, point in enumerate(points):
         rest = points[:index] + points[index + 1:]
-        fit = PhysicsFit.fit(rest, timing, start, terms)
+        fit = PhysicsFit.fit(rest, timing, start, terms, spans=spans)
         if timing is None:
             predicted = fit.predict_measured(point)
         else:
