@@ -115,7 +115,7 @@ plan gave DR-19 to DR-25.
      - high
      - the overshoot term, the four slew and load corners in every training design, the unseen-point
        gate on every measured grid point, and Liberty written from the grid filled by the frozen fit
-     - unseen-point rows of ``zapincap build``, in which that corner now stands at -1.02 percent (run of
+     - unseen-point rows of ``zapincap build``, in which that corner now stands at -1.74 percent (run of
        ``doc/results.rst``); the overshoot hand calculation in ``tests/test_measure.py``;
        ``tests/test_surrogate.py`` for the corners
    * - DR-15
