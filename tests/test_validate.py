@@ -73,6 +73,13 @@ def test_left_out_cell_needs_its_unseen_rows_but_no_playback(spec):
     assert [r["item"] for r in missing(spec, rows, pending=[LEFT_OUT])] == ["zc_inv_1/tt/A/rise"]
 
 
+def test_a_cell_without_arc_results_fails_even_when_left_out(spec):
+    checked = dataclasses.replace(spec, pending=[LEFT_OUT])
+    rows = [r for r in complete_rows() if not r["item"].startswith(OWN)]
+    found = gates.missing_rows(checked, [OWN, KIT], ["tt"], RESULTS[2:], rows, True)
+    assert [(r["item"], r["value"], r["cell"]) for r in found] == [("zc_inv_1/tt", "no arc result row", None)]
+
+
 def test_a_failed_chain_row_stands_for_both_paths(spec):
     rows = [r for r in complete_rows() if r["gate"] != "chain"] + [row("chain", "tt", passed=False)]
     assert missing(spec, rows) == []

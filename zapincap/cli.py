@@ -69,15 +69,12 @@ def command_validate(args):
     rows = gates.read_rows()
     stored = len(rows)
     leave_out = build.left_out(spec)
+    selected = []
     for corner in corners:
         results = [r for r in libmod.read_results(corner) if r["arc"]["cell"] in cells]
         if not results:
             raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
-        for name in cells:
-            if not any(r["arc"]["cell"] == name for r in results):
-                rows.append({"gate": "playback", "item": f"{name}/{corner}", "passed": False,
-                             "worst_pct": float("nan"), "cell": name, "corner": corner,
-                             "value": f"no arc results of {name} under build/arcs/{corner}"})
+        selected += results
         rows += libmod.playback_rows(spec, corner, results, leave_out)
         try:
             for row in chain.run(corner=corner):
@@ -98,8 +95,7 @@ def command_validate(args):
             except (yosys.YosysError, OSError, ValueError) as error:
                 rows.append({"gate": "yosys_link", "item": f"{corner}/{which}", "passed": False,
                              "worst_pct": float("nan"), "cell": None, "corner": corner, "value": str(error)})
-    results = [r for corner in corners for r in libmod.read_results(corner)]
-    rows += gates.missing_rows(spec, cells, corners, results, rows, stored)
+    rows += gates.missing_rows(spec, cells, corners, selected, rows, stored)
     print(gates.format_rows(rows))
     gates.write_rows(rows, "validated")
     unlisted, stale = gates.judge(spec, rows)

@@ -57,14 +57,18 @@ def _missing(item, corner, what):
 def missing_rows(spec, cells, corners, results, rows, stored):
     """A failing row for every row that a whole validation must hold and these rows lack.
 
-    Every built arc needs its unseen-point row, every pin and edge of a written cell its three
-    playback rows, and every corner its kit median, max and min chain and own and kit Yosys rows.
+    Every selected cell needs arc results at every corner, every built arc its unseen-point row,
+    every pin and edge of a written cell its three playback rows, and every corner its kit median,
+    max and min chain and own and kit Yosys rows.
     """
     missing = [] if stored else [_missing("build/reports/gates.json", None, "stored gate")]
     have = {(row["gate"], row["item"]) for row in rows}
     leave_out = left_out(spec)
     for corner in corners:
         built = [r for r in results if r["arc"]["corner"] == corner and r["arc"]["cell"] in cells]
+        for name in cells:
+            if not any(r["arc"]["cell"] == name for r in built):
+                missing.append(_missing(f"{name}/{corner}", corner, "arc result"))
         for result in built:
             arc = result["arc"]
             if ("unseen", libmod.arc_item(arc)) not in have:
