@@ -1,27 +1,24 @@
-* zapincap timed chain zc_inv_1 zc_inv_lvtn_1 zc_inv_lvtp_1 zc_inv_1 into a load capacitor
+* zapincap timed chain {chain}, {stages}, into a load capacitor
 .lib "{models}" {process}
-.include "{cells}/zc_inv_1.spice"
-.include "{cells}/zc_inv_lvtn_1.spice"
-.include "{cells}/zc_inv_lvtp_1.spice"
+{includes}
 .temp {temperature}
 
 vpwr vpwr 0 {supply}
 vgnd vgnd 0 0
 
-* straight ramps of slew/0.6, the input rising first and falling once the chain has settled
+* straight ramps over the slew thresholds of the kit header, the input rising first and falling once
+* the chain has settled
 vin in 0 pwl(0 0 {rise_start}n 0 {rise_end}n {supply} {fall_start}n {supply} {fall_end}n 0 {stop}n 0)
 
-x1 in vgnd vgnd vpwr vpwr n1 zc_inv_1
-x2 n1 vgnd vgnd vpwr vpwr n2 zc_inv_lvtn_1
-x3 n2 vgnd vgnd vpwr vpwr n3 zc_inv_lvtp_1
-x4 n3 vgnd vgnd vpwr vpwr out zc_inv_1
+{instances}
 cload out 0 {load}p
 
 .control
 tran {step}n {stop}n 0 {step}n
 
-meas tran rise_delay trig v(in) val={half} rise=1 targ v(out) val={half} rise=1
-meas tran fall_delay trig v(in) val={half} fall=1 targ v(out) val={half} fall=1
+* each delay is named by its input edge and ends at the output crossing of the chain's sense
+meas tran rise_delay trig v(in) val={half} rise=1 targ v(out) val={half} {out_after_rise}=1
+meas tran fall_delay trig v(in) val={half} fall=1 targ v(out) val={half} {out_after_fall}=1
 meas tran out_before_rise find v(out) at={rise_start}n
 meas tran out_before_fall find v(out) at={fall_start}n
 meas tran out_at_end find v(out) at={settled}n

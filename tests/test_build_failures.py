@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 
 import pytest
@@ -44,6 +45,7 @@ def test_build_keeps_finished_arcs_and_exits_non_zero(monkeypatch, tmp_path, cap
                         lambda spec, corner, results, leave_out: written.update(results=results, leave_out=leave_out)
                         or {})
     monkeypatch.setattr(cli.report, "write_all", lambda *a: None)
+    monkeypatch.setattr(cli.libmod, "read_results", lambda corner: [])
     monkeypatch.setattr(gates, "REPORTS", tmp_path)
     (tmp_path / "gates.json").write_text(json.dumps([{"gate": "unseen"}]))
 
@@ -60,6 +62,50 @@ def test_cells_option_picks_and_checks_cells(spec):
     assert cli.selection(spec, args(cells=["zc_inv_1"])) == (["zc_inv_1"], ["tt"])
     with pytest.raises(cli.specmod.SpecError, match="unknown cell zc_inv_9"):
         cli.selection(spec, args(cells=["zc_inv_9"]))
+
+
+def stored(cell, digest, edge="rise"):
+    return {"arc": {"cell": cell, "pin": "A", "edge": edge, "state": {}, "corner": "tt"}, "netlist_digest": digest}
+
+
+def current_digest(spec, name):
+    return build.deckmod.digest(spec.path(spec.cell(name).netlist))
+
+
+def build_with_stored(monkeypatch, tmp_path, spec, fresh, on_disk, **options):
+    written = {}
+    monkeypatch.setattr(cli.specmod, "load", lambda library: spec)
+    monkeypatch.setattr(cli.build, "characterise", lambda *a, **k: (list(fresh), []))
+    monkeypatch.setattr(cli.libmod, "read_results", lambda corner: list(on_disk))
+    monkeypatch.setattr(cli.libmod, "write",
+                        lambda spec, corner, results, leave_out: written.update(results=results) or {})
+    monkeypatch.setattr(cli.report, "write_all", lambda *a: None)
+    monkeypatch.setattr(cli.gates, "accuracy_rows",
+                        lambda spec, results, corners, cells: written.update(gated=cells) or [])
+    monkeypatch.setattr(gates, "REPORTS", tmp_path)
+    code = cli.command_build(args(**options))
+    return code, written
+
+
+def test_cells_option_keeps_the_stored_results_of_the_sample(monkeypatch, tmp_path, spec):
+    fresh = stored("zc_inv_1", current_digest(spec, "zc_inv_1"))
+    kept = stored("zc_inv_lvtn_1", current_digest(spec, "zc_inv_lvtn_1"))
+    outside = stored("zc_inv_2", current_digest(spec, "zc_inv_2"))
+    spec = dataclasses.replace(spec, ci=dict(spec.ci, cells=["zc_inv_1", "zc_inv_lvtn_1"]))
+    code, written = build_with_stored(monkeypatch, tmp_path, spec, [fresh], [fresh, kept, outside],
+                                      cells=["zc_inv_1"])
+    assert code == 0
+    assert written["results"] == [fresh, kept]
+    assert written["gated"] == ["zc_inv_1", "zc_inv_lvtn_1"]
+
+
+def test_a_stored_result_of_an_edited_netlist_is_refused(monkeypatch, tmp_path, spec):
+    fresh = stored("zc_inv_1", current_digest(spec, "zc_inv_1"))
+    spec = dataclasses.replace(spec, ci=dict(spec.ci, cells=["zc_inv_1", "zc_inv_lvtn_1"]))
+    for digest in ("0" * 16, None):
+        on_disk = [fresh, stored("zc_inv_lvtn_1", digest)]
+        with pytest.raises(build.BuildError, match="zc_inv_lvtn_1 A rise at tt predates the cell's netlist"):
+            build_with_stored(monkeypatch, tmp_path, spec, [fresh], on_disk, cells=["zc_inv_1"])
 
 
 def test_a_fit_that_never_converges_gives_its_last_figures(monkeypatch):

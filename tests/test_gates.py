@@ -123,6 +123,44 @@ def test_left_out_cell_with_a_failing_unseen_row_is_not_stale(spec):
         assert stale == []
 
 
+def mapping(which, passed, corner="tt"):
+    return {"gate": "mapping", "item": f"{corner}/{which}", "passed": passed, "worst_pct": 0.0, "cell": None,
+            "corner": corner, "value": ""}
+
+
+def mapping_spec(spec, *libraries):
+    rows = [(f"zapincap:mapping:{which}", "ABC refuses a library of two cell classes") for which in libraries]
+    return dataclasses.replace(spec, pending=rows)
+
+
+def test_failed_mapping_is_excused_only_by_its_library_row(spec):
+    rows = [mapping("own", True), mapping("kit", False)]
+    assert gates.judge(mapping_spec(spec, "kit"), rows) == ([], [])
+    assert gates.judge(mapping_spec(spec), rows) == ([rows[1]], [])
+    assert gates.judge(mapping_spec(spec, "own"), [mapping("own", False), mapping("kit", False)])[0] == \
+        [mapping("kit", False)]
+
+
+def test_mapping_row_of_a_mapped_library_is_stale(spec):
+    unlisted, stale = gates.judge(mapping_spec(spec, "kit"), [mapping("own", True), mapping("kit", True)])
+    assert unlisted == []
+    assert stale == [("zapincap:mapping:kit", "every corner")]
+    for ordered in ([True, False], [False, True]):
+        rows = [mapping("kit", passed, corner) for passed, corner in zip(ordered, ("tt", "ss"))]
+        assert gates.judge(mapping_spec(spec, "kit"), rows) == ([], [])
+
+
+def test_mapping_rows_are_needed_for_every_library_built(spec):
+    results = [result("zc_inv_1", "A", "rise", "fall", 2.0), result(INV_2, "A", "rise", "fall", 4.0)]
+    cells = ["zc_inv_1", INV_2]
+    missing = gates.missing_rows(spec, cells, ["tt"], results, [], stored=1)
+    items = {(row["item"], row["value"]) for row in missing}
+    assert ("tt/own", "no mapping row") in items and ("tt/kit", "no mapping row") in items
+    present = [mapping("own", True), mapping("kit", False)]
+    missing = gates.missing_rows(spec, cells, ["tt"], results, present, stored=1)
+    assert not any(row["value"] == "no mapping row" for row in missing)
+
+
 # arc and miller reports
 
 def miller_rows(edges, holds):
@@ -253,3 +291,17 @@ def test_results_document_names_arcs_without_learning_curves():
     assert "zc_inv_1 A rise at 10 points (6.20 percent)" in text
     text = report.results_rst([without], [], "a test run")
     assert "Held-out error of the physics form against training points" not in text
+
+
+def test_results_document_carries_the_kit_median_and_its_histogram():
+    first, _ = reports()
+    entries = [{"cell": INV_2, "pin": "A", "edge": "rise", "written_ff": 4.06, "kit_ff": 4.64, "error_pct": -12.47},
+               {"cell": INV_2, "pin": "A", "edge": "fall", "written_ff": 3.81, "kit_ff": 4.28, "error_pct": -10.94},
+               {"cell": "sky130_fd_sc_hd__nand2_1", "pin": "B", "edge": "rise", "written_ff": 2.05,
+                "kit_ff": 2.43, "error_pct": -15.73}]
+    median = {"corner": "tt", "median_pct": 12.47, "entries": entries}
+    text = report.results_rst([document_result(first, -1.02, True, [])], [], "a test run", [median])
+    assert "The median of the absolute errors is 12.47 percent." in text
+    assert "   * - sky130_fd_sc_hd__nand2_1\n     - B\n     - rise\n     - 2.0500\n     - 2.4300\n     - -15.73\n" in text
+    assert "    -20.0 to  -15.0 %  # 1\n" in text
+    assert "    -15.0 to  -10.0 %  ## 2\n" in text

@@ -766,6 +766,39 @@ def test_refine_skips_used_candidates_and_refuses_garbled_bounds():
         surrogate.refine_step(points, timing, fresh, {"heldout_pct": 5.0})
 
 
+def test_warm_leave_one_out_against_the_full_starts():
+    points = training()
+    full = surrogate.PhysicsFit.fit(points, timing)
+    cold = surrogate.leave_one_out(points, timing, BOUNDS)
+    warm = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters)
+    assert [error.percent for error in warm] == pytest.approx([error.percent for error in cold], abs=0.05)
+
+    # where the form does not fit the points the folds can settle in other minima, and only the verdict agrees
+    points = training(10, rippled)
+    full = surrogate.PhysicsFit.fit(points, timing)
+    cold = surrogate.leave_one_out(points, timing, BOUNDS)
+    warm = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters)
+    assert not all(error.passed for error in cold) and not all(error.passed for error in warm)
+
+
+def test_warm_leave_one_out_takes_the_full_starts_where_the_warm_start_fails(monkeypatch):
+    points = training()
+    full = surrogate.PhysicsFit.fit(points, timing)
+    original = surrogate.PhysicsFit.fit.__func__
+    starts = []
+
+    def fit(cls, rest, timing_, start=None, terms=(), **options):
+        starts.append(start)
+        if start is not None:
+            raise surrogate.FitError("no start of 1 converged")
+        return original(cls, rest, timing_, start, terms, **options)
+
+    monkeypatch.setattr(surrogate.PhysicsFit, "fit", classmethod(fit))
+    errors = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters)
+    assert len(errors) == 10 and all(error.passed for error in errors)
+    assert starts == [full.parameters, None] * 10
+
+
 def test_leave_one_out_with_channel_share():
     points = training(11, with_share)
     errors = surrogate.leave_one_out(points, timing, BOUNDS, terms=CHANNEL)

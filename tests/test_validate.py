@@ -28,8 +28,9 @@ def complete_rows():
         rows.append(row("unseen", item, cell=result["arc"]["cell"]))
         rows += [row("playback", f"{item}/{name}", cell=result["arc"]["cell"])
                  for name in ("capacitance", "range_low", "range_high")]
-    rows += [row("kit_median", "tt"), row("chain", "tt/max"), row("chain", "tt/min"),
-             row("yosys_link", "tt/own"), row("yosys_link", "tt/kit")]
+    rows += [row("kit_median", "tt")]
+    rows += [row("chain", f"tt/{name}/{side}") for name in chain.CHAINS for side in ("max", "min")]
+    rows += [row(gate, f"tt/{which}") for gate in ("yosys_link", "mapping") for which in ("own", "kit")]
     return rows
 
 
@@ -51,8 +52,10 @@ def test_empty_stored_rows_fail(spec):
     ("unseen", "zc_inv_1/tt/A/fall"),
     ("playback", "sky130_fd_sc_hd__inv_2/tt/A/rise/range_high"),
     ("kit_median", "tt"),
-    ("chain", "tt/min"),
+    ("chain", "tt/inverters/min"),
+    ("chain", "tt/gates/max"),
     ("yosys_link", "tt/kit"),
+    ("mapping", "tt/own"),
 ])
 def test_each_missing_row_fails_and_no_pending_row_excuses_it(spec, gate, item):
     rows = [r for r in complete_rows() if (r["gate"], r["item"]) != (gate, item)]
@@ -80,14 +83,16 @@ def test_a_cell_without_arc_results_fails_even_when_left_out(spec):
     assert [(r["item"], r["value"], r["cell"]) for r in found] == [("zc_inv_1/tt", "no arc result row", None)]
 
 
-def test_a_failed_chain_row_stands_for_both_paths(spec):
-    rows = [r for r in complete_rows() if r["gate"] != "chain"] + [row("chain", "tt", passed=False)]
-    assert missing(spec, rows) == []
+def test_a_failed_chain_row_stands_for_both_its_paths_only(spec):
+    others = [r for r in complete_rows() if not r["item"].startswith("tt/gates/")]
+    assert missing(spec, others + [row("chain", "tt/gates", passed=False)]) == []
+    found = missing(spec, [r for r in others if r["gate"] != "chain"] + [row("chain", "tt/gates", passed=False)])
+    assert [r["item"] for r in found] == ["tt/inverters/max", "tt/inverters/min"]
 
 
 def test_chain_rows_carry_their_own_comparison_just_past_the_bound():
     spice = {"rise": 0.2, "fall": 0.15}
     inside = {"max_ns": 0.2 * 1.0999, "max_edge": "rise", "min_ns": 0.15 * 0.9001, "min_edge": "fall"}
     past = {"max_ns": 0.2 * 1.1001, "max_edge": "rise", "min_ns": 0.15 * 0.8999, "min_edge": "fall"}
-    assert [r["passed"] for r in chain.compare(inside, spice, 10.0)] == [True, True]
-    assert [r["passed"] for r in chain.compare(past, spice, 10.0)] == [False, False]
+    assert [r["passed"] for r in chain.compare("inverters", inside, spice, 10.0)] == [True, True]
+    assert [r["passed"] for r in chain.compare("inverters", past, spice, 10.0)] == [False, False]

@@ -1,4 +1,5 @@
 import json
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -101,6 +102,10 @@ def test_warning_fails_a_link(tmp_path):
     combinational = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").\n'
     assert not yosys._trouble(combinational, yosys._mapping_allowed)
     assert yosys._trouble(combinational.replace("combinational", "sequential"), yosys._mapping_allowed)
+    no_buffer = "ABC: Warnings: genlib library reader cannot detect the buffer gate.\n"
+    assert yosys._trouble(no_buffer, yosys._mapping_allowed)
+    assert not yosys._trouble(no_buffer, yosys._mapping_allowed + (yosys._no_buffer,))
+    assert yosys._trouble(no_buffer.replace("buffer", "invertor"), yosys._mapping_allowed + (yosys._no_buffer,))
 
 
 # mapping
@@ -145,3 +150,204 @@ def test_missing_design(tmp_path, header):
     path = write(tmp_path, header, [inverter(), nand2(), nor2(), buffer()], "four")
     with pytest.raises(yosys.YosysError, match="does not exist"):
         yosys.map_design(path, tmp_path / "none.v", "none", tmp_path / "map")
+
+
+# mapping check
+
+def mapped_types(folder, top):
+    design = json.loads((folder / "yosys" / "mapped.json").read_text())
+    return [cell["type"] for cell in design["modules"][top]["cells"].values()]
+
+
+def test_mapping_check_counts(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    result = yosys.mapping_check(path, tmp_path / "check")
+    types = mapped_types(tmp_path / "check", "map_gates")
+    assert result["cells"] == Counter(types)
+    assert result["instances"] == len(types) > 0
+    assert set(result["cells"]) <= {"zc_test_inv_1", "zc_test_nand2_1", "zc_test_nor2_1"}
+    log = (tmp_path / "check" / "sta" / "sta.log").read_text()
+    assert f"mapping: instances = {len(types)}" in log
+    assert "mapping: endpoints = 3" in log
+    # a library without a buffer maps with the classic mapper
+    assert yosys.CLASSIC_SCRIPT in (tmp_path / "check" / "yosys" / "script.ys").read_text()
+
+
+def test_mapping_check_one_cell(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    result = yosys.mapping_check(path, tmp_path / "check", CASES / "map_one.v", "map_one")
+    assert result == {"cells": Counter({"zc_test_inv_1": 1}), "instances": 1}
+
+
+def test_mapping_check_fails_without_a_cell(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    with pytest.raises(yosys.YosysError, match="gave no cell"):
+        yosys.mapping_check(path, tmp_path / "check", CASES / "map_wire.v", "map_wire")
+
+
+def test_mapping_check_with_a_buffer_and_an_inverter(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2(), buffer()], "four")
+    result = yosys.mapping_check(path, tmp_path / "check")
+    assert result["cells"] == Counter(mapped_types(tmp_path / "check", "map_gates"))
+    assert "-script" not in (tmp_path / "check" / "yosys" / "script.ys").read_text()
+
+
+def test_mapping_check_fails_without_an_inverter(tmp_path, header):
+    path = write(tmp_path, header, [nand2(), nor2(), buffer()], "noinv")
+    with pytest.raises(yosys.YosysError, match="cannot detect the invertor gate"):
+        yosys.mapping_check(path, tmp_path / "check")
+    assert yosys.CLASSIC_SCRIPT in (tmp_path / "check" / "yosys" / "script.ys").read_text()
+
+
+def test_mapping_check_fails_on_an_unmapped_flop(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    with pytest.raises(yosys.YosysError, match=r"not in the library: \['\$_DFF_P_'\]"):
+        yosys.mapping_check(path, tmp_path / "check", CASES / "map_small_flop.v", "map_small_flop")
+
+
+def test_mapping_check_refuses_two_classes(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2()], "two")
+    with pytest.raises(yosys.YosysError, match="only 2 cell classes, too few for ABC"):
+        yosys.mapping_check(path, tmp_path / "check")
+
+
+def test_mapping_check_missing_design(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    with pytest.raises(yosys.YosysError, match="does not exist"):
+        yosys.mapping_check(path, tmp_path / "check", tmp_path / "none.v", "none")
+
+
+def test_mapping_check_missing_library(tmp_path):
+    with pytest.raises(yosys.YosysError, match="none.lib does not exist"):
+        yosys.mapping_check(tmp_path / "none.lib", tmp_path / "check")
+
+
+def test_mapping_check_truncated_library(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    path.write_text(path.read_text()[:len(path.read_text()) // 2])
+    with pytest.raises(yosys.YosysError, match="cannot read the library"):
+        yosys.mapping_check(path, tmp_path / "check")
+
+
+def test_mapping_check_library_that_yosys_refuses(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    path.write_text(path.read_text().replace('direction : "output";', 'direction : "sideways";'))
+    with pytest.raises(yosys.YosysError, match="invalid direction for pin Y"):
+        yosys.mapping_check(path, tmp_path / "check")
+
+
+def test_mapping_check_fails_when_sta_reads_other_counts(tmp_path, header, monkeypatch):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    plain = yosys.sta_check
+
+    def without_last_instance(library_path, netlist, top, folder):
+        # deliberate test bug: sta reads a copy of the mapped netlist with its last instance taken out
+        text = Path(netlist).read_text()
+        start = text.rindex("  zc_test_")
+        copy = tmp_path / "fewer.v"
+        copy.write_text(text[:start] + text[text.index(");", start) + 3:])
+        return plain(library_path, copy, top, folder)
+    monkeypatch.setattr(yosys, "sta_check", without_last_instance)
+    with pytest.raises(yosys.YosysError, match="sta read .* yosys mapped"):
+        yosys.mapping_check(path, tmp_path / "check")
+
+
+def test_mapping_check_fails_on_a_missing_endpoint(tmp_path, header, monkeypatch):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    plain = yosys.sta_check
+
+    def one_endpoint_short(*args, **kwargs):
+        # deliberate test bug: one endpoint fewer than sta timed
+        figures = plain(*args, **kwargs)
+        figures["endpoints"] -= 1
+        return figures
+    monkeypatch.setattr(yosys, "sta_check", one_endpoint_short)
+    with pytest.raises(yosys.YosysError, match="2 endpoints of map_gates, which has 3 outputs"):
+        yosys.mapping_check(path, tmp_path / "check")
+
+
+# OpenSTA read-back
+
+def test_sta_fails_on_a_cell_the_library_lacks(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    yosys.mapping_check(path, tmp_path / "check")
+    netlist = (tmp_path / "check" / "yosys" / "mapped.v").read_text()
+    copy = tmp_path / "stranger.v"
+    copy.write_text(netlist.replace("zc_test_nor2_1 ", "zc_test_other ", 1))
+    with pytest.raises(yosys.YosysError, match="module zc_test_other not found"):
+        yosys.sta_check(path, copy, "map_gates", tmp_path / "sta")
+
+
+def test_sta_fails_on_a_missing_netlist(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
+    with pytest.raises(yosys.YosysError, match="mapped netlist .* does not exist"):
+        yosys.sta_check(path, tmp_path / "none.v", "map_gates", tmp_path / "sta")
+
+
+def fake_sta(tmp_path, body):
+    binary = tmp_path / "fake_sta"
+    binary.write_text("#!/bin/sh\n" + body + "\n")
+    binary.chmod(0o755)
+    return binary
+
+
+def test_sta_fails_on_a_nonzero_exit(tmp_path, header):
+    path = write(tmp_path, header, [inverter()], "one")
+    netlist = CASES / "map_one.v"
+    binary = fake_sta(tmp_path, "echo 'mapping: instances = 0'\necho 'mapping: endpoints = 1'\nexit 3")
+    with pytest.raises(yosys.YosysError, match="sta exited with 3"):
+        yosys.sta_check(path, netlist, "map_one", tmp_path / "sta", binary=binary)
+
+
+def test_sta_fails_without_mapping_lines(tmp_path, header):
+    path = write(tmp_path, header, [inverter()], "one")
+    binary = fake_sta(tmp_path, "exit 0")
+    with pytest.raises(yosys.YosysError, match="no mapping line for instances, endpoints"):
+        yosys.sta_check(path, CASES / "map_one.v", "map_one", tmp_path / "sta", binary=binary)
+
+
+def test_sta_fails_on_a_hang(tmp_path, header):
+    path = write(tmp_path, header, [inverter()], "one")
+    binary = fake_sta(tmp_path, "exec sleep 30")
+    with pytest.raises(yosys.YosysError, match="did not finish within 1 s"):
+        yosys.sta_check(path, CASES / "map_one.v", "map_one", tmp_path / "sta", binary=binary, watchdog=1)
+
+
+def test_sta_needs_sta(tmp_path, header, monkeypatch):
+    path = write(tmp_path, header, [inverter()], "one")
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(yosys.YosysError, match="not on PATH"):
+        yosys.sta_check(path, CASES / "map_one.v", "map_one", tmp_path / "sta")
+
+
+def test_sta_log_lines():
+    good = "mapping: instances = 3\nmapping: cell a = 1\nmapping: cell b = 2\nmapping: endpoints = 2\n"
+    figures = yosys.parse_sta_log(good)
+    assert figures == {"instances": 3, "endpoints": 2, "cells": Counter({"a": 1, "b": 2})}
+    with pytest.raises(yosys.YosysError, match="sta reported: Warning 198"):
+        yosys.parse_sta_log("Warning 198: x.v line 3, module q not found.\n" + good)
+    with pytest.raises(yosys.YosysError, match="garbled mapping line"):
+        yosys.parse_sta_log(good + "mapping: cells = 3\n")
+    with pytest.raises(yosys.YosysError, match="cell a printed twice"):
+        yosys.parse_sta_log(good + "mapping: cell a = 1\n")
+    with pytest.raises(yosys.YosysError, match="instances printed twice"):
+        yosys.parse_sta_log(good + "mapping: instances = 3\n")
+    with pytest.raises(yosys.YosysError, match="add up to 3, not to 4 instances"):
+        yosys.parse_sta_log(good.replace("instances = 3", "instances = 4"))
+    with pytest.raises(yosys.YosysError, match="add up to 3, not to 2 instances"):
+        yosys.parse_sta_log(good.replace("instances = 3", "instances = 2"))
+
+
+def test_buffer_and_inverter_by_function(tmp_path, header):
+    path = write(tmp_path, header, [inverter(), nand2(), buffer()], "forms")
+    text = path.read_text()
+    text = text.replace('cell ("zc_test_buf_1")', 'cell ("zc_test_cell_x")').replace('function : "A";', 'function : "( A )";')
+    text = text.replace('function : "!A";', 'function : "A\'";')
+    assert "( A )" in text and "A'" in text
+    path.write_text(text)
+    library = liberty.read_library(path)
+    assert yosys.buffer_cells(library) == ["zc_test_cell_x"]
+    assert yosys.inverter_cells(library) == ["zc_test_inv_1"]
+
+    path.write_text(text.replace('function : "( A )";', 'function : "( A )";\n            three_state : "!A";'))
+    assert yosys.buffer_cells(liberty.read_library(path)) == []

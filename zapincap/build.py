@@ -274,6 +274,8 @@ class ArcRunner:
                  deckmod.slew_window(self.thresholds, output_edge)[0])
         timing = surrogate.table_timing(delay_table, transition_table, spans)
 
+        holding = surrogate.holding_device(output_edge)
+
         # the form proved on the whole grid with each point's measured timing picks the terms
         terms, proofs = surrogate.choose_terms(lambda terms: form_proof(grid["records"], terms, limits, spans),
                                                limits["heldout_pct"])
@@ -286,14 +288,14 @@ class ArcRunner:
         while True:
             candidate = surrogate.refine_step(train, timing, candidates, limits,
                                               max_points=sampling["max_train_points"], terms=terms,
-                                              peer_seed=seeds["peer"])
+                                              peer_seed=seeds["peer"], holding=holding)
             if candidate is None:
                 break
             refinement += 1
             train += self.session(f"refine_{refinement}", [self.point(**candidate)])["points"]
-        physics = surrogate.PhysicsFit.fit(train, timing, terms=terms)
+        physics = surrogate.PhysicsFit.fit(train, timing, terms=terms, holding=holding)
         peer = surrogate.PeerFit.fit(train, seed=seeds["peer"])
-        loo = surrogate.leave_one_out(train, timing, limits, terms=terms)
+        loo = surrogate.leave_one_out(train, timing, limits, terms=terms, warm=physics.parameters, holding=holding)
 
         # the frozen fit fills the index grid at nominal thresholds, and that grid is written
         index_points = [(s, l) for s in self.slews for l in self.loads]
@@ -321,7 +323,7 @@ class ArcRunner:
         if self.learning:
             learning_design = surrogate.training_design(sampling["max_train_points"], seeds["learning"], box, timing)
             learning = self.session("learning", [self.point(**p) for p in learning_design])["points"]
-            curve = surrogate.learning_curve(learning, heldout, timing, limits, terms=terms)
+            curve = surrogate.learning_curve(learning, heldout, timing, limits, terms=terms, holding=holding)
 
         unseen = {}
         for name, model in (("physics", physics), ("peer", peer)):
@@ -361,6 +363,7 @@ class ArcRunner:
                        for r in index_records],
             "learning_curve": curve,
             "physics": physics.to_dict(),
+            "netlist_digest": deckmod.digest(self.netlist),
             "simulated_points": len(grid["records"]) + len(train) + len(direct_points) + len(learning),
             "sessions": self.sessions,
             "model_loads": self.sessions,
@@ -370,6 +373,17 @@ class ArcRunner:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "arc.json").write_text(json.dumps(result, indent=1))
         return result
+
+
+def stored_result_current(spec, result):
+    """A stored arc result may stand in a library only while its cell's netlist is unchanged."""
+    cell = spec.cell(result["arc"]["cell"])
+    netlist = cellmod.netlist_for(spec, cell, BUILD / "netlists")
+    if result.get("netlist_digest") != deckmod.digest(netlist):
+        arc = result["arc"]
+        raise BuildError(f"the stored result of {arc['cell']} {arc['pin']} {arc['edge']} at {arc['corner']} "
+                         f"predates the cell's netlist; build {cell.name} again")
+    return True
 
 
 def form_proof(records, terms, limits, spans):

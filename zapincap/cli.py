@@ -1,19 +1,21 @@
 import argparse
+import json
 import sys
 import time
 
 from . import build, chain, devices, gates, models, report, verilog, yosys
+from . import cells as cellmod
 from . import library as libmod
 from . import spec as specmod
 
 
+def sample_cells(spec, args):
+    return spec.ci["cells"] if args.sample == "ci" else list(spec.cells)
+
+
 def selection(spec, args):
-    if args.sample == "ci":
-        cells = spec.ci["cells"]
-        corners = spec.ci["corners"]
-    else:
-        cells = list(spec.cells)
-        corners = spec.build["corners"]
+    cells = sample_cells(spec, args)
+    corners = spec.ci["corners"] if args.sample == "ci" else spec.build["corners"]
     if args.corner:
         corners = [spec.corner(name).name for name in args.corner]
     if args.cells:
@@ -28,6 +30,14 @@ def command_build(args):
     leave_out = build.left_out(spec)
     # learning curves cost a 20-point session an arc, so the CI sample leaves them to make library
     results, failures = build.characterise(spec, cells, corners, jobs=args.jobs, learning=args.sample == "all")
+
+    # cells of the sample that this run did not rebuild keep their stored results
+    rebuilt = set(cells)
+    fresh = len(results)
+    for corner in corners:
+        results += [result for result in libmod.read_results(corner)
+                    if result["arc"]["cell"] in sample_cells(spec, args) and result["arc"]["cell"] not in rebuilt
+                    and build.stored_result_current(spec, result)]
 
     # a cell with a failed arc is not written, and every finished arc keeps its result and report
     broken = {(failure["cell"], failure["corner"]) for failure in failures}
@@ -44,9 +54,10 @@ def command_build(args):
         for failure in failures:
             print(f"failed: {failure['error']}")
         return 1
-    rows = gates.accuracy_rows(spec, results, corners, cells)
+    rows = gates.accuracy_rows(spec, results, corners, sorted({r["arc"]["cell"] for r in results}))
     gates.write_rows(rows)
-    print(f"characterised {len(results)} arcs in {time.monotonic() - start:.0f} s")
+    kept = f", and wrote {len(results) - fresh} more from stored results" if len(results) > fresh else ""
+    print(f"characterised {fresh} arcs in {time.monotonic() - start:.0f} s{kept}")
     return 0
 
 
@@ -76,15 +87,7 @@ def command_validate(args):
             raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
         selected += results
         rows += libmod.playback_rows(spec, corner, results, leave_out)
-        try:
-            for row in chain.run(corner=corner):
-                rows.append({"gate": "chain", "item": f"{corner}/{row['side']}", "passed": row["passed"],
-                             "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
-                             "value": f"OpenSTA {row['sta_ns']:.5f} ns against ngspice {row['spice_ns']:.5f} ns, "
-                                      f"bound {row['bound_pct']:g} %"})
-        except chain.ChainError as error:
-            rows.append({"gate": "chain", "item": corner, "passed": False, "worst_pct": float("nan"),
-                         "cell": None, "corner": corner, "value": str(error)})
+        rows += chain_rows(corner)
         for which in ("own", "kit"):
             path, _ = libmod.library_path(spec, corner, which)
             try:
@@ -95,6 +98,7 @@ def command_validate(args):
             except (yosys.YosysError, OSError, ValueError) as error:
                 rows.append({"gate": "yosys_link", "item": f"{corner}/{which}", "passed": False,
                              "worst_pct": float("nan"), "cell": None, "corner": corner, "value": str(error)})
+            rows.append(mapping_row(path, corner, which))
     rows += gates.missing_rows(spec, cells, corners, selected, rows, stored)
     print(gates.format_rows(rows))
     gates.write_rows(rows, "validated")
@@ -113,6 +117,37 @@ def command_validate(args):
     return 0
 
 
+def chain_rows(corner):
+    """Max and min rows of every timed chain, and a failed row for a chain that did not run."""
+    try:
+        timed, failed = chain.run_all(corner=corner), {}
+    except chain.ChainError as error:
+        timed, failed = error.rows, dict.fromkeys(error.failed, str(error))
+    rows = []
+    for row in timed:
+        rows.append({"gate": "chain", "item": f"{corner}/{row['chain']}/{row['side']}", "passed": row["passed"],
+                     "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
+                     "value": f"OpenSTA {row['sta_ns']:.5f} ns ({row['sta_edge']}) against ngspice "
+                              f"{row['spice_ns']:.5f} ns ({row['spice_edge']}), {row['error_pct']:+.2f} %, "
+                              f"bound {row['bound_pct']:g} %"})
+    for name, message in failed.items():
+        rows.append({"gate": "chain", "item": f"{corner}/{name}", "passed": False, "worst_pct": float("nan"),
+                     "cell": None, "corner": corner, "value": message})
+    return rows
+
+
+def mapping_row(path, corner, which):
+    row = {"gate": "mapping", "item": f"{corner}/{which}", "cell": None, "corner": corner}
+    try:
+        mapped = yosys.mapping_check(path, build.BUILD / "yosys" / corner / which / "mapping")
+    except (yosys.YosysError, OSError, ValueError) as error:
+        return dict(row, passed=False, worst_pct=float("nan"), value=str(error))
+    cells = ", ".join(f"{count} {name}" for name, count in sorted(mapped["cells"].items()))
+    return dict(row, passed=True, worst_pct=0.0,
+                value=f"mapped {yosys.MAPPING_TOP} to {mapped['instances']} instances ({cells}), "
+                      "read back in OpenSTA with no error or warning")
+
+
 def command_verilog(args):
     spec = specmod.load(args.library)
     _, corners = selection(spec, args)
@@ -125,6 +160,17 @@ def command_verilog(args):
     return 0
 
 
+def command_probe(args):
+    spec = specmod.load(args.library)
+    names = args.cells or [name for name, cell in spec.cells.items() if cell.library == "own"]
+    for name in names:
+        cell = spec.cell(name)
+        if cell.library != "own" or not cell.probe:
+            raise specmod.SpecError(f"{name} is not an own cell with a probe netlist in library.toml")
+        print(f"wrote {cellmod.write_probe(spec, cell)}")
+    return 0
+
+
 def command_report(args):
     spec = specmod.load(args.library)
     _, corners = selection(spec, args)
@@ -133,7 +179,14 @@ def command_report(args):
         results += libmod.read_results(corner)
     report.write_all(spec, results, corners)
     if args.rst:
-        text = report.results_rst(results, gates.read_rows("validated"), args.run)
+        medians = []
+        for corner in corners:
+            path = gates.REPORTS / f"kit_median_{corner}.json"
+            if any(spec.cell(r["arc"]["cell"]).library == "kit" for r in results if r["arc"]["corner"] == corner):
+                if not path.is_file():
+                    raise build.BuildError(f"{path} is missing; run zapincap build")
+                medians.append(json.loads(path.read_text()))
+        text = report.results_rst(results, gates.read_rows("validated"), args.run, medians)
         with open(args.rst, "w") as out:
             out.write(text)
         print(f"wrote {args.rst}")
@@ -146,7 +199,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("build", command_build), ("write", command_write),
                            ("validate", command_validate), ("report", command_report),
-                           ("verilog", command_verilog)):
+                           ("verilog", command_verilog), ("probe", command_probe)):
         sub = commands.add_parser(name)
         sub.add_argument("library", nargs="?", default=None, help="library.toml")
         sub.add_argument("--sample", choices=("ci", "all"), default="all")
@@ -171,7 +224,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (specmod.SpecError, build.BuildError, models.ModelError, devices.DeviceError) as error:
+    except (specmod.SpecError, build.BuildError, models.ModelError, devices.DeviceError,
+            cellmod.NetlistError) as error:
         print(f"zapincap: {error}", file=sys.stderr)
         return 2
 

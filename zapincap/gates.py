@@ -2,6 +2,7 @@ import json
 
 from . import library as libmod
 from .build import BUILD, BuildError, left_out
+from .chain import CHAINS
 
 REPORTS = BUILD / "reports"
 
@@ -34,17 +35,43 @@ def write_kit_report(median, bound):
     (REPORTS / f"kit_median_{median['corner']}.json").write_text(json.dumps(median, indent=1))
 
 
+MAPPING_KEY = "zapincap:mapping:{which}"
+
+
+def unmapped_libraries(spec):
+    """Libraries whose ABC mapping signoff/pending lists as not met, each with a reason."""
+    found = set()
+    for key, _ in spec.pending:
+        for which in ("own", "kit"):
+            if key == MAPPING_KEY.format(which=which):
+                found.add(which)
+    return found
+
+
 def judge(spec, rows):
-    """Misses by cells not on the pending list, and pending rows whose cell no longer misses.
+    """Misses by parts not on the pending list, and pending rows under which nothing misses.
 
     A left-out cell is judged by its unseen-point rows, since nothing of it is written to play back.
+    A mapping row is excused by its library's pending row, which stands only while the mapping fails.
     """
     leave_out = left_out(spec)
-    unlisted = [row for row in rows if not row["passed"] and (row["cell"], row["corner"]) not in leave_out]
+    unmapped = unmapped_libraries(spec)
+
+    def excused(row):
+        if row["gate"] == "mapping":
+            return row["item"].split("/")[-1] in unmapped
+        return (row["cell"], row["corner"]) in leave_out
+
+    unlisted = [row for row in rows if not row["passed"] and not excused(row)]
     model_rows = [row for row in rows if row["gate"] == "unseen" and row["cell"]]
     missing_cells = {(row["cell"], row["corner"]) for row in model_rows if not row["passed"]}
     judged_cells = {(row["cell"], row["corner"]) for row in model_rows}
     stale = sorted(pair for pair in leave_out if pair in judged_cells and pair not in missing_cells)
+    mapping_rows = [row for row in rows if row["gate"] == "mapping"]
+    for which in sorted(unmapped):
+        mine = [row for row in mapping_rows if row["item"].split("/")[-1] == which]
+        if mine and all(row["passed"] for row in mine):
+            stale.append((MAPPING_KEY.format(which=which), "every corner"))
     return unlisted, stale
 
 
@@ -59,7 +86,7 @@ def missing_rows(spec, cells, corners, results, rows, stored):
 
     Every selected cell needs arc results at every corner, every built arc its unseen-point row,
     every pin and edge of a written cell its three playback rows, and every corner its kit median,
-    max and min chain and own and kit Yosys rows.
+    max and min rows of every chain and own and kit Yosys link and mapping rows.
     """
     missing = [] if stored else [_missing("build/reports/gates.json", None, "stored gate")]
     have = {(row["gate"], row["item"]) for row in rows}
@@ -82,11 +109,12 @@ def missing_rows(spec, cells, corners, results, rows, stored):
         kinds = {spec.cell(name).library for name in cells}
         needed = [("kit_median", corner)] if "kit" in kinds else []
         if "own" in kinds:
-            needed += [("chain", f"{corner}/max"), ("chain", f"{corner}/min")]
-        needed += [("yosys_link", f"{corner}/{which}") for which in sorted(kinds)]
-        failed_chain = ("chain", corner) in have
+            needed += [("chain", f"{corner}/{name}/{side}") for name in CHAINS for side in ("max", "min")]
+        needed += [(gate, f"{corner}/{which}") for which in sorted(kinds) for gate in ("yosys_link", "mapping")]
         for gate, item in needed:
-            if (gate, item) not in have and not (gate == "chain" and failed_chain):
+            # a chain that failed to run has one failed row in place of its two paths
+            failed_chain = gate == "chain" and ("chain", item.rsplit("/", 1)[0]) in have
+            if (gate, item) not in have and not failed_chain:
                 missing.append(_missing(item, corner, gate))
     return missing
 

@@ -23,6 +23,7 @@ RAMP_TERMS = (("ramp_step",), ("ramp_step", "channel_share_switched"), ("ramp_st
 FACTOR_KEYS = ("k_n", "k_p", "a_n", "a_p")
 MINIMUM_POINTS = len(PARAMETER_NAMES) + 2
 INPUT_KEYS = ("slew", "load", "dvn", "dvp")
+HOLDING = {"fall": "p", "rise": "n"}
 POINT_KEYS = INPUT_KEYS + ("c_edge", "delay", "transition")
 
 TRAIN_SEED = 101
@@ -341,6 +342,13 @@ def ramp_step(position, centre, half_width):
     return soft * (lower - upper) / (2 * half_width)
 
 
+def holding_device(output_edge):
+    """Polarity of the device that holds the output on its rail before an output edge."""
+    if output_edge not in HOLDING:
+        raise FitError(f"an output edge is rise or fall, not {output_edge!r}")
+    return HOLDING[output_edge]
+
+
 def restoring_share(ratio):
     """Share of the pushed charge that the device still holding the output has not taken back.
 
@@ -366,6 +374,14 @@ def _form(values, inputs):
     capacitance = (values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
                    + values["C_m"] * step - floating * (1 - step))
 
+    # an output pushed past its rail opens the holding device again from its drain, and the channel
+    # formed there at the window's end moves with that device's threshold against the channel lost
+    # at its start, in the share of the swing that the floating output follows through C_m
+    holding = inputs.get("holding")
+    if holding is not None:
+        follows = values["C_m"] / (coupling + inputs["load_ff"] + values["C_out"]) * (1 - step)
+        capacitance = capacitance - follows * values["c_" + holding] * inputs["dv" + holding]
+
     # once the output has switched inside the window, the device that pulled it over conducts in its
     # linear region and its channel charge pushes the output off its rail in proportion to the slope
     if "K_s" in values:
@@ -377,16 +393,18 @@ def _hold(values, inputs):
     return values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
 
 
-def form_inputs(slew, load, dvn, dvp, delay, transition, spans):
-    return {"position": edge_position(slew, delay, transition, spans),
+def form_inputs(slew, load, dvn, dvp, delay, transition, spans, holding=None):
+    if holding not in (None, "n", "p"):
+        raise FitError(f"the holding device is n or p, not {holding!r}")
+    return {"holding": holding, "position": edge_position(slew, delay, transition, spans),
             "ratio": np.asarray(slew, dtype=float) / np.asarray(transition, dtype=float),
             "slew": np.asarray(slew, dtype=float),
             "load_ff": 1000 * np.asarray(load, dtype=float),
             "dvn": np.asarray(dvn, dtype=float), "dvp": np.asarray(dvp, dtype=float)}
 
 
-def physics_form(parameters, slew, load, dvn, dvp, delay, transition, spans):
-    return _form(parameters, form_inputs(slew, load, dvn, dvp, delay, transition, spans))
+def physics_form(parameters, slew, load, dvn, dvp, delay, transition, spans, holding=None):
+    return _form(parameters, form_inputs(slew, load, dvn, dvp, delay, transition, spans, holding))
 
 
 def _checked_points(points, keys=POINT_KEYS):
@@ -440,8 +458,11 @@ class PhysicsFit:
     kind = "physics"
 
     def __init__(self, parameters, threshold_factor, timing=None, timing_source="table", diagnostics=None,
-                 terms=(), spans=None):
+                 terms=(), spans=None, holding=None):
         self.spans = checked_spans(spans if spans is not None else getattr(timing, "spans", None))
+        if holding not in (None, "n", "p"):
+            raise FitError(f"the holding device is n or p, not {holding!r}")
+        self.holding = holding
         self.terms = tuple(terms)
         self.names = parameter_names(self.terms)
         self.parameters = {name: float(parameters[name]) for name in self.names}
@@ -454,13 +475,14 @@ class PhysicsFit:
         self.diagnostics = dict(diagnostics or {})
 
     @classmethod
-    def fit(cls, points, timing, start=None, terms=(), hold=True, spans=None):
+    def fit(cls, points, timing, start=None, terms=(), hold=True, spans=None, holding=None):
         """Fit the form on relative error, with each point's own measured delay and transition.
 
         With timing None the fit is the proof of the form on a dense grid and predicts only through
         predict_measured. With hold, the hold pass of every point pins C_0, c_n and c_p, since the
         output held at its rail leaves only those terms. The slew-threshold spans come with the timing,
-        or as spans where there is none.
+        or as spans where there is none. holding names the device that holds the output on its rail
+        before the edge, whose threshold term an output pushed past that rail takes back.
         """
         spans = checked_spans(spans if spans is not None else getattr(timing, "spans", None))
         names = parameter_names(terms)
@@ -473,7 +495,7 @@ class PhysicsFit:
         factor = fit_threshold_factor(points, timing) if timing is not None else dict.fromkeys(FACTOR_KEYS, 0.0)
         column = {key: np.array([point[key] for point in points]) for key in required}
         inputs = form_inputs(column["slew"], column["load"], column["dvn"], column["dvp"], column["delay"],
-                             column["transition"], spans)
+                             column["transition"], spans, holding)
         measured = column["c_edge"]
         held = column["c_edge_hold"] if hold else None
 
@@ -514,7 +536,7 @@ class PhysicsFit:
                        "failed_starts": len(failures)}
         parameters = dict(pinned, **dict(zip(fitted, (float(value) for value in best.x))))
         return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics, terms,
-                   spans)
+                   spans, holding)
 
     def timing_at(self, slew, load, dvn, dvp):
         if self.timing is None:
@@ -534,7 +556,7 @@ class PhysicsFit:
             if not transition > 0:
                 raise FitError(f"timing gave transition {transition} ns at slew {flat[0][i]}, load {flat[1][i]}")
             values[i] = physics_form(self.parameters, flat[0][i], flat[1][i], flat[2][i], flat[3][i], delay,
-                                     transition, self.spans)
+                                     transition, self.spans, self.holding)
         if inputs[0].ndim == 0:
             return float(values[0])
         return values.reshape(inputs[0].shape)
@@ -542,11 +564,11 @@ class PhysicsFit:
     def predict_measured(self, point):
         point = _checked_points([point], INPUT_KEYS + ("delay", "transition"))[0]
         return float(physics_form(self.parameters, point["slew"], point["load"], point["dvn"], point["dvp"],
-                                  point["delay"], point["transition"], self.spans))
+                                  point["delay"], point["transition"], self.spans, self.holding))
 
     def to_dict(self):
         return {"kind": self.kind, "terms": list(self.terms), "parameters": dict(self.parameters),
-                "threshold_factor": dict(self.threshold_factor), "spans": list(self.spans),
+                "threshold_factor": dict(self.threshold_factor), "spans": list(self.spans), "holding": self.holding,
                 "timing_source": self.timing_source, "diagnostics": dict(self.diagnostics)}
 
     @classmethod
@@ -564,7 +586,8 @@ class PhysicsFit:
         if "spans" not in data:
             raise FitError("physics fit holds no slew-threshold spans")
         return cls(data["parameters"], data["threshold_factor"], timing,
-                   data.get("timing_source", "table"), data.get("diagnostics"), terms, data["spans"])
+                   data.get("timing_source", "table"), data.get("diagnostics"), terms, data["spans"],
+                   data.get("holding"))
 
 
 # peer
@@ -707,7 +730,12 @@ def _bound_values(bounds):
 
 # refinement
 
-def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None):
+def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None, warm=None, holding=None):
+    """Errors at each point of a fit to the others.
+
+    With warm, the parameters of the fit to every point, each fit starts there alone and takes the
+    full set of starts only where that one does not converge.
+    """
     pct, floor_ff = _bound_values(bounds)
     needed = minimum_points(terms)
     if len(points) - 1 < needed:
@@ -716,7 +744,16 @@ def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None):
     errors = []
     for index, point in enumerate(points):
         rest = points[:index] + points[index + 1:]
-        fit = PhysicsFit.fit(rest, timing, start, terms, spans=spans)
+        fit = None
+        if warm is not None:
+            try:
+                fit = PhysicsFit.fit(rest, timing, warm, terms, spans=spans, holding=holding)
+            except UnderdeterminedFit:
+                raise
+            except FitError:
+                fit = None
+        if fit is None:
+            fit = PhysicsFit.fit(rest, timing, start, terms, spans=spans, holding=holding)
         if timing is None:
             predicted = fit.predict_measured(point)
         else:
@@ -744,7 +781,7 @@ def _same_inputs(first, second):
 
 
 def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start=None, terms=(),
-                peer_seed=PEER_SEED):
+                peer_seed=PEER_SEED, holding=None):
     """Next candidate to simulate, or None once leave-one-out meets the bound or max_points are used.
 
     The stop rule sees only the training points. With too few points for
@@ -755,8 +792,14 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     _bound_values(bounds)
     if len(points) >= max_points:
         return None
+
+    # the leave-one-out fits start from the fit to every point, about twenty times faster than from the
+    # full set of starts, which on the arcs of one build moved the stop decision at one of about fifty
+    # training sets
+    physics = PhysicsFit.fit(points, timing, start, terms, holding=holding)
     if len(points) - 1 >= minimum_points(terms):
-        if all(error.passed for error in leave_one_out(points, timing, bounds, start, terms)):
+        if all(error.passed for error in leave_one_out(points, timing, bounds, start, terms,
+                                                       warm=physics.parameters, holding=holding)):
             return None
 
     unused = [candidate for candidate in candidates
@@ -764,14 +807,13 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     if not unused:
         raise FitError("every candidate is already a training point")
     unused_checked = _checked_points(unused, INPUT_KEYS)
-    physics = PhysicsFit.fit(points, timing, start, terms)
     peer = PeerFit.fit(points, seed=peer_seed)
     columns = [np.array([candidate[key] for candidate in unused_checked]) for key in INPUT_KEYS]
     index = pick_candidate(list(physics.predict(*columns)), list(peer.predict(*columns)))
     return dict(unused[index])
 
 
-def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=None, terms=()):
+def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=None, terms=(), holding=None):
     pct, floor_ff = _bound_values(bounds)
     heldout = _checked_points(heldout, INPUT_KEYS + ("c_edge",))
     if not heldout:
@@ -783,7 +825,7 @@ def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=
         row = {"points": size, "underdetermined": size < minimum_points(terms),
                "worst_pct": None, "median_pct": None, "passed": None}
         if not row["underdetermined"]:
-            fit = PhysicsFit.fit(points[:size], timing, start, terms)
+            fit = PhysicsFit.fit(points[:size], timing, start, terms, holding=holding)
             predicted = fit.predict(*(np.array([point[key] for point in heldout]) for key in INPUT_KEYS))
             errors = [point_error(value, point["c_edge"], pct, floor_ff)
                       for value, point in zip(predicted, heldout)]

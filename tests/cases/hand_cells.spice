@@ -25,3 +25,19 @@ cout Y VGND 1f
 edrive drive VGND VPWR A 1
 rdrive drive Y 100k
 .ends
+
+* the nfet and pfet gates that A drives in zc_nand2_1 with B high, as linear capacitors of the gate
+* capacitances from the ngspice operating points at tt with A low and A high, averaged over the two and
+* rounded to four digits, which tests/test_stack_charge.py checks against its own operating points
+* the stack node is held at VGND, where the nfet of B keeps it in the cell
+.subckt zc_hand_nand2_stack A B VGND VNB VPB VPWR Y
+cgd_n A Y 0.3241f
+cgs_n A stack 0.2811f
+cgb_n A VNB 0.1720f
+cgd_p A Y 0.3203f
+cgs_p A VPWR 0.3196f
+cgb_p A VPB 0.3931f
+vstack stack VGND 0
+edrive drive VGND VPWR A 1
+rdrive drive Y 1k
+.ends

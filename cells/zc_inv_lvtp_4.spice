@@ -1,0 +1,10 @@
+.subckt zc_inv_lvtp_4 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
+.ends

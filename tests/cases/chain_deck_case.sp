@@ -1,0 +1,39 @@
+* zapincap timed chain deck_case, in > zc_nand2_1 > zc_nor2_1 > zc_inv_1 > out, into a load capacitor
+.lib "MODELS" tt
+.include "ROOT/cells/zc_nand2_1.spice"
+.include "ROOT/cells/zc_nor2_1.spice"
+.include "ROOT/cells/zc_inv_1.spice"
+.temp 25
+
+vpwr vpwr 0 1.8
+vgnd vgnd 0 0
+
+* straight ramps over the slew thresholds of the kit header, the input rising first and falling once
+* the chain has settled
+vin in 0 pwl(0 0 0.1n 0 0.304124167n 1.8 3.6644325n 1.8 3.86855667n 0 7.238865n 0)
+
+xu1 in vpwr vgnd vgnd vpwr vpwr n1 zc_nand2_1
+xu2 n1 vgnd vgnd vgnd vpwr vpwr n2 zc_nor2_1
+xu3 n2 vgnd vgnd vpwr vpwr out zc_inv_1
+cload out 0 0.0095206p
+
+.control
+tran 0.001n 7.238865n 0 0.001n
+
+* each delay is named by its input edge and ends at the output crossing of the chain's sense
+meas tran rise_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1
+meas tran fall_delay trig v(in) val=0.9 fall=1 targ v(out) val=0.9 rise=1
+meas tran out_before_rise find v(out) at=0.1n
+meas tran out_before_fall find v(out) at=3.6644325n
+meas tran out_at_end find v(out) at=7.228865n
+let rise_ns = rise_delay * 1e9
+let fall_ns = fall_delay * 1e9
+
+echo "zc: point = 0"
+echo "zc: rise_ns = $&rise_ns"
+echo "zc: fall_ns = $&fall_ns"
+echo "zc: out_before_rise = $&out_before_rise"
+echo "zc: out_before_fall = $&out_before_fall"
+echo "zc: out_at_end = $&out_at_end"
+.endc
+.end

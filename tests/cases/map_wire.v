@@ -1,0 +1,5 @@
+module map_wire (a, y);
+  input a;
+  output y;
+  assign y = a;
+endmodule

@@ -24,9 +24,11 @@ The project needs the `signoff` command. Only a run whose last line is `SIGNOFF 
 
 | command | does |
 |---|---|
-| `zapincap build [library.toml] [--sample ci] [--cells NAME ...]` | devices, sessions, fits, direct runs, Liberty under `build/lib/CORNER/`, reports under `build/reports/` |
-| `zapincap validate [--sample ci]` | the accuracy gates: held-out points, Liberty playback, kit median, timed chain, Yosys link |
+| `zapincap build [library.toml] [--sample ci] [--cells NAME ...]` | devices, sessions, fits, direct runs, Liberty under `build/lib/CORNER/`, reports under `build/reports/`; with `--cells` only those cells are characterised again, and the sample's other cells are written from their stored results, which must be of the cell's present netlist |
+| `zapincap validate [--sample ci]` | the accuracy gates (held-out and grid points, Liberty playback, kit median, timed chains) and the Yosys link and ABC mapping of each written library |
 | `zapincap devices [--corner tt]` | threshold and vth0 shift gain of each 1.8 V device at its size in the cells |
 | `zapincap write`, `zapincap report`, `zapincap verilog` | Liberty, reports or own-cell Verilog again from the arc results |
+| `zapincap probe [--cells NAME ...]` | the probe netlists of the own cells, with sense sources in every device leg |
+| `python3 -m zapincap.chain [--chain NAME]` | the timed chains of `sta/` in OpenSTA against ngspice |
 
 The method is described in `doc/method.rst`, the figures of the last runs in `doc/results.rst`, and the design review in `doc/design_review.rst`.
