@@ -18,15 +18,18 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
      - high
      - the Miller term is a logistic step in the position of the output edge within the input ramp
      - ``form %`` column of ``build/reports/arcs.txt`` from ``zapincap build``: the form fitted to every
-       grid point of the arc, reported for every arc; ``tests/test_surrogate.py`` recovers the form's
+       grid point of the arc, reported for every arc before its training design runs, zc_nor2_1 A among
+       them (form-on-grid column of ``doc/results.rst``); ``tests/test_surrogate.py`` recovers the form's
        parameters
    * - DR-2
      - OpenSTA loads the next stage with the range ends, so scalar playback alone missed a swap
      - high
      - every range end is played back against a direct run at the grid point that sets it, and the chain
        is compared on max and min paths separately
-     - playback rows of ``zapincap validate``; chain max and min rows; ``tests/test_liberty.py`` reads the
-       per-edge range ends back through OpenSTA
+     - playback rows of ``zapincap validate`` on every pin of the drive 2 and 4 inverters, zc_nand2_1,
+       zc_nor2_1 and sky130_fd_sc_hd__nand2_1; max and min rows of both timed chains, the second through
+       zc_nand2_1, zc_nor2_1 and zc_inv_4; ``tests/test_liberty.py`` reads the per-edge range ends back
+       through OpenSTA
    * - DR-3
      - with the driver off, Z of einvp_1 never crossed half supply and the session failed
      - high
@@ -38,7 +41,8 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
      - high
      - the written scalars are the mean C_edge over the index grid (DR-15), with C_edge taken between the
        slew thresholds (DR-24), and the median is gated at every corner built
-     - kit median row of ``zapincap validate`` with its histogram in ``build/reports/kit_median_tt.txt``
+     - kit median row of ``zapincap build`` over sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__nand2_1, with
+       its histogram in ``build/reports/kit_median_tt.txt`` and in ``doc/results.rst``
    * - DR-5
      - a fault reusing the whole hold pass crashed on its failed crossing measures
      - medium
@@ -69,7 +73,8 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
      - high
      - ``signoff/pending`` is a committed input; the build leaves out exactly what it lists and
        ``zapincap validate`` fails on any other miss and on a stale row
-     - ``tests/test_gates.py``; the hold-pass fault
+     - ``tests/test_gates.py``; the hold-pass and rise and fall swap faults; the left-out zc_inv_lvtp_4,
+       whose row in ``signoff/pending`` gives its measured miss
    * - DR-10
      - the planned form left +6.8 percent at the fast, light corner
      - high
@@ -123,22 +128,26 @@ plan gave DR-19 to DR-25.
      - high
      - the scalars are the mean C_edge of each edge over the index grid, and C_full is reported beside them
      - playback rows of ``zapincap validate``; ``tests/test_playback.py`` swaps rise and fall in a copy of a
-       written file and sees playback fail. The swap fault on zc_nor2_1 A is not built yet and stands in
-       ``signoff/pending``
+       written file and sees playback fail; ``[[fault]] rise_fall_swap_zc_nor2_1_A`` in
+       ``signoff/own_cells.toml`` exchanges the rise and fall attributes of zc_nor2_1 A in the writer and is
+       caught by that pin's playback rows
    * - DR-16
      - no rule said which side state supplies the timing table of a pin with several sensitizing states
      - medium
      - one timing group per sensitizing state with its ``when`` condition, and the chain run in the
        slowest and fastest states
-     - ``tests/test_library.py`` for the groups; the chain in both states is not built yet and stands with
-       zc_a21oi_1 in ``signoff/pending``
+     - ``tests/test_library.py`` for the groups; ``tests/test_side_states.py`` holds the side states of the
+       NAND2 and NOR2 pins to a hand truth table, each with one sensitizing state; the chain in the slowest
+       and fastest of several states is not built yet and stands with zc_a21oi_1 in ``signoff/pending``
    * - DR-17
      - refinement that tests on the held-out points makes them no longer held out
      - medium
      - refinement stops on leave-one-out errors of the training points, and the unseen points are run
        once after the model is frozen
-     - ``tests/test_surrogate.py`` refinement tests; ``zapincap/build.py`` runs the direct session after
-       the fit
+     - ``tests/test_surrogate.py`` refinement tests, including the leave-one-out fits that start from the
+       fit to every training point; ``zapincap/build.py`` runs the direct session after the fit. The
+       holding-device term of the form was chosen with the grid and held-out errors of the 32 arcs built at
+       tt on 2026-12-20 in view (``doc/method.rst``), so for that one choice those points were not unseen
    * - DR-18
      - on mux2_1 the hold pass and the fit follow the output, not the node driven by the pin's own stage
      - medium

@@ -1,23 +1,13 @@
-import math
-
 import numpy as np
 import pytest
 
 from zapincap import surrogate
 
-from test_surrogate import BOX, FACTOR, SPANS, TRUE, timing
+from test_surrogate import BOX, SPANS, TRUE, measure, timing
 
 
-def measure_held(inputs, parameters=TRUE, factor=FACTOR, holding="p"):
-    delay, transition = timing(inputs["slew"], inputs["load"])
-    dvn, dvp = inputs["dvn"], inputs["dvp"]
-    scale = math.exp(factor["k_n"] * dvn + factor["k_p"] * dvp)
-    move = (factor["a_n"] * dvn + factor["a_p"] * dvp) * inputs["slew"] / 0.6
-    delay, transition = delay * scale + move, transition * scale
-    c_edge = float(surrogate.physics_form(parameters, inputs["slew"], inputs["load"], dvn, dvp, delay, transition,
-                                          SPANS, holding))
-    c_edge_hold = parameters["C_0"] + parameters["c_n"] * dvn + parameters["c_p"] * dvp
-    return dict(inputs, c_edge=c_edge, c_edge_hold=c_edge_hold, delay=delay, transition=transition)
+def measure_held(inputs, parameters=TRUE, holding="p"):
+    return measure(inputs, parameters, holding=holding)
 
 
 def held_training(holding, count=10):

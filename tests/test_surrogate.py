@@ -31,14 +31,14 @@ def timing(slew, load):
 timing.spans = SPANS
 
 
-def measure(inputs, parameters=TRUE, factor=FACTOR, noise=0.0, rng=None):
+def measure(inputs, parameters=TRUE, factor=FACTOR, noise=0.0, rng=None, holding=None):
     delay, transition = timing(inputs["slew"], inputs["load"])
     dvn, dvp = inputs["dvn"], inputs["dvp"]
     scale = math.exp(factor["k_n"] * dvn + factor["k_p"] * dvp)
     move = (factor["a_n"] * dvn + factor["a_p"] * dvp) * inputs["slew"] / 0.6
     delay, transition = delay * scale + move, transition * scale
     c_edge = float(surrogate.physics_form(parameters, inputs["slew"], inputs["load"], dvn, dvp, delay, transition,
-                                          SPANS))
+                                          SPANS, holding))
     c_edge_hold = parameters["C_0"] + parameters["c_n"] * dvn + parameters["c_p"] * dvp
     if noise:
         c_edge *= 1 + noise * rng.standard_normal()
