@@ -168,8 +168,10 @@ plan gave DR-19 to DR-25.
        form leaves more than half the bound
      - ``form_proofs`` of every ``arc.json`` and the form column of ``doc/results.rst``: zc_inv_lvtp_1 A
        fall went from 7.60 to 3.25 percent with the switched-output share, and A rise from 9.14 to 3.51
-       with the ramp step and the floating-output share, both still over half the bound;
-       ``tests/test_surrogate.py`` for the choice of terms
+       with the ramp step and the floating-output share, both still over half the bound. The drive 2 and
+       4 cells of that pair leave 3.74 and 4.86 percent on A rise and 3.01 and 3.58 percent on A fall, and
+       zc_inv_lvtp_4, whose frozen fit misses the bound on A rise, is left out of the own library and
+       stands in ``signoff/pending`` with its figure; ``tests/test_surrogate.py`` for the choice of terms
    * - DR-21
      - the driver-off fit of zc_einvp_1 A was held to driver-on charges
      - high
@@ -183,8 +185,11 @@ plan gave DR-19 to DR-25.
      - partly built: the FET part (``tests/test_models.py`` requires equal results with the whole section at
        tt, ss and ff), the hold pass at index, training and refinement points only, direct runs at the
        held-out and range-end points, learning curves in ``make library`` only, and fault copies that reuse
-       the copied sessions; the cost of every arc is in ``doc/results.rst``. One session an arc is not
-       built and stands in ``signoff/pending``
+       the copied sessions; leave-one-out fits that start from the fit to every training point; a hold-pass
+       fault that builds zc_inv_1 alone and a swap fault that only writes. The cost of every arc is in
+       ``doc/results.rst``, and ``.ci/run`` on a clean clone pinned to two cores characterised all 32 arcs
+       of the CI sample in 717 s and ended in 1176 s (commit cf8653f). One session an arc is not built and
+       stands in ``signoff/pending``
    * - DR-23
      - the select pin of mux2_1 drives no node of the data path
      - medium

@@ -1,6 +1,6 @@
 import pytest
 
-from zapincap import cells, spec
+from zapincap import cells, cli, spec
 
 PROJECT = spec.load()
 OWN = [name for name, cell in PROJECT.cells.items() if cell.library == "own"]
@@ -41,3 +41,17 @@ def test_short_device_line_fails():
     lines = [".subckt zc_test A VGND VNB VPB VPWR Y", "XMN Y A VGND", ".ends"]
     with pytest.raises(cells.NetlistError, match="no drain, gate, source and body"):
         cells.probe_lines(lines, "zc_test")
+
+
+def test_probe_command_refuses_a_kit_cell(capsys):
+    assert cli.main(["probe", "--cells", "sky130_fd_sc_hd__inv_2"]) == 2
+    assert "sky130_fd_sc_hd__inv_2 is not an own cell with a probe netlist" in capsys.readouterr().err
+
+
+def test_probe_command_rewrites_the_committed_probe(tmp_path, monkeypatch):
+    cell = PROJECT.cell("zc_nand2_1")
+    target = tmp_path / "zc_nand2_1.probe.spice"
+    monkeypatch.setattr(cli.specmod, "load", lambda library: PROJECT)
+    monkeypatch.setattr(PROJECT, "path", lambda text: target if text == cell.probe else spec.expand(text))
+    assert cli.main(["probe", "--cells", "zc_nand2_1"]) == 0
+    assert target.read_text() == spec.expand(cell.probe).read_text()
