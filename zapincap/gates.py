@@ -39,7 +39,7 @@ MAPPING_KEY = "zapincap:mapping:{which}"
 
 
 def unmapped_libraries(spec):
-    """Libraries whose ABC mapping signoff/pending lists as not met, each with a reason."""
+    """Libraries whose ABC mapping signoff/pending lists as not met."""
     found = set()
     for key, _ in spec.pending:
         for which in ("own", "kit"):
