@@ -330,9 +330,12 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("subcircuit, message", [
-    (None, "no netlist of zc_inv_1 at"),
+    (None, "zc_inv_1.spice is missing"),
     (".subckt zc_inv_1 A VGND VNB VPWR Y\n.ends\n", "has the ports A VGND VNB VPWR Y"),
-    (".subckt zc_inv_one A VGND VNB VPB VPWR Y\n.ends\n", "holds 0 subcircuits named zc_inv_1"),
+    (".subckt zc_inv_one A VGND VNB VPB VPWR Y\n.ends\n", "has no subcircuit zc_inv_1"),
+    (".subckt zc_inv_1 A VGND VNB VPB VPWR Y\n.ends\n.subckt zc_inv_1 A VGND VNB VPB VPWR Y\n.ends\n",
+     "defines zc_inv_1 twice"),
+    (".subckt zc_inv_1 A VGND VNB VPB VPWR Y\n", "zc_inv_1 has no .ends"),
 ])
 def test_cell_subcircuit_missing_or_garbled_fails(tmp_path, subcircuit, message):
     project = spec.load()

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zapincap import deck, kit, ngspice, spec, verilog
+from zapincap import cells as cellmod
+from zapincap.cells import SUPPLIES
 from zapincap.logic import FunctionError, evaluate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +29,6 @@ SPICE_NAMES = ("rise_ns", "fall_ns", "out_before_rise", "out_before_fall", "out_
 STA_NAMES = ("max_ns", "max_edge", "min_ns", "min_edge")
 EDGES = ("rise", "fall")
 
-SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
 CONSTANTS = {"1'b1": "vpwr", "1'b0": "vgnd"}
 IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_]*"
 
@@ -38,7 +39,6 @@ _module = re.compile(rf"module ({IDENTIFIER}) ?\((.*)\)")
 _declaration = re.compile(r"(input|output|wire) (.+)")
 _instance = re.compile(rf"({IDENTIFIER}) ({IDENTIFIER}) ?\((.*)\)")
 _connection = re.compile(rf" ?\.({IDENTIFIER}) ?\( ?([^()]*?) ?\) ?")
-_subckt = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.IGNORECASE | re.MULTILINE)
 
 
 class ChainError(RuntimeError):
@@ -197,14 +197,10 @@ def _check_spice_names(names, kind, source):
 
 def subcircuit_ports(path, cell):
     """Port order of the cell's subcircuit, which must hold its pins and the four supplies."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"no netlist of {cell.name} at {_relative(path)}")
-    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    found = [ports.split() for name, ports in _subckt.findall(text) if name == cell.name]
-    if len(found) != 1:
-        raise ChainError(f"{_relative(path)} holds {len(found)} subcircuits named {cell.name}, expected 1")
-    ports = found[0]
+    try:
+        ports = cellmod.ports(cellmod.read_subckt(path, cell.name))
+    except cellmod.NetlistError as error:
+        raise ChainError(str(error)) from None
     wanted = list(cell.inputs) + list(SUPPLIES) + [cell.output]
     if sorted(ports) != sorted(wanted):
         raise ChainError(f"{_relative(path)}: subcircuit {cell.name} has the ports {' '.join(ports)}, "
