@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: install library library-ci gates-ci test signoff clean
+.PHONY: install library library-ci gates-ci test signoff bench clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -26,6 +26,9 @@ signoff:
 	cat signoff/pending
 	signoff run signoff/own_cells.toml
 	signoff run signoff/kit_cells.toml
+
+bench: install
+	$(PYTHON) -m zapincap.cli bench
 
 clean:
 	rm -rf build

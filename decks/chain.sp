@@ -1,5 +1,5 @@
 * zapincap timed chain {chain}, {stages}, into a load capacitor
-.lib "{models}" {process}
+.include "{models}"
 {includes}
 .temp {temperature}
 

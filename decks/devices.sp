@@ -1,5 +1,5 @@
 * zapincap device thresholds, corner {corner}
-.lib {library} {process}
+.include "{models}"
 .option temp={temp}
 
 vpwr vpwr 0 {vdd}

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from zapincap import chain, ngspice, spec, verilog
+from zapincap import models as modelmod
 from zapincap.chain import ChainError
 
 CASES = Path(__file__).parent / "cases"
@@ -361,7 +363,8 @@ def test_deck_is_filled():
     text = chain.deck_text(inverters, SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS)
     first, *rest = text.splitlines()
     assert first.startswith("* zapincap timed chain inverters")
-    assert ".lib \"MODELS\" tt" in rest
+    assert rest[0] == '.include "MODELS"'
+    assert not any(line.startswith(".lib") for line in rest)
     assert ".temp 25" in rest
     assert "cload out 0 0.0095206p" in rest
     assert "{" not in text and "}" not in text
@@ -488,6 +491,23 @@ def test_sta_error_fails_end_to_end(tmp_path):
         chain.run_sta_pair(tmp_path, [CASE_LIBERTY], CASE_NETLIST, "no_such_top", 0.1, 0.02)
 
 
+@pytest.mark.parametrize("absent", ["continuous/models_fet.spice", "continuous/parameters_fet_tt.spice"])
+def test_missing_kit_file_fails_before_the_run(tmp_path, absent):
+    combined = tmp_path / "combined"
+    names = [pattern.format(process="tt") for pattern in modelmod.FET_INCLUDES]
+    for name in names:
+        if name != absent:
+            (combined / name).parent.mkdir(parents=True, exist_ok=True)
+            (combined / name).write_text("* stand-in\n")
+    section = "\n".join(f".include {name}" for name in names)
+    (combined / "sky130.lib.spice").write_text(f".lib tt\n.param corner_factor=1\n{section}\n.endl tt\n")
+    folder = tmp_path / "spice"
+    with pytest.raises(ChainError, match=f"the FET part of process section tt cannot be written into {re.escape(str(folder))}: "
+                                         f".*{absent}, included by section tt of .* is missing$"):
+        chain.run_spice(read(DECK_NETLIST), SLEW_NS, LOAD_PF, TT, combined / "sky130.lib.spice", THRESHOLDS, folder)
+    assert not (folder / "session.sp").exists()
+
+
 # ngspice end to end
 
 # second decks from a pulse source with the instance lines written out, timed from the first and second
@@ -509,6 +529,8 @@ def test_spice_chain_against_second_deck(tmp_path, name):
     assert case.inverting == inverting
     delays = chain.run_spice(case, SLEW_NS, LOAD_PF, TT, models(), THRESHOLDS, tmp_path / "template")
     assert (tmp_path / "template" / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / "template" / "tt.spice").read_text() == modelmod.fet_part(models(), "tt")
+    assert (tmp_path / "template" / "session.sp").read_text().splitlines()[1] == '.include "tt.spice"'
 
     ramp = SLEW_NS / 0.6
     folder = chain.ROOT / "cells"

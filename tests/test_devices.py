@@ -1,10 +1,11 @@
 import json
+import re
 from dataclasses import asdict
 from pathlib import Path
 
 import pytest
 
-from zapincap import cells, devices, ngspice
+from zapincap import cells, devices, models, ngspice
 from zapincap import spec as specmod
 from zapincap.devices import Corner, Device, DeviceError, known_corners
 
@@ -80,13 +81,14 @@ def test_missing_file_fails(tmp_path):
 
 def test_deck_sets_the_ss_offset_plus_step():
     values = devices.read_corner_values(SS_FILE, [NFET.parameter, PFET.parameter])
-    deck = devices.render_deck(CORNERS["ss"], (NFET, PFET), values, "sky130.lib.spice")
+    deck = devices.render_deck(CORNERS["ss"], (NFET, PFET), values, "ss.spice")
     assert "set corner = ( 0.015 -0.01 )" in deck
     assert "let value = $corner[$point] + $step" in deck
     assert "foreach step 0.02 0" in deck
     assert deck.count("option temp=100") == 3
     assert "    reset\n    option temp=100\n" in deck
-    assert ".lib sky130.lib.spice ss" in deck
+    assert deck.splitlines()[1] == '.include "ss.spice"'
+    assert ".lib" not in deck
     assert deck.count("dc vsweep 0 1.6 0.001") == 2
 
 
@@ -308,6 +310,29 @@ def test_unknown_corner_kit_and_process_fail():
         devices.as_corner(Corner("odd", "mc", 1.8, 25.0))
 
 
+def stand_in_kit(root, absent):
+    combined = root / "sky130A" / "libs.tech" / "combined"
+    names = [pattern.format(process="tt") for pattern in models.FET_INCLUDES]
+    for name in names:
+        if name != absent:
+            (combined / name).parent.mkdir(parents=True, exist_ok=True)
+            (combined / name).write_text("* stand-in\n")
+    (combined / names[0]).write_text(SS_FILE.read_text())
+    section = "\n".join(f".include {name}" for name in names)
+    (combined / "sky130.lib.spice").write_text(f".lib tt\n.param corner_factor=1\n{section}\n.endl tt\n")
+    return root
+
+
+@pytest.mark.parametrize("absent", ["continuous/models_fet.spice", "continuous/models_global.spice"])
+def test_missing_kit_file_fails_before_any_run(tmp_path, absent):
+    root = stand_in_kit(tmp_path / "pdk", absent)
+    folder = tmp_path / "tt"
+    with pytest.raises(DeviceError, match=f"the FET part of process section tt cannot be written into {re.escape(str(folder))}: "
+                                          f".*{absent}, included by section tt of .* is missing$"):
+        devices.measure_devices("tt", (NFET, PFET), folder=folder, root=root)
+    assert not (folder / "session.sp").exists()
+
+
 def test_repeated_device_fails():
     with pytest.raises(DeviceError, match="nfet_01v8 at 0.65/0.15 um is listed twice"):
         devices.measure_devices("tt", (NFET, Device("nfet_01v8", 1.3, 0.15), Device("nfet_01v8", 0.65, 0.15)))
@@ -403,6 +428,9 @@ def size_factor(w, l):
 def test_two_nfet_sizes_at_tt(tmp_path):
     small = Device("nfet_01v8", *SMALL, ("sky130_fd_sc_hd__clkinv_1",))
     table = devices.measure_devices("tt", (NFET, small), folder=tmp_path / "tt")
+    library, _ = devices.kit_paths()
+    assert (tmp_path / "tt" / "tt.spice").read_text() == models.fet_part(library, "tt")
+    assert '.include "tt.spice"' in (tmp_path / "tt" / "session.sp").read_text().splitlines()
     assert json.loads(json.dumps(table)) == table
     assert list(table["devices"]) == ["nfet_01v8"]
     measured = table["devices"]["nfet_01v8"]

@@ -254,8 +254,8 @@ def test_miller_extremes_in_both_orders():
 
 def document_result(result, worst_pct, passed, terms):
     worst = {"source": "grid", "slew": 0.01, "load": 0.0005, "error_pct": worst_pct}
-    result = dict(result, terms=terms, unseen_worst=worst, measured_index_mean=2.0, sessions=7, model_loads=7,
-                  cpu_seconds=12.25,
+    result = dict(result, terms=terms, unseen_worst=worst, measured_index_mean=2.0, sessions=2, model_loads=2,
+                  batches=5, cpu_seconds=12.25, python_cpu_seconds=2.5,
                   learning_curve=[{"points": 8, "underdetermined": True},
                                   {"points": 10, "underdetermined": False, "worst_pct": 6.2, "median_pct": 1.1,
                                    "passed": False}])
@@ -279,7 +279,8 @@ def test_results_document_names_terms_and_every_miss():
 
     text = report.results_rst(results[:1], [], "a test run")
     assert "Every arc's frozen fit meets the unseen-point bound on both sets." in text
-    assert "The 1 arcs took 12.2 CPU seconds, 12.2 an arc." in text
+    assert ("The 1 arcs took 12.2 CPU seconds of ngspice, 12.2 an arc, and 2.5 CPU seconds of Python, 2.5 an arc."
+            in text)
 
 
 def test_results_document_names_arcs_without_learning_curves():

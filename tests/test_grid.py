@@ -1,7 +1,7 @@
 import pytest
 
-from zapincap import build
-from zapincap.build import BuildError
+from zapincap import grid
+from zapincap.grid import GridError
 
 SLEWS = [0.01, 0.1, 0.5]
 LOADS = [0.001, 0.01]
@@ -18,38 +18,38 @@ def records(base=0.1, centres=None):
     """Grid points and centres, with the centres' delay set where given."""
     centres = centres or {}
     points = [(s, l) for s in SLEWS for l in LOADS]
-    points += [(s, l) for s in build.midpoints(SLEWS) for l in build.midpoints(LOADS)]
+    points += [(s, l) for s in grid.midpoints(SLEWS) for l in grid.midpoints(LOADS)]
     made = []
     for slew, load in points:
         value = plane(slew, load, base)
         made.append({"slew": slew, "load": load, "delay": value, "transition": 2 * value})
     for record in made:
-        row = build.midpoints(SLEWS).index(record["slew"]) if record["slew"] in build.midpoints(SLEWS) else None
+        row = grid.midpoints(SLEWS).index(record["slew"]) if record["slew"] in grid.midpoints(SLEWS) else None
         if row is not None and row in centres:
             record["delay"] = centres[row](record["delay"])
     return made
 
 
 def misses(made):
-    return build.centre_misses(made, SLEWS, LOADS, ("delay", "transition"), PCT, FLOOR)
+    return grid.centre_misses(made, SLEWS, LOADS, ("delay", "transition"), PCT, FLOOR)
 
 
 def test_midpoints():
-    assert build.midpoints([0.01, 0.1, 0.5]) == pytest.approx([0.055, 0.3])
-    assert build.midpoints([1.0]) == []
+    assert grid.midpoints([0.01, 0.1, 0.5]) == pytest.approx([0.055, 0.3])
+    assert grid.midpoints([1.0]) == []
 
 
 def test_grid_table_in_index_order():
     made = records()
-    grid = build.grid_table(made, SLEWS, LOADS, "delay")
-    assert grid["index_1"] == SLEWS and grid["index_2"] == LOADS
-    assert grid["values"] == [[pytest.approx(plane(s, l, 0.1)) for l in LOADS] for s in SLEWS]
+    table = grid.grid_table(made, SLEWS, LOADS, "delay")
+    assert table["index_1"] == SLEWS and table["index_2"] == LOADS
+    assert table["values"] == [[pytest.approx(plane(s, l, 0.1)) for l in LOADS] for s in SLEWS]
 
 
 def test_grid_table_missing_point_fails():
     made = [r for r in records() if not (r["slew"] == 0.5 and r["load"] == 0.01)]
-    with pytest.raises(BuildError, match="grid has no delay at slew 0.5 ns, load 0.01 pF"):
-        build.grid_table(made, SLEWS, LOADS, "delay")
+    with pytest.raises(GridError, match="grid has no delay at slew 0.5 ns, load 0.01 pF"):
+        grid.grid_table(made, SLEWS, LOADS, "delay")
 
 
 def test_exact_plane_has_no_miss():
@@ -89,21 +89,21 @@ def test_two_misses_ranked_by_usage(first, second, worst):
 
 def test_missing_centre_fails():
     made = [r for r in records() if r["slew"] != 0.3]
-    with pytest.raises(BuildError, match="centre at slew 0.3 ns, load 0.0055 pF was not simulated"):
+    with pytest.raises(GridError, match="centre at slew 0.3 ns, load 0.0055 pF was not simulated"):
         misses(made)
 
 
 def test_range_ends_pick_least_and_greatest_in_both_orders():
     values = [2.10, 1.83, 2.14, 1.95]
-    assert build.range_ends(values) == (1, 2)
+    assert grid.range_ends(values) == (1, 2)
     reverse = values[::-1]
-    assert build.range_ends(reverse) == (2, 1)
+    assert grid.range_ends(reverse) == (2, 1)
 
 
 def test_range_ends_take_the_first_of_equal_values():
-    assert build.range_ends([1.9, 1.8, 1.8, 2.0, 2.0]) == (1, 3)
+    assert grid.range_ends([1.9, 1.8, 1.8, 2.0, 2.0]) == (1, 3)
 
 
 def test_range_ends_of_nothing_fail():
-    with pytest.raises(build.BuildError):
-        build.range_ends([])
+    with pytest.raises(GridError):
+        grid.range_ends([])

@@ -362,7 +362,7 @@ class FixedFit:
         self.values = values
 
     def predict(self, slew, load, dvn, dvp):
-        return self.values[slew]
+        return [self.values[value] for value in slew]
 
 
 def record(slew, c_edge):

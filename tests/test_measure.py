@@ -32,6 +32,8 @@ MILLER_POINTS = [Point(1.2, 0.001, 0.0, 0.0), Point(0.0072, 0.01, 0.0, 0.0)]
 OVERSHOOT_POINTS = [Point(0.006, 0.0005, 0.0, 0.0), Point(0.024, 0.0005, 0.0, 0.0)]
 RESET_POINTS = [Point(0.1, 0.005, 0.0, 0.0), Point(0.3, 0.05, 0.03, -0.03)]
 SS_SLEW, SS_LOAD = 0.12, 0.013
+# a fast light point, a shifted one without its hold pass, and a slow heavy one
+KEPT_POINTS = [Point(0.01, 0.0005, 0.0, 0.0), Point(0.1, 0.005, 0.03, -0.03, hold=False), Point(1.5, 0.05, 0.0, 0.0)]
 
 
 def library():
@@ -156,6 +158,35 @@ def inverter_session(corner, points, fet, folder):
     return measure.run_plan(plan, folder, allowed=devices.KIT_WARNINGS)
 
 
+def inverter_plan(points, fet):
+    return SessionPlan(INV, "A", "rise", {}, TT, SPEC.path(INV.netlist), fet, points, thresholds(TT.name))
+
+
+def kept_alive(points, fet, folder):
+    # one process, a batch a point, as an arc's refinement runs
+    with measure.ArcSession(inverter_plan([], fet), folder, devices.KIT_WARNINGS) as session:
+        for point in points:
+            session.run([point])
+        session.close()
+    return session.live.points
+
+
+def one_session_a_point(points, fet, folder):
+    printed = []
+    for number, point in enumerate(points):
+        with measure.ArcSession(inverter_plan([], fet), folder / str(number), devices.KIT_WARNINGS) as session:
+            session.run([point])
+            session.close()
+        printed += session.live.points
+    return printed
+
+
+def batch_mode(points, fet, folder):
+    text, _ = deck.session_deck(inverter_plan(points, fet), folder)
+    return ngspice.run_session(folder, text, deck.SESSION_NAMES, devices.KIT_WARNINGS,
+                               optional=deck.HOLD_NAMES).points
+
+
 def unaltered_ss(slew, load, folder):
     # same knots and time step as the session, so that the runs differ in alterparam and reset alone
     vdd = SS.vdd
@@ -206,6 +237,9 @@ def jobs(fet):
         "ss_session": (inverter_session, SS, [Point(SS_SLEW, SS_LOAD, n_ss, p_ss), Point(SS_SLEW, SS_LOAD, 0.0, 0.0)],
                        ss),
         "ss_unaltered": (unaltered_ss, SS_SLEW, SS_LOAD),
+        "kept_alive": (kept_alive, KEPT_POINTS, tt),
+        "one_session_a_point": (one_session_a_point, KEPT_POINTS, tt),
+        "batch_mode": (batch_mode, KEPT_POINTS, tt),
     }
 
 
@@ -521,13 +555,21 @@ def test_hold_pass_must_match_the_point(raw, hold, message):
 
 
 def fake_session(points):
-    def run_session(folder, text, expected, allowed=(), optional=()):
-        return ngspice.Session(folder=Path(folder), points=points)
-    return run_session
+    class Printed:
+        def __init__(self, folder, deck_text, expected, allowed=(), optional=(), reuse=True):
+            self.scripts = []
+
+        def run(self, script):
+            self.scripts.append(script)
+            return points
+
+        def kill(self):
+            pass
+    return Printed
 
 
 def test_fewer_points_than_planned_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(measure.ngspice, "run_session", fake_session([dict(RAW, v_out_end=0.0)]))
+    monkeypatch.setattr(measure.ngspice, "LiveSession", fake_session([dict(RAW, v_out_end=0.0)]))
     plan = SessionPlan(INV, "A", "rise", {}, TT, SPEC.path(INV.netlist), models.fet_part_path(TT.process),
                        [POINT, Point(0.1, 0.005, 0.0, 0.0)], thresholds(TT.name))
     with pytest.raises(MeasureError, match="1 points printed for 2 run"):
@@ -535,8 +577,18 @@ def test_fewer_points_than_planned_fails(tmp_path, monkeypatch):
 
 
 def test_point_error_names_the_session(tmp_path, monkeypatch):
-    monkeypatch.setattr(measure.ngspice, "run_session", fake_session([dict(RAW, v_out_end=0.9)]))
+    monkeypatch.setattr(measure.ngspice, "LiveSession", fake_session([dict(RAW, v_out_end=0.9)]))
     plan = SessionPlan(INV, "A", "rise", {}, TT, SPEC.path(INV.netlist), models.fet_part_path(TT.process), [POINT],
                        thresholds(TT.name))
     with pytest.raises(MeasureError, match=r"zc_inv_1\.A\.rise\.none\.tt: output ended at 0\.9000 V"):
         measure.run_plan(plan, tmp_path)
+
+
+# a live session against one process a batch
+
+@pytest.mark.spice
+@pytest.mark.parametrize("other", ["one_session_a_point", "batch_mode"])
+def test_kept_alive_session_prints_the_same_digits(runs, other):
+    kept = runs["kept_alive"].result()
+    assert len(kept) == 3 and "q_edge_hold" not in kept[1] and "q_edge_hold" in kept[2]
+    assert kept == runs[other].result()

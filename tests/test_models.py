@@ -1,11 +1,12 @@
 import functools
 import os
+import resource
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from zapincap import cells, deck, devices, direct, kit, measure, models, ngspice, spec
+from zapincap import cells, chain, deck, devices, direct, kit, measure, models, ngspice, spec, verilog
 from zapincap.deck import Point, SessionPlan
 from zapincap.models import ModelError
 
@@ -19,6 +20,9 @@ FET_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130
 # between them these own cells hold every device model of the cells of library.toml
 SESSION_CELLS = ("zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1")
 SLEW, LOAD = 0.1, 0.01
+CHAIN_NETLIST = CASES / "chain_deck_case.v"
+CHAIN_SLEW, CHAIN_LOAD = verilog.reference_point(SPEC)
+CHAIN_CORNERS = ("tt",)
 
 DIODE_CELL = spec.Cell(name="zc_case_diode", library="own", netlist=str(CASES / "diode_cell.spice"), inputs=["A"],
                        output="Y", function="!A", index_cell="sky130_fd_sc_hd__inv_1",
@@ -260,6 +264,71 @@ def load_session(corner_name, include, folder):
     return ngspice.run_session(folder, text, ("v_out",), devices.KIT_WARNINGS, reuse=False)
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def device_list():
+    return devices.library_devices(SPEC)
+
+
+def devices_run(corner_name, folder):
+    # a worker runs one job at a time, so the children's usage is this run's
+    before = children_cpu()
+    table = devices.measure_devices(corner_name, device_list(), folder=folder)
+    return table, children_cpu() - before
+
+
+def devices_session(corner_name, include, folder):
+    corner = devices.as_corner(corner_name)
+    listed = device_list()
+    values = devices.read_corner_values(devices.parameters_file(corner.process),
+                                        [device.parameter for device in listed])
+    text = devices.render_deck(corner, listed, values, include)
+    return ngspice.run_session(folder, text, devices.NAMES, devices.KIT_WARNINGS, reuse=False)
+
+
+def chain_case():
+    return chain.read_chain("deck_case", CHAIN_NETLIST, SPEC)
+
+
+def stage_names(case):
+    return tuple(f"stage{k}_{edge}_ns" for k in range(1, len(case.stages) + 1) for edge in chain.EDGES)
+
+
+def chain_stages_deck(corner_name, include):
+    """The chain deck with the delay of each stage after the input rise and after the input fall."""
+    case = chain_case()
+    corner = SPEC.corner(corner_name)
+    half = f"{corner.vdd / 2:g}"
+    text = chain.deck_text(case, CHAIN_SLEW, CHAIN_LOAD, corner, include, thresholds(corner_name))
+    nets = ["in"] + [stage.nets[stage.output] for stage in case.stages]
+    lines = []
+    for k, (start, end) in enumerate(zip(nets, nets[1:]), 1):
+        # the chain settles between the input edges, so each net crosses once after each of them
+        for crossing, edge in enumerate(chain.EDGES, 1):
+            name = f"stage{k}_{edge}"
+            lines += [f"meas tran {name} trig v({start}) val={half} cross={crossing} "
+                      f"targ v({end}) val={half} cross={crossing}",
+                      f"let {name}_ns = {name} * 1e9",
+                      f'echo "zc: {name}_ns = $&{name}_ns"']
+    assert text.count("\n.endc\n") == 1
+    return text.replace("\n.endc\n", "\n" + "\n".join(lines) + "\n.endc\n")
+
+
+def chain_run(corner_name, folder):
+    before = children_cpu()
+    delays = chain.run_spice(chain_case(), CHAIN_SLEW, CHAIN_LOAD, SPEC.corner(corner_name), LIBRARY,
+                             thresholds(corner_name), folder)
+    return delays, children_cpu() - before
+
+
+def chain_session(corner_name, include, folder):
+    expected = chain.SPICE_NAMES + stage_names(chain_case())
+    return ngspice.run_session(folder, chain_stages_deck(corner_name, include), expected, reuse=False)
+
+
 def diode_session(include, allowed, folder):
     plan = SessionPlan(DIODE_CELL, "A", "rise", {}, SPEC.corner("tt"), CASES / "diode_cell.spice", include,
                        [Point(SLEW, LOAD, 0.0, 0.0)], thresholds("tt"))
@@ -274,6 +343,12 @@ def jobs(files):
                 work[cell_name, corner_name, include] = (cell_session, cell_name, corner_name,
                                                          files[corner_name, include])
             work["load", corner_name, include] = (load_session, corner_name, files[corner_name, include])
+            work["devices", corner_name, include] = (devices_session, corner_name, files[corner_name, include])
+        work["devices", corner_name, "product"] = (devices_run, corner_name)
+    for corner_name in CHAIN_CORNERS:
+        for include in INCLUDES:
+            work["chain", corner_name, include] = (chain_session, corner_name, files[corner_name, include])
+        work["chain", corner_name, "product"] = (chain_run, corner_name)
     work["diode", "tt", "whole"] = (diode_session, files["tt", "whole"], devices.KIT_WARNINGS + (DIODE_WARNING,))
     work["diode", "tt", "fet"] = (diode_session, files["tt", "fet"], devices.KIT_WARNINGS)
     return work
@@ -289,8 +364,13 @@ def base(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def runs(base):
-    work = jobs(include_files(base / "models"))
+def files(base):
+    return include_files(base / "models")
+
+
+@pytest.fixture(scope="module")
+def runs(base, files):
+    work = jobs(files)
     with ProcessPoolExecutor(max_workers=min(len(work), os.cpu_count() or 1)) as pool:
         yield {key: pool.submit(job, *args, run_folder(base, key)) for key, (job, *args) in work.items()}
 
@@ -327,3 +407,64 @@ def test_diode_outside_the_fet_part_fails(runs, base):
     lines = (run_folder(base, ("diode", "tt", "fet")) / "session.log").read_text().splitlines()
     assert any(line.startswith("Error: unknown subckt: xdut.xd ") and "sky130_fd_pr__diode_pw2nd_05v5" in line
                for line in lines)
+
+
+# devices and chain benches
+
+def product_deck(base, key, files):
+    """Deck of a product run with its FET part include replaced by the whole section's."""
+    corner_name = key[1]
+    process = SPEC.corner(corner_name).process
+    folder = run_folder(base, key)
+    assert (folder / f"{process}.spice").read_text() == files[corner_name, "fet"].read_text()
+    text = (folder / "session.sp").read_text()
+    line = f'.include "{process}.spice"'
+    assert text.count(line) == 1 and ".lib" not in text
+    return text.replace(line, f'.include "{files[corner_name, "whole"]}"')
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_devices_with_the_fet_part_give_the_whole_section_results(runs, base, files, corner_name):
+    table, cpu = runs["devices", corner_name, "product"].result()
+    sessions = {include: runs["devices", corner_name, include].result() for include in INCLUDES}
+    whole = sessions["whole"].points
+    assert sessions["fet"].points == whole
+    assert product_deck(base, ("devices", corner_name, "product"), files) == \
+        (run_folder(base, ("devices", corner_name, "whole")) / "session.sp").read_text()
+
+    listed = device_list()
+    assert {device.polarity for device in listed} == {"n", "p"}
+    assert len(whole) == len(listed)
+    for device, point in zip(listed, whole):
+        entry = devices.table_entry(table, device.model, (device.w, device.l))
+        assert entry["threshold_v"] == point["threshold"]
+        assert entry["threshold_step_v"] == point["threshold_step"]
+        assert entry["gain_v_per_unit"] == devices.check_point(device, point, entry["corner_value"])
+
+    print(f"devices at {corner_name}: {sessions['whole'].cpu_seconds:.2f} s CPU through the whole section, "
+          f"{sessions['fet'].cpu_seconds:.2f} s through the FET part, {cpu:.2f} s in measure_devices")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", CHAIN_CORNERS)
+def test_chain_with_the_fet_part_gives_the_whole_section_delays(runs, base, files, corner_name):
+    delays, cpu = runs["chain", corner_name, "product"].result()
+    sessions = {include: runs["chain", corner_name, include].result() for include in INCLUDES}
+    whole = sessions["whole"].points
+    assert len(whole) == 1
+    assert sessions["fet"].points == whole
+    assert delays == {edge: whole[0][f"{edge}_ns"] for edge in chain.EDGES}
+    assert product_deck(base, ("chain", corner_name, "product"), files) == \
+        chain.deck_text(chain_case(), CHAIN_SLEW, CHAIN_LOAD, SPEC.corner(corner_name),
+                        str(files[corner_name, "whole"]), thresholds(corner_name))
+
+    # the stage delays add up to the chain's, so each measure pairs the crossings of one edge
+    case = chain_case()
+    for edge in chain.EDGES:
+        stages = [whole[0][f"stage{k}_{edge}_ns"] for k in range(1, len(case.stages) + 1)]
+        assert all(delay > 0 for delay in stages)
+        assert sum(stages) == pytest.approx(whole[0][f"{edge}_ns"], rel=1e-4)
+
+    print(f"chain {case.name} at {corner_name}: {sessions['whole'].cpu_seconds:.2f} s CPU through the whole "
+          f"section, {sessions['fet'].cpu_seconds:.2f} s through the FET part, {cpu:.2f} s in run_spice")

@@ -241,3 +241,162 @@ def test_aborted_transient_fails(tmp_path):
         return
     assert "tran simulation(s) aborted" in (tmp_path / "session.log").read_text()
     pytest.fail(f"run_session returned charge {session.points[0]['charge']:.4g} from an aborted transient")
+
+
+# end line
+
+def test_end_line_gives_the_count_and_the_body():
+    body = ngspice.finished_body(GOOD_LOG + "zc: end = 2\n")
+    assert body.count == 2 and body.text == GOOD_LOG
+    ngspice.checked_count(body, ngspice.parse_log(body.text, NAMES))
+
+
+@pytest.mark.parametrize("tail, message", [
+    ("", "does not end with its point count"),
+    ("zc: end = 2\nngspice-45 done\n", "does not end with its point count"),
+    ("zc: end =\n", "no whole point count"),
+    ("zc: end = 2.0\n", "no whole point count"),
+    ("zc: end = -2\n", "no whole point count"),
+])
+def test_log_without_a_whole_end_line_is_no_finished_run(tail, message):
+    with pytest.raises(SessionError, match=message):
+        ngspice.finished_body(GOOD_LOG + tail)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_end_count_other_than_the_points_fails(count):
+    body = ngspice.finished_body(GOOD_LOG + f"zc: end = {count}\n")
+    with pytest.raises(SessionError, match=f"counts {count} points, the log holds 2"):
+        ngspice.checked_count(body, ngspice.parse_log(body.text, NAMES))
+
+
+@pytest.mark.spice
+def test_finished_log_ends_with_its_count(tmp_path):
+    ngspice.run_session(tmp_path, kirchhoff_deck([1.0, -2.0]), KIRCHHOFF_NAMES)
+    assert (tmp_path / "session.log").read_text().endswith("zc: end = 2\n")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("cut", ["zc: i_3 = -0.0003", "zc: end = "])
+def test_log_cut_inside_its_last_number_runs_again(tmp_path, monkeypatch, cut):
+    first = ngspice.run_session(tmp_path, kirchhoff_deck([1.0, -2.0]), KIRCHHOFF_NAMES)
+    log = tmp_path / "session.log"
+    text = log.read_text()
+    log.write_text(text[:text.rindex(cut) + len(cut)])
+    monkeypatch.setattr(ngspice.subprocess, "Popen", refuse_to_start)
+    with pytest.raises(Started):
+        ngspice.run_session(tmp_path, kirchhoff_deck([1.0, -2.0]), KIRCHHOFF_NAMES)
+    monkeypatch.undo()
+    again = ngspice.run_session(tmp_path, kirchhoff_deck([1.0, -2.0]), KIRCHHOFF_NAMES)
+    assert not again.reused and again.points == first.points
+
+
+# live sessions
+
+LIVE = (CASES / "kirchhoff_live.sp").read_text()
+
+
+def live_script(drives, batch):
+    return deck.render((CASES / "kirchhoff_points.sp").read_text(),
+                       {"drives": deck.vector(drives), "indices": " ".join(str(k) for k in range(len(drives))),
+                        "batch": batch})
+
+
+def live_run(folder, batches, reuse=True):
+    with ngspice.LiveSession(folder, LIVE, KIRCHHOFF_NAMES, reuse=reuse) as session:
+        points = [session.run(live_script(drives, number)) for number, drives in enumerate(batches)]
+        session.close()
+    return session, points
+
+
+@pytest.mark.spice
+def test_live_session_runs_batches_in_one_process(tmp_path):
+    session, points = live_run(tmp_path, [[1.0], [-2.0, 0.5]])
+    assert [[point["drive"] for point in batch] for batch in points] == [[1.0], [-2.0, 0.5]]
+    for point in session.points:
+        assert point["i_1"] == pytest.approx(point["drive"] / 2200.0, rel=0.01)
+    assert (tmp_path / "session.cmd").read_text() == "source points_0.sp\nsource points_1.sp\nquit\n"
+    log = (tmp_path / "session.log").read_text()
+    assert log.count("Circuit: * resistor network") == 1
+    assert log.endswith("zc: end = 3\n")
+    assert not session.reused and session.cpu_seconds > 0
+
+
+@pytest.mark.spice
+def test_live_session_matches_one_session_a_batch(tmp_path):
+    _, kept = live_run(tmp_path / "kept", [[1.0], [-2.0], [0.5]])
+    apart = [live_run(tmp_path / f"apart_{number}", [[drive]])[1][0] for number, drive in enumerate((1.0, -2.0, 0.5))]
+    assert kept == apart
+
+
+@pytest.mark.spice
+def test_finished_live_session_is_replayed(tmp_path, monkeypatch):
+    _, first = live_run(tmp_path, [[1.0], [-2.0]])
+    monkeypatch.setattr(ngspice.subprocess, "Popen", refuse_to_start)
+    session, again = live_run(tmp_path, [[1.0], [-2.0]])
+    assert session.reused and again == first
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("batches", [[[1.0], [-3.0]], [[1.0]], [[1.0], [-2.0], [0.5]]])
+def test_changed_or_other_batches_run_again_in_one_process(tmp_path, batches):
+    live_run(tmp_path, [[1.0], [-2.0]])
+    session, points = live_run(tmp_path, batches)
+    assert not session.reused
+    assert [[point["drive"] for point in batch] for batch in points] == batches
+    log = (tmp_path / "session.log").read_text()
+    assert log.count("Circuit: * resistor network") == 1
+    assert log.endswith(f"zc: end = {sum(len(batch) for batch in batches)}\n")
+    assert ngspice.split_batches(ngspice.finished_body(log).text, KIRCHHOFF_NAMES) == points
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("cut", ["zc: i_3 = -0.0003", "zc: end = "])
+def test_live_log_cut_inside_its_last_number_runs_again(tmp_path, monkeypatch, cut):
+    live_run(tmp_path, [[1.0], [-2.0]])
+    log = tmp_path / "session.log"
+    text = log.read_text()
+    log.write_text(text[:text.rindex(cut) + len(cut)])
+    monkeypatch.setattr(ngspice.subprocess, "Popen", refuse_to_start)
+    with pytest.raises(Started):
+        live_run(tmp_path, [[1.0], [-2.0]])
+
+
+@pytest.mark.spice
+def test_live_batch_line_out_of_order_fails(tmp_path):
+    with ngspice.LiveSession(tmp_path, LIVE, KIRCHHOFF_NAMES) as session:
+        with pytest.raises(SessionError, match="batch 1 ended where batch 0 ran"):
+            session.run(live_script([1.0], 1))
+    assert not (tmp_path / "session.done").exists()
+
+
+@pytest.mark.spice
+def test_live_error_line_fails_and_ends_the_process(tmp_path):
+    script = live_script([1.0], 0).replace("alter vsupply", "alter vnowhere")
+    session = ngspice.LiveSession(tmp_path, LIVE, KIRCHHOFF_NAMES)
+    with pytest.raises(SessionError, match="ngspice reported"):
+        session.run(script)
+    assert session.process is None and not (tmp_path / "session.done").exists()
+
+
+@pytest.mark.spice
+def test_live_hung_batch_is_ended_and_fails(tmp_path):
+    script = "*ng_script\n.control\ntran 1e-15 1e-3\n.endc\n"
+    session = ngspice.LiveSession(tmp_path, LIVE.replace("vsupply top 0 1", "vsupply top 0 sin(0 1 1g)"), (),
+                                  watchdog=0.5)
+    with pytest.raises(SessionError, match="hung and was ended after 0.5 s"):
+        session.run(script)
+    assert session.process is None
+
+
+@pytest.mark.spice
+def test_live_deck_that_fails_to_load_names_its_cause(tmp_path):
+    session = ngspice.LiveSession(tmp_path, LIVE.replace("r3 c 0 3k", ".include missing_file.spice"),
+                                  KIRCHHOFF_NAMES)
+    with pytest.raises(SessionError, match="missing_file.spice"):
+        session.run(live_script([1.0], 0))
+
+
+def test_closing_a_session_that_ran_nothing_fails(tmp_path):
+    with pytest.raises(SessionError, match="ran no script"):
+        ngspice.LiveSession(tmp_path, LIVE, KIRCHHOFF_NAMES).close()

@@ -1,6 +1,6 @@
 import pytest
 
-from zapincap import build, cells, deck, kit, measure, models, surrogate
+from zapincap import cells, deck, grid, kit, measure, models, surrogate
 from zapincap import spec as specmod
 
 SPEC = specmod.load()
@@ -23,10 +23,10 @@ def test_fit_converges_on_the_fall_arc_of_a_series_pfet_stack(tmp_path):
         plan = deck.SessionPlan(NOR2, "A", "fall", {"B": 0}, TT, netlist, include, points, header["thresholds"])
         return measure.run_plan(plan, tmp_path / name)["points"]
 
-    grid = run("grid", [deck.Point(s, l, 0.0, 0.0) for s in SLEWS for l in LOADS])
+    records = run("grid", [deck.Point(s, l, 0.0, 0.0) for s in SLEWS for l in LOADS])
     spans = (deck.slew_window(header["thresholds"], "fall")[0], deck.slew_window(header["thresholds"], "rise")[0])
-    timing = surrogate.table_timing(build.grid_table(grid, SLEWS, LOADS, "delay"),
-                                    build.grid_table(grid, SLEWS, LOADS, "transition"), spans)
+    timing = surrogate.table_timing(grid.grid_table(records, SLEWS, LOADS, "delay"),
+                                    grid.grid_table(records, SLEWS, LOADS, "transition"), spans)
     box = surrogate.Box.from_index(SLEWS, LOADS)
     design = surrogate.training_design(12, SPEC.seeds["train"], box, timing)
     train = run("train", [deck.Point(p["slew"], p["load"], 0.0, 0.0) for p in design])

@@ -300,6 +300,29 @@ def test_table_timing_off_grid_in_last_interval():
         lookup(2.0, 0.05)
 
 
+def test_table_timing_and_predict_over_arrays_match_one_point_at_a_time():
+    slews, loads = [0.01, 0.05, 0.2, 0.6, 1.5], [0.0005, 0.002, 0.01, 0.05]
+    lookup = grid_timing(slews, loads)
+    # off the grid in both axes, in the last interval of each and on the far corner
+    xs = np.array([0.03, 1.2, 0.7, 0.015, 1.5])
+    ys = np.array([0.001, 0.04, 0.0007, 0.03, 0.05])
+    delay, transition = lookup(xs, ys)
+    assert delay.shape == transition.shape == (5,)
+    for index, (x, y) in enumerate(zip(xs, ys)):
+        assert (delay[index], transition[index]) == pytest.approx(lookup(float(x), float(y)), rel=1e-13)
+    with pytest.raises(TableError, match="lies outside index_1"):
+        lookup(np.array([0.1, 2.0]), np.array([0.001, 0.001]))
+
+    fit = surrogate.PhysicsFit.fit(training(10), lookup)
+    dvn, dvp = np.array([0.05, -0.1, 0.0, 0.1, -0.03]), np.array([-0.02, 0.1, 0.0, -0.1, 0.07])
+    together = fit.predict(xs, ys, dvn, dvp)
+    assert together.tolist() == pytest.approx([fit.predict(*values) for values in zip(xs, ys, dvn, dvp)], rel=1e-13)
+    assert isinstance(fit.predict(0.03, 0.001, 0.0, 0.0), float)
+    assert fit.predict(xs.reshape(5, 1), ys.reshape(5, 1), 0.0, 0.0).shape == (5, 1)
+    with pytest.raises(TableError, match="lies outside index_2"):
+        fit.predict(xs, np.array([0.001, 0.04, 0.0007, 0.06, 0.05]), 0.0, 0.0)
+
+
 def test_shifted_timing_against_hand_calculation():
     # scale exp(1.5 * 0.1 - 1.2 * -0.05) = exp(0.21) = 1.2336781, ramp 0.6 / 0.6 = 1 ns,
     # move (0.2 * 0.1 - 0.15 * -0.05) * 1 = 0.0275 ns
@@ -766,6 +789,63 @@ def test_refine_skips_used_candidates_and_refuses_garbled_bounds():
         surrogate.refine_step(points, timing, fresh, {"heldout_pct": 5.0})
 
 
+def counted(function, calls):
+    def wrapped(*args, **options):
+        calls.append(1)
+        return function(*args, **options)
+    return wrapped
+
+
+@pytest.mark.parametrize("miss_pct, adds", [(5.05, True), (4.95, False)])
+def test_refine_step_either_side_of_the_leave_one_out_bound(miss_pct, adds):
+    # the form itself at ten points, with the first, a box corner, raised by a known share: the fit to the
+    # other nine meets the form exactly, so its leave-one-out error is that share of the raised value
+    raised = miss_pct / 100 / (1 - miss_pct / 100)
+    points = training()
+    points[0] = dict(points[0], c_edge=points[0]["c_edge"] * (1 + raised))
+    full = surrogate.PhysicsFit.fit(points, timing)
+    errors = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters)
+    assert errors[0].percent == pytest.approx(-miss_pct, abs=1e-4)
+    assert max(abs(error.percent) for error in errors[1:]) < 2.0
+    # the percent sets the allowance here, not the floor
+    assert BOUNDS["heldout_pct"] / 100 * points[0]["c_edge"] > BOUNDS["heldout_ff"]
+
+    pool = candidates()
+    chosen = surrogate.refine_step(points, timing, pool, BOUNDS)
+    if adds:
+        assert chosen in pool
+        assert not any(all(chosen[key] == point[key] for key in surrogate.INPUT_KEYS) for point in points)
+    else:
+        assert chosen is None
+
+
+def test_a_repeated_fit_is_taken_from_memory(monkeypatch):
+    points = training()
+    first = surrogate.PhysicsFit.fit(points, timing)
+    calls = []
+    original = surrogate.least_squares
+    monkeypatch.setattr(surrogate, "least_squares", counted(original, calls))
+    again = surrogate.PhysicsFit.fit([dict(point) for point in points], timing)
+    assert calls == [] and again is not first
+    assert again.parameters == first.parameters and again.diagnostics == first.diagnostics
+    again.parameters["C_0"] = 0.0
+    assert surrogate.PhysicsFit.fit(points, timing).parameters == first.parameters
+
+    # another start, other points or another timing is fitted again
+    surrogate.PhysicsFit.fit(points, timing, start=first.parameters)
+    assert len(calls) == 1
+    moved = [dict(point) for point in points]
+    moved[3]["c_edge"] *= 1.001
+    surrogate.PhysicsFit.fit(moved, timing)
+    assert len(calls) == 1 + first.diagnostics["starts"]
+
+    def other(slew, load):
+        return timing(slew, load)
+    other.spans = SPANS
+    surrogate.PhysicsFit.fit(points, other)
+    assert len(calls) == 1 + 2 * first.diagnostics["starts"]
+
+
 def test_warm_leave_one_out_against_the_full_starts():
     points = training()
     full = surrogate.PhysicsFit.fit(points, timing)
@@ -895,6 +975,63 @@ def test_ramp_step_only_where_no_share_term_meets_the_bound():
     assert surrogate.choose_terms(prove, 5.0)[0] == RAMP + CHANNEL
 
 
+def grid_records(parameters):
+    return [measure({"slew": slew, "load": load, "dvn": 0.0, "dvp": 0.0}, parameters)
+            for slew in (0.01, 0.03, 0.1, 0.3, 1.0, 1.5) for load in (0.0005, 0.0015, 0.005, 0.015, 0.05)]
+
+
+def test_form_proofs_share_the_starts_of_the_forms_they_extend(monkeypatch):
+    records = grid_records(PUSH)
+    calls = []
+    original = surrogate.least_squares
+    monkeypatch.setattr(surrogate, "least_squares", counted(original, calls))
+    full = {terms: surrogate.form_proof(records, terms, BOUNDS, SPANS) for terms in ALL_TERMS}
+    assert len(calls) == 18 + 18 + 36 + 18 + 18 + 36
+
+    calls.clear()
+    prove = surrogate.FormProofs(records, BOUNDS, SPANS)
+    terms, proofs = surrogate.choose_terms(prove, 0.01)
+    # the base form cannot follow the switched share, which its proof from two starts finds exactly
+    assert terms == SWITCHED and [tuple(proof["terms"]) for proof in proofs] == [(), SWITCHED, CHANNEL]
+    assert len(calls) <= 18 + 2 + 4 + 18
+    for proof in proofs:
+        reference = full[tuple(proof["terms"])]
+        assert set(proof) == set(reference)
+        assert proof["worst_pct"] == pytest.approx(reference["worst_pct"], abs=0.01)
+        assert proof["count"] == len(records)
+    assert proofs[1]["worst_pct"] < 1e-4 < proofs[0]["worst_pct"]
+    assert proofs[1]["parameters"] == pytest.approx(dict(PUSH, c_n=0.0, c_p=0.0), rel=1e-5)
+
+    # a form with a share term never ends at a cost above that of the form it extends
+    def cost(proof):
+        predicted = [surrogate.physics_form(proof["parameters"], r["slew"], r["load"], 0.0, 0.0, r["delay"],
+                                            r["transition"], SPANS) for r in records]
+        return sum(((value - r["c_edge"]) / r["c_edge"]) ** 2 for value, r in zip(predicted, records))
+
+    rippled_records = [rippled(record) for record in records]
+    prove = surrogate.FormProofs(rippled_records, BOUNDS, SPANS)
+    records = rippled_records
+    for extended, terms in [((), SWITCHED), ((), CHANNEL), (RAMP, RAMP + SWITCHED), (RAMP, RAMP + CHANNEL)]:
+        base = prove(extended)
+        calls.clear()
+        proof = prove(terms)
+        assert len(calls) <= (4 + 18 if "channel_share_floating" in terms else 2)
+        assert cost(proof) <= cost(base) * (1 + 1e-9)
+        assert proof["worst_pct"] == pytest.approx(surrogate.form_proof(records, terms, BOUNDS, SPANS)["worst_pct"],
+                                                   abs=0.01)
+
+
+def test_form_proof_record_matches_the_fit_on_measured_timing():
+    records = grid_records(SHARE)
+    proof = surrogate.form_proof(records, CHANNEL, BOUNDS, SPANS)
+    fit = surrogate.PhysicsFit.fit(records, None, terms=CHANNEL, hold=False, spans=SPANS)
+    errors = [surrogate.point_error(fit.predict_measured(record), record["c_edge"], 5.0, 0.05) for record in records]
+    worst = max(range(len(records)), key=lambda i: abs(errors[i].percent))
+    assert proof == dict(surrogate.summary(errors), terms=list(CHANNEL), parameters=fit.parameters,
+                         worst_point={"slew": records[worst]["slew"], "load": records[worst]["load"],
+                                      "error_pct": errors[worst].percent})
+
+
 def test_garbled_proof_fails():
     with pytest.raises(KeyError):
         surrogate.choose_terms(lambda terms: {"terms": list(terms)}, 5.0)
@@ -908,3 +1045,41 @@ def test_points_at_nominal_thresholds_pin_the_threshold_terms():
     fit = surrogate.PhysicsFit.fit(points, None, hold=False, spans=SPANS)
     assert (fit.parameters["c_n"], fit.parameters["c_p"]) == (0.0, 0.0)
     assert fit.parameters["C_0"] == pytest.approx(TRUE["C_0"], rel=1e-6)
+
+
+@pytest.mark.parametrize("miss_pct, folds", [(5.05, 1), (4.95, 10)])
+def test_leave_one_out_until_miss_ends_at_the_first_miss(miss_pct, folds):
+    raised = miss_pct / 100 / (1 - miss_pct / 100)
+    points = training()
+    points[0] = dict(points[0], c_edge=points[0]["c_edge"] * (1 + raised))
+    full = surrogate.PhysicsFit.fit(points, timing)
+    every = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters)
+    until = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters, until_miss=True)
+    assert len(until) == folds and until == every[:folds]
+
+
+def test_refinement_memory_carries_the_fits_from_step_to_step(monkeypatch):
+    points = training()
+    points[0] = dict(points[0], c_edge=points[0]["c_edge"] * 1.08)
+    pool = candidates()
+    memory = {}
+    first = surrogate.refine_step(points, timing, pool, BOUNDS, memory=memory)
+    assert first in pool and set(memory) == {"physics", "peer"}
+    kernel = list(memory["peer"])
+
+    # the next step starts its physics fit from the memory alone and keeps the first step's kernel
+    fits = []
+    original = surrogate.PhysicsFit.fit.__func__
+    monkeypatch.setattr(surrogate.PhysicsFit, "fit",
+                        classmethod(lambda cls, *args, **kwargs: fits.append(args[2]) or original(cls, *args, **kwargs)))
+    peers = []
+    peer_fit = surrogate.PeerFit.fit.__func__
+    monkeypatch.setattr(surrogate.PeerFit, "fit",
+                        classmethod(lambda cls, *args, **kwargs: peers.append(kwargs) or peer_fit(cls, *args, **kwargs)))
+    grown = points + [dict(first, c_edge=points[5]["c_edge"], c_edge_hold=points[5]["c_edge_hold"],
+                           delay=timing(first["slew"], first["load"])[0],
+                           transition=timing(first["slew"], first["load"])[1])]
+    surrogate.refine_step(grown, timing, pool, BOUNDS, memory=memory)
+    assert fits[0] is not None and set(fits[0]) == set(memory["physics"])
+    assert peers and all(call["theta"] == kernel for call in peers)
+    assert memory["peer"] == kernel

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from zapincap import deck, kit, ngspice, spec, verilog
 from zapincap import cells as cellmod
+from zapincap import models as modelmod
 from zapincap.cells import SUPPLIES
 from zapincap.logic import FunctionError, evaluate
 
@@ -329,7 +330,7 @@ def deck_text(chain, slew, load, corner, models, thresholds):
 
     subcircuits = list(dict.fromkeys(stage.subcircuit for stage in chain.stages))
     stages = " > ".join(["in"] + [stage.cell for stage in chain.stages] + ["out"])
-    values = dict(chain=chain.name, stages=stages, models=models, process=corner.process,
+    values = dict(chain=chain.name, stages=stages, models=models,
                   includes="\n".join(f'.include "{file}"' for file in subcircuits),
                   instances="\n".join(stage.spice_line() for stage in chain.stages),
                   out_after_rise="fall" if chain.inverting else "rise",
@@ -341,14 +342,21 @@ def deck_text(chain, slew, load, corner, models, thresholds):
     return DECK.read_text().format(**values)
 
 
-def run_spice(chain, slew, load, corner, models, thresholds, folder):
-    text = deck_text(chain, slew, load, corner, models, thresholds)
+def run_spice(chain, slew, load, corner, library, thresholds, folder):
+    """Delays of the chain with the FET part of the corner's process section of library."""
+    folder = Path(folder)
+    models = modelmod.fet_part_path(corner.process, folder)
+    text = deck_text(chain, slew, load, corner, models.name, thresholds)
 
     # start from an empty folder, because the deck only includes the cell netlists and an
     # earlier log of the same deck text may predate an edit of them
-    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
+    try:
+        modelmod.write_library_fet_part(library, corner.process, folder)
+    except (modelmod.ModelError, OSError) as error:
+        raise ChainError(f"the FET part of process section {corner.process} cannot be written into {folder}: "
+                         f"{error}") from None
     try:
         session = ngspice.run_session(folder, text, SPICE_NAMES)
     except ngspice.SessionError as error:

@@ -3,7 +3,7 @@ import json
 import sys
 import time
 
-from . import build, chain, devices, gates, models, report, verilog, yosys
+from . import bench, build, chain, devices, gates, models, report, verilog, yosys
 from . import cells as cellmod
 from . import library as libmod
 from . import spec as specmod
@@ -210,6 +210,9 @@ def main(argv=None):
     commands.choices["report"].add_argument("--rst", help="write the results document here")
     commands.choices["report"].add_argument("--run", default="zapincap build and validate",
                                             help="the run named in the results document")
+    sub = commands.add_parser("bench")
+    sub.add_argument("library", nargs="?", default=None, help="library.toml")
+    sub.set_defaults(function=lambda args: bench.main(args.library))
     sub = commands.add_parser("devices")
     sub.add_argument("rest", nargs=argparse.REMAINDER)
     sub.set_defaults(function=lambda args: devices.main(args.rest))
@@ -224,7 +227,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (specmod.SpecError, build.BuildError, models.ModelError, devices.DeviceError,
+    except (specmod.SpecError, build.BuildError, bench.BenchError, models.ModelError, devices.DeviceError,
             cellmod.NetlistError) as error:
         print(f"zapincap: {error}", file=sys.stderr)
         return 2

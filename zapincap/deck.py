@@ -30,6 +30,11 @@ class DeckError(ValueError):
 
 
 def render(template, values):
+    return render_all((template,), values)[0]
+
+
+def render_all(templates, values):
+    """Texts of several templates filled from one set of values, each value used by one of them at least."""
     used = set()
 
     def substitute(match):
@@ -39,11 +44,11 @@ def render(template, values):
         used.add(name)
         return str(values[name])
 
-    text = _placeholder.sub(substitute, template)
+    texts = [_placeholder.sub(substitute, template) for template in templates]
     unused = set(values) - used
     if unused:
         raise DeckError(f"values not used by the template: {', '.join(sorted(unused))}")
-    return text
+    return texts
 
 
 def number(value):
@@ -237,7 +242,8 @@ def plan_values(plan, folder, side_lines):
     }
 
 
-def session_deck(plan, folder=None):
+def session_parts(plan, folder=None):
+    """The circuit deck of a session, the control lines that run the plan's points, and the output sense."""
     if plan.edge not in ("rise", "fall"):
         raise DeckError(f"edge must be rise or fall, not {plan.edge}")
     if not plan.points:
@@ -274,6 +280,36 @@ def session_deck(plan, folder=None):
         "out_sense": "rise" if rising_out else "fall",
         "v_out_first": number(out_first),
         "v_out_second": number(out_second),
+        "control": "{{control}}",
     })
-    template = (DECKS / "session.sp").read_text()
-    return render(template, values), rising_out
+    deck, control = render_all(((DECKS / "session.sp").read_text(), (DECKS / "session_points.sp").read_text()),
+                               values)
+    return deck, control, rising_out
+
+
+def with_control(deck, control):
+    if deck.count("{{control}}") != 1:
+        raise DeckError("the session deck has no single place for its control lines")
+    return deck.replace("{{control}}", control.rstrip("\n"))
+
+
+def session_deck(plan, folder=None):
+    """The whole session as one deck for a batch run of ngspice."""
+    deck, control, rising_out = session_parts(plan, folder)
+    return with_control(deck, control + "quit\n"), rising_out
+
+
+def live_deck(plan, folder=None):
+    """The circuit deck that a live session loads once, with no point of its own."""
+    deck, _, rising_out = session_parts(plan, folder)
+    return with_control(deck, ""), rising_out
+
+
+def points_script(plan, batch, folder=None):
+    """A script that a live session sources to run the plan's points, closed by its batch line."""
+    _, control, _ = session_parts(plan, folder)
+    # the vectors of an earlier script stay in the constant plot and shadow new ones made in a later
+    # transient's plot, so every script starts from the constant plot with the transients dropped
+    return (f"*ng_script\n* zapincap points {plan.label} batch {batch}\n.control\ndestroy all\nsetplot const\n"
+            f"{control}"
+            f'echo "zc: batch = {batch}"\n.endc\n')

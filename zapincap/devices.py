@@ -8,6 +8,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from zapincap import cells as cellmod
+from zapincap import models as modelmod
 from zapincap import ngspice
 from zapincap import spec as specmod
 
@@ -251,7 +252,16 @@ def _instances(devices):
     return "\n".join(lines)
 
 
-def render_deck(corner, devices, corner_values, library, template=TEMPLATE):
+def write_models(library, process, folder):
+    """The FET part of the process section of library, written into the run folder beside the deck."""
+    try:
+        return modelmod.write_library_fet_part(library, process, folder)
+    except (modelmod.ModelError, OSError) as error:
+        raise DeviceError(f"the FET part of process section {process} cannot be written into {folder}: "
+                          f"{error}") from None
+
+
+def render_deck(corner, devices, corner_values, models, template=TEMPLATE):
     count = len(devices)
     points = range(1, count + 1)
     # the drain current leaves both drain sources at their negative terminal,
@@ -261,8 +271,7 @@ def render_deck(corner, devices, corner_values, library, template=TEMPLATE):
                                for k, device in zip(points, devices))
     fields = {
         "corner": corner.name,
-        "library": library,
-        "process": corner.process,
+        "models": models,
         "temp": f"{corner.temp:g}",
         "vdd": f"{corner.vdd:g}",
         "instances": _instances(devices),
@@ -316,7 +325,11 @@ def measure_devices(corner, devices=None, folder=None, kit=KIT, root=None, comma
     corner_values = read_corner_values(parameters_file(corner.process, kit, root),
                                        [device.parameter for device in devices])
     folder = Path(folder) if folder else Path("build") / "devices" / corner.name
-    deck = render_deck(corner, devices, corner_values, str(library))
+
+    # the deck includes the FET part by its name in the run folder, because the build
+    # writes its own copy under build/models only after the devices are measured
+    models = write_models(library, corner.process, folder)
+    deck = render_deck(corner, devices, corner_values, models.name)
 
     # the runner may parse an earlier log of the same deck, so the run is dated by its log
     session = ngspice.run_session(folder, deck, NAMES, KIT_WARNINGS)

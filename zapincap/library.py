@@ -39,20 +39,27 @@ def when_of(state):
     return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
 
 
+def pin_figures(cell_name, pin, results):
+    """Rise and fall capacitance and ranges of a pin as written: the largest side state, and the range
+    over every state."""
+    figures = {}
+    for edge in ("rise", "fall"):
+        mine = [r for r in results if r["arc"]["pin"] == pin and r["arc"]["edge"] == edge]
+        if not mine:
+            raise BuildError(f"{cell_name} pin {pin} has no {edge} result")
+        figures[f"{edge}_capacitance"] = max(r["figures"]["capacitance"] for r in mine)
+        figures[f"{edge}_capacitance_range"] = [min(r["figures"]["range"][0] for r in mine),
+                                                max(r["figures"]["range"][1] for r in mine)]
+    return figures
+
+
 def cell_model(spec, cell, results):
     """Liberty cell model from the arc results of one cell at one corner."""
     pins = []
     arcs = []
     for pin in cell.inputs:
         entry = {"name": pin, "direction": "input"}
-        for edge in ("rise", "fall"):
-            mine = [r for r in results if r["arc"]["pin"] == pin and r["arc"]["edge"] == edge]
-            if not mine:
-                raise BuildError(f"{cell.name} pin {pin} has no {edge} result")
-            # the largest side state is written, and the range covers every state
-            entry[f"{edge}_capacitance"] = max(r["figures"]["capacitance"] for r in mine)
-            entry[f"{edge}_capacitance_range"] = [min(r["figures"]["range"][0] for r in mine),
-                                                  max(r["figures"]["range"][1] for r in mine)]
+        entry.update(pin_figures(cell.name, pin, results))
         pins.append(entry)
 
         states = []
@@ -225,9 +232,8 @@ def kit_median(spec, results, corner, cells):
     shipped = kit.read_pin_capacitances(path, pins)
     entries = []
     for cell_name, pin in pins:
-        model = cell_model(spec, spec.cell(cell_name),
-                           [r for r in results if r["arc"]["cell"] == cell_name and r["arc"]["corner"] == corner])
-        written = next(p for p in model["pins"] if p["name"] == pin)
+        written = pin_figures(cell_name, pin, [r for r in results
+                                               if r["arc"]["cell"] == cell_name and r["arc"]["corner"] == corner])
         for edge in ("rise", "fall"):
             ours = written[f"{edge}_capacitance"]
             theirs = shipped[(cell_name, pin)][f"{edge}_capacitance"]

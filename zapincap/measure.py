@@ -1,4 +1,5 @@
 import json
+from dataclasses import replace
 from pathlib import Path
 
 from . import deck as deckmod
@@ -52,33 +53,76 @@ def point_record(raw, point, swing, vdd, rising_out, span, temp):
     return record
 
 
-def run_plan(plan, folder, allowed=()):
-    text, rising_out = deckmod.session_deck(plan, folder)
-    session = ngspice.run_session(folder, text, deckmod.SESSION_NAMES, allowed, optional=deckmod.HOLD_NAMES)
-    if len(session.points) != len(plan.points):
-        raise MeasureError(f"{plan.label}: {len(session.points)} points printed for {len(plan.points)} run")
+class ArcSession:
+    """One live ngspice session of a cell, pin, edge, side state and corner, which loads the models once
+    and runs every batch of points asked of it."""
+
+    def __init__(self, plan, folder, allowed=(), reuse=True):
+        self.plan = plan
+        self.folder = Path(folder)
+        self.deck_text, self.rising_out = deckmod.live_deck(replace(plan, points=[deckmod.Point(1.0, 1.0, 0.0, 0.0)]),
+                                                            self.folder)
+        self.live = ngspice.LiveSession(self.folder, self.deck_text, deckmod.SESSION_NAMES, allowed,
+                                        optional=deckmod.HOLD_NAMES, reuse=reuse)
+        self.records = []
+
+    def run(self, points):
+        plan = replace(self.plan, points=list(points))
+        text, rising_out = deckmod.live_deck(plan, self.folder)
+        if text != self.deck_text or rising_out != self.rising_out:
+            raise MeasureError(f"{plan.label}: a batch would change the session's circuit")
+        raws = self.live.run(deckmod.points_script(plan, len(self.live.scripts), self.folder))
+        records = batch_records(plan, raws, rising_out)
+        self.records += records
+        return records
+
+    def close(self):
+        self.live.close()
+        result = {
+            "cell": self.plan.cell.name,
+            "pin": self.plan.pin,
+            "edge": self.plan.edge,
+            "state": self.plan.state,
+            "corner": self.plan.corner.name,
+            "output_edge": "rise" if self.rising_out else "fall",
+            "wall_seconds": round(self.live.wall_seconds, 2),
+            "cpu_seconds": round(self.live.cpu_seconds, 2),
+            "reused": self.live.reused,
+            "batches": len(self.live.scripts),
+            "points": self.records,
+        }
+        (self.folder / "points.json").write_text(json.dumps(result, indent=1))
+        return result
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.live.kill()
+        return False
+
+
+def batch_records(plan, raws, rising_out):
+    if len(raws) != len(plan.points):
+        raise MeasureError(f"{plan.label}: {len(raws)} points printed for {len(plan.points)} run")
     vdd = plan.corner.vdd
     swing = vdd if plan.edge == "rise" else -vdd
     span = plan.window[0]
     records = []
-    for raw, point in zip(session.points, plan.points):
+    for raw, point in zip(raws, plan.points):
         try:
             records.append(point_record(raw, point, swing, vdd, rising_out, span, plan.corner.temp))
         except (MeasureError, deckmod.DeckError) as error:
             raise MeasureError(f"{plan.label}: {error}") from None
-    result = {
-        "cell": plan.cell.name,
-        "pin": plan.pin,
-        "edge": plan.edge,
-        "state": plan.state,
-        "corner": plan.corner.name,
-        "output_edge": "rise" if rising_out else "fall",
-        "wall_seconds": round(session.wall_seconds, 2),
-        "cpu_seconds": round(session.cpu_seconds, 2),
-        "points": records,
-    }
-    (Path(folder) / "points.json").write_text(json.dumps(result, indent=1))
-    return result
+    return records
+
+
+def run_plan(plan, folder, allowed=()):
+    """The plan's points in a session of their own."""
+    with ArcSession(plan, folder, allowed) as session:
+        session.run(plan.points)
+        return session.close()
 
 
 def miller(record):

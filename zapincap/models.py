@@ -78,12 +78,17 @@ def fet_part_path(process, folder=FOLDER):
 
 
 def write_fet_part(spec, process, folder=FOLDER):
-    """Write the FET part of the process section of the kit's library and return its path.
+    """Write the FET part of the process section of the kit's library and return its path."""
+    return write_library_fet_part(spec.path(spec.kit["models"]), process, folder)
+
+
+def write_library_fet_part(library, process, folder=FOLDER):
+    """Write the FET part of the process section of library and return its path.
 
     The file is replaced only when its text changes, and through a rename, because
     sessions of several workers may read it while another build writes it.
     """
-    text = fet_part(spec.path(spec.kit["models"]), process)
+    text = fet_part(library, process)
     path = fet_part_path(process, folder)
     if path.is_file() and path.read_text() == text:
         return path

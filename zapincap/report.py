@@ -62,6 +62,9 @@ def write_all(spec, results, corners):
     summary = {arc_name(result) + " " + result["arc"]["corner"]: {
         "simulated_points": result["simulated_points"],
         "sessions": result["sessions"],
+        "batches": result["batches"],
+        "ngspice_cpu_seconds": result["cpu_seconds"],
+        "python_cpu_seconds": result["python_cpu_seconds"],
         "train_points": result["train_points"],
         "unseen_heldout_worst_pct": result["unseen"]["physics"]["heldout"]["worst_pct"],
         "unseen_grid_worst_pct": result["unseen"]["physics"]["grid"]["worst_pct"],
@@ -174,17 +177,21 @@ def results_rst(results, gate_rows, run, medians=()):
     lines += _rst_table("Miller part at the middle index point and the share over the index grid",
                         ["arc", "point", "Miller fF", "share %", "share range %"], rows)
 
-    rows = [[arc_name(result), str(result["simulated_points"]), str(result["sessions"]),
-             str(result["model_loads"]), f"{result['cpu_seconds']:.1f}"] for result in results]
+    rows = [[arc_name(result), str(result["simulated_points"]), str(result["sessions"]), str(result["batches"]),
+             f"{result['cpu_seconds']:.1f}", f"{result['python_cpu_seconds']:.1f}"] for result in results]
     total = sum(result["cpu_seconds"] for result in results)
+    python = sum(result["python_cpu_seconds"] for result in results)
     lines += ["Cost", "----", "",
-              "Each session loads the FET part of the kit's model library once. The CPU time is ngspice's own, "
-              "summed over the sessions of the arc as they first ran, and a session reused from an earlier "
-              "build counts its first run.", ""]
-    lines += _rst_table("Simulated points, sessions, model loads and CPU seconds of each arc",
-                        ["arc", "points", "sessions", "model loads", "CPU s"], rows)
-    lines += [f"The {len(results)} arcs took {total:.1f} CPU seconds, {total / max(len(results), 1):.1f} an arc.",
-              ""]
+              "An arc runs one characterisation session, which loads the FET part of the kit's model library once "
+              "and takes the timing grid, its added rows and columns, the training design and every refinement "
+              "point as batches, and one session of the direct template. The ngspice column is the CPU time of "
+              "those two processes as they first ran, and a session reused from an earlier build counts its "
+              "first run. The Python column is the CPU time of the arc's own process in this run, which holds "
+              "the fits and the checks.", ""]
+    lines += _rst_table("Simulated points, sessions, batches and CPU seconds of each arc",
+                        ["arc", "points", "sessions", "batches", "ngspice CPU s", "Python CPU s"], rows)
+    lines += [f"The {len(results)} arcs took {total:.1f} CPU seconds of ngspice, {total / max(len(results), 1):.1f} "
+              f"an arc, and {python:.1f} CPU seconds of Python, {python / max(len(results), 1):.1f} an arc.", ""]
 
     for median in medians:
         rows = [[entry["cell"], entry["pin"], entry["edge"], f"{entry['written_ff']:.4f}", f"{entry['kit_ff']:.4f}",

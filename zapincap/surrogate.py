@@ -1,3 +1,5 @@
+import collections
+import functools
 import itertools
 import math
 import warnings
@@ -6,9 +8,11 @@ from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.special import expit
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+from threadpoolctl import ThreadpoolController
 
 from zapincap import table
 
@@ -45,6 +49,25 @@ _STEP_STARTS = {"u_1": (0.5, 1.0, 1.5), "p": (0.7, 1.0, 1.5), "u_0": (0.5, 1.0, 
 _COUT_STARTS = (1.0, 10.0)
 _COUPLING_STARTS = (0.0, 2.0)
 _MAX_EVALUATIONS = 4000
+
+
+_THREADS = []
+
+
+def _one_thread(function):
+    """Run function with one BLAS thread.
+
+    OpenBLAS threads cost more than they give on fits this small. With eight of them the Gaussian
+    process of one refinement step took 3.1 core-s against 0.4 with one, and the fits of
+    zc_inv_lvtp_1 A fall 16.9 core-s against 6.9.
+    """
+    @functools.wraps(function)
+    def wrapped(*args, **kwargs):
+        if not _THREADS:
+            _THREADS.append(ThreadpoolController())
+        with _THREADS[0].limit(limits=1, user_api="blas"):
+            return function(*args, **kwargs)
+    return wrapped
 
 
 class FitError(ValueError):
@@ -225,14 +248,35 @@ def place_position(position_share, load_share, box, timing, steps=LOAD_STEPS):
 # timing
 
 def table_timing(delay_table, transition_table, spans):
+    """Delay and transition from the arc's tables on log axes, at one point or over whole arrays.
+
+    Each table is checked once, when the timing is made.
+    """
+    delay = table.Table(delay_table["index_1"], delay_table["index_2"], delay_table["values"], log_axes=True)
+    transition = table.Table(transition_table["index_1"], transition_table["index_2"], transition_table["values"],
+                             log_axes=True)
+
     def timing(slew, load):
-        delay = table.interpolate(delay_table["index_1"], delay_table["index_2"], delay_table["values"],
-                                  slew, load, log_axes=True)
-        transition = table.interpolate(transition_table["index_1"], transition_table["index_2"],
-                                       transition_table["values"], slew, load, log_axes=True)
-        return delay, transition
+        return delay(slew, load), transition(slew, load)
     timing.spans = checked_spans(spans)
+    timing.vectorised = True
     return timing
+
+
+def _timing_over(timing, slew, load):
+    """Delay and transition arrays of a timing at arrays of slew and load.
+
+    A timing that says it takes arrays is called once, any other once a point.
+    """
+    slew, load = np.broadcast_arrays(np.asarray(slew, dtype=float), np.asarray(load, dtype=float))
+    if getattr(timing, "vectorised", False):
+        delay, transition = timing(slew, load)
+        return (np.broadcast_to(np.asarray(delay, dtype=float), slew.shape),
+                np.broadcast_to(np.asarray(transition, dtype=float), slew.shape))
+    pairs = [timing(one_slew, one_load) for one_slew, one_load in zip(slew.ravel(), load.ravel())]
+    delay = np.array([float(pair[0]) for pair in pairs]).reshape(slew.shape)
+    transition = np.array([float(pair[1]) for pair in pairs]).reshape(slew.shape)
+    return delay, transition
 
 
 def fit_threshold_factor(points, timing):
@@ -248,14 +292,16 @@ def fit_threshold_factor(points, timing):
     if len(shifted) < 2:
         raise FitError(f"{len(shifted)} shifted point cannot set two threshold sensitivities")
     shifts = np.array([(point["dvn"], point["dvp"]) for point in shifted])
-    nominal = [timing(point["slew"], point["load"]) for point in shifted]
-    ratios = np.array([point["transition"] / transition for point, (_, transition) in zip(shifted, nominal)])
+    nominal_delay, nominal_transition = _timing_over(timing, [point["slew"] for point in shifted],
+                                                     [point["load"] for point in shifted])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratios = np.array([point["transition"] for point in shifted]) / nominal_transition
     if not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
         raise FitError("a shifted point has a transition of no positive ratio to the table's")
     k_n, k_p = np.linalg.lstsq(shifts, np.log(ratios), rcond=None)[0]
     scale = np.exp(shifts @ np.array([k_n, k_p]))
     ramps = np.array([point["slew"] for point in shifted]) / checked_spans(timing.spans).input
-    moved = np.array([point["delay"] - delay * factor for point, (delay, _), factor in zip(shifted, nominal, scale)])
+    moved = np.array([point["delay"] for point in shifted]) - nominal_delay * scale
     a_n, a_p = np.linalg.lstsq(shifts * ramps[:, None], moved, rcond=None)[0]
     return {"k_n": float(k_n), "k_p": float(k_p), "a_n": float(a_n), "a_p": float(a_p)}
 
@@ -325,7 +371,8 @@ def power_step(position, end, power):
     faster than in proportion because the switching device's gate-drain capacitance rises as it
     enters its linear region.
     """
-    return np.clip(np.asarray(position, dtype=float) / end, 0.0, 1.0) ** power
+    # minimum and maximum clip as np.clip does, at a fraction of its call cost on small arrays
+    return np.minimum(np.maximum(np.asarray(position, dtype=float) / end, 0.0), 1.0) ** power
 
 
 def ramp_step(position, centre, half_width):
@@ -362,35 +409,122 @@ def restoring_share(ratio):
 
 
 def _form(values, inputs):
+    return _form_parts(values, inputs)[0]
+
+
+def _form_parts(values, inputs, share=None):
+    """The form at every point, and the parts of it that its Jacobian takes again.
+
+    share is the restoring share of the inputs' ratio, which a fit takes once for all its runs.
+    """
     if "u_1" in values:
         step = power_step(inputs["position"], values["u_1"], values["p"])
     else:
         step = ramp_step(inputs["position"], values["u_0"], values["w"])
+    if share is None:
+        share = restoring_share(inputs["ratio"])
 
     # a conducting device hands part of its channel charge to the drain, so the floating output
     # couples to the gate through more than the Miller capacitance alone
-    coupling = values["C_m"] + values.get("C_ch", 0.0)
-    floating = overshoot(coupling, inputs["load_ff"], values["C_out"]) * restoring_share(inputs["ratio"])
+    c_m = values["C_m"]
+    coupling = c_m + values.get("C_ch", 0.0)
+    total = coupling + inputs["load_ff"] + values["C_out"]
+    if not (total.min() > 0 and total.max() < np.inf):
+        raise FitError("the coupling, load and output capacitance add up to no positive capacitance")
+    rest = 1 - step
+    floating = coupling ** 2 / total * share
     capacitance = (values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
-                   + values["C_m"] * step - floating * (1 - step))
+                   + c_m * step - floating * rest)
 
     # an output pushed past its rail opens the holding device again from its drain, and the channel
     # formed there at the window's end moves with that device's threshold against the channel lost
     # at its start, in the share of the swing that the floating output follows through C_m
     holding = inputs.get("holding")
+    held = 0.0
     if holding is not None:
-        follows = values["C_m"] / (coupling + inputs["load_ff"] + values["C_out"]) * (1 - step)
-        capacitance = capacitance - follows * values["c_" + holding] * inputs["dv" + holding]
+        held = values["c_" + holding] * inputs["dv" + holding]
+        capacitance = capacitance - c_m / total * rest * values["c_" + holding] * inputs["dv" + holding]
 
     # once the output has switched inside the window, the device that pulled it over conducts in its
     # linear region and its channel charge pushes the output off its rail in proportion to the slope
     if "K_s" in values:
         capacitance = capacitance + values["K_s"] * step / inputs["slew"]
-    return capacitance
+    parts = {"step": step, "share": share, "coupling": coupling, "total": total, "rest": rest,
+             "floating": floating, "held": held}
+    return capacitance, parts
 
 
 def _hold(values, inputs):
     return values["C_0"] + values["c_n"] * inputs["dvn"] + values["c_p"] * inputs["dvp"]
+
+
+def _step_derivatives(values, position, step):
+    """Derivatives of the Miller step at each position by its own two parameters.
+
+    Past the clip of the power step (u at or below zero, or at or beyond u_1) the step is flat in
+    both of its parameters; at a kink the derivative of the flat side is taken.
+    """
+    if "u_1" in values:
+        end, power = values["u_1"], values["p"]
+        share = position / end
+        inside = (share > 0) & (share < 1)
+        # the log of a clipped share is never taken
+        by_power = step * np.log(share, out=np.zeros_like(share), where=inside)
+        return {"u_1": -power * step / end * inside, "p": by_power}
+    centre, half_width = values["u_0"], values["w"]
+    soft = ROUNDING * half_width
+    # the ramp is a function of (u - u_0) / w alone, whose slope is half the difference of two logistics
+    slope = (expit((position - centre + half_width) / soft) - expit((position - centre - half_width) / soft)) / 2
+    return {"u_0": -slope / half_width, "w": -slope * (position - centre) / half_width ** 2}
+
+
+def _form_jacobian(values, inputs, names, parts=None):
+    """Derivatives of _form by the parameters in names, one column each, in closed form.
+
+    parts are those of _form_parts at the same values, where the caller has them.
+    """
+    if parts is None:
+        parts = _form_parts(values, inputs)[1]
+    step, share, coupling, total, rest, held = (parts[key] for key in ("step", "share", "coupling", "total",
+                                                                       "rest", "held"))
+    c_m = values["C_m"]
+    # the divider k^2 / T with k = C_m + C_ch and T = k + C_L + C_out
+    lost = share * rest
+    by_coupling = coupling * (2 * total - coupling) / total ** 2
+    follows = c_m / total
+    follows_by_total = -follows / total * rest
+    columns = {}
+    for name in names:
+        if name == "C_0":
+            columns[name] = 1.0
+        elif name in ("c_n", "c_p"):
+            shift = inputs["dv" + name[-1]]
+            columns[name] = shift - follows * rest * shift if inputs.get("holding") == name[-1] else shift
+        elif name == "C_m":
+            columns[name] = step - lost * by_coupling - held * (rest / total + follows_by_total)
+        elif name == "C_ch":
+            columns[name] = -lost * by_coupling - held * follows_by_total
+        elif name == "C_out":
+            columns[name] = lost * (coupling / total) ** 2 - held * follows_by_total
+        elif name == "K_s":
+            columns[name] = step / inputs["slew"]
+    shape_names = [name for name in names if name in ("u_1", "p", "u_0", "w")]
+    if shape_names:
+        by_step = c_m + parts["floating"] + held * follows
+        if "K_s" in values:
+            by_step = by_step + values["K_s"] / inputs["slew"]
+        for name, derivative in _step_derivatives(values, inputs["position"], step).items():
+            columns[name] = by_step * derivative
+    jacobian = np.empty((step.size, len(names)))
+    for index, name in enumerate(names):
+        jacobian[:, index] = columns[name]
+    return jacobian
+
+
+def _hold_jacobian(inputs, names):
+    columns = {"C_0": np.ones_like(inputs["dvn"]), "c_n": inputs["dvn"], "c_p": inputs["dvp"]}
+    zero = np.zeros_like(inputs["dvn"])
+    return np.column_stack([columns.get(name, zero) for name in names])
 
 
 def form_inputs(slew, load, dvn, dvp, delay, transition, spans, holding=None):
@@ -454,6 +588,113 @@ def start_count(names, start=None):
     return sum(1 for _ in _starts(names, np.ones(2), None, start))
 
 
+# fits by their inputs, the most recent last
+_FITS = collections.OrderedDict()
+_FIT_MEMORY = 64
+
+
+class _Problem:
+    """The points of a fit with their form inputs and residuals, set up once for any number of starts.
+
+    The residual is the relative error of the form at every point, and with hold that of the hold
+    pass after it; its Jacobian by the fitted parameters is taken in closed form.
+    """
+
+    def __init__(self, points, timing, terms=(), hold=True, spans=None, holding=None):
+        self.spans = checked_spans(spans if spans is not None else getattr(timing, "spans", None))
+        self.terms = tuple(terms)
+        self.names = parameter_names(self.terms)
+        self.timing, self.hold, self.holding = timing, hold, holding
+        required = POINT_KEYS + (("c_edge_hold",) if hold else ())
+        points = _checked_points(points, required)
+        needed = len(self.names) + 2
+        if len(points) < needed:
+            raise UnderdeterminedFit(f"{len(points)} points for {len(self.names)} parameters, "
+                                     f"at least {needed} are needed")
+        self.count = len(points)
+        self.key = (tuple(tuple(point[key] for key in required) for point in points), self.terms, bool(hold),
+                    self.spans, holding)
+        self.factor = (fit_threshold_factor(points, timing) if timing is not None
+                       else dict.fromkeys(FACTOR_KEYS, 0.0))
+        column = {key: np.array([point[key] for point in points]) for key in required}
+        self.inputs = form_inputs(column["slew"], column["load"], column["dvn"], column["dvp"], column["delay"],
+                                  column["transition"], self.spans, holding)
+        self.measured = column["c_edge"]
+        self.held = column["c_edge_hold"] if hold else None
+
+        # points that all sit at nominal thresholds leave c_n and c_p at zero
+        self.pinned = {name: 0.0 for name, key in (("c_n", "dvn"), ("c_p", "dvp")) if not np.any(column[key] != 0)}
+        self.fitted = [name for name in self.names if name not in self.pinned]
+        self.lower = np.array([_LOWER[name] for name in self.fitted])
+        self.upper = np.array([_UPPER.get(name, np.inf) for name in self.fitted])
+        self.share = restoring_share(self.inputs["ratio"])
+        self.scale = 1 / self.measured
+        if self.held is not None:
+            self.hold_jacobian = _hold_jacobian(self.inputs, self.fitted) * self.scale[:, None]
+        # least_squares asks for the Jacobian where it has just taken the residual
+        self.last = None
+
+    def values(self, vector):
+        return dict(self.pinned, **dict(zip(self.fitted, vector)))
+
+    def residual(self, vector):
+        values = self.values(vector)
+        capacitance, parts = _form_parts(values, self.inputs, self.share)
+        self.last = (np.array(vector, dtype=float), values, parts)
+        free = (capacitance - self.measured) / self.measured
+        if self.held is None:
+            return free
+        return np.concatenate([free, (_hold(values, self.inputs) - self.held) / self.measured])
+
+    def jacobian(self, vector):
+        if self.last is not None and (self.last[0] == vector).all():
+            _, values, parts = self.last
+        else:
+            values = self.values(vector)
+            parts = _form_parts(values, self.inputs, self.share)[1]
+        free = _form_jacobian(values, self.inputs, self.fitted, parts) * self.scale[:, None]
+        if self.held is None:
+            return free
+        return np.vstack([free, self.hold_jacobian])
+
+    def starts(self, start=None):
+        return _starts(self.names, self.measured, self.held, start)
+
+    def solve(self, trial):
+        """One least-squares run from a start that names every parameter in the order of names."""
+        x0 = [value for name, value in zip(self.names, trial) if name not in self.pinned]
+        return least_squares(self.residual, np.clip(x0, self.lower, self.upper), jac=self.jacobian,
+                             bounds=(self.lower, self.upper), x_scale="jac", method="trf",
+                             max_nfev=_MAX_EVALUATIONS)
+
+    def fit_from(self, trials, count=None, kind=None):
+        """The fit of least cost over the trials, and every converged run, best first."""
+        converged, failures = [], []
+        for trial in trials:
+            result = self.solve(trial)
+            (failures if result.status <= 0 else converged).append(result)
+        if not converged:
+            last = min(failures, key=lambda result: result.cost)
+            figures = ", ".join(f"{name} {value:.4g}" for name, value in zip(self.fitted, last.x))
+            raise FitError(f"no start of {len(failures)} converged on {self.count} points; the best stopped at "
+                           f"a relative cost of {last.cost:.3g} with {figures}: {last.message}")
+        # a stable sort keeps the first of equal costs, as a strict comparison over the runs does
+        converged.sort(key=lambda result: result.cost)
+        best = converged[0]
+        errors = 100 * self.residual(best.x)[:self.count]
+        diagnostics = {"points": self.count, "cost": float(best.cost),
+                       "worst_training_pct": float(np.max(np.abs(errors))), "hold": bool(self.hold),
+                       "starts": len(converged) + len(failures) if count is None else count,
+                       "failed_starts": len(failures)}
+        fit = (kind or PhysicsFit)(self.parameters(best.x), self.factor, self.timing,
+                                   "table" if self.timing is not None else "measured", diagnostics, self.terms,
+                                   self.spans, self.holding)
+        return fit, [self.parameters(result.x) for result in converged]
+
+    def parameters(self, vector):
+        return dict(self.pinned, **dict(zip(self.fitted, (float(value) for value in vector))))
+
+
 class PhysicsFit:
     kind = "physics"
 
@@ -475,6 +716,7 @@ class PhysicsFit:
         self.diagnostics = dict(diagnostics or {})
 
     @classmethod
+    @_one_thread
     def fit(cls, points, timing, start=None, terms=(), hold=True, spans=None, holding=None):
         """Fit the form on relative error, with each point's own measured delay and transition.
 
@@ -484,59 +726,23 @@ class PhysicsFit:
         or as spans where there is none. holding names the device that holds the output on its rail
         before the edge, whose threshold term an output pushed past that rail takes back.
         """
-        spans = checked_spans(spans if spans is not None else getattr(timing, "spans", None))
-        names = parameter_names(terms)
-        required = POINT_KEYS + (("c_edge_hold",) if hold else ())
-        points = _checked_points(points, required)
-        needed = len(names) + 2
-        if len(points) < needed:
-            raise UnderdeterminedFit(f"{len(points)} points for {len(names)} parameters, at least {needed} are needed")
-
-        factor = fit_threshold_factor(points, timing) if timing is not None else dict.fromkeys(FACTOR_KEYS, 0.0)
-        column = {key: np.array([point[key] for point in points]) for key in required}
-        inputs = form_inputs(column["slew"], column["load"], column["dvn"], column["dvp"], column["delay"],
-                             column["transition"], spans, holding)
-        measured = column["c_edge"]
-        held = column["c_edge_hold"] if hold else None
-
-        # points that all sit at nominal thresholds leave c_n and c_p at zero
-        pinned = {name: 0.0 for name, key in (("c_n", "dvn"), ("c_p", "dvp")) if not np.any(column[key] != 0)}
-        fitted = [name for name in names if name not in pinned]
-
-        def residual(vector):
-            values = dict(pinned, **dict(zip(fitted, vector)))
-            free = (_form(values, inputs) - measured) / measured
-            if held is None:
-                return free
-            return np.concatenate([free, (_hold(values, inputs) - held) / measured])
-
-        lower = np.array([_LOWER[name] for name in fitted])
-        upper = np.array([_UPPER.get(name, np.inf) for name in fitted])
-        best = None
-        failures = []
-        for trial in _starts(names, measured, held, start):
-            x0 = [value for name, value in zip(names, trial) if name not in pinned]
-            result = least_squares(residual, np.clip(x0, lower, upper), bounds=(lower, upper), x_scale="jac",
-                                   method="trf", max_nfev=_MAX_EVALUATIONS)
-            if result.status <= 0:
-                failures.append(result)
-                continue
-            if best is None or result.cost < best.cost:
-                best = result
-        if best is None:
-            last = min(failures, key=lambda result: result.cost)
-            figures = ", ".join(f"{name} {value:.4g}" for name, value in zip(fitted, last.x))
-            raise FitError(f"no start of {len(failures)} converged on {len(points)} points; the best stopped at "
-                           f"a relative cost of {last.cost:.3g} with {figures}: {last.message}")
-
-        errors = 100 * residual(best.x)[:len(points)]
-        diagnostics = {"points": len(points), "cost": float(best.cost),
-                       "worst_training_pct": float(np.max(np.abs(errors))), "hold": bool(hold),
-                       "starts": start_count(names, start),
-                       "failed_starts": len(failures)}
-        parameters = dict(pinned, **dict(zip(fitted, (float(value) for value in best.x))))
-        return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics, terms,
-                   spans, holding)
+        problem = _Problem(points, timing, terms, hold, spans, holding)
+        trials = list(problem.starts(start))
+        # a refinement step that stops and the build after it fit the same points from the same start,
+        # and their leave-one-out fits the same folds, so a fit of equal inputs is taken again
+        key = (problem.key, id(timing), tuple(map(tuple, trials)), tuple(problem.lower), tuple(problem.upper),
+               _MAX_EVALUATIONS)
+        cached = _FITS.get(key)
+        if cached is not None and cached[0] is timing:
+            _FITS.move_to_end(key)
+            _, parameters, factor, diagnostics = cached
+            return cls(parameters, factor, timing, "table" if timing is not None else "measured", diagnostics,
+                       problem.terms, problem.spans, holding)
+        fit = problem.fit_from(trials, len(trials), cls)[0]
+        _FITS[key] = (timing, dict(fit.parameters), dict(fit.threshold_factor), dict(fit.diagnostics))
+        while len(_FITS) > _FIT_MEMORY:
+            _FITS.popitem(last=False)
+        return fit
 
     def timing_at(self, slew, load, dvn, dvp):
         if self.timing is None:
@@ -548,15 +754,17 @@ class PhysicsFit:
     def predict(self, slew, load, dvn, dvp):
         if self.timing_source != "table":
             raise FitError("this fit placed the edge by measured timing, use predict_measured")
+        if self.timing is None:
+            raise FitError("this fit has no timing, so it predicts only from measured delay and transition")
         inputs = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (slew, load, dvn, dvp)))
-        flat = [array.ravel() for array in inputs]
-        values = np.empty(flat[0].size)
-        for i in range(values.size):
-            delay, transition = self.timing_at(flat[0][i], flat[1][i], flat[2][i], flat[3][i])
-            if not transition > 0:
-                raise FitError(f"timing gave transition {transition} ns at slew {flat[0][i]}, load {flat[1][i]}")
-            values[i] = physics_form(self.parameters, flat[0][i], flat[1][i], flat[2][i], flat[3][i], delay,
-                                     transition, self.spans, self.holding)
+        slew, load, dvn, dvp = (array.ravel() for array in inputs)
+        delay, transition = _timing_over(self.timing, slew, load)
+        delay, transition = shifted_timing(delay, transition, slew, dvn, dvp, self.threshold_factor, self.spans)
+        bad = ~(transition > 0)
+        if bad.any():
+            first = int(np.argmax(bad))
+            raise FitError(f"timing gave transition {transition[first]} ns at slew {slew[first]}, load {load[first]}")
+        values = physics_form(self.parameters, slew, load, dvn, dvp, delay, transition, self.spans, self.holding)
         if inputs[0].ndim == 0:
             return float(values[0])
         return values.reshape(inputs[0].shape)
@@ -612,16 +820,24 @@ class PeerFit:
         self.notes = list(notes)
 
     @classmethod
-    def fit(cls, points, *, theta=None, seed=PEER_SEED):
+    @_one_thread
+    def fit(cls, points, *, theta=None, seed=PEER_SEED, start=None):
+        """The peer on points, its kernel fitted from the default with restarts, from start alone, or
+        fixed at theta."""
+        if theta is not None and start is not None:
+            raise FitError("a peer takes a fixed theta or a start, not both")
         if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 <= seed < 2 ** 32:
             raise FitError(f"the peer seed must be a whole number from 0 to 2**32 - 1, not {seed!r}")
         points = _checked_points(points, INPUT_KEYS + ("c_edge",))
         if len(points) < MINIMUM_POINTS:
             raise UnderdeterminedFit(f"{len(points)} points for the peer, at least {MINIMUM_POINTS} are needed")
         kernel = _peer_kernel()
-        if theta is None:
+        if theta is None and start is None:
             regressor = GaussianProcessRegressor(kernel, normalize_y=True, random_state=seed,
                                                  n_restarts_optimizer=2)
+        elif start is not None:
+            regressor = GaussianProcessRegressor(kernel.clone_with_theta(np.asarray(start, dtype=float)),
+                                                 normalize_y=True, random_state=seed)
         else:
             regressor = GaussianProcessRegressor(kernel.clone_with_theta(np.asarray(theta, dtype=float)),
                                                  normalize_y=True, random_state=seed, optimizer=None)
@@ -728,13 +944,89 @@ def _bound_values(bounds):
     return pct, floor_ff
 
 
+# proofs of the form on the whole grid
+
+# a form with a share term holds the form without it, with K_s or C_ch at zero
+_EXTENDS = {("channel_share_switched",): (), ("channel_share_floating",): (),
+            ("ramp_step", "channel_share_switched"): ("ramp_step",),
+            ("ramp_step", "channel_share_floating"): ("ramp_step",)}
+SHARED_STARTS = 2
+
+
+def _distinct(fits, count):
+    """The first count fits of the list that are not one minimum reached twice."""
+    kept = []
+    for fit in fits:
+        if all(any(abs(fit[name] - other[name]) > 1e-4 * max(abs(fit[name]), abs(other[name])) + 1e-12
+                   for name in fit) for other in kept):
+            kept.append(fit)
+        if len(kept) == count:
+            break
+    return kept
+
+
+class FormProofs:
+    """Proofs of the form on the whole grid for choose_terms, sharing one set of starts.
+
+    The base and ramp-step forms start from the full grid. A form with a share term equals the form
+    it extends at K_s or C_ch zero, so its proof starts from the best SHARED_STARTS distinct minima
+    of that form's proof, and for C_ch also from the grid's starts at C_ch 2. It cannot end at a
+    higher cost than the form it extends. On the 32 arcs of the CI sample every proof came within
+    0.06 percentage points of the full grid's worst error, and chose the same terms.
+    """
+
+    def __init__(self, records, limits, spans, shared=SHARED_STARTS):
+        self.records = list(records)
+        self.limits = limits
+        self.spans = checked_spans(spans)
+        self.shared = shared
+        self.minima = {}
+
+    @_one_thread
+    def __call__(self, terms):
+        terms = tuple(terms)
+        problem = _Problem(self.records, None, terms, hold=False, spans=self.spans)
+        extended = _EXTENDS.get(terms)
+        if extended in self.minima:
+            trials = [trial for start in _distinct(self.minima[extended], self.shared)
+                      for trial in problem.starts(start)]
+            if "C_ch" in problem.names:
+                column = problem.names.index("C_ch")
+                trials += [trial for trial in problem.starts() if trial[column] != 0.0]
+        else:
+            trials = list(problem.starts())
+        fit, self.minima[terms] = problem.fit_from(trials)
+        return _proof_record(problem, fit, self.records, self.limits)
+
+
+def _proof_record(problem, fit, records, limits):
+    predicted = _form(fit.parameters, problem.inputs)
+    errors = [point_error(float(value), record["c_edge"], limits["heldout_pct"], limits["heldout_ff"])
+              for value, record in zip(predicted, records)]
+    worst = max(range(len(records)), key=lambda i: abs(errors[i].percent))
+    return dict(summary(errors), terms=list(fit.terms), parameters=fit.parameters,
+                worst_point={"slew": records[worst]["slew"], "load": records[worst]["load"],
+                             "error_pct": errors[worst].percent})
+
+
+@_one_thread
+def form_proof(records, terms, limits, spans):
+    """The form fitted to every grid point from the full start grid, and its errors there."""
+    problem = _Problem(records, None, terms, hold=False, spans=spans)
+    fit, _ = problem.fit_from(problem.starts())
+    return _proof_record(problem, fit, list(records), limits)
+
+
 # refinement
 
-def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None, warm=None, holding=None):
+@_one_thread
+def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None, warm=None, holding=None,
+                  until_miss=False):
     """Errors at each point of a fit to the others.
 
     With warm, the parameters of the fit to every point, each fit starts there alone and takes the
-    full set of starts only where that one does not converge.
+    full set of starts only where that one does not converge. With until_miss the errors end at the
+    first point that misses the bound, which is all that a stop rule of every point passing needs.
     """
     pct, floor_ff = _bound_values(bounds)
     needed = minimum_points(terms)
@@ -759,6 +1051,8 @@ def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None, warm
         else:
             predicted = fit.predict(point["slew"], point["load"], point["dvn"], point["dvp"])
         errors.append(point_error(predicted, point["c_edge"], pct, floor_ff))
+        if until_miss and not errors[-1].passed:
+            break
     return errors
 
 
@@ -780,12 +1074,16 @@ def _same_inputs(first, second):
     return all(math.isclose(first[key], second[key], rel_tol=1e-9, abs_tol=1e-12) for key in INPUT_KEYS)
 
 
+@_one_thread
 def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start=None, terms=(),
-                peer_seed=PEER_SEED, holding=None):
+                peer_seed=PEER_SEED, holding=None, memory=None):
     """Next candidate to simulate, or None once leave-one-out meets the bound or max_points are used.
 
     The stop rule sees only the training points. With too few points for
-    leave-one-out the rule cannot be checked, which counts as a miss.
+    leave-one-out the rule cannot be checked, which counts as a miss. A memory dict carried from
+    one step to the next holds the fits of the step before: the physics fit then starts from the
+    parameters it reached, and takes the full set of starts only where that one does not converge,
+    and the peer keeps the kernel that the first step fitted.
     """
     if timing is None:
         raise FitError("refinement needs the arc's timing to place candidates")
@@ -796,10 +1094,22 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     # the leave-one-out fits start from the fit to every point, about twenty times faster than from the
     # full set of starts, which on the arcs of one build moved the stop decision at one of about fifty
     # training sets
-    physics = PhysicsFit.fit(points, timing, start, terms, holding=holding)
+    physics = None
+    if memory is not None and "physics" in memory and start is None:
+        try:
+            physics = PhysicsFit.fit(points, timing, memory["physics"], terms, holding=holding)
+        except UnderdeterminedFit:
+            raise
+        except FitError:
+            physics = None
+    if physics is None:
+        physics = PhysicsFit.fit(points, timing, start, terms, holding=holding)
+    if memory is not None:
+        memory["physics"] = dict(physics.parameters)
     if len(points) - 1 >= minimum_points(terms):
         if all(error.passed for error in leave_one_out(points, timing, bounds, start, terms,
-                                                       warm=physics.parameters, holding=holding)):
+                                                       warm=physics.parameters, holding=holding,
+                                                       until_miss=True)):
             return None
 
     unused = [candidate for candidate in candidates
@@ -807,12 +1117,15 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     if not unused:
         raise FitError("every candidate is already a training point")
     unused_checked = _checked_points(unused, INPUT_KEYS)
-    peer = PeerFit.fit(points, seed=peer_seed)
+    peer = PeerFit.fit(points, seed=peer_seed, theta=memory.get("peer") if memory is not None else None)
+    if memory is not None and "peer" not in memory:
+        memory["peer"] = [float(value) for value in peer.regressor.kernel_.theta]
     columns = [np.array([candidate[key] for candidate in unused_checked]) for key in INPUT_KEYS]
     index = pick_candidate(list(physics.predict(*columns)), list(peer.predict(*columns)))
     return dict(unused[index])
 
 
+@_one_thread
 def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=None, terms=(), holding=None):
     pct, floor_ff = _bound_values(bounds)
     heldout = _checked_points(heldout, INPUT_KEYS + ("c_edge",))

@@ -1,5 +1,5 @@
 * zapincap timed chain deck_case, in > zc_nand2_1 > zc_nor2_1 > zc_inv_1 > out, into a load capacitor
-.lib "MODELS" tt
+.include "MODELS"
 .include "ROOT/cells/zc_nand2_1.spice"
 .include "ROOT/cells/zc_nor2_1.spice"
 .include "ROOT/cells/zc_inv_1.spice"

@@ -30,5 +30,10 @@ The project needs the `signoff` command. Only a run whose last line is `SIGNOFF 
 | `zapincap write`, `zapincap report`, `zapincap verilog` | Liberty, reports or own-cell Verilog again from the arc results |
 | `zapincap probe [--cells NAME ...]` | the probe netlists of the own cells, with sense sources in every device leg |
 | `python3 -m zapincap.chain [--chain NAME]` | the timed chains of `sta/` in OpenSTA against ngspice |
+| `zapincap bench` (`make bench`) | the cost benchmark of three arcs against a plain sweep of each arc's timing grid, not part of `make test` |
+
+## Packages
+
+The project imports numpy, scipy (`least_squares` for the physics fit) and scikit-learn (the Gaussian-process peer), and pytest runs the tests. It drives the machine's ngspice, OpenSTA and Yosys as programs and reads the sky130A kit under `$PDK_ROOT`.
 
 The method is described in `doc/method.rst`, the figures of the last runs in `doc/results.rst`, and the design review in `doc/design_review.rst`.
