@@ -2,8 +2,8 @@ import os
 
 import pytest
 
-from zapincap import kit
 from zapincap import spec as specmod
+from zapincap.views import kit
 
 
 @pytest.fixture(scope="session")

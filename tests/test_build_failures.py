@@ -4,7 +4,9 @@ import json
 
 import pytest
 
-from zapincap import build, cli, gates, surrogate
+from zapincap import build, cli
+from zapincap.checks import gates
+from zapincap.fit import surrogate
 
 
 def arc(cell="zc_inv_1", state=()):

@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import chain, ngspice, spec, verilog
-from zapincap import models as modelmod
-from zapincap.chain import ChainError
+from zapincap import spec
+from zapincap.checks import chain
+from zapincap.checks.chain import ChainError
+from zapincap.sim import models as modelmod
+from zapincap.sim import ngspice
+from zapincap.views import verilog
 
 CASES = Path(__file__).parent / "cases"
 CASE_LIBERTY = CASES / "chain_case.lib"
@@ -425,7 +428,7 @@ def test_point_is_read_from_library_toml(tmp_path, key):
 
 
 def test_missing_liberty_exits_nonzero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "zapincap.chain", "--chain", "gates",
+    result = subprocess.run([sys.executable, "-m", "zapincap.checks.chain", "--chain", "gates",
                              "--liberty", str(tmp_path / "none.lib"), "--reports", str(tmp_path / "reports")],
                             cwd=chain.ROOT, capture_output=True, text=True)
     assert result.returncode == 1

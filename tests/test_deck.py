@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import cells, deck, direct, models, ngspice, spec
-from zapincap.cells import NetlistError
-from zapincap.deck import DeckError, Point, SessionPlan
+from zapincap import spec
+from zapincap.sim import cells, deck, direct, models, ngspice
+from zapincap.sim.cells import NetlistError
+from zapincap.sim.deck import DeckError, Point, SessionPlan
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = spec.Corner("tt", "tt_025C_1v80", "tt", 1.8, 25.0)

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import cells, devices, models, ngspice
 from zapincap import spec as specmod
-from zapincap.devices import Corner, Device, DeviceError, known_corners
+from zapincap.sim import cells, devices, models, ngspice
+from zapincap.sim.devices import Corner, Device, DeviceError, known_corners
 
 CORNERS = known_corners()
 

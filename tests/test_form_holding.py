@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zapincap import surrogate
+from zapincap.fit import surrogate
 
 from test_surrogate import BOX, SPANS, TRUE, measure, timing
 

@@ -3,8 +3,10 @@ import re
 
 import pytest
 
-from zapincap import gates, kit, report
-from zapincap.measure import miller_share
+from zapincap import report
+from zapincap.checks import gates
+from zapincap.sim.measure import miller_share
+from zapincap.views import kit
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
 

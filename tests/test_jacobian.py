@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zapincap import surrogate
+from zapincap.fit import surrogate
 
 SPANS = surrogate.Spans(0.6, 0.6)
 POWER = {"C_0": 1.84, "c_n": 0.6, "c_p": -0.4, "C_m": 0.31, "u_1": 1.4, "p": 1.3, "C_out": 1.2}

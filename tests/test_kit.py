@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import kit
-from zapincap.liberty import LibertyError
+from zapincap.views import kit
+from zapincap.views.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "kit_small.lib"

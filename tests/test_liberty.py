@@ -5,8 +5,8 @@ import subprocess
 
 import pytest
 
-from zapincap import liberty
-from zapincap.liberty import LibertyError
+from zapincap.views import liberty
+from zapincap.views.liberty import LibertyError
 
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 

@@ -4,11 +4,13 @@ import re
 
 import pytest
 
-from zapincap import build, kit, library
+from zapincap import build, library
 from zapincap import spec as specmod
 from zapincap.build import BuildError
-from zapincap.cells import NetlistError
+from zapincap.checks import gates
 from zapincap.logic import evaluate
+from zapincap.sim.cells import NetlistError
+from zapincap.views import kit
 
 NETLIST = "tests/cases/library_cells.spice"
 SLEWS = [0.01, 0.05, 0.2, 0.8]
@@ -253,7 +255,7 @@ def test_kit_median_of_two_unequal_values_both_orders(kit_spec, shipped):
     for rise, fall in ((-10.0, 30.0), (30.0, -10.0)):
         results = kit_results(spec, shipped, {(INV_2, "A", "rise"): rise, (INV_2, "A", "fall"): fall})
         for ordered in (results, results[::-1]):
-            median = library.kit_median(spec, ordered, "tt", [INV_2])
+            median = gates.kit_median(spec, ordered, "tt", [INV_2])
             assert median["median_pct"] == pytest.approx(20.0, abs=1e-9)
             signed = {e["edge"]: e["error_pct"] for e in median["entries"]}
             assert signed == pytest.approx({"rise": rise, "fall": fall}, abs=1e-9)
@@ -267,7 +269,7 @@ def test_kit_median_of_six_values_both_orders(kit_spec, shipped):
         assigned = dict(zip(keys, errors[shift:] + errors[:shift]))
         results = kit_results(kit_spec, shipped, assigned)
         for ordered in (results, results[::-1]):
-            median = library.kit_median(kit_spec, ordered, "tt", [INV_2, NAND2])
+            median = gates.kit_median(kit_spec, ordered, "tt", [INV_2, NAND2])
             assert len(median["entries"]) == 6
             assert median["median_pct"] == pytest.approx((12.0 + 30.0) / 2, abs=1e-9)
 
@@ -277,7 +279,7 @@ def test_kit_median_counts_a_kit_cell_that_pending_leaves_out(kit_spec, shipped)
     results = kit_results(kit_spec, shipped, {(INV_2, "A", "rise"): 1.0, (INV_2, "A", "fall"): 1.0})
     left = dataclasses.replace(kit_spec, pending=[(f"kit_cells:liberty:{INV_2}/tt/present",
                                                    "misses its unseen-point bound at 6.10 %")])
-    median = library.kit_median(left, [r for r in results if r["arc"]["cell"] == INV_2], "tt", [INV_2])
+    median = gates.kit_median(left, [r for r in results if r["arc"]["cell"] == INV_2], "tt", [INV_2])
     assert [entry["cell"] for entry in median["entries"]] == [INV_2, INV_2]
 
 
@@ -285,9 +287,9 @@ def test_kit_median_of_a_kit_cell_without_results_or_of_no_kit_cell_fails(kit_sp
     results = kit_results(kit_spec, shipped, {(INV_2, "A", "rise"): 1.0, (INV_2, "A", "fall"): 1.0})
     only_inverter = [r for r in results if r["arc"]["cell"] == INV_2]
     with pytest.raises(BuildError, match=f"kit cell {NAND2} of the build has no arc results at tt"):
-        library.kit_median(kit_spec, only_inverter, "tt", [INV_2, NAND2])
+        gates.kit_median(kit_spec, only_inverter, "tt", [INV_2, NAND2])
     with pytest.raises(BuildError, match="no kit cell was built at tt"):
-        library.kit_median(kit_spec, [], "tt", [])
+        gates.kit_median(kit_spec, [], "tt", [])
 
 
 def test_kit_median_of_cell_absent_from_kit_fails(spec):
@@ -295,7 +297,7 @@ def test_kit_median_of_cell_absent_from_kit_fails(spec):
     alone = dataclasses.replace(spec, cells={absent.name: absent}, pending=[])
     results = [result(absent, "A", "rise"), result(absent, "A", "fall")]
     with pytest.raises(kit.KitError, match="no cell sky130_fd_sc_hd__inv_99"):
-        library.kit_median(alone, results, "tt", [absent.name])
+        gates.kit_median(alone, results, "tt", [absent.name])
 
 
 # histogram
@@ -311,19 +313,19 @@ def bins(text):
 
 def test_histogram_counts_each_value_once():
     values = [-12.0, -10.0, -3.0, 0.0, 4.99, 5.0, 17.5]
-    counts = bins(library.histogram(values))
+    counts = bins(gates.histogram(values))
     assert counts == {-15: 1, -10: 1, -5: 1, 0: 2, 5: 1, 10: 0, 15: 1}
-    assert bins(library.histogram(values[::-1])) == counts
+    assert bins(gates.histogram(values[::-1])) == counts
 
 
 def test_histogram_fractional_width_counts_each_value_once():
-    text = library.histogram([3.0, 7.4], width=2.5)
+    text = gates.histogram([3.0, 7.4], width=2.5)
     assert sum(int(line.split()[-1]) for line in text.splitlines()) == 2
 
 
 def test_histogram_of_nothing_fails():
     with pytest.raises(BuildError, match="no values"):
-        library.histogram([])
+        gates.histogram([])
 
 
 # gate rows
@@ -332,7 +334,7 @@ def test_gate_rows_pass_and_miss_from_results(spec):
     cell = spec.cell("zc_inv_1")
     clean = result(cell, "A", "rise")
     missed = result(cell, "A", "fall", points=[unseen_point(6.1, 0.2, 2.1), unseen_point(-1.0, 0.4)])
-    rows = library.gate_rows(spec, [clean, missed])
+    rows = gates.gate_rows(spec, [clean, missed])
     verdicts = {(row["gate"], row["item"]): row["passed"] for row in rows}
     assert verdicts == {("unseen", "zc_inv_1/tt/A/rise"): True, ("unseen", "zc_inv_1/tt/A/fall"): False}
     assert len(rows) == 2
@@ -349,7 +351,7 @@ def test_worst_unseen_point_is_largest_magnitude_both_orders(spec, larger):
     smaller = -5.2 if larger > 0 else 5.2
     points = [unseen_point(smaller, 0.3), unseen_point(larger, 0.7)]
     for ordered in (points, points[::-1]):
-        row = library.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
+        row = gates.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
         predicted = 2.0 * (1 + larger / 100)
         assert row["value"].startswith(f"fit {predicted:.4f} fF against direct 2.0000 fF at 0.7 ns")
         assert row["worst_pct"] == pytest.approx(6.1)
@@ -385,7 +387,7 @@ def test_worst_unseen_point_by_usage_both_orders(spec, heavier):
     points = light + heavy
     assert [point["usage"] for point in points] == pytest.approx([0.8, 0.9])
     for ordered in (points, points[::-1]):
-        row = library.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
+        row = gates.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
         assert row["passed"] is True
         assert row["worst_pct"] == pytest.approx(4.5)
         assert row["value"].startswith(f"fit 2.0900 fF against {heavier} 2.0000 fF at 0.7 ns")
@@ -401,7 +403,7 @@ def test_unseen_point_at_the_bound(spec, measured, allowed, sign, past):
     points = build.unseen_points(fit, [record(0.1, measured), record(0.4, 2.0)], "grid", limits_of(spec))["points"]
     cell = spec.cell("zc_inv_1")
     for ordered in (points, points[::-1]):
-        row = library.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
+        row = gates.gate_rows(spec, [result(cell, "A", "rise", points=ordered)])[0]
         assert row["passed"] is (not past)
         assert row["worst_pct"] == pytest.approx(100 * offset / measured)
         assert row["value"].startswith(f"fit {measured + sign * offset:.4f} fF against grid {measured:.4f} fF")
@@ -415,9 +417,9 @@ def test_result_without_unseen_points_fails(spec):
     del absent["unseen_points"]
     for broken in (empty, absent):
         with pytest.raises(BuildError, match="has no unseen points"):
-            library.gate_rows(spec, [result(cell, "A", "rise"), broken])
+            gates.gate_rows(spec, [result(cell, "A", "rise"), broken])
 
 
 def test_gate_row_names_the_side_state(spec):
-    rows = library.gate_rows(spec, [result(A21OI, "B", "rise", B_STATES[1])])
+    rows = gates.gate_rows(spec, [result(A21OI, "B", "rise", B_STATES[1])])
     assert [row["item"] for row in rows] == ["zc_case_a21oi/tt/B/rise/!A1&A2"]

@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import deck, devices, direct, kit, measure, models, ngspice, spec, surrogate
-from zapincap.deck import Point, SessionPlan
-from zapincap.measure import MeasureError
+from zapincap import spec
+from zapincap.fit import surrogate
+from zapincap.sim import deck, devices, direct, measure, models, ngspice
+from zapincap.sim.deck import Point, SessionPlan
+from zapincap.sim.measure import MeasureError
+from zapincap.views import kit
 
 CASES = Path(__file__).parent / "cases"
 HAND_CELLS = CASES / "hand_cells.spice"

@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import cells, chain, deck, devices, direct, kit, measure, models, ngspice, spec, verilog
-from zapincap.deck import Point, SessionPlan
-from zapincap.models import ModelError
+from zapincap import spec
+from zapincap.checks import chain
+from zapincap.sim import cells, deck, devices, direct, measure, models, ngspice
+from zapincap.sim.deck import Point, SessionPlan
+from zapincap.sim.models import ModelError
+from zapincap.views import kit, verilog
 
 CASES = Path(__file__).parent / "cases"
 SPEC = spec.load()

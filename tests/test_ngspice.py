@@ -3,8 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from zapincap import deck, ngspice
-from zapincap.ngspice import SessionError
+from zapincap.sim import deck, ngspice
+from zapincap.sim.ngspice import SessionError
 
 CASES = Path(__file__).parent / "cases"
 KIRCHHOFF = CASES / "kirchhoff.sp"

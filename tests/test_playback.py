@@ -3,9 +3,12 @@ import shutil
 
 import pytest
 
-from zapincap import build, gates, liberty, library
+from zapincap import build, library
 from zapincap import spec as specmod
+from zapincap.checks import gates
 from zapincap.logic import evaluate
+from zapincap.spec import left_out
+from zapincap.views import liberty
 
 SLEWS = [0.01, 0.05, 0.2, 0.8]
 LOADS = [0.0005, 0.003, 0.02, 0.1]
@@ -47,7 +50,7 @@ def case_spec(spec):
 
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
-    monkeypatch.setattr(library, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(liberty, "BUILD", tmp_path / "build")
     return tmp_path / "build"
 
 
@@ -98,7 +101,7 @@ def write_libraries(spec, header, results, omit=()):
         for name, cell in spec.cells.items():
             if cell.library == which and name not in omit:
                 models.append(library.cell_model(spec, cell, [r for r in results if r["arc"]["cell"] == name]))
-        path, library_name = library.library_path(spec, "tt", which)
+        path, library_name = liberty.library_path(spec, "tt", which)
         liberty.write_library(path, library_name, header, models)
 
 
@@ -138,7 +141,7 @@ def exchanged(text, cell, pin):
 def test_clean_libraries_pass_every_row(case_spec, header, folder):
     results = case_results(case_spec)
     write_libraries(case_spec, header, results)
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     assert set(verdicts(rows)) == expected_items(case_spec)
     assert len(rows) == 30
     assert all(row["passed"] for row in rows), [row for row in rows if not row["passed"]]
@@ -151,7 +154,7 @@ def test_playback_figures_against_hand_calculation(case_spec, header, folder):
     # 2.21 against a direct 2.1658 is +2.041 %, 2.62 against a direct 2.6462 is -0.990 %
     results = case_results(case_spec)
     write_libraries(case_spec, header, results)
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     scalar = by_item(rows, "zc_inv_1/tt/A/rise/capacitance")
     low = by_item(rows, "zc_inv_1/tt/A/rise/range_low")
     high = by_item(rows, "zc_inv_1/tt/A/rise/range_high")
@@ -169,20 +172,20 @@ def test_playback_figures_against_hand_calculation(case_spec, header, folder):
 def test_exchanged_rise_and_fall_fail_on_that_pin_only(case_spec, header, folder, tmp_path, monkeypatch):
     results = case_results(case_spec)
     write_libraries(case_spec, header, results)
-    clean = library.playback_rows(case_spec, "tt", results, set())
+    clean = gates.playback_rows(case_spec, "tt", results, set())
     assert all(row["passed"] for row in clean)
 
     faulty = tmp_path / "faulty"
     shutil.copytree(folder, faulty)
-    monkeypatch.setattr(library, "BUILD", faulty)
-    path, _ = library.library_path(case_spec, "tt", "own")
+    monkeypatch.setattr(liberty, "BUILD", faulty)
+    path, _ = liberty.library_path(case_spec, "tt", "own")
     path.write_text("/* deliberate test bug: rise and fall capacitance of zc_inv_1 pin A exchanged */\n"
                     + exchanged(path.read_text(), "zc_inv_1", "A"))
     read = liberty.read_library(path).pin_capacitance("zc_inv_1", "A")
     assert read["rise_capacitance"] == pytest.approx(1.98, abs=1e-9)
     assert read["fall_capacitance_range"] == pytest.approx([2.21, 2.62], abs=1e-9)
 
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     failed = {row["item"] for row in rows if not row["passed"]}
     assert failed == expected_items(case_spec, cells=["zc_inv_1"])
     assert set(verdicts(rows)) == expected_items(case_spec)
@@ -194,14 +197,14 @@ def test_exchanged_rise_and_fall_fail_on_that_pin_only(case_spec, header, folder
 def test_garbled_pin_fails_that_pin_only(case_spec, header, folder):
     results = case_results(case_spec)
     write_libraries(case_spec, header, results)
-    path, _ = library.library_path(case_spec, "tt", "own")
+    path, _ = liberty.library_path(case_spec, "tt", "own")
     text = path.read_text()
     start = text.index('pin ("A2")', text.index('cell ("zc_case_a21oi")'))
     end = text.index("}", start)
     assert text.count("rise_capacitance : ", start, end) == 1
     path.write_text(text[:start] + text[start:end].replace("rise_capacitance : 0.", "rise_capacitance : 0.x")
                     + text[end:])
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     failed = [row for row in rows if not row["passed"]]
     assert [row["item"] for row in failed] == ["zc_case_a21oi/tt/A2"]
     assert "is not a number" in failed[0]["value"]
@@ -233,7 +236,7 @@ def test_scalar_at_the_bound(case_spec, header, folder, regime, written, side, p
     for result in results:
         if result["arc"]["cell"] == "zc_inv_1" and result["arc"]["edge"] == "rise":
             result["measured_index_mean"] = reference
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     failed = [row["item"] for row in rows if not row["passed"]]
     assert failed == (["zc_inv_1/tt/A/rise/capacitance"] if past else [])
     assert len(rows) == 30
@@ -264,9 +267,9 @@ def test_scalar_from_the_largest_side_state_both_orders(case_spec, header, folde
     arcs = b_rise(first, second, order)
     results = with_b_rise(case_spec, arcs)
     write_libraries(case_spec, header, results)
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     assert all(row["passed"] for row in rows), [row for row in rows if not row["passed"]]
-    when = library.when_of(dict(B_STATES[larger]))
+    when = liberty.when_of(dict(B_STATES[larger]))
     assert by_item(rows, "zc_case_a21oi/tt/B/rise/capacitance")["value"] == (
         f"written 2.5200 fF against mean measured C_edge over the index grid of zc_case_a21oi/tt/B/rise/{when} "
         "2.5300 fF")
@@ -282,7 +285,7 @@ def test_range_ends_from_the_state_that_sets_them_both_orders(case_spec, header,
     arcs = b_rise(first, second, order)
     results = with_b_rise(case_spec, arcs)
     write_libraries(case_spec, header, results)
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     assert all(row["passed"] for row in rows), [row for row in rows if not row["passed"]]
     assert by_item(rows, "zc_case_a21oi/tt/B/rise/range_low")["value"] == (
         "written 2.0500 fF against direct run at 0.8 ns, 0.5 fF 2.0600 fF")
@@ -298,7 +301,7 @@ def test_missed_range_end_fails_that_row_only(case_spec, header, folder, end):
     for result in results:
         if result["arc"]["cell"] == "zc_inv_1" and result["arc"]["edge"] == "fall":
             result["range_direct"][index]["c_edge"] = 1.08 * result["figures"]["range"][index]
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     assert [row["item"] for row in rows if not row["passed"]] == [f"zc_inv_1/tt/A/fall/{end}"]
 
 
@@ -307,9 +310,9 @@ def test_missed_range_end_fails_that_row_only(case_spec, header, folder, end):
 def test_missing_library_fails_each_of_its_cells(case_spec, header, folder):
     results = case_results(case_spec)
     write_libraries(case_spec, header, results)
-    path, _ = library.library_path(case_spec, "tt", "own")
+    path, _ = liberty.library_path(case_spec, "tt", "own")
     path.unlink()
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     failed = [row for row in rows if not row["passed"]]
     assert [row["item"] for row in failed] == ["zc_inv_1/tt", "zc_case_a21oi/tt"]
     assert all("does not exist" in row["value"] for row in failed)
@@ -320,9 +323,9 @@ def test_missing_library_fails_each_of_its_cells(case_spec, header, folder):
 def test_unreadable_library_fails_each_of_its_cells(case_spec, header, folder):
     results = case_results(case_spec)
     write_libraries(case_spec, header, results)
-    path, _ = library.library_path(case_spec, "tt", "kit")
+    path, _ = liberty.library_path(case_spec, "tt", "kit")
     path.write_text(path.read_text().rstrip().removesuffix("}"))
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     failed = [row for row in rows if not row["passed"]]
     assert [row["item"] for row in failed] == [f"{INV_2}/tt"]
     assert "is not closed" in failed[0]["value"]
@@ -333,7 +336,7 @@ def test_unreadable_library_fails_each_of_its_cells(case_spec, header, folder):
 def test_cell_missing_from_library_fails(case_spec, header, folder):
     results = case_results(case_spec)
     write_libraries(case_spec, header, results, omit=["zc_case_a21oi"])
-    rows = library.playback_rows(case_spec, "tt", results, set())
+    rows = gates.playback_rows(case_spec, "tt", results, set())
     failed = [row for row in rows if not row["passed"]]
     assert [row["item"] for row in failed] == ["zc_case_a21oi/tt"]
     assert failed[0]["value"].endswith("has no cell zc_case_a21oi")
@@ -348,11 +351,11 @@ def pending_leaves_out(spec, name):
 
 def test_left_out_cell_in_the_file_fails_and_is_not_excused(case_spec, header, folder):
     listed = pending_leaves_out(case_spec, "zc_inv_1")
-    leave_out = build.left_out(listed)
+    leave_out = left_out(listed)
     assert leave_out == {("zc_inv_1", "tt")}
     results = case_results(case_spec)
     write_libraries(case_spec, header, results)
-    rows = library.playback_rows(listed, "tt", results, leave_out)
+    rows = gates.playback_rows(listed, "tt", results, leave_out)
     failed = [row for row in rows if not row["passed"]]
     assert [row["item"] for row in failed] == ["zc_inv_1/tt"]
     assert "leaves zc_inv_1 out" in failed[0]["value"]
@@ -365,6 +368,6 @@ def test_left_out_cell_absent_from_the_file_gives_no_row(case_spec, header, fold
     listed = pending_leaves_out(case_spec, "zc_inv_1")
     results = case_results(case_spec)
     write_libraries(case_spec, header, results, omit=["zc_inv_1"])
-    rows = library.playback_rows(listed, "tt", results, build.left_out(listed))
+    rows = gates.playback_rows(listed, "tt", results, left_out(listed))
     assert set(verdicts(rows)) == expected_items(case_spec, cells=["zc_case_a21oi", INV_2])
     assert all(row["passed"] for row in rows)

@@ -1,6 +1,7 @@
 import pytest
 
-from zapincap import cells, cli, spec
+from zapincap import cli, spec
+from zapincap.sim import cells
 
 PROJECT = spec.load()
 OWN = [name for name, cell in PROJECT.cells.items() if cell.library == "own"]

@@ -2,10 +2,11 @@ import dataclasses
 
 import pytest
 
-from zapincap import build, deck, spec
+from zapincap import build, spec
 from zapincap.build import Arc, BuildError
-from zapincap.deck import DeckError
 from zapincap.logic import FunctionError, evaluate
+from zapincap.sim import deck
+from zapincap.sim.deck import DeckError
 
 SPEC = spec.load()
 

@@ -7,6 +7,7 @@ import pytest
 
 from zapincap import build, spec
 from zapincap.spec import SpecError
+from zapincap.spec import left_out
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -167,7 +168,7 @@ def test_left_out_reads_present_rows(spec, tmp_path):
     rows = dataclasses.replace(spec, pending=[
         ("own_cells:liberty:zc_inv_lvtp_1/tt/present", "fall delay 6.2 % over the arcs bound"),
         ("own_cells:liberty:zc_inv_1/ss/present", "unseen points 5.30 % at the fast, light corner")])
-    assert build.left_out(rows) == {("zc_inv_lvtp_1", "tt"), ("zc_inv_1", "ss")}
+    assert left_out(rows) == {("zc_inv_lvtp_1", "tt"), ("zc_inv_1", "ss")}
 
 
 def test_left_out_ignores_rows_of_other_checks(tmp_path):
@@ -175,7 +176,7 @@ def test_left_out_ignores_rows_of_other_checks(tmp_path):
             "own_cells:mapping reason\n"
             "zapincap:cell:zc_nor2_1 not built yet\n")
     loaded = spec.load(library(tmp_path, pending=rows), root=tmp_path)
-    assert build.left_out(loaded) == set()
+    assert left_out(loaded) == set()
 
 
 KIT_CELL = "sky130_fd_sc_hd__inv_2"
@@ -192,10 +193,10 @@ def test_left_out_honours_the_library_prefix(spec):
     own_cells = {name for name, cell in spec.cells.items() if cell.library == "own"}
     kit_cells = {name for name, cell in spec.cells.items() if cell.library == "kit"}
     assert own_cells and kit_cells
-    assert build.left_out(own) == {(name, "tt") for name in own_cells}
-    assert build.left_out(kit) == {(name, "tt") for name in kit_cells}
+    assert left_out(own) == {(name, "tt") for name in own_cells}
+    assert left_out(kit) == {(name, "tt") for name in kit_cells}
     one = with_pending(spec, (f"kit_cells:liberty:{KIT_CELL}/ss/present", "0.08 fF over the floor"))
-    assert build.left_out(one) == {(KIT_CELL, "ss")}
+    assert left_out(one) == {(KIT_CELL, "ss")}
 
 
 @pytest.mark.parametrize("key, reason, message", [
@@ -213,10 +214,10 @@ def test_left_out_honours_the_library_prefix(spec):
 ])
 def test_left_out_refuses_a_malformed_or_unmeasured_row(spec, key, reason, message):
     with pytest.raises(build.BuildError, match=re.escape(message)):
-        build.left_out(with_pending(spec, (key, reason)))
+        left_out(with_pending(spec, (key, reason)))
 
 
 @pytest.mark.parametrize("reason", ["6.10 %", "at 6 percent", "0.06 fF over", "5.3% over"])
 def test_left_out_takes_a_measured_figure_in_each_unit(spec, reason):
-    assert build.left_out(with_pending(spec, ("own_cells:liberty:zc_inv_1/tt/present", reason))) == {
+    assert left_out(with_pending(spec, ("own_cells:liberty:zc_inv_1/tt/present", reason))) == {
         ("zc_inv_1", "tt")}

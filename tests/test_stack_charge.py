@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import cells, deck, devices, measure, models, ngspice, spec
-from zapincap.deck import Point, SessionPlan
+from zapincap import spec
+from zapincap.sim import cells, deck, devices, measure, models, ngspice
+from zapincap.sim.deck import Point, SessionPlan
 
 CASES = Path(__file__).parent / "cases"
 HAND_CELLS = CASES / "hand_cells.spice"

@@ -1,7 +1,10 @@
 import pytest
 
-from zapincap import cells, deck, grid, kit, measure, models, surrogate
+from zapincap import grid
 from zapincap import spec as specmod
+from zapincap.fit import surrogate
+from zapincap.sim import cells, deck, measure, models
+from zapincap.views import kit
 
 SPEC = specmod.load()
 TT = SPEC.corner("tt")

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import models, ngspice, spec
+from zapincap import spec
+from zapincap.sim import models, ngspice
 
 CASES = Path(__file__).parent / "cases"
 SPEC = spec.load()

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zapincap import surrogate
-from zapincap.table import TableError
+from zapincap.fit import surrogate
+from zapincap.fit.table import TableError
 
 BOUNDS = {"heldout_pct": 5.0, "heldout_ff": 0.05}
 TRUE = {"C_0": 1.84, "c_n": 0.6, "c_p": -0.4, "C_m": 0.31, "u_1": 1.4, "p": 1.3, "C_out": 1.2}

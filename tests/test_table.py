@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from zapincap import table
-from zapincap.table import TableError
+from zapincap.fit import table
+from zapincap.fit.table import TableError
 
 # 3 by 3, every corner of every cell different
 SLEWS = [0.1, 0.5, 1.5]

@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from zapincap import chain, gates, library
+from zapincap.checks import chain, gates
 
 OWN = "zc_inv_1"
 KIT = "sky130_fd_sc_hd__inv_2"
@@ -24,7 +24,7 @@ def row(gate, item, passed=True, cell=None):
 def complete_rows():
     rows = []
     for result in RESULTS:
-        item = library.arc_item(result["arc"])
+        item = gates.arc_item(result["arc"])
         rows.append(row("unseen", item, cell=result["arc"]["cell"]))
         rows += [row("playback", f"{item}/{name}", cell=result["arc"]["cell"])
                  for name in ("capacitance", "range_low", "range_high")]

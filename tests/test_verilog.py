@@ -4,9 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import build, liberty, spec as specmod, table as tablemod, verilog
-from zapincap.liberty import LibertyError
+from zapincap import spec as specmod
+from zapincap.fit import table as tablemod
 from zapincap.logic import FunctionError
+from zapincap.spec import left_out
+from zapincap.views import liberty, verilog
+from zapincap.views.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
@@ -219,8 +222,8 @@ def test_write_from_missing_library_fails(spec, tmp_path):
 def test_committed_models_match_committed_library(spec):
     library = liberty.read_library(ROOT / "lib" / "zc_own_tt.lib")
     slew, load = verilog.reference_point(spec)
-    left_out = {name for name, corner in build.left_out(spec) if corner == "tt"}
-    own = [name for name, cell in spec.cells.items() if cell.library == "own" and name not in left_out]
+    omitted = {name for name, corner in left_out(spec) if corner == "tt"}
+    own = [name for name, cell in spec.cells.items() if cell.library == "own" and name not in omitted]
     models = sorted((ROOT / "cells").glob("*.v"))
     assert sorted(path.stem for path in models) == sorted(own)
     for path in models:

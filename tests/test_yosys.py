@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from zapincap import liberty, yosys
+from zapincap.checks import yosys
+from zapincap.views import liberty
 
 CASES = Path(__file__).parent / "cases"
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}

@@ -1,8 +1,9 @@
 import json
 import shutil
 
-from . import build, devices, grid, measure, models
-from . import spec as specmod
+from zapincap import build, grid
+from zapincap import spec as specmod
+from zapincap.sim import devices, measure, models
 
 # an inverter, the input of a NAND2 nearer its output, and a kit cell's input nearer the rail
 ARCS = (("zc_inv_1", "A", "rise"), ("zc_nand2_1", "A", "rise"), ("sky130_fd_sc_hd__nand2_1", "B", "rise"))

@@ -1,7 +1,6 @@
 import itertools
 import json
 import os
-import re
 import statistics
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -11,18 +10,17 @@ from pathlib import Path
 import numpy as np
 from threadpoolctl import threadpool_limits
 
-from . import cells as cellmod
-from . import deck as deckmod
-from . import devices as devmod
-from . import direct, grid, kit, measure, models, ngspice, surrogate, table, training
-from .logic import evaluate
+from zapincap import grid, training
+from zapincap.fit import surrogate, table
+from zapincap.logic import evaluate
+from zapincap.sim import cells as cellmod
+from zapincap.sim import deck as deckmod
+from zapincap.sim import devices as devmod
+from zapincap.sim import direct, measure, models, ngspice
+from zapincap.spec import BUILD, BuildError
+from zapincap.views import kit
 
-BUILD = Path("build")
 REFERENCE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-
-
-class BuildError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -69,46 +67,6 @@ def arcs_of(spec, cell_names, corner_names):
     return arcs
 
 
-LIBRARY_PREFIXES = {"own_cells": "own", "kit_cells": "kit"}
-_measured = re.compile(r"[0-9](?:\.[0-9]+)?\s*(?:%|percent\b|fF\b)")
-
-
-def left_out(spec):
-    """(cell, corner) pairs that signoff/pending leaves out of the written libraries.
-
-    own_cells:liberty:CELL/CORNER/present leaves out an own cell, kit_cells:liberty:CELL/CORNER/present
-    a kit cell, and own_cells:liberty:CORNER/present or kit_cells:liberty:CORNER/present every cell of
-    that library at the corner. Each such row must give the measured miss in its reason.
-    """
-    cells = set()
-    for key, reason in spec.pending:
-        parts = key.split(":")
-        if len(parts) < 2 or parts[1] != "liberty":
-            continue
-        if parts[0] not in LIBRARY_PREFIXES:
-            raise BuildError(f"signoff/pending row {key}: a liberty row names own_cells or kit_cells")
-        which = LIBRARY_PREFIXES[parts[0]]
-        if len(parts) != 3 or not parts[2].endswith("/present"):
-            raise BuildError(f"signoff/pending row {key} is not NAME:liberty:CELL/CORNER/present")
-        item = parts[2].split("/")[:-1]
-        if len(item) not in (1, 2) or not all(item):
-            raise BuildError(f"signoff/pending row {key} names no cell and corner")
-        corner = item[-1]
-        if corner not in spec.corners:
-            raise BuildError(f"signoff/pending row {key} names corner {corner}, which library.toml lacks")
-        if len(item) == 2:
-            name = item[0]
-            if name not in spec.cells:
-                raise BuildError(f"signoff/pending row {key} names cell {name}, which library.toml lacks")
-            if spec.cell(name).library != which:
-                raise BuildError(f"signoff/pending row {key} names {name}, which is not a {which} cell")
-            chosen = [name]
-        else:
-            chosen = [name for name, cell in spec.cells.items() if cell.library == which]
-        if not _measured.search(reason):
-            raise BuildError(f"signoff/pending row {key} gives no measured figure for its miss")
-        cells.update((name, corner) for name in chosen)
-    return cells
 
 
 # indices

@@ -3,10 +3,15 @@ import json
 import sys
 import time
 
-from . import bench, build, chain, devices, gates, models, report, verilog, yosys
-from . import cells as cellmod
-from . import library as libmod
-from . import spec as specmod
+from zapincap import bench, build, report
+from zapincap import library as libmod
+from zapincap import spec as specmod
+from zapincap.checks import chain, gates, yosys
+from zapincap.sim import cells as cellmod
+from zapincap.sim import devices, models
+from zapincap.spec import left_out
+from zapincap.views import liberty
+from zapincap.views import verilog
 
 
 def sample_cells(spec, args):
@@ -27,7 +32,7 @@ def command_build(args):
     spec = specmod.load(args.library)
     cells, corners = selection(spec, args)
     start = time.monotonic()
-    leave_out = build.left_out(spec)
+    leave_out = left_out(spec)
     # learning curves cost a 20-point session an arc, so the CI sample leaves them to make library
     results, failures = build.characterise(spec, cells, corners, jobs=args.jobs, learning=args.sample == "all")
 
@@ -64,7 +69,7 @@ def command_build(args):
 def command_write(args):
     spec = specmod.load(args.library)
     _, corners = selection(spec, args)
-    leave_out = build.left_out(spec)
+    leave_out = left_out(spec)
     for corner in corners:
         results = libmod.read_results(corner)
         if not results:
@@ -79,17 +84,17 @@ def command_validate(args):
     cells, corners = selection(spec, args)
     rows = gates.read_rows()
     stored = len(rows)
-    leave_out = build.left_out(spec)
+    leave_out = left_out(spec)
     selected = []
     for corner in corners:
         results = [r for r in libmod.read_results(corner) if r["arc"]["cell"] in cells]
         if not results:
             raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
         selected += results
-        rows += libmod.playback_rows(spec, corner, results, leave_out)
+        rows += gates.playback_rows(spec, corner, results, leave_out)
         rows += chain_rows(corner)
         for which in ("own", "kit"):
-            path, _ = libmod.library_path(spec, corner, which)
+            path, _ = liberty.library_path(spec, corner, which)
             try:
                 linked = yosys.link_check(path, build.BUILD / "yosys" / corner / which)
                 rows.append({"gate": "yosys_link", "item": f"{corner}/{which}", "passed": True,
@@ -151,8 +156,8 @@ def mapping_row(path, corner, which):
 def command_verilog(args):
     spec = specmod.load(args.library)
     _, corners = selection(spec, args)
-    path, _ = libmod.library_path(spec, corners[0], "own")
-    leave_out = build.left_out(spec)
+    path, _ = liberty.library_path(spec, corners[0], "own")
+    leave_out = left_out(spec)
     cells = [name for name, cell in spec.cells.items()
              if cell.library == "own" and (name, corners[0]) not in leave_out]
     for written in verilog.write(spec, path, spec.root / "cells", cells):

@@ -1,4 +1,4 @@
-from . import table
+from zapincap.fit import table
 
 
 class GridError(RuntimeError):

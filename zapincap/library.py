@@ -1,11 +1,11 @@
 import json
-import math
-import statistics
 from pathlib import Path
 
-from . import cells as cellmod
-from . import kit, liberty
-from .build import BUILD, REFERENCE_TABLES, BuildError
+from zapincap.build import REFERENCE_TABLES
+from zapincap.sim import cells as cellmod
+from zapincap.spec import BUILD, BuildError
+from zapincap.views import kit, liberty
+from zapincap.views.liberty import library_path, pin_figures, when_of
 
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 
@@ -31,26 +31,6 @@ def kit_area(spec, cell):
         elif inside and words[:1] == ["END"] and words[1:2] == [cell.name]:
             break
     raise BuildError(f"{lef} gives no SIZE for {cell.name}")
-
-
-def when_of(state):
-    if not state:
-        return None
-    return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
-
-
-def pin_figures(cell_name, pin, results):
-    """Rise and fall capacitance and ranges of a pin as written: the largest side state, and the range
-    over every state."""
-    figures = {}
-    for edge in ("rise", "fall"):
-        mine = [r for r in results if r["arc"]["pin"] == pin and r["arc"]["edge"] == edge]
-        if not mine:
-            raise BuildError(f"{cell_name} pin {pin} has no {edge} result")
-        figures[f"{edge}_capacitance"] = max(r["figures"]["capacitance"] for r in mine)
-        figures[f"{edge}_capacitance_range"] = [min(r["figures"]["range"][0] for r in mine),
-                                                max(r["figures"]["range"][1] for r in mine)]
-    return figures
 
 
 def cell_model(spec, cell, results):
@@ -88,11 +68,6 @@ def cell_model(spec, cell, results):
                          "timing": arcs}]}
 
 
-def library_path(spec, corner, which):
-    name = spec.build["own_library" if which == "own" else "kit_library"]
-    return BUILD / "lib" / corner / f"{name}_{corner}.lib", f"{name}_{corner}"
-
-
 def write(spec, corner, results, leave_out):
     header = kit.read_header(spec.path(spec.kit["liberty"].format(corner=spec.corner(corner).kit_corner)))
     written = {}
@@ -113,148 +88,6 @@ def write(spec, corner, results, leave_out):
                                       "header units and index from the kit's Liberty header")
         written[which] = str(path)
     return written
-
-
-def arc_item(arc):
-    item = f"{arc['cell']}/{arc['corner']}/{arc['pin']}/{arc['edge']}"
-    if arc["state"]:
-        item += "/" + when_of(arc["state"])
-    return item
-
-
-def gate_rows(spec, results):
-    """One unseen-point row per arc: the frozen fit's worst point among held-out and grid points."""
-    rows = []
-    for result in results:
-        arc = result["arc"]
-        points = result.get("unseen_points")
-        if not points:
-            raise BuildError(f"{arc_item(arc)} has no unseen points")
-        worst = max(points, key=lambda point: point["usage"])
-        rows.append({"gate": "unseen", "item": arc_item(arc), "passed": all(p["passed"] for p in points),
-                     "worst_pct": abs(worst["error_pct"]), "cell": arc["cell"], "corner": arc["corner"],
-                     "value": f"fit {worst['predicted']:.4f} fF against {worst['source']} {worst['measured']:.4f} fF "
-                              f"at {worst['slew']:.4g} ns, {worst['load'] * 1000:.4g} fF, dVn {worst['dvn']:+.3f} V, "
-                              f"dVp {worst['dvp']:+.3f} V, {len(points)} points"})
-    return rows
-
-
-def _playback_row(spec, item, cell, corner, written, reference, what):
-    bounds = spec.bounds["capacitance"]
-    error = 100 * (written - reference) / reference
-    allowed = max(bounds["heldout_pct"] / 100 * abs(reference), bounds["heldout_ff"])
-    return {"gate": "playback", "item": item, "passed": abs(written - reference) <= allowed,
-            "worst_pct": abs(error), "cell": cell, "corner": corner,
-            "value": f"written {written:.4f} fF against {what} {reference:.4f} fF"}
-
-
-def playback_rows(spec, corner, results, leave_out):
-    """Each written pin figure, read back from the .lib, against the measured grid and direct runs.
-
-    The scalars meet the mean measured C_edge of their edge over the index grid in the side state
-    that sets them, and the range ends meet the direct runs at the grid points that set them.
-    """
-    rows = []
-    for which in ("own", "kit"):
-        names = [name for name, cell in spec.cells.items()
-                 if cell.library == which and any(r["arc"]["cell"] == name for r in results)]
-        if not names:
-            continue
-        path, _ = library_path(spec, corner, which)
-        try:
-            written_library = liberty.read_library(path)
-            present = written_library.cell_names()
-        except liberty.LibertyError as error:
-            rows += [{"gate": "playback", "item": f"{name}/{corner}", "passed": False, "worst_pct": float("nan"),
-                      "cell": name, "corner": corner, "value": str(error)} for name in names]
-            continue
-        for name in names:
-            cell = spec.cell(name)
-            if (name, corner) in leave_out:
-                if name in present:
-                    rows.append({"gate": "playback", "item": f"{name}/{corner}", "passed": False,
-                                 "worst_pct": float("nan"), "cell": None, "corner": corner,
-                                 "value": f"signoff/pending leaves {name} out, yet {path} holds it"})
-                continue
-            if name not in present:
-                rows.append({"gate": "playback", "item": f"{name}/{corner}", "passed": False,
-                             "worst_pct": float("nan"), "cell": name, "corner": corner,
-                             "value": f"{path} has no cell {name}"})
-                continue
-            mine = [r for r in results if r["arc"]["cell"] == name]
-            for pin in cell.inputs:
-                try:
-                    written = written_library.pin_capacitance(name, pin)
-                except liberty.LibertyError as error:
-                    rows.append({"gate": "playback", "item": f"{name}/{corner}/{pin}", "passed": False,
-                                 "worst_pct": float("nan"), "cell": name, "corner": corner, "value": str(error)})
-                    continue
-                for edge in ("rise", "fall"):
-                    arcs = [r for r in mine if r["arc"]["pin"] == pin and r["arc"]["edge"] == edge]
-                    if not arcs:
-                        raise BuildError(f"{name} pin {pin} has no {edge} result at {corner}")
-                    item = f"{name}/{corner}/{pin}/{edge}"
-                    largest = max(arcs, key=lambda r: r["figures"]["capacitance"])
-                    lowest = min(arcs, key=lambda r: r["figures"]["range"][0])
-                    highest = max(arcs, key=lambda r: r["figures"]["range"][1])
-                    low_point, high_point = lowest["range_direct"][0], highest["range_direct"][1]
-                    rows.append(_playback_row(spec, f"{item}/capacitance", name, corner,
-                                              written[f"{edge}_capacitance"], largest["measured_index_mean"],
-                                              f"mean measured C_edge over the index grid of {arc_item(largest['arc'])}"))
-                    rows.append(_playback_row(spec, f"{item}/range_low", name, corner,
-                                              written[f"{edge}_capacitance_range"][0], low_point["c_edge"],
-                                              f"direct run at {low_point['slew']:.4g} ns, "
-                                              f"{low_point['load'] * 1000:.4g} fF"))
-                    rows.append(_playback_row(spec, f"{item}/range_high", name, corner,
-                                              written[f"{edge}_capacitance_range"][1], high_point["c_edge"],
-                                              f"direct run at {high_point['slew']:.4g} ns, "
-                                              f"{high_point['load'] * 1000:.4g} fF"))
-    return rows
-
-
-def kit_median(spec, results, corner, cells):
-    """Median error of the rise and fall capacitance of the kit cells among cells against the shipped values.
-
-    Every kit cell of the build counts, left out of the written library or not, so that no pending
-    row can take a cell out of the median, and each must have its arc results.
-    """
-    path = spec.path(spec.kit["liberty"].format(corner=spec.corner(corner).kit_corner))
-    pins = []
-    for name in cells:
-        cell = spec.cell(name)
-        if cell.library != "kit":
-            continue
-        if not any(r["arc"]["cell"] == name and r["arc"]["corner"] == corner for r in results):
-            raise BuildError(f"kit cell {name} of the build has no arc results at {corner} for the kit median")
-        pins += [(name, pin) for pin in cell.inputs]
-    if not pins:
-        raise BuildError(f"no kit cell was built at {corner}, so the kit median cannot be taken")
-    shipped = kit.read_pin_capacitances(path, pins)
-    entries = []
-    for cell_name, pin in pins:
-        written = pin_figures(cell_name, pin, [r for r in results
-                                               if r["arc"]["cell"] == cell_name and r["arc"]["corner"] == corner])
-        for edge in ("rise", "fall"):
-            ours = written[f"{edge}_capacitance"]
-            theirs = shipped[(cell_name, pin)][f"{edge}_capacitance"]
-            entries.append({"cell": cell_name, "pin": pin, "edge": edge, "written_ff": ours,
-                            "kit_ff": theirs, "error_pct": 100 * (ours - theirs) / theirs})
-    median = statistics.median(abs(e["error_pct"]) for e in entries)
-    return {"corner": corner, "median_pct": median, "entries": entries}
-
-
-def histogram(values, width=5.0):
-    """Text histogram of signed percent errors in bins of width percent."""
-    if not values:
-        raise BuildError("no values for a histogram")
-    first = math.floor(min(values) / width)
-    last = math.floor(max(values) / width)
-    lines = []
-    for step in range(first, last + 1):
-        low, high = step * width, (step + 1) * width
-        count = sum(1 for value in values if math.floor(value / width) == step)
-        lines.append(f"{low:+7.1f} to {high:+6.1f} %  {'#' * count} {count}")
-    return "\n".join(lines)
 
 
 def read_results(corner):

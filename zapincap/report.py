@@ -1,7 +1,7 @@
 import json
 
-from .build import BUILD
-from .library import histogram
+from zapincap.checks.gates import histogram
+from zapincap.spec import BUILD
 
 REPORTS = BUILD / "reports"
 TERM_NAMES = {"channel_share_floating": "floating share", "channel_share_switched": "switched share",

@@ -7,6 +7,7 @@ from pathlib import Path
 KITS = ("sky130",)
 SEED_NAMES = ("train", "heldout", "candidates", "peer", "learning")
 ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path("build")
 
 
 class SpecError(ValueError):
@@ -176,3 +177,49 @@ def load(path=None, root=ROOT):
     return Spec(root=root, kit=data["kit"], corners=corners, cells=cells, build=data["build"],
                 ci=data.get("ci", {}), seeds=data.get("seeds", {}), bounds=bounds,
                 pending=read_pending(root))
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+LIBRARY_PREFIXES = {"own_cells": "own", "kit_cells": "kit"}
+_measured = re.compile(r"[0-9](?:\.[0-9]+)?\s*(?:%|percent\b|fF\b)")
+
+
+def left_out(spec):
+    """(cell, corner) pairs that signoff/pending leaves out of the written libraries.
+
+    own_cells:liberty:CELL/CORNER/present leaves out an own cell, kit_cells:liberty:CELL/CORNER/present
+    a kit cell, and own_cells:liberty:CORNER/present or kit_cells:liberty:CORNER/present every cell of
+    that library at the corner. Each such row must give the measured miss in its reason.
+    """
+    cells = set()
+    for key, reason in spec.pending:
+        parts = key.split(":")
+        if len(parts) < 2 or parts[1] != "liberty":
+            continue
+        if parts[0] not in LIBRARY_PREFIXES:
+            raise BuildError(f"signoff/pending row {key}: a liberty row names own_cells or kit_cells")
+        which = LIBRARY_PREFIXES[parts[0]]
+        if len(parts) != 3 or not parts[2].endswith("/present"):
+            raise BuildError(f"signoff/pending row {key} is not NAME:liberty:CELL/CORNER/present")
+        item = parts[2].split("/")[:-1]
+        if len(item) not in (1, 2) or not all(item):
+            raise BuildError(f"signoff/pending row {key} names no cell and corner")
+        corner = item[-1]
+        if corner not in spec.corners:
+            raise BuildError(f"signoff/pending row {key} names corner {corner}, which library.toml lacks")
+        if len(item) == 2:
+            name = item[0]
+            if name not in spec.cells:
+                raise BuildError(f"signoff/pending row {key} names cell {name}, which library.toml lacks")
+            if spec.cell(name).library != which:
+                raise BuildError(f"signoff/pending row {key} names {name}, which is not a {which} cell")
+            chosen = [name]
+        else:
+            chosen = [name for name, cell in spec.cells.items() if cell.library == which]
+        if not _measured.search(reason):
+            raise BuildError(f"signoff/pending row {key} gives no measured figure for its miss")
+        cells.update((name, corner) for name in chosen)
+    return cells

@@ -1,4 +1,4 @@
-from . import surrogate
+from zapincap.fit import surrogate
 
 
 def train(run, point, box, timing, terms, holding, sampling, seeds, limits):

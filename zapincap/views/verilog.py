@@ -2,8 +2,9 @@ import math
 import re
 from pathlib import Path
 
-from . import liberty, table
-from .logic import evaluate, parse
+from zapincap.fit import table
+from zapincap.logic import evaluate, parse
+from zapincap.views import liberty
 
 POINT_KEYS = ("verilog_slew_ns", "verilog_load_pf")
 DELAY_TABLES = ("cell_rise", "cell_fall")

@@ -1,8 +1,8 @@
 import re
 from pathlib import Path
 
-from zapincap import table
-from zapincap.liberty import (LibertyError, capacitance_scale, parse_list, parse_statements,
+from zapincap.fit import table
+from zapincap.views.liberty import (LibertyError, capacitance_scale, parse_list, parse_statements,
                               time_scale)
 
 UNIT_NAMES = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")

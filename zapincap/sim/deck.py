@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells as cellmod
+from zapincap.sim import cells as cellmod
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = Path(__file__).resolve().parents[2] / "decks"
 LEAD_NS = 0.1
 MAX_STEP_NS = 0.01
 R_OPEN = "1e12"
@@ -187,7 +187,7 @@ def breakpoints(v_start, v_end, window=()):
 
 def output_rises(cell, pin, edge, state):
     """Sense of the output edge from the cell's function with the side inputs at state."""
-    from .logic import evaluate
+    from zapincap.logic import evaluate
     low = dict(state, **{pin: 0})
     high = dict(state, **{pin: 1})
     before, after = (low, high) if edge == "rise" else (high, low)

@@ -86,7 +86,7 @@ def netlist_for(spec, cell, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell.name}.spice"
-    text = "* extracted from the kit's SPICE netlist by zapincap.cells\n" + "\n".join(lines) + "\n"
+    text = "* extracted from the kit's SPICE netlist by zapincap.sim.cells\n" + "\n".join(lines) + "\n"
     if not path.is_file() or path.read_text() != text:
         path.write_text(text)
     return path

@@ -2,7 +2,8 @@ import math
 import re
 from pathlib import Path
 
-from zapincap import table
+from zapincap.fit import table
+from zapincap.spec import BUILD, BuildError
 
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
@@ -570,3 +571,30 @@ def read_library(path):
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} does not exist")
     return Library(parse_library(path.read_text(), str(path)))
+
+
+# the written view of the arc results
+
+def when_of(state):
+    if not state:
+        return None
+    return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
+
+
+def pin_figures(cell_name, pin, results):
+    """Rise and fall capacitance and ranges of a pin as written: the largest side state, and the range
+    over every state."""
+    figures = {}
+    for edge in ("rise", "fall"):
+        mine = [r for r in results if r["arc"]["pin"] == pin and r["arc"]["edge"] == edge]
+        if not mine:
+            raise BuildError(f"{cell_name} pin {pin} has no {edge} result")
+        figures[f"{edge}_capacitance"] = max(r["figures"]["capacitance"] for r in mine)
+        figures[f"{edge}_capacitance_range"] = [min(r["figures"]["range"][0] for r in mine),
+                                                max(r["figures"]["range"][1] for r in mine)]
+    return figures
+
+
+def library_path(spec, corner, which):
+    name = spec.build["own_library" if which == "own" else "kit_library"]
+    return BUILD / "lib" / corner / f"{name}_{corner}.lib", f"{name}_{corner}"

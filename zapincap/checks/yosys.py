@@ -6,9 +6,9 @@ import subprocess
 from collections import Counter
 from pathlib import Path
 
-from zapincap import liberty
+from zapincap.views import liberty
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 WATCHDOG_SECONDS = 600
 TOP = "zc_link_top"
 MAPPING_DESIGN = ROOT / "tests" / "cases" / "map_gates.v"

@@ -1,7 +1,7 @@
 
-from . import cells as cellmod
-from . import ngspice
-from .deck import (APPLIED_NAMES, DECKS, check_applied, number, output_rises, plan_values, render,
+from zapincap.sim import cells as cellmod
+from zapincap.sim import ngspice
+from zapincap.sim.deck import (APPLIED_NAMES, DECKS, check_applied, number, output_rises, plan_values, render,
                    swing_levels, vector)
 
 KNOTS_IN_RAMP = 32

@@ -2,8 +2,8 @@ import json
 from dataclasses import replace
 from pathlib import Path
 
-from . import deck as deckmod
-from . import ngspice
+from zapincap.sim import deck as deckmod
+from zapincap.sim import ngspice
 
 
 class MeasureError(RuntimeError):

@@ -14,7 +14,7 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from threadpoolctl import ThreadpoolController
 
-from zapincap import table
+from zapincap.fit import table
 
 PARAMETER_NAMES = ("C_0", "c_n", "c_p", "C_m", "u_1", "p", "C_out")
 RAMP_NAMES = ("u_0", "w")

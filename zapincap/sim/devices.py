@@ -7,10 +7,10 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from zapincap import cells as cellmod
-from zapincap import models as modelmod
-from zapincap import ngspice
 from zapincap import spec as specmod
+from zapincap.sim import cells as cellmod
+from zapincap.sim import models as modelmod
+from zapincap.sim import ngspice
 
 KIT = "sky130A"
 PREFIX = "sky130_fd_pr__"
@@ -28,7 +28,7 @@ CURRENT_TOLERANCE = 0.01
 GAIN_FLOOR = 0.1
 
 NAMES = ("threshold_plain", "threshold", "threshold_step", "value", "value_step", "current")
-TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "devices.sp"
+TEMPLATE = Path(__file__).resolve().parents[2] / "decks" / "devices.sp"
 
 _number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _entry = re.compile(r"^\.param\s+(\S+)\s*=\s*(.*?)\s*$")
@@ -360,7 +360,7 @@ def measure_devices(corner, devices=None, folder=None, kit=KIT, root=None, comma
         "kit": kit,
         "corner": asdict(corner),
         "run": {
-            "command": command or "zapincap.devices.measure_devices",
+            "command": command or "zapincap.sim.devices.measure_devices",
             "date": datetime.date.fromtimestamp(log.stat().st_mtime).isoformat(),
             "wall_seconds": round(session.wall_seconds, 2),
         },

@@ -7,13 +7,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from zapincap import deck, kit, ngspice, spec, verilog
-from zapincap import cells as cellmod
-from zapincap import models as modelmod
-from zapincap.cells import SUPPLIES
+from zapincap import spec
 from zapincap.logic import FunctionError, evaluate
+from zapincap.sim import cells as cellmod
+from zapincap.sim import deck, ngspice
+from zapincap.sim import models as modelmod
+from zapincap.sim.cells import SUPPLIES
+from zapincap.views import kit, verilog
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "decks" / "chain.sp"
 SCRIPT = ROOT / "sta" / "chain.tcl"
 CHAINS = {"inverters": ROOT / "sta" / "chain.v", "gates": ROOT / "sta" / "chain_gates.v"}
@@ -617,7 +619,7 @@ def _print_rows(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m zapincap.chain",
+    parser = argparse.ArgumentParser(prog="python3 -m zapincap.checks.chain",
                                      description="Time the own-cell chains in OpenSTA against ngspice.")
     parser.add_argument("--chain", action="append", choices=list(CHAINS),
                         help="chain to run, repeatable (default: every chain)")
