@@ -1067,7 +1067,7 @@ def test_refinement_memory_carries_the_fits_from_step_to_step(monkeypatch):
     assert first in pool and set(memory) == {"physics", "peer"}
     kernel = list(memory["peer"])
 
-    # the next step starts its physics fit from the memory alone and keeps the first step's kernel
+    # the next step starts its physics fit and the peer's kernel from the memory alone
     fits = []
     original = surrogate.PhysicsFit.fit.__func__
     monkeypatch.setattr(surrogate.PhysicsFit, "fit",
@@ -1081,5 +1081,5 @@ def test_refinement_memory_carries_the_fits_from_step_to_step(monkeypatch):
                            transition=timing(first["slew"], first["load"])[1])]
     surrogate.refine_step(grown, timing, pool, BOUNDS, memory=memory)
     assert fits[0] is not None and set(fits[0]) == set(memory["physics"])
-    assert peers and all(call["theta"] == kernel for call in peers)
-    assert memory["peer"] == kernel
+    assert peers and all(call["start"] == kernel for call in peers)
+    assert len(memory["peer"]) == len(kernel)

@@ -1083,7 +1083,7 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     leave-one-out the rule cannot be checked, which counts as a miss. A memory dict carried from
     one step to the next holds the fits of the step before: the physics fit then starts from the
     parameters it reached, and takes the full set of starts only where that one does not converge,
-    and the peer keeps the kernel that the first step fitted.
+    and the peer's kernel starts from the one it reached, without restarts.
     """
     if timing is None:
         raise FitError("refinement needs the arc's timing to place candidates")
@@ -1117,8 +1117,8 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     if not unused:
         raise FitError("every candidate is already a training point")
     unused_checked = _checked_points(unused, INPUT_KEYS)
-    peer = PeerFit.fit(points, seed=peer_seed, theta=memory.get("peer") if memory is not None else None)
-    if memory is not None and "peer" not in memory:
+    peer = PeerFit.fit(points, seed=peer_seed, start=memory.get("peer") if memory is not None else None)
+    if memory is not None:
         memory["peer"] = [float(value) for value in peer.regressor.kernel_.theta]
     columns = [np.array([candidate[key] for candidate in unused_checked]) for key in INPUT_KEYS]
     index = pick_candidate(list(physics.predict(*columns)), list(peer.predict(*columns)))

@@ -245,9 +245,10 @@ class LiveSession:
         start = time.monotonic()
         while self._read_line(start) is not None:
             pass
+        # ngspice frees its plots after it closes its output, so the busy time runs until it exits
         _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
         self.busy += time.monotonic() - start
+        self.process.returncode = os.waitstatus_to_exitcode(status)
         self.output.close()
         code = self.process.returncode
         self.process = None
