@@ -1,5 +1,6 @@
 import json
 import shutil
+from concurrent.futures import ProcessPoolExecutor
 
 from zapincap import build, grid
 from zapincap import spec as specmod
@@ -37,51 +38,55 @@ def arc_of(spec, cell_name, pin, edge):
     return build.Arc(cell_name, pin, edge, states[0], CORNER)
 
 
-def measure_once(spec, arc, header, loads, table, folder, sweep_first):
+def runner_of(spec, arc, header, loads, table, folder):
+    return build.ArcRunner(spec, arc, loads, header["slew_index"], table, header["thresholds"], learning=False,
+                           folder=folder)
+
+
+def run_arc(spec, arc, header, loads, table, folder):
     shutil.rmtree(folder, ignore_errors=True)
-    runner = build.ArcRunner(spec, arc, loads, header["slew_index"], table, header["thresholds"], learning=False,
-                             folder=folder / "arc")
+    build.one_blas_thread()
+    return runner_of(spec, arc, header, loads, table, folder).run()
 
-    def sweep(points):
-        with measure.ArcSession(runner.plan([]), folder / "sweep", devices.KIT_WARNINGS, reuse=False) as session:
-            session.run(points)
-            return session.close()
 
-    # the sweep needs the arc's final grid, so a sweep that runs first takes the grid of the run before
-    if sweep_first is not None:
-        swept = sweep(sweep_points(runner, sweep_first))
-        return runner.run(), swept
-    result = runner.run()
-    return result, sweep(sweep_points(runner, result))
+def run_sweep(spec, arc, header, loads, table, folder, grid_result):
+    shutil.rmtree(folder, ignore_errors=True)
+    runner = runner_of(spec, arc, header, loads, table, folder / "arc")
+    with measure.ArcSession(runner.plan([]), folder / "sweep", devices.KIT_WARNINGS, reuse=False) as session:
+        session.run(sweep_points(runner, grid_result))
+        return session.close()
 
 
 def measure_arc(spec, arc, header, loads, table, folder, repeats=REPEATS):
-    """Cost of every stage of the arc against the plain sweep of its grid, each the least of repeats runs.
+    """Cost of every stage of the arc against the plain sweep of its grid, as the median of paired runs.
 
     The CPU time of the same sweep moved from 13.3 to 18.5 s over five runs in a row on an idle virtual
-    machine, so each side takes the least of its runs.
+    machine, so each pair runs the arc and the sweep at the same time on two cores, where both meet the
+    same machine. A first run of the arc alone finds the grid that the sweeps take.
     """
-    runs = []
-    for number in range(repeats):
-        # every other run times the sweep first, so that a machine that slows or speeds up over the
-        # runs weighs on both sides alike
-        earlier = runs[-1][0] if number % 2 else None
-        runs.append(measure_once(spec, arc, header, loads, table, folder / str(number), earlier))
-    grids = {json.dumps(result["grid"]) for result, _ in runs}
-    if len(grids) != 1:
-        raise BenchError(f"{arc.label}: the runs ended on different timing grids")
-    result = min((result for result, _ in runs), key=lambda entry: entry["cpu_seconds"] + entry["python_cpu_seconds"])
-    sweep = min((sweep for _, sweep in runs), key=lambda entry: entry["cpu_seconds"])
-    arc_seconds = result["cpu_seconds"] + result["python_cpu_seconds"]
-    return {"arc": arc.label, "sessions": result["sessions"], "batches": result["batches"],
-            "points": result["simulated_points"],
-            "ngspice_cpu_seconds": result["cpu_seconds"], "python_cpu_seconds": result["python_cpu_seconds"],
-            "arc_core_seconds": round(arc_seconds, 2), "sweep_points": len(sweep["points"]),
-            "sweep_ngspice_cpu_seconds": sweep["cpu_seconds"],
-            "runs": [{"ngspice_cpu_seconds": entry["cpu_seconds"], "python_cpu_seconds": entry["python_cpu_seconds"],
-                      "sweep_ngspice_cpu_seconds": other["cpu_seconds"]} for entry, other in runs],
-            "ratio": round(arc_seconds / sweep["cpu_seconds"], 3),
-            "python_share": round(result["python_cpu_seconds"] / result["cpu_seconds"], 3)}
+    first = run_arc(spec, arc, header, loads, table, folder / "first")
+    pairs = []
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        for number in range(repeats):
+            arc_job = pool.submit(run_arc, spec, arc, header, loads, table, folder / f"arc_{number}")
+            sweep_job = pool.submit(run_sweep, spec, arc, header, loads, table, folder / f"sweep_{number}", first)
+            result, sweep = arc_job.result(), sweep_job.result()
+            if result["grid"] != first["grid"]:
+                raise BenchError(f"{arc.label}: run {number} ended on another timing grid than the first")
+            core = result["cpu_seconds"] + result["python_cpu_seconds"]
+            pairs.append({"ngspice_cpu_seconds": result["cpu_seconds"],
+                          "python_cpu_seconds": result["python_cpu_seconds"],
+                          "sweep_ngspice_cpu_seconds": sweep["cpu_seconds"], "sweep_points": len(sweep["points"]),
+                          "ratio": core / sweep["cpu_seconds"],
+                          "python_share": result["python_cpu_seconds"] / result["cpu_seconds"]})
+    middle = sorted(pairs, key=lambda pair: pair["ratio"])[len(pairs) // 2]
+    return {"arc": arc.label, "sessions": first["sessions"], "batches": first["batches"],
+            "points": first["simulated_points"], "ngspice_cpu_seconds": middle["ngspice_cpu_seconds"],
+            "python_cpu_seconds": middle["python_cpu_seconds"],
+            "arc_core_seconds": round(middle["ngspice_cpu_seconds"] + middle["python_cpu_seconds"], 2),
+            "sweep_points": middle["sweep_points"], "sweep_ngspice_cpu_seconds": middle["sweep_ngspice_cpu_seconds"],
+            "runs": pairs, "ratio": round(middle["ratio"], 3),
+            "python_share": round(max(pair["python_share"] for pair in pairs), 3)}
 
 
 def judge(rows):

@@ -292,11 +292,12 @@ class LiveSession:
         self.deck.write_text(self.deck_text)
         self.commands.write_text("")
         self.output = open(self.log, "w")
+        # the process starts its work as it is made, so its busy time starts before it
+        self.started = time.monotonic()
         self.process = subprocess.Popen([ngspice_binary(), "-p", self.deck.name], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         start_new_session=True)
         self.busy = 0.0
-        self.started = time.monotonic()
         for batch in range(replay):
             self._source(batch)
 
@@ -307,6 +308,10 @@ class LiveSession:
             self.process.stdin.write((command + "\n").encode())
             self.process.stdin.flush()
         except BrokenPipeError:
+            # what it printed before it ended holds the cause
+            start = time.monotonic()
+            while self._read_line(start) is not None:
+                pass
             self.kill()
             raise SessionError(f"{self.folder}: ngspice ended before it took {command!r}\n"
                                f"{_tail(self.log.read_text(errors='replace'))}") from None
