@@ -11,7 +11,7 @@ vgnd vgnd 0 0
 vin in 0 pwl(0 0 {rise_start}n 0 {rise_end}n {supply} {fall_start}n {supply} {fall_end}n 0 {stop}n 0)
 
 {instances}
-cload out 0 {load}p
+{wires}cload out 0 {load}p
 
 .control
 tran {step}n {stop}n 0 {step}n
@@ -25,11 +25,15 @@ meas tran out_at_end find v(out) at={settled}n
 let rise_ns = rise_delay * 1e9
 let fall_ns = fall_delay * 1e9
 
+* each stage from the crossing of its input net to that of its output net, the chain settling between edges
+{stage_measures}
+
 echo "zc: point = 0"
 echo "zc: rise_ns = $&rise_ns"
 echo "zc: fall_ns = $&fall_ns"
 echo "zc: out_before_rise = $&out_before_rise"
 echo "zc: out_before_fall = $&out_before_fall"
 echo "zc: out_at_end = $&out_at_end"
+{stage_echoes}
 .endc
 .end

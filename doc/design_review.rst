@@ -182,14 +182,13 @@ plan gave DR-19 to DR-25.
      - high
      - the FET part of the model library, one session an arc, the hold pass at index and training points,
        fewer direct runs, learning curves outside CI and faults that reuse finished sessions
-     - partly built: the FET part (``tests/test_models.py`` requires equal results with the whole section at
-       tt, ss and ff), the hold pass at index, training and refinement points only, direct runs at the
-       held-out and range-end points, learning curves in ``make library`` only, and fault copies that reuse
-       the copied sessions; leave-one-out fits that start from the fit to every training point; a hold-pass
-       fault that builds zc_inv_1 alone and a swap fault that only writes. The cost of every arc is in
-       ``doc/results.rst``, and ``.ci/run`` on a clean clone pinned to two cores characterised all 32 arcs
-       of the CI sample in 717 s and ended in 1176 s (commit cf8653f). One session an arc is not built and
-       stands in ``signoff/pending``
+     - the FET part (``tests/test_models.py`` requires equal results with the whole section at tt, ss and
+       ff, for the sessions, the device table and the chain deck), one characterisation session an arc kept
+       alive in ngspice's pipe mode (``tests/test_measure.py`` holds a session of three batches to the digits
+       of three sessions and of a batch run), the hold pass at index, training and refinement points only,
+       direct runs at the held-out points, learning curves in ``make library`` only, and fault copies that
+       reuse the copied sessions. The sessions, ngspice CPU time and Python CPU time of every arc are in
+       ``doc/results.rst`` and ``build/reports/cost.txt``, which ``.ci/run`` prints by cell kind
    * - DR-23
      - the select pin of mux2_1 drives no node of the data path
      - medium
@@ -212,3 +211,71 @@ plan gave DR-19 to DR-25.
        library and its sign-off move to it as a whole
      - not built yet: stands in ``signoff/pending``; the kit library is still built from the plain
        netlists
+
+Fourth round
+------------
+
+A review of the plan after the first multi-input cells gave DR-26 to DR-30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-26
+     - the size rule refuses kit cells with two device sizes of one polarity
+     - high
+     - a shift defined at the pin's own gate device, every size moved by its own gain
+     - not built yet: stands with sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__einvp_1 in
+       ``signoff/pending``
+   * - DR-27
+     - the chain gate compared two of each chain's four paths, and a path through a Miller-heavy pin
+       missed by about 10 percent
+     - high
+     - four paths a chain with per-stage increments and delays, a chain through a Miller-heavy pin, and
+       range ends from the delay-equivalent load of a kit driver
+     - the twelve chain rows of ``zapincap validate`` (inverters, gates and the Miller chain through
+       zc_inv_lvtp_2 with 2 fF on each internal net), each against the ngspice delay of its own input
+       edge; ``build/reports/chain_NAME.txt`` with the stage of every path; the range-end playback rows
+       against a search on a linear capacitor; the hand checks of ``tests/test_chain.py`` and
+       ``tests/test_equivalent.py``, where a pin of 9 fF and one of 2 fF give their own values back
+   * - DR-28
+     - an arc cost 4.1 times its own grid sweep, and its fit more Python than ngspice allows
+     - high
+     - the form and its Jacobian in closed form, shared proof starts, one characterisation session an
+       arc, refinement that carries its fits from step to step, and a benchmark of three arcs
+     - partly met: ``zapincap bench`` (``make bench``) holds zc_inv_1 A rise at 1.27 and zc_nand2_1 A
+       rise at 1.34 times their sweeps, while sky130_fd_sc_hd__nand2_1 B rise stands at 1.56, over the
+       1.5 of the fix, since the delay-equivalent session of DR-27 joined every arc (figures and run in
+       ``doc/method.rst``); Python stays under a third of ngspice on all three;
+       ``tests/test_jacobian.py`` holds the Jacobian to finite differences for every term
+   * - DR-29
+     - two builds in one folder, an interrupt or a damaged file spoil the build folder
+     - high
+     - a lock on the build folder, an end line with the point count in every session log, stored results
+       refused by name, and interrupts that end the build's own processes
+     - partly built: every session log ends with its point count, and a log without it or cut inside its
+       last number is simulated again (``tests/test_ngspice.py``). The lock, the interrupt handling and the
+       refusal of damaged stored results by name are not built yet
+   * - DR-30
+     - no unseen point reaches the threshold corners of the box, where a fresh draw found a point over the
+       bound
+     - high
+     - the eight threshold corners of the box joins the unseen-point gate, and the form or the training
+       design is mended where they miss
+     - not built yet. A build of the CI sample with the eight corners in the direct session (tt,
+       2026-12-20, a copy of c121a69) put five arcs past the bound: zc_inv_lvtp_1 A rise at -7.05
+       percent and zc_inv_lvtp_2 A rise at -6.72 percent at dVn and dVp of +0.1 V at the fastest slew into
+       the lightest load, zc_inv_lvtn_4 A rise at -5.23 and zc_nand2_1 B rise at +5.02 percent at dVn of
+       -0.1 V and dVp of +0.1 V there, and zc_inv_lvtp_4 A rise at +6.08 percent at the slowest slew into
+       the heaviest load. There the free pass of the lvtp arcs follows the pfet threshold with 0.39 to 0.42
+       of the hold pass's sensitivity while the form keeps 0.89 to 0.96. A build of the same sample with the
+       four training corners at threshold corners of the box left the same five arcs past the bound
+       (-6.92 to +5.64 percent at the corners), and a refit of that build's stored training points with a
+       fitted share of the holding device's term swung the lvtp rise arcs to +5.06 to +7.48 percent, so the
+       form is not mended and the corners are not part of the gate yet
+

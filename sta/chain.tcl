@@ -11,43 +11,60 @@ read_verilog $chain_netlist
 link_design $chain_top
 set_cmd_units -time ns -capacitance pF
 
-proc chain_arrival {side edge} {
+proc chain_edge {path} {
+  switch -- [$path edge] {
+    "^" { return rise }
+    "v" { return fall }
+    default { error "path point [get_full_name [$path pin]] has the edge [$path edge]" }
+  }
+}
+
+# arrival of one path and of each of its points, named by the input edge
+proc chain_path {edge side} {
   set ends [find_timing_paths -unconstrained -${edge}_from [get_ports in] -to [get_ports out] -path_delay $side]
   if {[llength $ends] != 1} {
     error "found [llength $ends] $side paths from a $edge at in to out, expected 1"
   }
-  return [[lindex $ends 0] data_arrival_time]
+  set end [lindex $ends 0]
+  puts "chain: path $edge $side = [sta::format_time [$end data_arrival_time] 6]"
+  foreach point [get_property $end points] {
+    puts "chain: point $edge $side [get_full_name [$point pin]] [chain_edge $point] [sta::format_time [$point arrival] 6]"
+  }
 }
 
-# max takes the slower input edge, min the faster
 proc chain_report {} {
-  foreach side {max min} {
-    set rise [chain_arrival $side rise]
-    set fall [chain_arrival $side fall]
-    if {($side eq "max") == ($rise >= $fall)} {
-      set edge rise
-      set arrival $rise
-    } else {
-      set edge fall
-      set arrival $fall
+  foreach edge {rise fall} {
+    foreach side {max min} {
+      chain_path $edge $side
     }
-    puts "chain: ${side}_ns = [sta::format_time $arrival 6]"
-    puts "chain: ${side}_edge = $edge"
   }
-  report_checks -unconstrained -from [get_ports in] -to [get_ports out] -path_delay min_max \
-    -fields {slew cap} -digits 6
+  foreach edge {rise fall} {
+    foreach side {max min} {
+      report_checks -unconstrained -${edge}_from [get_ports in] -to [get_ports out] -path_delay $side \
+        -fields {slew cap} -digits 6
+    }
+  }
 }
 
 # time from the tables and write the SDF, or time from the SDF alone
 switch -- $chain_step {
   time {
-    foreach name {chain_slew_ns chain_load_pf} {
+    foreach name {chain_slew_ns chain_load_pf chain_wire_nets chain_wire_pf} {
       if {![info exists $name]} {
         error "chain.tcl needs the variable $name"
       }
     }
     set_input_transition $chain_slew_ns [get_ports in]
     set_load $chain_load_pf [get_ports out]
+    foreach net $chain_wire_nets {
+      set_load $chain_wire_pf [get_nets $net]
+    }
+    foreach net $chain_wire_nets {
+      foreach side {max min} {
+        set wire [[get_nets $net] wire_capacitance [sta::cmd_scene] $side]
+        puts "chain: wire $net $side = [sta::format_capacitance $wire 6]"
+      }
+    }
     chain_report
     write_sdf -digits 6 -no_timestamp $chain_sdf
   }

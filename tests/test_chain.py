@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import re
 import subprocess
 import sys
@@ -18,6 +19,8 @@ CASE_LIBERTY = CASES / "chain_case.lib"
 CASE_NETLIST = CASES / "chain_case.v"
 DECK_NETLIST = CASES / "chain_deck_case.v"
 DECK_EXPECTED = CASES / "chain_deck_case.sp"
+CAP_NETLIST = CASES / "chain_cap_case.v"
+CAP_CELL = CASES / "chain_cap_case.spice"
 
 # planes of the made-up tables, as stated in the case Liberty's comment
 PLANES = {
@@ -34,13 +37,7 @@ THRESHOLDS = {f"slew_{end}_threshold_pct_{edge}": value for end, value in (("low
               for edge in ("rise", "fall")}
 SS = spec.Corner("ss", "ss_100C_1v60", "ss", 1.6, 100.0)
 SLEW_NS, LOAD_PF = verilog.reference_point(spec.load())
-
-GOOD_LOG = """\
-chain: max_ns = 0.192620
-chain: max_edge = rise
-chain: min_ns = 0.138000
-chain: min_edge = fall
-"""
+LABELS = ["u1 zc_inv_1", "u2 zc_nand2_1"]
 
 
 def plane(cell, table, slew, load):
@@ -52,15 +49,30 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def hand_path(slew, load, edge, side):
-    # u1's load is u2's pin at the range end of its side, as OpenSTA takes it
+def hand_stages(slew, load, edge, side, wire=0.0):
+    # u1's load is u2's pin at the range end of its side, as OpenSTA takes it, and the wire beside it
     middle = other(edge)
     low, high = CASE_INV_B_RANGES[middle]
-    pin = high if side == "max" else low
+    pin = (high if side == "max" else low) + wire
     first = plane("case_inv_a", f"cell_{middle}", slew, pin)
     slew_between = plane("case_inv_a", f"{middle}_transition", slew, pin)
     second = plane("case_inv_b", f"cell_{edge}", slew_between, load)
-    return first + second
+    return [first, second]
+
+
+def hand_path(slew, load, edge, side, wire=0.0):
+    return sum(hand_stages(slew, load, edge, side, wire))
+
+
+def case_stage(number, cell, net_in, net_out):
+    return chain.Stage(line=number, instance=f"u{number}", cell=cell, inputs=["A"], output="Y", function="!A",
+                       nets={"A": net_in, "Y": net_out}, path_pin="A", ports=[], subcircuit=Path(), inverts=True)
+
+
+def case_chain(wire=0.0):
+    stages = [case_stage(1, "case_inv_a", "in", "n1"), case_stage(2, "case_inv_b", "n1", "out")]
+    return chain.Chain(name="case", netlist=CASE_NETLIST, top="chain_case", stages=stages, inverting=False,
+                       wire_pf=wire)
 
 
 def models():
@@ -68,17 +80,12 @@ def models():
     return project.path(project.kit["models"])
 
 
-def timed(max_ns, min_ns, max_edge="rise", min_edge="fall"):
-    return {"max_ns": max_ns, "max_edge": max_edge, "min_ns": min_ns, "min_edge": min_edge}
-
-
-def point(rise=0.2, fall=0.15, before_rise=0.0, before_fall=1.8, end=0.0):
-    return {"rise_ns": rise, "fall_ns": fall, "out_before_rise": before_rise,
-            "out_before_fall": before_fall, "out_at_end": end}
-
-
 def read(netlist, name="case", project=None):
     return chain.read_chain(name, netlist, project or spec.load())
+
+
+def project_chain(name):
+    return chain.chain_of(spec.load(), name)
 
 
 def edited(tmp_path, replacements, source=DECK_NETLIST):
@@ -91,67 +98,120 @@ def edited(tmp_path, replacements, source=DECK_NETLIST):
     return path
 
 
-# comparison
+def path(ns, first=None):
+    first = 0.4 * ns if first is None else first
+    return {"ns": ns, "stages": [first, ns - first]}
 
-@pytest.mark.parametrize("spice, slower, faster", [
-    ({"rise": 0.20, "fall": 0.15}, "rise", "fall"),
-    ({"rise": 0.15, "fall": 0.20}, "fall", "rise"),
-])
-def test_compare_takes_slower_edge_for_max_and_faster_for_min(spice, slower, faster):
-    rows = chain.compare("case", timed(0.20, 0.15, slower, faster), spice, 10.0)
-    assert [(row["chain"], row["side"], row["spice_edge"], row["spice_ns"]) for row in rows] == \
-        [("case", "max", slower, 0.20), ("case", "min", faster, 0.15)]
+
+def timed(rise_max, rise_min, fall_max, fall_min):
+    return {"rise": {"max": path(rise_max), "min": path(rise_min)},
+            "fall": {"max": path(fall_max), "min": path(fall_min)}}
+
+
+def measured(rise, fall):
+    return {"rise": path(rise), "fall": path(fall)}
+
+
+def log_for(case, arrivals, wires=()):
+    """An sta log of a chain whose stage outputs arrive at the given times on each path."""
+    lines = [f"chain: wire {net} {side} = {pf:.6f}" for net, side, pf in wires]
+    for (edge, side), outputs in arrivals.items():
+        lines += [f"chain: path {edge} {side} = {outputs[-1]:.6f}", f"chain: point {edge} {side} in {edge} 0.000000"]
+        before = 0.0
+        for number, (stage, arrival) in enumerate(zip(case.stages, outputs), 1):
+            lines += [f"chain: point {edge} {side} {stage.instance}/{stage.path_pin} "
+                      f"{case.edge_after(number - 1, edge)} {before:.6f}",
+                      f"chain: point {edge} {side} {stage.instance}/{stage.output} "
+                      f"{case.edge_after(number, edge)} {arrival:.6f}"]
+            before = arrival
+        lines.append(f"chain: point {edge} {side} out {case.edge_after(len(case.stages), edge)} {outputs[-1]:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+CASE_ARRIVALS = {("rise", "max"): [0.0643, 0.21362], ("rise", "min"): [0.0613, 0.20942],
+                 ("fall", "max"): [0.0844, 0.17948], ("fall", "min"): [0.08, 0.172]}
+
+
+def case_log():
+    return log_for(case_chain(), CASE_ARRIVALS)
+
+
+def point(rise=0.2, fall=0.15, before_rise=0.0, before_fall=1.8, end=0.0):
+    return {"rise_ns": rise, "fall_ns": fall, "out_before_rise": before_rise,
+            "out_before_fall": before_fall, "out_at_end": end}
+
+
+def staged_point(case, rise_stages, fall_stages, **levels):
+    figures = point(rise=sum(rise_stages), fall=sum(fall_stages), **levels)
+    for edge, delays in (("rise", rise_stages), ("fall", fall_stages)):
+        for number, delay in enumerate(delays, 1):
+            figures[chain.stage_name(number, edge)] = delay
+    return figures
+
+
+# comparison of the four paths
+
+def test_four_rows_each_against_its_own_input_edge():
+    rows = chain.compare("case", LABELS, timed(0.20, 0.19, 0.16, 0.14), measured(0.20, 0.15), 10.0)
+    assert [(row["edge"], row["side"], row["spice_ns"]) for row in rows] == \
+        [("rise", "max", 0.20), ("rise", "min", 0.20), ("fall", "max", 0.15), ("fall", "min", 0.15)]
     chain.check(rows)
 
 
-@pytest.mark.parametrize("side", ["max", "min"])
+@pytest.mark.parametrize("edge, side", chain.PATHS)
 @pytest.mark.parametrize("factor", [1.1001, 0.8999])
-def test_compare_fails_just_past_bound(side, factor):
-    spice = {"rise": 0.20, "fall": 0.15}
-    figures = timed(0.20, 0.15)
-    figures[f"{side}_ns"] *= factor
-    rows = chain.compare("gates", figures, spice, 10.0)
-    with pytest.raises(ChainError, match=f"chain gates {side} path .* beyond 10") as caught:
+def test_each_path_fails_just_past_the_bound(edge, side, factor):
+    figures = timed(0.20, 0.20, 0.15, 0.15)
+    figures[edge][side] = path(figures[edge][side]["ns"] * factor)
+    rows = chain.compare("gates", LABELS, figures, measured(0.20, 0.15), 10.0)
+    assert [row["passed"] for row in rows] == [(row["edge"], row["side"]) != (edge, side) for row in rows]
+    with pytest.raises(ChainError, match=f"chain gates {side} path from an input {edge} .* beyond 10, "
+                                         "worst stage") as caught:
         chain.check(rows)
     assert caught.value.rows == rows
 
 
-@pytest.mark.parametrize("side", ["max", "min"])
+@pytest.mark.parametrize("edge, side", chain.PATHS)
 @pytest.mark.parametrize("factor", [1.0999, 0.9001])
-def test_compare_passes_just_inside_bound(side, factor):
-    spice = {"rise": 0.15, "fall": 0.20}
-    figures = timed(0.20, 0.15, "fall", "rise")
-    figures[f"{side}_ns"] *= factor
-    rows = chain.compare("case", figures, spice, 10.0)
+def test_each_path_passes_just_inside_the_bound(edge, side, factor):
+    figures = timed(0.15, 0.15, 0.20, 0.20)
+    figures[edge][side] = path(figures[edge][side]["ns"] * factor)
+    rows = chain.compare("case", LABELS, figures, measured(0.15, 0.20), 10.0)
     chain.check(rows)
     assert all(row["passed"] for row in rows)
 
 
-def test_compare_fails_on_other_edge_when_edges_differ():
-    rows = chain.compare("case", timed(0.20, 0.15, "fall", "rise"), {"rise": 0.20, "fall": 0.15}, 10.0)
-    with pytest.raises(ChainError, match="starts on the input fall in sta and on the input rise"):
-        chain.check(rows)
-
-
-def test_compare_allows_other_edge_when_edges_lie_within_bound():
-    rows = chain.compare("case", timed(0.20, 0.19, "fall", "rise"), {"rise": 0.20, "fall": 0.19}, 10.0)
+@pytest.mark.parametrize("rise, fall", [(0.20, 0.15), (0.15, 0.20)])
+def test_unequal_edges_in_both_orders_are_held_to_their_own_edge(rise, fall):
+    # each path lies within the bound of its own edge and beyond it of the other
+    rows = chain.compare("case", LABELS, timed(rise * 1.05, rise * 0.95, fall * 1.05, fall * 0.95),
+                         measured(rise, fall), 10.0)
+    assert [round(row["error_pct"], 6) for row in rows] == [5.0, -5.0, 5.0, -5.0]
     chain.check(rows)
+    swapped = chain.compare("case", LABELS, timed(fall * 1.05, fall * 0.95, rise * 1.05, rise * 0.95),
+                            measured(rise, fall), 10.0)
+    assert not any(row["passed"] for row in swapped)
 
 
-def test_non_inverting_chain_pairs_by_input_edge():
-    # in the non-inverting gates chain the input rise ends in an output rise, and both tools name it rise
-    gates = read(chain.CHAINS["gates"], "gates")
-    assert not gates.inverting
-    text = chain.deck_text(gates, SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS)
-    assert "meas tran rise_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1" in text
-    assert "meas tran fall_delay trig v(in) val=0.9 fall=1 targ v(out) val=0.9 fall=1" in text
-    spice = chain.spice_delays(point(rise=0.15, fall=0.25), 1.8, gates.inverting)
-    rows = chain.compare("gates", timed(0.26, 0.14, "fall", "rise"), spice, 10.0)
-    assert [(row["side"], row["sta_edge"], row["spice_edge"]) for row in rows] == \
-        [("max", "fall", "fall"), ("min", "rise", "rise")]
-    chain.check(rows)
-    with pytest.raises(ChainError, match="starts on the input rise in sta and on the input fall"):
-        chain.check(chain.compare("gates", timed(0.26, 0.14, "rise", "fall"), spice, 10.0))
+@pytest.mark.parametrize("first, worst", [(0.090, "u1 zc_inv_1"), (0.070, "u2 zc_nand2_1")])
+def test_worst_stage_in_both_orders(first, worst):
+    # ngspice 0.08 and 0.12 per stage; sta 0.09 and 0.12 puts the 0.01 ns on u1, 0.07 and 0.14 twice as much on u2
+    spice = {edge: {"ns": 0.20, "stages": [0.08, 0.12]} for edge in chain.EDGES}
+    figures = {edge: {side: {"ns": 0.21, "stages": [first, 0.21 - first]} for side in chain.SIDES}
+               for edge in chain.EDGES}
+    rows = chain.compare("case", LABELS, figures, spice, 10.0)
+    assert {row["worst_stage"] for row in rows} == {worst}
+    for row in rows:
+        assert sum(stage["share_pct"] for stage in row["stages"]) == pytest.approx(row["error_pct"])
+        assert row["worst_share_pct"] == pytest.approx(100 * (first - 0.08) / 0.20 if first > 0.08
+                                                       else 100 * (0.21 - first - 0.12) / 0.20)
+
+
+def test_stage_counts_that_disagree_fail():
+    figures = timed(0.2, 0.2, 0.15, 0.15)
+    figures["fall"]["min"]["stages"].append(0.0)
+    with pytest.raises(ChainError, match="the fall min path has 3 in sta and 2 in ngspice"):
+        chain.compare("case", LABELS, figures, measured(0.2, 0.15), 10.0)
 
 
 def test_bound_is_read_from_spec():
@@ -171,7 +231,10 @@ def test_bound_missing_or_garbled_fails(bounds, message):
 # sta log
 
 def test_sta_log_parses():
-    assert chain.parse_sta_log(GOOD_LOG) == timed(0.19262, 0.138)
+    figures = chain.parse_sta_log(case_log())
+    assert figures["paths"] == {key: outputs[-1] for key, outputs in CASE_ARRIVALS.items()}
+    assert figures["points"]["fall", "min"][2] == ("u1/Y", "rise", 0.08)
+    assert figures["wires"] == {}
 
 
 @pytest.mark.parametrize("line", [
@@ -180,42 +243,109 @@ def test_sta_log_parses():
 ])
 def test_sta_log_with_warning_or_error_fails(line):
     with pytest.raises(ChainError, match="sta reported"):
-        chain.parse_sta_log(GOOD_LOG + line + "\n")
+        chain.parse_sta_log(case_log() + line + "\n")
 
 
-@pytest.mark.parametrize("line, message", [
-    ("chain: max_ns 0.192620", "garbled chain line"),
-    ("chain: max_ns = 0.19 ns", "garbled chain line"),
-    ("chain: max_ns = abc", "not a number"),
-    ("chain: max_ns = -0.1", "positive delay"),
-    ("chain: max_edge = up", "rise or fall"),
-    ("chain: slack_ns = 0.1", "unexpected chain figure"),
+@pytest.mark.parametrize("old, new, message", [
+    ("chain: path rise max = 0.213620", "chain: path rise max 0.213620", "garbled chain line"),
+    ("chain: path rise max = 0.213620", "chain: path rise max = 0.21 ns", "garbled chain line"),
+    ("chain: path rise max = 0.213620", "chain: path rise max = abc", "not a number"),
+    ("chain: path rise max = 0.213620", "chain: path rise max = -0.1", "must be a positive figure"),
+    ("chain: path rise max = 0.213620", "chain: path rise max = 0.000000", "must be a positive figure"),
+    ("chain: path rise max = 0.213620", "chain: path up max = 0.213620", "garbled chain line"),
+    ("chain: point fall min u1/Y rise 0.080000", "chain: point fall min u1/Y up 0.080000", "garbled chain line"),
+    ("chain: point fall min u1/Y rise 0.080000", "chain: point fall min u1/Y rise nan", "must be a positive"),
+    ("chain: point fall min u1/Y rise 0.080000", "chain: slack fall min = 0.1", "garbled chain line"),
 ])
-def test_sta_log_with_garbled_chain_line_fails(line, message):
-    name = line.split()[1]
-    kept = [row for row in GOOD_LOG.splitlines() if row.split()[1] != name]
+def test_sta_log_with_garbled_chain_line_fails(old, new, message):
+    text = case_log()
+    assert old in text
     with pytest.raises(ChainError, match=message):
-        chain.parse_sta_log("\n".join(kept + [line]) + "\n")
+        chain.parse_sta_log(text.replace(old, new))
 
 
-def test_sta_log_missing_or_repeated_figure_fails():
-    with pytest.raises(ChainError, match="no chain line for min_edge"):
-        chain.parse_sta_log(GOOD_LOG.replace("chain: min_edge = fall\n", ""))
-    with pytest.raises(ChainError, match="printed twice"):
-        chain.parse_sta_log(GOOD_LOG + "chain: max_ns = 0.2\n")
+def test_sta_log_missing_or_repeated_path_fails():
+    text = case_log()
+    kept = "".join(line for line in text.splitlines(keepends=True) if " fall min " not in line)
+    with pytest.raises(ChainError, match="no path line for fall min"):
+        chain.parse_sta_log(kept)
+    with pytest.raises(ChainError, match="the rise max path is printed twice"):
+        chain.parse_sta_log(text + "chain: path rise max = 0.2\n")
+    with pytest.raises(ChainError, match="comes before its path line"):
+        chain.parse_sta_log("chain: point rise max in rise 0.000000\n" + text)
 
 
-def test_sta_log_with_max_below_min_fails():
-    with pytest.raises(ChainError, match="shorter than min path"):
-        chain.parse_sta_log(GOOD_LOG.replace("0.192620", "0.137999"))
+@pytest.mark.parametrize("edge", chain.EDGES)
+def test_sta_log_with_max_below_min_fails(edge):
+    arrivals = {(edge, "max"): [0.06, 0.15], (edge, "min"): [0.06, 0.1500011]}
+    with pytest.raises(ChainError, match=f"the {edge} max path 0.15 ns is shorter than its min path"):
+        chain.parse_sta_log(log_for(case_chain(), {**CASE_ARRIVALS, **arrivals}))
 
 
-def test_round_trip_limits():
-    chain.check_round_trip(timed(0.2, 0.1), timed(0.2 + 0.99e-5, 0.1 - 0.99e-5))
-    with pytest.raises(ChainError, match="SDF gives a max path"):
-        chain.check_round_trip(timed(0.2, 0.1), timed(0.2 + 1.01e-5, 0.1))
-    with pytest.raises(ChainError, match="SDF gives a min path"):
-        chain.check_round_trip(timed(0.2, 0.1), timed(0.2, 0.1, min_edge="rise"))
+def test_stage_increments_of_the_case_log():
+    found = chain.stage_increments(case_chain(), chain.parse_sta_log(case_log()))
+    assert found["rise"]["max"]["ns"] == 0.21362
+    assert found["rise"]["max"]["stages"] == pytest.approx([0.0643, 0.21362 - 0.0643], abs=1e-12)
+    assert found["fall"]["min"]["stages"] == pytest.approx([0.08, 0.092], abs=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("chain: point rise min u1/Y fall 0.061300", "chain: point rise min u1/Y rise 0.061300",
+     "the rise min path has a rise at u1/Y, the chain's stages give a fall"),
+    ("chain: point fall max out fall 0.179480", "chain: point fall max out rise 0.179480",
+     "a rise at out, the chain's stages give a fall"),
+    ("chain: point fall max u2/Y fall 0.179480\n", "", "the fall max path has no point at u2/Y"),
+    ("chain: point rise max out rise 0.213620", "chain: point rise max out rise 0.213631",
+     "out arrives at 0.213631 ns, the path is 0.213620 ns"),
+    ("chain: point rise max in rise 0.000000", "chain: point rise max in rise 0.000011",
+     "the rise max path's stage increments add up to 0.213609 ns"),
+    ("chain: point rise max u2/A fall 0.064300", "chain: point rise max u1/Y fall 0.064300",
+     "the rise max path passes u1/Y twice"),
+])
+def test_stage_increments_of_a_garbled_path_fail(old, new, message):
+    text = case_log()
+    assert old in text
+    with pytest.raises(ChainError, match=re.escape(message)):
+        chain.stage_increments(case_chain(), chain.parse_sta_log(text.replace(old, new)))
+
+
+def test_stage_increments_just_inside_the_rounding():
+    text = case_log().replace("chain: point rise max out rise 0.213620", "chain: point rise max out rise 0.213629")
+    chain.stage_increments(case_chain(), chain.parse_sta_log(text))
+
+
+@pytest.mark.parametrize("held, passes", [(0.002, True), (0.0020009, True), (0.0020011, False), (0.0019989, False)])
+def test_wire_held_by_sta_just_inside_and_past(held, passes):
+    figures = {"wires": {("n1", side): held for side in chain.SIDES}}
+    if passes:
+        chain.check_wires(case_chain(0.002), figures)
+    else:
+        with pytest.raises(ChainError, match="sta holds a max wire capacitance of .* on n1, library.toml gives 0.002"):
+            chain.check_wires(case_chain(0.002), figures)
+
+
+def test_wire_missing_or_on_another_net_fails():
+    figures = chain.parse_sta_log(log_for(case_chain(), CASE_ARRIVALS, [("n1", "max", 0.002)]))
+    with pytest.raises(ChainError, match="sta printed no min wire capacitance of n1"):
+        chain.check_wires(case_chain(0.002), figures)
+    figures = chain.parse_sta_log(log_for(case_chain(), CASE_ARRIVALS, [("n1", side, 0.0) for side in chain.SIDES]
+                                          + [("n9", "max", 0.0)]))
+    with pytest.raises(ChainError, match="wire capacitance of n9, no internal net of chain case"):
+        chain.check_wires(case_chain(), figures)
+    with pytest.raises(ChainError, match="the max wire capacitance of n1 is printed twice"):
+        chain.parse_sta_log(log_for(case_chain(), CASE_ARRIVALS, [("n1", "max", 0.0), ("n1", "max", 0.0)]))
+
+
+@pytest.mark.parametrize("edge, side", chain.PATHS)
+def test_round_trip_limits_on_each_path(edge, side):
+    figures = chain.parse_sta_log(case_log())
+    inside = chain.parse_sta_log(case_log())
+    inside["paths"][edge, side] += 0.99e-5
+    chain.check_round_trip(figures, inside)
+    past = chain.parse_sta_log(case_log())
+    past["paths"][edge, side] -= 1.01e-5
+    with pytest.raises(ChainError, match=f"the SDF gives a {edge} {side} path"):
+        chain.check_round_trip(figures, past)
 
 
 # ngspice figures
@@ -250,6 +380,224 @@ def test_spice_delay_not_positive_fails():
         chain.spice_delays(point(fall=-0.01), 1.8, False)
 
 
+def test_spice_stages_of_a_run():
+    case = read(DECK_NETLIST)
+    figures = chain.spice_figures(staged_point(case, [0.05, 0.07, 0.03], [0.04, 0.09, 0.02], before_rise=1.8,
+                                               before_fall=0.0, end=1.8), case, 1.8)
+    assert figures == {"rise": {"ns": pytest.approx(0.15), "stages": [0.05, 0.07, 0.03]},
+                       "fall": {"ns": pytest.approx(0.15), "stages": [0.04, 0.09, 0.02]}}
+
+
+def test_chain_with_a_missing_stage_measure_fails():
+    case = read(DECK_NETLIST)
+    figures = staged_point(case, [0.05, 0.07, 0.03], [0.04, 0.09, 0.02])
+    del figures[chain.stage_name(2, "fall")]
+    with pytest.raises(ChainError, match="the run has no delay2_fall_ns, the delay of stage 2 \\(u2 zc_nor2_1\\)"):
+        chain.spice_stages(figures, case)
+    log = "".join(f"zc: {name} = {value}\n" for name, value in [("point", 0)] + list(figures.items()))
+    with pytest.raises(ngspice.SessionError, match="point misses delay2_fall_ns"):
+        ngspice.parse_log(log, chain.spice_names(case))
+    with pytest.raises(ChainError, match="the run has no out_at_end"):
+        chain.spice_delays({key: value for key, value in point().items() if key != "out_at_end"}, 1.8, False)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.99e-5, True), (1.01e-5, False), (-1.01e-5, False)])
+def test_stage_delays_that_do_not_add_up_fail(shift, passes):
+    case = read(DECK_NETLIST)
+    figures = staged_point(case, [0.05, 0.07, 0.03], [0.04, 0.09, 0.02])
+    figures["fall_ns"] += shift
+    if passes:
+        chain.spice_stages(figures, case)
+    else:
+        with pytest.raises(ChainError, match="the stage delays after the input fall add up to 0.150000 ns"):
+            chain.spice_stages(figures, case)
+
+
+# delay-equivalent load
+
+@pytest.mark.parametrize("curve", [
+    lambda load: 0.02 + 3.0 * load,
+    lambda load: 0.02 + 3.0 * load + 0.01 * math.sqrt(load),
+    lambda load: 0.01 + 1.0 * load + 50.0 * load * load,
+])
+@pytest.mark.parametrize("known", [0.0004, 0.0089, 0.05])
+def test_search_finds_the_load_of_a_known_curve(curve, known):
+    # every curve rises by at least 1 ns/pF, so a delay within the match puts the load within match / 1 ns/pF
+    load, miss, runs = chain.search_load(curve(known), curve, "case")
+    assert abs(miss) <= chain.MATCH_NS
+    assert curve(load) - curve(known) == pytest.approx(miss, abs=1e-12)
+    assert load == pytest.approx(known, abs=chain.MATCH_NS / 1.0)
+    assert runs <= chain.SEARCH_RUNS
+
+
+def test_search_fails_where_no_load_matches():
+    with pytest.raises(ChainError, match="case: the driving stage takes 0.020030 ns into 0.01 fF, more than"):
+        chain.search_load(0.02, lambda load: 0.02 + 3.0 * load, "case")
+    with pytest.raises(ChainError, match="case: 81920 fF still gives"):
+        chain.search_load(1e3, lambda load: 0.02 + 3.0 * load, "case")
+    with pytest.raises(ChainError, match="the delay at 20.0000 fF is nan"):
+        chain.search_load(0.1, lambda load: 0.02 if load < 0.01 else float("nan"), "case")
+
+
+def test_search_that_does_not_settle_fails():
+    # a step in the delay that no load meets within the match
+    with pytest.raises(ChainError, match="no load within 0.02 ps of the target in 30 runs, the bracket is 5.0000 fF "
+                                         "at 0.040000 ns to 5.0000 fF at 0.065000 ns"):
+        chain.search_load(0.05, lambda load: 0.04 if load < 0.00500001 else 0.06 + load, "case")
+
+
+@pytest.mark.parametrize("share, passes", [(-0.99, True), (0.99, True), (1.01, False)])
+def test_search_at_the_floor_just_inside_and_past_the_match(share, passes):
+    target = 0.02 + 3.0 * chain.LOAD_FLOOR_PF - share * chain.MATCH_NS
+    if passes:
+        load, miss, runs = chain.search_load(target, lambda load: 0.02 + 3.0 * load, "case")
+        assert (load, runs) == (chain.LOAD_FLOOR_PF, 1)
+    else:
+        with pytest.raises(ChainError, match="more than the"):
+            chain.search_load(target, lambda load: 0.02 + 3.0 * load, "case")
+
+
+def test_search_at_the_last_growth_step():
+    # the bracket grows from 20 fF by 4 six times, to 81.92 pF
+    last = chain.LOAD_START_PF * chain.LOAD_GROWTH ** chain.LOAD_STEPS
+    load, miss, runs = chain.search_load(0.02 + 3.0 * last * 0.999, lambda load: 0.02 + 3.0 * load, "case")
+    assert load == pytest.approx(last * 0.999, abs=chain.MATCH_NS / 3.0)
+    with pytest.raises(ChainError, match="81920 fF still gives"):
+        chain.search_load(0.02 + 3.0 * last * 1.001, lambda load: 0.02 + 3.0 * load, "case")
+
+
+def written_case():
+    return {"u1": {"rise_capacitance": 9.0, "fall_capacitance": 9.5, "rise_capacitance_range": [8.0, 10.0],
+                   "fall_capacitance_range": [8.5, 10.5]},
+            "u2": {"rise_capacitance": 2.0, "fall_capacitance": 3.0, "rise_capacitance_range": [1.5, 2.5],
+                   "fall_capacitance_range": [2.6, 3.4]},
+            "u3": {"rise_capacitance": 4.0, "fall_capacitance": 5.0, "rise_capacitance_range": [3.5, 4.5],
+                   "fall_capacitance_range": [4.6, 5.4]}}
+
+
+def test_pin_rows_take_the_written_figures_of_the_pin_edge():
+    # u1 inverts, so the input rise is a fall at u2/A and u2 inverts again, a rise at u3/A
+    case = read(DECK_NETLIST)
+    loads = {2: {"rise": {"load_pf": 0.00259, "runs": 5, "miss_ns": 0.0},
+                 "fall": {"load_pf": 0.00149, "runs": 6, "miss_ns": 0.0}},
+             3: {"rise": {"load_pf": 0.00451, "runs": 7, "miss_ns": 0.0},
+                 "fall": {"load_pf": 0.00460, "runs": 4, "miss_ns": 0.0}}}
+    rows = chain.pin_rows(case, written_case(), loads)
+    assert [(row["pin"], row["edge"], row["pin_edge"], row["written_ff"], row["equivalent_ff"], row["place"])
+            for row in rows] == [
+        ("u1/A", "rise", "rise", 9.0, None, None), ("u1/A", "fall", "fall", 9.5, None, None),
+        ("u2/A", "rise", "fall", 3.0, pytest.approx(2.59), "below"),
+        ("u2/A", "fall", "rise", 2.0, pytest.approx(1.49), "below"),
+        ("u3/A", "rise", "rise", 4.0, pytest.approx(4.51), "above"),
+        ("u3/A", "fall", "fall", 5.0, pytest.approx(4.60), "inside")]
+    assert rows[2]["driver"] == "u1 zc_nand2_1" and rows[0]["driver"] == "input source"
+    loads[2]["rise"]["load_pf"] = 0.00261
+    loads[3]["rise"]["load_pf"] = 0.00449
+    rows = chain.pin_rows(case, written_case(), loads)
+    assert (rows[2]["place"], rows[4]["place"]) == ("inside", "inside")
+
+
+def test_written_pins_of_a_chain_need_its_cells_in_one_file(tmp_path):
+    with pytest.raises(ChainError, match="0 of the Liberty files hold zc_nand2_1"):
+        chain.written_pins(read(DECK_NETLIST), [CASE_LIBERTY])
+    with pytest.raises(ChainError, match="does not exist"):
+        chain.written_pins(read(DECK_NETLIST), [tmp_path / "none.lib"])
+
+
+# the chain list of library.toml
+
+def test_chains_of_the_project():
+    project = spec.load()
+    assert {name: (entry.netlist, entry.wire_pf) for name, entry in project.chains.items()} == {
+        "inverters": ("sta/chain.v", 0.0), "gates": ("sta/chain_gates.v", 0.0),
+        "miller": ("sta/chain_miller.v", 0.002)}
+    inverters, gates, miller = (project_chain(name) for name in ("inverters", "gates", "miller"))
+    assert (inverters.top, gates.top, miller.top) == ("zc_chain", "zc_chain_gates", "zc_chain_miller")
+    assert [stage.cell for stage in inverters.stages] == ["zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1", "zc_inv_1"]
+    assert [stage.spice_line() for stage in gates.stages] == [
+        "xu1 in vgnd vgnd vpwr vpwr n1 zc_inv_1",
+        "xu2 n1 vpwr vgnd vgnd vpwr vpwr n2 zc_nand2_1",
+        "xu3 n2 vgnd vgnd vgnd vpwr vpwr n3 zc_nor2_1",
+        "xu4 n3 vgnd vgnd vpwr vpwr out zc_inv_4",
+    ]
+    assert [stage.cell for stage in miller.stages] == ["zc_inv_1", "zc_nand2_1", "zc_inv_lvtp_2", "zc_nor2_1",
+                                                        "zc_inv_lvtp_2"]
+    assert [stage.nets for stage in miller.stages][1:4:2] == [{"A": "n1", "B": "1'b1", "Y": "n2"},
+                                                             {"A": "n3", "B": "1'b0", "Y": "n4"}]
+    assert (miller.wire_pf, miller.wires()) == (0.002, ["n1", "n2", "n3", "n4"])
+    assert not inverters.inverting and not gates.inverting and miller.inverting
+
+
+CHAIN_ENTRY = '[[chain]]\nname = "miller"\nnetlist = "sta/chain_miller.v"\nwire_pf = 0.002\n'
+
+
+def library_with(tmp_path, entry):
+    text = (chain.ROOT / "library.toml").read_text()
+    assert text.count(CHAIN_ENTRY) == 1
+    library = tmp_path / "library.toml"
+    library.write_text(text.replace(CHAIN_ENTRY, entry))
+    return library
+
+
+@pytest.mark.parametrize("wire", ["0.0", "0.999"])
+def test_chain_wire_just_inside(tmp_path, wire):
+    project = spec.load(library_with(tmp_path, CHAIN_ENTRY.replace("0.002", wire)))
+    assert project.chains["miller"].wire_pf == float(wire)
+
+
+def test_chain_list_errors(tmp_path):
+    unknown = tmp_path / "unknown.v"
+    unknown.write_text((chain.ROOT / "sta" / "chain_miller.v").read_text().replace("zc_nor2_1 u4", "zc_nor9_1 u4"))
+    kit_cell = tmp_path / "kit.v"
+    kit_cell.write_text(unknown.read_text().replace("zc_nor9_1 u4", "sky130_fd_sc_hd__nand2_1 u4"))
+    cases = [
+        (CHAIN_ENTRY.replace("sta/chain_miller.v", str(unknown)),
+         "chain miller instances zc_nor9_1, which is no cell of library.toml"),
+        (CHAIN_ENTRY.replace("sta/chain_miller.v", str(kit_cell)),
+         "chain miller instances sky130_fd_sc_hd__nand2_1, which is a kit cell"),
+        (CHAIN_ENTRY.replace("sta/chain_miller.v", "sta/chain_none.v"),
+         "chain miller netlist sta/chain_none.v is missing"),
+        (CHAIN_ENTRY.replace('"miller"', '"gates"'), "chain gates is listed twice"),
+        (CHAIN_ENTRY.replace('"miller"', '"Miller"'), "chain name 'Miller' must be lower-case"),
+        (CHAIN_ENTRY.replace('"miller"', '"a/b"'), "chain name 'a/b' must be lower-case"),
+        (CHAIN_ENTRY.replace("0.002", "1.0"), "has wire_pf 1.0, not a capacitance from 0 to 1 pF"),
+        (CHAIN_ENTRY.replace("0.002", "-0.0001"), "has wire_pf -0.0001"),
+        (CHAIN_ENTRY.replace("0.002", '"2"'), "has wire_pf '2'"),
+        (CHAIN_ENTRY.replace("0.002", "true"), "has wire_pf True"),
+        (CHAIN_ENTRY.replace("0.002", "nan"), "has wire_pf nan"),
+        (CHAIN_ENTRY.replace("wire_pf", "wire_ff"), "chain miller: .*unexpected keyword argument 'wire_ff'"),
+        (CHAIN_ENTRY.replace('netlist = "sta/chain_miller.v"\n', ""), "chain miller: .*missing 1 required"),
+    ]
+    for entry, message in cases:
+        with pytest.raises(spec.SpecError, match=message):
+            spec.load(library_with(tmp_path, entry))
+    for value, message in (('"sta/chain.v"', "chain must be a list of \\[\\[chain\\]\\] tables"),
+                           ('["sta/chain.v"]', "chain entry 'sta/chain.v' is not a \\[\\[chain\\]\\] table")):
+        library = without_chains(tmp_path)
+        library.write_text(f"chain = {value}\n" + library.read_text())
+        with pytest.raises(spec.SpecError, match=message):
+            spec.load(library)
+
+
+def without_chains(tmp_path):
+    library = library_with(tmp_path, "")
+    text = re.sub(r"(# .*\n)?\[\[chain\]\]\n(.+\n)+\n", "", library.read_text())
+    assert "chain" not in text
+    library.write_text(text)
+    return library
+
+
+def test_chain_not_listed_fails(tmp_path):
+    with pytest.raises(ChainError, match="chain nochain: no such chain, library.toml lists inverters, gates, miller"):
+        chain.run_chain("nochain", runs=tmp_path / "runs", reports=tmp_path / "reports")
+    with pytest.raises(ChainError, match="a chain name is lower-case letters"):
+        chain.run_chain("../gates", runs=tmp_path / "runs", reports=tmp_path / "reports")
+    library = without_chains(tmp_path)
+    assert spec.load(library).chains == {}
+    with pytest.raises(ChainError, match="library.toml lists no \\[\\[chain\\]\\]"):
+        chain.run_all(library=library, runs=tmp_path / "runs", reports=tmp_path / "reports")
+
+
 # netlist to deck
 
 def test_deck_of_case_netlist_matches_hand_written_deck():
@@ -261,19 +609,24 @@ def test_deck_of_case_netlist_matches_hand_written_deck():
     assert text.replace(str(chain.ROOT), "ROOT") == DECK_EXPECTED.read_text()
 
 
-def test_chains_of_the_project():
-    project = spec.load()
-    inverters = read(chain.CHAINS["inverters"], "inverters", project)
-    gates = read(chain.CHAINS["gates"], "gates", project)
-    assert (inverters.top, gates.top) == ("zc_chain", "zc_chain_gates")
-    assert [stage.cell for stage in inverters.stages] == ["zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1", "zc_inv_1"]
-    assert [stage.spice_line() for stage in gates.stages] == [
-        "xu1 in vgnd vgnd vpwr vpwr n1 zc_inv_1",
-        "xu2 n1 vpwr vgnd vgnd vpwr vpwr n2 zc_nand2_1",
-        "xu3 n2 vgnd vgnd vgnd vpwr vpwr n3 zc_nor2_1",
-        "xu4 n3 vgnd vgnd vpwr vpwr out zc_inv_4",
-    ]
-    assert not inverters.inverting and not gates.inverting
+def test_deck_carries_the_wire_of_every_internal_net():
+    text = chain.deck_text(project_chain("miller"), SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS)
+    assert [line for line in text.splitlines() if line.startswith("cwire_")] == [
+        f"cwire_{net} {net} 0 0.002p" for net in ("n1", "n2", "n3", "n4")]
+    assert not any(line.startswith("cwire_") for line in
+                   chain.deck_text(project_chain("gates"), SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS).splitlines())
+
+
+def test_truncated_chain_ends_at_the_driving_stage():
+    miller = project_chain("miller")
+    driven = chain.truncated(miller, 2)
+    assert [stage.spice_line() for stage in driven.stages] == ["xu1 in vgnd vgnd vpwr vpwr n1 zc_inv_1",
+                                                              "xu2 n1 vpwr vgnd vgnd vpwr vpwr out zc_nand2_1"]
+    assert (driven.inverting, driven.wires(), driven.wire_pf) == (False, ["n1"], 0.002)
+    assert miller.stages[1].nets["Y"] == "n2"
+    assert chain.truncated(miller, 3).inverting
+    with pytest.raises(ChainError, match="has 5 stages, not 6"):
+        chain.truncated(miller, 6)
 
 
 @pytest.mark.parametrize("replacements, message", [
@@ -362,7 +715,7 @@ def test_port_order_is_read_from_the_subcircuit(tmp_path):
 
 
 def test_deck_is_filled():
-    inverters = read(chain.CHAINS["inverters"], "inverters")
+    inverters = project_chain("inverters")
     text = chain.deck_text(inverters, SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS)
     first, *rest = text.splitlines()
     assert first.startswith("* zapincap timed chain inverters")
@@ -393,6 +746,17 @@ def test_deck_ramps_follow_each_edge_of_the_header():
         chain.deck_text(case, 0.12, LOAD_PF, TT, "MODELS", {"slew_lower_threshold_pct_rise": 20.0})
 
 
+def test_non_inverting_chain_names_each_delay_by_its_input_edge():
+    # in the non-inverting gates chain the input rise ends in an output rise, and both tools name it rise
+    gates = project_chain("gates")
+    assert not gates.inverting
+    text = chain.deck_text(gates, SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS)
+    assert "meas tran rise_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1" in text
+    assert "meas tran fall_delay trig v(in) val=0.9 fall=1 targ v(out) val=0.9 fall=1" in text
+    assert "meas tran delay4_rise trig v(n3) val=0.9 fall=1 targ v(out) val=0.9 rise=1" in text
+    assert "meas tran delay2_fall trig v(n1) val=0.9 rise=1 targ v(n2) val=0.9 fall=1" in text
+
+
 # runs that stop before any tool starts
 
 def test_missing_liberty_fails(tmp_path):
@@ -408,10 +772,10 @@ def test_run_all_names_every_chain_that_fails(tmp_path):
     with pytest.raises(ChainError) as caught:
         chain.run_all(liberty=[tmp_path / "zc_own_tt.lib"], runs=tmp_path / "runs", reports=tmp_path / "reports")
     message = str(caught.value)
-    assert "chain inverters: no Liberty file at" in message
-    assert "chain gates: no Liberty file at" in message
+    for name in ("inverters", "gates", "miller"):
+        assert f"chain {name}: no Liberty file at" in message
     assert caught.value.rows == []
-    assert caught.value.failed == ["inverters", "gates"]
+    assert caught.value.failed == ["inverters", "gates", "miller"]
     with pytest.raises(ChainError, match="chain nochain: no such chain"):
         chain.run_all(names=["nochain"], runs=tmp_path / "runs", reports=tmp_path / "reports")
 
@@ -447,22 +811,34 @@ def test_liberty_of_other_corner_fails(tmp_path):
 
 # sta end to end on the case library
 
-@pytest.mark.parametrize("slew, load, max_edge, min_edge", [
-    (0.1, 0.02, "rise", "fall"),
-    (1.0, 0.001, "fall", "rise"),
-])
-def test_sta_chain_and_sdf_round_trip(tmp_path, slew, load, max_edge, min_edge):
-    timed_figures, annotated = chain.run_sta_pair(tmp_path, [CASE_LIBERTY], CASE_NETLIST, "chain_case", slew, load)
-    paths = {side: {edge: hand_path(slew, load, edge, side) for edge in chain.EDGES} for side in ("max", "min")}
-    assert paths["max"][max_edge] > paths["max"][other(max_edge)]
-    assert paths["min"][min_edge] < paths["min"][other(min_edge)]
-    for figures in (timed_figures, annotated):
-        assert figures["max_edge"] == max_edge
-        assert figures["min_edge"] == min_edge
-        assert figures["max_ns"] == pytest.approx(paths["max"][max_edge], abs=2e-6)
-        assert figures["min_ns"] == pytest.approx(paths["min"][min_edge], abs=2e-6)
+@pytest.mark.parametrize("slew, load, wire", [(0.1, 0.02, 0.0), (1.0, 0.001, 0.005)])
+def test_sta_chain_and_sdf_round_trip(tmp_path, slew, load, wire):
+    case = case_chain(wire)
+    figures, annotated = chain.run_sta_pair(tmp_path, [CASE_LIBERTY], CASE_NETLIST, "chain_case", slew, load,
+                                            case.wires(), wire)
+    chain.check_wires(case, figures)
+    assert figures["wires"] == {("n1", side): wire for side in chain.SIDES}
+    found = chain.stage_increments(case, figures)
+    for edge, side in chain.PATHS:
+        hand = hand_stages(slew, load, edge, side, wire)
+        assert found[edge][side]["stages"] == pytest.approx(hand, abs=2e-6)
+        assert figures["paths"][edge, side] == pytest.approx(sum(hand), abs=2e-6)
+        assert annotated["paths"][edge, side] == pytest.approx(sum(hand), abs=2e-6)
+    annotated_stages = chain.stage_increments(case, annotated)
+    for edge, side in chain.PATHS:
+        assert annotated_stages[edge][side]["stages"] == pytest.approx(found[edge][side]["stages"], abs=2e-6)
     sdf = (tmp_path / "chain.sdf").read_text()
     assert sdf.count("(IOPATH A Y") == 2
+
+
+def test_sta_wire_changes_the_first_stage_only(tmp_path):
+    bare, _ = chain.run_sta_pair(tmp_path / "bare", [CASE_LIBERTY], CASE_NETLIST, "chain_case", 0.1, 0.02, ["n1"], 0.0)
+    wired, _ = chain.run_sta_pair(tmp_path / "wired", [CASE_LIBERTY], CASE_NETLIST, "chain_case", 0.1, 0.02, ["n1"],
+                                  0.005)
+    # cell_fall of case_inv_a takes 3.0 ns/pF, so 5 fF more on n1 adds 0.015 ns to u1 on the input rise
+    first = chain.stage_increments(case_chain(), bare)["rise"]["max"]["stages"][0]
+    assert chain.stage_increments(case_chain(0.005), wired)["rise"]["max"]["stages"][0] - first == \
+        pytest.approx(0.015, abs=2e-6)
 
 
 def test_sta_takes_a_side_input_tied_high(tmp_path):
@@ -478,8 +854,8 @@ def test_sta_takes_a_side_input_tied_high(tmp_path):
     figures, annotated = chain.run_sta_pair(tmp_path, [library], CASES / "chain_case_const.v", "chain_case_const",
                                             0.1, 0.02)
     for found in (figures, annotated):
-        assert found["max_ns"] == pytest.approx(hand_path(0.1, 0.02, "rise", "max"), abs=2e-6)
-        assert found["min_ns"] == pytest.approx(hand_path(0.1, 0.02, "fall", "min"), abs=2e-6)
+        for edge, side in chain.PATHS:
+            assert found["paths"][edge, side] == pytest.approx(hand_path(0.1, 0.02, edge, side), abs=2e-6)
 
 
 def test_sta_warning_fails_end_to_end(tmp_path):
@@ -492,6 +868,8 @@ def test_sta_warning_fails_end_to_end(tmp_path):
 def test_sta_error_fails_end_to_end(tmp_path):
     with pytest.raises(ChainError, match="sta reported: Error"):
         chain.run_sta_pair(tmp_path, [CASE_LIBERTY], CASE_NETLIST, "no_such_top", 0.1, 0.02)
+    with pytest.raises(ChainError, match="sta reported: Warning .* net 'n9' not found"):
+        chain.run_sta_pair(tmp_path, [CASE_LIBERTY], CASE_NETLIST, "chain_case", 0.1, 0.02, ["n9"], 0.002)
 
 
 @pytest.mark.parametrize("absent", ["continuous/models_fet.spice", "continuous/parameters_fet_tt.spice"])
@@ -513,44 +891,80 @@ def test_missing_kit_file_fails_before_the_run(tmp_path, absent):
 
 # ngspice end to end
 
-# second decks from a pulse source with the instance lines written out, timed from the first and second
-# output crossing of either sense, so that neither the port order nor the chain's sense comes from chain.py
+# second decks from a pulse source with the instance and wire lines written out, timed from the first and
+# second crossing of every net, so that neither the port order, the wires nor the chain's sense comes from
+# chain.py
 SECOND_DECKS = {
-    "inverters": (chain.CHAINS["inverters"], ("zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1"), False,
+    "inverters": ("inverters", ("zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1"), False,
                   ["x1 in vgnd vgnd vpwr vpwr n1 zc_inv_1", "x2 n1 vgnd vgnd vpwr vpwr n2 zc_inv_lvtn_1",
                    "x3 n2 vgnd vgnd vpwr vpwr n3 zc_inv_lvtp_1", "x4 n3 vgnd vgnd vpwr vpwr out zc_inv_1"]),
     "deck_case": (DECK_NETLIST, ("zc_nand2_1", "zc_nor2_1", "zc_inv_1"), True,
                   ["x1 in vpwr vgnd vgnd vpwr vpwr n1 zc_nand2_1", "x2 n1 vgnd vgnd vgnd vpwr vpwr n2 zc_nor2_1",
                    "x3 n2 vgnd vgnd vpwr vpwr out zc_inv_1"]),
+    "miller": ("miller", ("zc_inv_1", "zc_nand2_1", "zc_inv_lvtp_2", "zc_nor2_1"), True,
+               ["x1 in vgnd vgnd vpwr vpwr n1 zc_inv_1", "x2 n1 vpwr vgnd vgnd vpwr vpwr n2 zc_nand2_1",
+                "x3 n2 vgnd vgnd vpwr vpwr n3 zc_inv_lvtp_2", "x4 n3 vgnd vgnd vgnd vpwr vpwr n4 zc_nor2_1",
+                "x5 n4 vgnd vgnd vpwr vpwr out zc_inv_lvtp_2", "cw1 n1 0 2f", "cw2 n2 0 2f", "cw3 n3 0 2f",
+                "cw4 n4 0 2f"]),
 }
 
 
+@pytest.mark.spice
 @pytest.mark.parametrize("name", list(SECOND_DECKS))
 def test_spice_chain_against_second_deck(tmp_path, name):
-    netlist, cells, inverting, instances = SECOND_DECKS[name]
-    case = read(netlist, name)
+    source, cells, inverting, instances = SECOND_DECKS[name]
+    case = read(source, name) if isinstance(source, Path) else project_chain(source)
     assert case.inverting == inverting
-    delays = chain.run_spice(case, SLEW_NS, LOAD_PF, TT, models(), THRESHOLDS, tmp_path / "template")
+    run = chain.spice_point(case, SLEW_NS, LOAD_PF, TT, models(), THRESHOLDS, tmp_path / "template")
+    delays = chain.spice_delays(run, TT.vdd, case.inverting)
+    stages = chain.spice_stages(run, case)
     assert (tmp_path / "template" / ".spiceinit").read_text() == "set num_threads=1\n"
     assert (tmp_path / "template" / "tt.spice").read_text() == modelmod.fet_part(models(), "tt")
     assert (tmp_path / "template" / "session.sp").read_text().splitlines()[1] == '.include "tt.spice"'
 
     ramp = SLEW_NS / 0.6
     folder = chain.ROOT / "cells"
+    nets = ["in"] + [f"n{number}" for number in range(1, len(case.stages))] + ["out"]
     lines = ["* second chain deck", f'.lib "{models()}" tt']
     lines += [f'.include "{folder}/{cell}.spice"' for cell in cells]
     lines += [".temp 25", "vpwr vpwr 0 1.8", "vgnd vgnd 0 0",
               f"vin in 0 pulse(0 1.8 0.5n {ramp}n {ramp}n 4n 20n)"] + instances
-    lines += [f"cload out 0 {LOAD_PF}p", ".control", "tran 0.5p 10n 0 0.5p",
-              "meas tran in_rise when v(in)=0.9 rise=1", "meas tran in_fall when v(in)=0.9 fall=1",
-              "meas tran out_first when v(out)=0.9 cross=1", "meas tran out_second when v(out)=0.9 cross=2",
-              "meas tran out_start find v(out) at=0.4n",
-              "let rise_ns = (out_first - in_rise) * 1e9", "let fall_ns = (out_second - in_fall) * 1e9",
-              'echo "zc: point = 0"', 'echo "zc: rise_ns = $&rise_ns"', 'echo "zc: fall_ns = $&fall_ns"',
-              'echo "zc: out_start = $&out_start"', ".endc", ".end"]
-    second = ngspice.run_session(tmp_path / "second", "\n".join(lines) + "\n",
-                                 ("rise_ns", "fall_ns", "out_start")).points[0]
+    lines += [f"cload out 0 {LOAD_PF}p", ".control", "tran 0.5p 10n 0 0.5p"]
+    for net in nets:
+        lines += [f"meas tran {net}_first when v({net})=0.9 cross=1",
+                  f"meas tran {net}_second when v({net})=0.9 cross=2"]
+    lines += ["meas tran out_start find v(out) at=0.4n", 'echo "zc: point = 0"', 'echo "zc: out_start = $&out_start"']
+    names = ["out_start"]
+    for net in nets:
+        for crossing in ("first", "second"):
+            lines += [f"let {net}_{crossing}_ns = {net}_{crossing} * 1e9",
+                      f'echo "zc: {net}_{crossing}_ns = $&{net}_{crossing}_ns"']
+            names.append(f"{net}_{crossing}_ns")
+    lines += [".endc", ".end"]
+    second = ngspice.run_session(tmp_path / "second", "\n".join(lines) + "\n", tuple(names)).points[0]
 
     assert second["out_start"] == pytest.approx(1.8 if inverting else 0.0, abs=0.01)
+    for edge, crossing in (("rise", "first"), ("fall", "second")):
+        assert delays[edge] == pytest.approx(second[f"out_{crossing}_ns"] - second[f"in_{crossing}_ns"], rel=0.01)
+        for number, delay in enumerate(stages[edge], 1):
+            hand = second[f"{nets[number]}_{crossing}_ns"] - second[f"{nets[number - 1]}_{crossing}_ns"]
+            assert delay == pytest.approx(hand, abs=0.01 * delays[edge])
+
+
+@pytest.mark.spice
+def test_a_linear_pin_gives_its_own_value_back(tmp_path):
+    # u2's pin is 9 fF to ground beside the 2 fF wire, so its delay-equivalent load is 9 fF on both edges
+    project = spec.load()
+    cell = dataclasses.replace(project.cells["zc_inv_1"], name="zc_case_cap", netlist=str(CAP_CELL))
+    project = dataclasses.replace(project, cells=dict(project.cells, zc_case_cap=cell))
+    case = chain.read_chain("cap_case", CAP_NETLIST, project, wire_pf=0.002)
+    assert case.wires() == ["n1"]
+    run = chain.spice_point(case, SLEW_NS, LOAD_PF, TT, models(), THRESHOLDS, tmp_path / "chain")
+    spice = chain.spice_figures(run, case, TT.vdd)
+    loads = chain.pin_loads(case, spice, SLEW_NS, TT, models(), THRESHOLDS, tmp_path / "loads")
+    assert list(loads) == [2]
     for edge in chain.EDGES:
-        assert delays[edge] == pytest.approx(second[f"{edge}_ns"], rel=0.01)
+        assert loads[2][edge]["load_pf"] * 1e3 == pytest.approx(9.0, rel=0.01)
+    bench = (tmp_path / "loads" / "u2_A" / "run01" / "session.sp").read_text()
+    assert "cwire" not in bench
+    assert f"cload out 0 {0.002 + chain.LOAD_FLOOR_PF:.9g}p" in bench

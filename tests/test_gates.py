@@ -308,3 +308,15 @@ def test_results_document_carries_the_kit_median_and_its_histogram():
     assert "   * - sky130_fd_sc_hd__nand2_1\n     - B\n     - rise\n     - 2.0500\n     - 2.4300\n     - -15.73\n" in text
     assert "    -20.0 to  -15.0 %  # 1\n" in text
     assert "    -15.0 to  -10.0 %  ## 2\n" in text
+
+
+def test_cost_by_cell_kind_adds_up_each_function(spec):
+    def costed(cell, edge, sessions, ngspice, python):
+        return {"arc": {"cell": cell, "pin": "A", "edge": edge, "state": {}, "corner": "tt"},
+                "sessions": sessions, "cpu_seconds": ngspice, "python_cpu_seconds": python}
+    results = [costed("zc_inv_1", "rise", 3, 10.0, 1.0), costed("zc_inv_2", "fall", 3, 20.0, 2.5),
+               costed("zc_nor2_1", "rise", 3, 12.0, 1.5)]
+    lines = report.cost_table(spec, results).splitlines()
+    assert lines[1].split() == ["own", "!(A|B)", "1", "3", "12.0", "1.5"]
+    assert lines[2].split() == ["own", "!A", "2", "6", "30.0", "3.5"]
+    assert len(lines) == 3

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from zapincap import build, library
+from zapincap import build, library, report
 from zapincap import spec as specmod
 from zapincap.build import BuildError
 from zapincap.checks import gates
@@ -55,9 +55,8 @@ def unseen_point(error_pct, slew, measured=2.0, source="direct"):
             "measured": measured, "error_pct": error_pct, "passed": usage <= 1, "usage": usage}
 
 
-def direct_run(slew, load, c_edge):
-    return {"slew": slew, "load": load, "dvn": 0.0, "dvp": 0.0, "c_edge": c_edge,
-            "c_ramp": round(0.96 * c_edge, 6), "c_full": round(1.04 * c_edge, 6)}
+def direct_run(slew, load, c_equivalent):
+    return {"slew": slew, "load": load, "delay": 0.05, "c_equivalent": c_equivalent, "runs": 3}
 
 
 def output_edge(cell, pin, edge, state):
@@ -333,7 +332,9 @@ def test_histogram_of_nothing_fails():
 def test_gate_rows_pass_and_miss_from_results(spec):
     cell = spec.cell("zc_inv_1")
     clean = result(cell, "A", "rise")
-    missed = result(cell, "A", "fall", points=[unseen_point(6.1, 0.2, 2.1), unseen_point(-1.0, 0.4)])
+    missed = result(cell, "A", "fall", points=[unseen_point(6.1, 0.2, 2.1), unseen_point(-1.0, 0.4),
+                                               unseen_point(2.0, 0.01, source="grid"),
+                                               unseen_point(1.0, 0.6, source="grid")])
     rows = gates.gate_rows(spec, [clean, missed])
     verdicts = {(row["gate"], row["item"]): row["passed"] for row in rows}
     assert verdicts == {("unseen", "zc_inv_1/tt/A/rise"): True, ("unseen", "zc_inv_1/tt/A/fall"): False}
@@ -342,7 +343,7 @@ def test_gate_rows_pass_and_miss_from_results(spec):
     assert unseen_row["worst_pct"] == pytest.approx(6.1)
     assert (unseen_row["cell"], unseen_row["corner"]) == ("zc_inv_1", "tt")
     assert unseen_row["value"] == ("fit 2.2281 fF against direct 2.1000 fF at 0.2 ns, 4 fF, dVn +0.050 V, "
-                                   "dVp -0.030 V, 2 points")
+                                   "dVp -0.030 V, +6.10 %, 4 points (2 direct, 2 grid)")
 
 
 @pytest.mark.parametrize("larger", [-6.1, 6.1])
@@ -407,6 +408,41 @@ def test_unseen_point_at_the_bound(spec, measured, allowed, sign, past):
         assert row["passed"] is (not past)
         assert row["worst_pct"] == pytest.approx(100 * offset / measured)
         assert row["value"].startswith(f"fit {measured + sign * offset:.4f} fF against grid {measured:.4f} fF")
+
+
+def test_worst_of_a_grid_and_a_held_out_point_both_orders(spec):
+    # -5.6 % at a grid point of 0.6 fF is 0.0336 fF, 0.672 of its floor; +4.0 % of 2.0 fF is 0.8 of 0.1 fF
+    cell = spec.cell("zc_inv_1")
+    light = unseen_point(-5.6, 0.01, 0.6, source="grid")
+    held = unseen_point(4.0, 0.3)
+    for points in ([light, held], [held, light]):
+        row = gates.gate_rows(spec, [result(cell, "A", "rise", points=points)])[0]
+        assert row["passed"] is True
+        assert row["value"].startswith("fit 2.0800 fF against direct 2.0000 fF at 0.3 ns")
+        assert row["value"].endswith("+4.00 %, 2 points (1 grid, 1 direct)" if points[0] is light
+                                     else "+4.00 %, 2 points (1 direct, 1 grid)")
+
+
+def report_result(grid_passed):
+    part = {"worst_pct": 2.0, "median_pct": 1.0, "passed": True, "count": 12}
+    grid = dict(part, worst_pct=5.3, passed=grid_passed, count=49)
+    worst = {"source": "grid", "slew": 0.01, "load": 0.0005, "error_pct": -5.3}
+    miller = [{"slew": 0.01, "load": 0.0005, "c_edge": 2.0, "c_edge_hold": 1.9, "share": 0.05}]
+    return {"arc": {"cell": "zc_inv_1", "pin": "A", "edge": "rise", "state": {}, "corner": "tt"},
+            "unseen": {"physics": {"heldout": part, "grid": grid},
+                       "peer": {"heldout": part, "grid": part}},
+            "unseen_worst": worst, "simulated_points": 240, "train_points": 10, "terms": [],
+            "form_on_grid": {"worst_pct": 1.0}, "learning_curve": None,
+            "figures": {"capacitance": 2.0, "range": [1.8, 2.2]}, "measured_index_mean": 2.0, "c_ramp": 1.9,
+            "c_full": 2.1, "miller": miller, "sessions": 2, "batches": 3, "cpu_seconds": 10.0,
+            "python_cpu_seconds": 1.0}
+
+
+def test_results_document_names_a_miss_on_the_grid_alone():
+    text = report.results_rst([report_result(False)], [], "a test run")
+    assert ("The frozen fit misses the unseen-point bound on zc_inv_1 A rise (-5.30 percent at 0.01 ns, 0.5 fF, "
+            "grid)") in text
+    assert "The frozen fit misses" not in report.results_rst([report_result(True)], [], "a test run")
 
 
 def test_result_without_unseen_points_fails(spec):

@@ -328,7 +328,7 @@ def chain_run(corner_name, folder):
 
 
 def chain_session(corner_name, include, folder):
-    expected = chain.SPICE_NAMES + stage_names(chain_case())
+    expected = chain.spice_names(chain_case()) + stage_names(chain_case())
     return ngspice.run_session(folder, chain_stages_deck(corner_name, include), expected, reuse=False)
 
 

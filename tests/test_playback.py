@@ -60,10 +60,9 @@ def table(seed):
                        for i in range(len(SLEWS))]}
 
 
-def direct_run(point, c_edge):
+def direct_run(point, c_equivalent):
     slew, load = point
-    return {"slew": slew, "load": load, "dvn": 0.0, "dvp": 0.0, "c_edge": c_edge,
-            "c_ramp": round(0.96 * c_edge, 6), "c_full": round(1.04 * c_edge, 6)}
+    return {"slew": slew, "load": load, "delay": 0.05, "c_equivalent": c_equivalent, "runs": 3}
 
 
 def arc_result(cell, pin, edge, state, figures, seed, measured=None, direct=None, points=(LOW_POINT, HIGH_POINT)):
@@ -163,8 +162,8 @@ def test_playback_figures_against_hand_calculation(case_spec, header, folder):
     assert high["worst_pct"] == pytest.approx(0.990099, abs=1e-5)
     assert scalar["value"] == ("written 2.4000 fF against mean measured C_edge over the index grid of "
                                "zc_inv_1/tt/A/rise 2.4240 fF")
-    assert low["value"] == "written 2.2100 fF against direct run at 0.8 ns, 0.5 fF 2.1658 fF"
-    assert high["value"] == "written 2.6200 fF against direct run at 0.01 ns, 100 fF 2.6462 fF"
+    assert low["value"] == "written 2.2100 fF against delay-equivalent load searched at 0.8 ns, 0.5 fF 2.1658 fF"
+    assert high["value"] == "written 2.6200 fF against delay-equivalent load searched at 0.01 ns, 100 fF 2.6462 fF"
 
 
 # faults in a copy of the written file
@@ -288,9 +287,9 @@ def test_range_ends_from_the_state_that_sets_them_both_orders(case_spec, header,
     rows = gates.playback_rows(case_spec, "tt", results, set())
     assert all(row["passed"] for row in rows), [row for row in rows if not row["passed"]]
     assert by_item(rows, "zc_case_a21oi/tt/B/rise/range_low")["value"] == (
-        "written 2.0500 fF against direct run at 0.8 ns, 0.5 fF 2.0600 fF")
+        "written 2.0500 fF against delay-equivalent load searched at 0.8 ns, 0.5 fF 2.0600 fF")
     assert by_item(rows, "zc_case_a21oi/tt/B/rise/range_high")["value"] == (
-        "written 2.7100 fF against direct run at 0.01 ns, 20 fF 2.7200 fF")
+        "written 2.7100 fF against delay-equivalent load searched at 0.01 ns, 20 fF 2.7200 fF")
 
 
 @pytest.mark.parametrize("end", ["range_low", "range_high"])
@@ -300,7 +299,7 @@ def test_missed_range_end_fails_that_row_only(case_spec, header, folder, end):
     index = 0 if end == "range_low" else 1
     for result in results:
         if result["arc"]["cell"] == "zc_inv_1" and result["arc"]["edge"] == "fall":
-            result["range_direct"][index]["c_edge"] = 1.08 * result["figures"]["range"][index]
+            result["range_direct"][index]["c_equivalent"] = 1.08 * result["figures"]["range"][index]
     rows = gates.playback_rows(case_spec, "tt", results, set())
     assert [row["item"] for row in rows if not row["passed"]] == [f"zc_inv_1/tt/A/fall/{end}"]
 

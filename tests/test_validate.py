@@ -2,6 +2,7 @@ import dataclasses
 
 import pytest
 
+from zapincap import cli
 from zapincap.checks import chain, gates
 
 OWN = "zc_inv_1"
@@ -21,7 +22,7 @@ def row(gate, item, passed=True, cell=None):
             "value": ""}
 
 
-def complete_rows():
+def complete_rows(chains=("inverters", "gates", "miller")):
     rows = []
     for result in RESULTS:
         item = gates.arc_item(result["arc"])
@@ -29,7 +30,7 @@ def complete_rows():
         rows += [row("playback", f"{item}/{name}", cell=result["arc"]["cell"])
                  for name in ("capacitance", "range_low", "range_high")]
     rows += [row("kit_median", "tt")]
-    rows += [row("chain", f"tt/{name}/{side}") for name in chain.CHAINS for side in ("max", "min")]
+    rows += [row("chain", f"tt/{name}/{edge}/{side}") for name in chains for edge, side in chain.PATHS]
     rows += [row(gate, f"tt/{which}") for gate in ("yosys_link", "mapping") for which in ("own", "kit")]
     return rows
 
@@ -52,8 +53,10 @@ def test_empty_stored_rows_fail(spec):
     ("unseen", "zc_inv_1/tt/A/fall"),
     ("playback", "sky130_fd_sc_hd__inv_2/tt/A/rise/range_high"),
     ("kit_median", "tt"),
-    ("chain", "tt/inverters/min"),
-    ("chain", "tt/gates/max"),
+    ("chain", "tt/inverters/rise/min"),
+    ("chain", "tt/gates/fall/max"),
+    ("chain", "tt/miller/fall/min"),
+    ("chain", "tt/miller/rise/max"),
     ("yosys_link", "tt/kit"),
     ("mapping", "tt/own"),
 ])
@@ -83,16 +86,52 @@ def test_a_cell_without_arc_results_fails_even_when_left_out(spec):
     assert [(r["item"], r["value"], r["cell"]) for r in found] == [("zc_inv_1/tt", "no arc result row", None)]
 
 
-def test_a_failed_chain_row_stands_for_both_its_paths_only(spec):
+def test_a_failed_chain_row_stands_for_its_four_paths_only(spec):
     others = [r for r in complete_rows() if not r["item"].startswith("tt/gates/")]
     assert missing(spec, others + [row("chain", "tt/gates", passed=False)]) == []
     found = missing(spec, [r for r in others if r["gate"] != "chain"] + [row("chain", "tt/gates", passed=False)])
-    assert [r["item"] for r in found] == ["tt/inverters/max", "tt/inverters/min"]
+    assert [r["item"] for r in found] == [f"tt/{name}/{edge}/{side}" for name in ("inverters", "miller")
+                                          for edge, side in chain.PATHS]
 
 
-def test_chain_rows_carry_their_own_comparison_just_past_the_bound():
-    spice = {"rise": 0.2, "fall": 0.15}
-    inside = {"max_ns": 0.2 * 1.0999, "max_edge": "rise", "min_ns": 0.15 * 0.9001, "min_edge": "fall"}
-    past = {"max_ns": 0.2 * 1.1001, "max_edge": "rise", "min_ns": 0.15 * 0.8999, "min_edge": "fall"}
-    assert [r["passed"] for r in chain.compare("inverters", inside, spice, 10.0)] == [True, True]
-    assert [r["passed"] for r in chain.compare("inverters", past, spice, 10.0)] == [False, False]
+def test_every_chain_of_library_toml_is_required(spec):
+    assert list(spec.chains) == ["inverters", "gates", "miller"]
+    found = missing(spec, complete_rows(chains=("inverters", "gates")))
+    assert [r["item"] for r in found] == [f"tt/miller/{edge}/{side}" for edge, side in chain.PATHS]
+    bare = dataclasses.replace(spec, chains={})
+    found = missing(bare, complete_rows(chains=()))
+    assert [(r["item"], r["passed"], r["value"]) for r in found] == \
+        [("tt/chains", False, "library.toml lists no [[chain]] to time the own cells")]
+
+
+def path(ns):
+    return {"ns": ns, "stages": [0.4 * ns, 0.6 * ns]}
+
+
+@pytest.mark.parametrize("edge, side", chain.PATHS)
+def test_chain_rows_hold_each_path_just_past_and_inside_the_bound(monkeypatch, edge, side):
+    spice = {"rise": path(0.2), "fall": path(0.15)}
+    for factor, passes in ((1.0999, True), (0.9001, True), (1.1001, False), (0.8999, False)):
+        timed = {e: {s: path(spice[e]["ns"]) for s in chain.SIDES} for e in chain.EDGES}
+        timed[edge][side] = path(spice[edge]["ns"] * factor)
+        rows = chain.compare("miller", ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)
+        monkeypatch.setattr(chain, "run_all", lambda corner, rows=rows: rows)
+        found = cli.chain_rows("tt")
+        assert [r["item"] for r in found] == [f"tt/miller/{e}/{s}" for e, s in chain.PATHS]
+        assert [r["passed"] for r in found] == [passes or (e, s) != (edge, side) for e, s in chain.PATHS]
+        assert f"from an input {edge}" in found[chain.PATHS.index((edge, side))]["value"]
+
+
+def test_chain_rows_of_a_chain_that_did_not_run(monkeypatch):
+    spice = {"rise": path(0.2), "fall": path(0.15)}
+    timed = {e: {s: path(spice[e]["ns"]) for s in chain.SIDES} for e in chain.EDGES}
+    rows = chain.compare("gates", ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)
+
+    def run_all(corner):
+        raise chain.ChainError("chain miller: no Liberty file at x", rows, ["miller"])
+
+    monkeypatch.setattr(chain, "run_all", run_all)
+    found = cli.chain_rows("tt")
+    assert [(r["item"], r["passed"]) for r in found] == \
+        [(f"tt/gates/{e}/{s}", True) for e, s in chain.PATHS] + [("tt/miller", False)]
+    assert found[-1]["value"] == "chain miller: no Liberty file at x"

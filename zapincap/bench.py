@@ -1,6 +1,5 @@
 import json
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 
 from zapincap import build, grid
 from zapincap import spec as specmod
@@ -11,7 +10,7 @@ ARCS = (("zc_inv_1", "A", "rise"), ("zc_nand2_1", "A", "rise"), ("sky130_fd_sc_h
 CORNER = "tt"
 RATIO_LIMIT = 1.5
 PYTHON_SHARE_LIMIT = 1 / 3
-REPEATS = 3
+REPEATS = 5
 
 
 class BenchError(RuntimeError):
@@ -38,47 +37,50 @@ def arc_of(spec, cell_name, pin, edge):
     return build.Arc(cell_name, pin, edge, states[0], CORNER)
 
 
-def runner_of(spec, arc, header, loads, table, folder):
-    return build.ArcRunner(spec, arc, loads, header["slew_index"], table, header["thresholds"], learning=False,
-                           folder=folder)
+def runner_of(spec, arc, header, loads, tables, folder):
+    devices, drivers = tables
+    return build.ArcRunner(spec, arc, loads, header["slew_index"], devices, header["thresholds"], drivers,
+                           learning=False, folder=folder)
 
 
-def run_arc(spec, arc, header, loads, table, folder):
+def run_arc(spec, arc, header, loads, tables, folder):
     shutil.rmtree(folder, ignore_errors=True)
     build.one_blas_thread()
-    return runner_of(spec, arc, header, loads, table, folder).run()
+    return runner_of(spec, arc, header, loads, tables, folder).run()
 
 
-def run_sweep(spec, arc, header, loads, table, folder, grid_result):
+def run_sweep(spec, arc, header, loads, tables, folder, grid_result):
     shutil.rmtree(folder, ignore_errors=True)
-    runner = runner_of(spec, arc, header, loads, table, folder / "arc")
+    runner = runner_of(spec, arc, header, loads, tables, folder / "arc")
     with measure.ArcSession(runner.plan([]), folder / "sweep", devices.KIT_WARNINGS, reuse=False) as session:
         session.run(sweep_points(runner, grid_result))
         return session.close()
 
 
-def measure_arc(spec, arc, header, loads, table, folder, repeats=REPEATS):
+def measure_arc(spec, arc, header, loads, tables, folder, repeats=REPEATS):
     """Cost of every stage of the arc against the plain sweep of its grid, as the median of paired runs.
 
     The CPU time of the same sweep moved from 13.3 to 18.5 s over five runs in a row on an idle virtual
-    machine, so each pair runs the arc and the sweep at the same time on two cores, where both meet the
-    same machine. A first run of the arc alone finds the grid that the sweeps take.
+    machine, and by as much again when an arc ran beside it on another core, so each pair runs the arc
+    and the sweep one after the other, in turn first, and the figure is the median ratio of the pairs.
+    A first run of the arc alone finds the grid that the sweeps take.
     """
-    first = run_arc(spec, arc, header, loads, table, folder / "first")
+    first = run_arc(spec, arc, header, loads, tables, folder / "first")
     pairs = []
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        for number in range(repeats):
-            arc_job = pool.submit(run_arc, spec, arc, header, loads, table, folder / f"arc_{number}")
-            sweep_job = pool.submit(run_sweep, spec, arc, header, loads, table, folder / f"sweep_{number}", first)
-            result, sweep = arc_job.result(), sweep_job.result()
-            if result["grid"] != first["grid"]:
-                raise BenchError(f"{arc.label}: run {number} ended on another timing grid than the first")
-            core = result["cpu_seconds"] + result["python_cpu_seconds"]
-            pairs.append({"ngspice_cpu_seconds": result["cpu_seconds"],
-                          "python_cpu_seconds": result["python_cpu_seconds"],
-                          "sweep_ngspice_cpu_seconds": sweep["cpu_seconds"], "sweep_points": len(sweep["points"]),
-                          "ratio": core / sweep["cpu_seconds"],
-                          "python_share": result["python_cpu_seconds"] / result["cpu_seconds"]})
+    for number in range(repeats):
+        steps = [lambda: run_arc(spec, arc, header, loads, tables, folder / f"arc_{number}"),
+                 lambda: run_sweep(spec, arc, header, loads, tables, folder / f"sweep_{number}", first)]
+        if number % 2:
+            sweep, result = steps[1](), steps[0]()
+        else:
+            result, sweep = steps[0](), steps[1]()
+        if result["grid"] != first["grid"]:
+            raise BenchError(f"{arc.label}: run {number} ended on another timing grid than the first")
+        core = result["cpu_seconds"] + result["python_cpu_seconds"]
+        pairs.append({"ngspice_cpu_seconds": result["cpu_seconds"], "python_cpu_seconds": result["python_cpu_seconds"],
+                      "sweep_ngspice_cpu_seconds": sweep["cpu_seconds"], "sweep_points": len(sweep["points"]),
+                      "ratio": core / sweep["cpu_seconds"],
+                      "python_share": result["python_cpu_seconds"] / result["cpu_seconds"]})
     middle = sorted(pairs, key=lambda pair: pair["ratio"])[len(pairs) // 2]
     return {"arc": arc.label, "sessions": first["sessions"], "batches": first["batches"],
             "points": first["simulated_points"], "ngspice_cpu_seconds": middle["ngspice_cpu_seconds"],
@@ -118,12 +120,13 @@ def main(library=None):
     arcs = [arc_of(spec, *named) for named in ARCS]
     cells = sorted({arc.cell for arc in arcs})
     header, loads = build.indices(spec, CORNER, cells)
-    table = build.device_table(spec, CORNER)
+    devices = build.device_table(spec, CORNER)
     models.write_fet_part(spec, spec.corner(CORNER).process)
+    tables = (devices, build.driver_table(spec, CORNER, header))
     folder = build.BUILD / "bench"
     rows = []
     for arc in arcs:
-        rows.append(measure_arc(spec, arc, header, loads[arc.cell], table, folder / arc.label))
+        rows.append(measure_arc(spec, arc, header, loads[arc.cell], tables, folder / arc.label))
         print(format_rows(rows[-1:]).splitlines()[-1], flush=True)
     text = format_rows(rows)
     misses = judge(rows)

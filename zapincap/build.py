@@ -16,7 +16,7 @@ from zapincap.logic import evaluate
 from zapincap.sim import cells as cellmod
 from zapincap.sim import deck as deckmod
 from zapincap.sim import devices as devmod
-from zapincap.sim import direct, measure, models, ngspice
+from zapincap.sim import direct, equivalent, measure, models, ngspice
 from zapincap.spec import BUILD, BuildError
 from zapincap.views import kit
 
@@ -82,8 +82,10 @@ def indices(spec, corner, cell_names):
 # arcs
 
 class ArcRunner:
-    def __init__(self, spec, arc, load_index, slew_index, device_table, thresholds, learning=True, folder=None):
+    def __init__(self, spec, arc, load_index, slew_index, device_table, thresholds, driver_table, learning=True,
+                 folder=None):
         self.spec = spec
+        self.driver_table = driver_table
         self.learning = learning
         self.thresholds = dict(thresholds)
         self.arc = arc
@@ -119,6 +121,40 @@ class ArcRunner:
         records = direct.run_direct(self.plan(points), folder, allowed=devmod.KIT_WARNINGS)
         self.count_session(json.loads((folder / "session.done").read_text()))
         return records
+
+    def equivalent(self, index_points, bound_ff):
+        """Delay-equivalent loads in fF at the index points, and a direct search at the two that set the range.
+
+        The kit driver takes each index slew and drives the pin, with the cell's output on the index load,
+        and the load follows from the driver's own table. bound_ff bounds the pin's load on the driver,
+        which sets how long each run lasts. The two range ends are found again by
+        regula falsi on a linear capacitor driven by the same driver in the same session.
+        """
+        driver = self.spec.build["equivalent_driver"]
+        netlist = cellmod.kit_netlist(self.spec, driver, BUILD / "netlists")
+        slews = [slew for slew, _ in index_points]
+        loads = [load for _, load in index_points]
+        with equivalent.PinSession(self.plan([]), driver, netlist, self.folder / "equivalent",
+                                   devmod.KIT_WARNINGS) as session:
+            delays = session.delays(slews, loads, True, [bound_ff / 1000] * len(slews))
+            values = [1000 * equivalent.equivalent_load(self.driver_table, self.arc.edge, slew, delay)
+                      for slew, delay in zip(slews, delays)]
+            ends = grid.range_ends(values)
+            found = session.search([(slews[index], delays[index], values[index] / 1000) for index in ends])
+            closed = session.close()
+        self.count_session({"cpu_seconds": closed.cpu_seconds, "wall_seconds": closed.wall_seconds})
+        rows = len(self.slews)
+        return {
+            "driver": driver,
+            "grid": {"index_1": list(self.slews), "index_2": list(self.loads),
+                     "values": [values[row * len(self.loads):(row + 1) * len(self.loads)] for row in range(rows)],
+                     "delays": [delays[row * len(self.loads):(row + 1) * len(self.loads)] for row in range(rows)]},
+            "range": [values[index] for index in ends],
+            "range_points": [list(index_points[index]) for index in ends],
+            "range_direct": [{"slew": slews[index], "load": loads[index], "delay": delays[index],
+                              "c_equivalent": 1000 * entry["c_equivalent_pf"], "runs": entry["runs"]}
+                             for index, entry in zip(ends, found)],
+        }
 
     def count_session(self, times):
         # a reused session keeps the times of the run that made it
@@ -173,23 +209,24 @@ class ArcRunner:
         # the frozen fit fills the index grid at nominal thresholds, and that grid is written
         index_points = [(s, l) for s in self.slews for l in self.loads]
         filled = [float(value) for value in physics.predict(*(list(axis) for axis in zip(*index_points)), 0.0, 0.0)]
-        low_index, high_index = grid.range_ends(filled)
+
+        # the range ends are the delay-equivalent loads that a driving stage meets, which is what a timing
+        # tool applies on its max and min paths
+        # a pin's delay-equivalent load stays within twice its largest C_edge on the arcs built so far
+        loads = self.equivalent(index_points, 2 * max(filled))
         figures = {
             "capacitance": statistics.fmean(filled),
-            "range": [filled[low_index], filled[high_index]],
-            "range_points": [list(index_points[low_index]), list(index_points[high_index])],
+            "range": loads["range"],
+            "range_points": loads["range_points"],
             "filled": {"index_1": list(self.slews), "index_2": list(self.loads),
                        "values": [filled[row * len(self.loads):(row + 1) * len(self.loads)]
                                   for row in range(len(self.slews))]},
         }
 
-        # direct runs at the held-out design and at the two grid points that set the range ends
+        # direct runs at the held-out design
         heldout_design = surrogate.design(sampling["heldout_points"], seeds["heldout"], box)
         direct_points = [self.point(**p) for p in heldout_design]
-        direct_points += [self.point(*index_points[low_index]), self.point(*index_points[high_index])]
-        measured = self.direct(direct_points)
-        heldout = measured[:len(heldout_design)]
-        range_direct = measured[len(heldout_design):]
+        heldout = self.direct(direct_points)
 
         curve, learning = None, []
         if self.learning:
@@ -200,7 +237,7 @@ class ArcRunner:
         for name, model in (("physics", physics), ("peer", peer)):
             unseen[name] = {"heldout": unseen_points(model, heldout, "direct", limits),
                             "grid": unseen_points(model, timing_grid["records"], "grid", limits)}
-        unseen_rows = unseen["physics"]["heldout"]["points"] + unseen["physics"]["grid"]["points"]
+        unseen_rows = [row for part in unseen["physics"].values() for row in part["points"]]
         worst = max(unseen_rows, key=lambda row: row["usage"])
 
         lookup = {grid.key(r["slew"], r["load"]): r for r in timing_grid["records"]}
@@ -225,7 +262,8 @@ class ArcRunner:
             "terms": list(terms),
             "figures": figures,
             "measured_index_mean": statistics.fmean(r["c_edge"] for r in index_records),
-            "range_direct": range_direct,
+            "range_direct": loads["range_direct"],
+            "equivalent": {key: loads[key] for key in ("driver", "grid")},
             "c_ramp": statistics.fmean(r["c_ramp"] for r in index_records),
             "c_full": statistics.fmean(r["c_full"] for r in index_records),
             "miller": [{"slew": r["slew"], "load": r["load"], "c_edge": r["c_edge"],
@@ -239,14 +277,23 @@ class ArcRunner:
         }
 
 
+UNSEEN_SOURCES = ("direct", "grid")
+
+
 def stored_result_current(spec, result):
-    """A stored arc result may stand in a library only while its cell's netlist is unchanged."""
+    """A stored arc result may stand in a library only while its cell's netlist is unchanged and it holds
+    every set of unseen points."""
     cell = spec.cell(result["arc"]["cell"])
     netlist = cellmod.netlist_for(spec, cell, BUILD / "netlists")
+    arc = result["arc"]
     if result.get("netlist_digest") != deckmod.digest(netlist):
-        arc = result["arc"]
         raise BuildError(f"the stored result of {arc['cell']} {arc['pin']} {arc['edge']} at {arc['corner']} "
                          f"predates the cell's netlist; build {cell.name} again")
+    sources = {point.get("source") for point in result.get("unseen_points") or []}
+    if not set(UNSEEN_SOURCES) <= sources:
+        raise BuildError(f"the stored result of {arc['cell']} {arc['pin']} {arc['edge']} at {arc['corner']} "
+                         f"has no {' or '.join(sorted(set(UNSEEN_SOURCES) - sources))} unseen points; "
+                         f"build {cell.name} again")
     return True
 
 
@@ -270,7 +317,7 @@ def unseen_points(model, records, source, limits):
             "passed": all(row["passed"] for row in rows), "count": len(rows), "points": rows}
 
 
-ARC_ERRORS = (BuildError, grid.GridError, surrogate.FitError, measure.MeasureError, deckmod.DeckError, ngspice.SessionError,
+ARC_ERRORS = (BuildError, grid.GridError, equivalent.EquivalentError, surrogate.FitError, measure.MeasureError, deckmod.DeckError, ngspice.SessionError,
               table.TableError, devmod.DeviceError, cellmod.NetlistError, models.ModelError)
 
 
@@ -282,9 +329,9 @@ def one_blas_thread():
 
 def _run_arc(job):
     """The arc's result, or a failure that names the arc, so that one arc cannot stop the others."""
-    spec, arc, loads, slews, device_table, thresholds, learning = job
+    spec, arc, loads, slews, device_table, thresholds, driver_table, learning = job
     try:
-        return ArcRunner(spec, arc, loads, slews, device_table, thresholds, learning).run()
+        return ArcRunner(spec, arc, loads, slews, device_table, thresholds, driver_table, learning).run()
     except ARC_ERRORS as error:
         side = ", ".join(f"{name}={level}" for name, level in arc.state) or "no side inputs"
         return {"failed": True, "label": arc.label, "cell": arc.cell, "corner": arc.corner,
@@ -308,6 +355,20 @@ def device_table(spec, corner):
     return table_data
 
 
+def driver_table(spec, corner, header):
+    """The delay of the kit driver of the delay-equivalent loads into each table load at each index slew."""
+    return equivalent.driver_table(spec, spec.corner(corner), header["slew_index"], header["thresholds"],
+                                   spec.build["equivalent_driver"], BUILD / "devices" / corner / "driver")
+
+
+def progress_line(corner, arc, result):
+    worst = result["unseen_worst"]
+    verdict = "pass" if all(point["passed"] for point in result["unseen_points"]) else "MISS"
+    return (f"{corner} {arc.label}: {result['simulated_points']} points in {result['sessions']} sessions, "
+            f"{result['cpu_seconds']:.1f} s ngspice and {result['python_cpu_seconds']:.1f} s Python, unseen worst "
+            f"{worst['error_pct']:+.2f} % ({worst['source']}) {verdict}")
+
+
 def characterise(spec, cell_names, corner_names, jobs=None, progress=print, learning=True):
     """Results of the arcs that finished and the failures of those that did not."""
     jobs = jobs or os.cpu_count() or 1
@@ -317,18 +378,16 @@ def characterise(spec, cell_names, corner_names, jobs=None, progress=print, lear
         header, load_indices = indices(spec, corner, cell_names)
         devices = device_table(spec, corner)
         models.write_fet_part(spec, spec.corner(corner).process)
+        drivers = driver_table(spec, corner, header)
         arcs = arcs_of(spec, cell_names, [corner])
-        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices, header["thresholds"], learning)
-                for arc in arcs]
+        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices, header["thresholds"], drivers,
+                 learning) for arc in arcs]
         with ProcessPoolExecutor(max_workers=min(jobs, len(work)), initializer=one_blas_thread) as pool:
             for arc, result in zip(arcs, pool.map(_run_arc, work)):
                 if result.get("failed"):
                     progress(f"{corner} {arc.label}: FAILED {result['error']}")
                     failures.append(result)
                     continue
-                progress(f"{corner} {arc.label}: {result['simulated_points']} points in "
-                         f"{result['sessions']} sessions, {result['cpu_seconds']:.1f} s ngspice and "
-                         f"{result['python_cpu_seconds']:.1f} s Python, unseen worst "
-                         f"{result['unseen_worst']['error_pct']:+.2f} % ({result['unseen_worst']['source']})")
+                progress(progress_line(corner, arc, result))
                 results.append(result)
     return results, failures

@@ -44,15 +44,19 @@ def command_build(args):
                     if result["arc"]["cell"] in sample_cells(spec, args) and result["arc"]["cell"] not in rebuilt
                     and build.stored_result_current(spec, result)]
 
-    # a cell with a failed arc is not written, and every finished arc keeps its result and report
+    # a cell with a failed arc or an unlisted unseen-point miss is not written, and every finished arc keeps
+    # its result and report
     broken = {(failure["cell"], failure["corner"]) for failure in failures}
     finished = [r for r in results if (r["arc"]["cell"], r["arc"]["corner"]) not in broken]
+    unlisted, stale = unseen_misses(spec, results)
+    missed = {(row["cell"], row["corner"]) for row in unlisted}
     for corner in corners:
         written = libmod.write(spec, corner, [r for r in finished if r["arc"]["corner"] == corner],
-                               leave_out | broken)
+                               leave_out | broken | missed)
         for which, path in written.items():
             print(f"wrote {which} library {path}")
     report.write_all(spec, results, corners)
+    report_misses(unlisted, stale)
     if failures:
         (gates.REPORTS / "gates.json").unlink(missing_ok=True)
         print(f"{len(failures)} arcs failed:")
@@ -63,20 +67,45 @@ def command_build(args):
     gates.write_rows(rows)
     kept = f", and wrote {len(results) - fresh} more from stored results" if len(results) > fresh else ""
     print(f"characterised {fresh} arcs in {time.monotonic() - start:.0f} s{kept}")
-    return 0
+    return 1 if unlisted or stale else 0
+
+
+def unseen_misses(spec, results):
+    """Unseen-point misses by cells that signoff/pending does not list, and the pending rows of cells
+    under which nothing misses. The misses that it lists are printed as left out."""
+    rows = gates.gate_rows(spec, results)
+    leave_out = left_out(spec)
+    for row in rows:
+        if not row["passed"] and (row["cell"], row["corner"]) in leave_out:
+            print(f"left out by signoff/pending: unseen {row['item']}: {row['value']}")
+    return gates.judge(spec, rows)
+
+
+def report_misses(unlisted, stale):
+    for row in unlisted:
+        print(f"miss: unseen {row['item']}: {row['value']}")
+    for cell, corner in sorted({(row["cell"], row["corner"]) for row in unlisted}):
+        print(f"{cell} at {corner} is left out of the written library, and signoff/pending does not list it")
+    for cell, corner in stale:
+        print(f"pending row for {cell} at {corner} has nothing that misses; remove it")
 
 
 def command_write(args):
     spec = specmod.load(args.library)
     _, corners = selection(spec, args)
     leave_out = left_out(spec)
+    failed = False
     for corner in corners:
-        results = libmod.read_results(corner)
+        results = [r for r in libmod.read_results(corner) if build.stored_result_current(spec, r)]
         if not results:
             raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
-        for which, path in libmod.write(spec, corner, results, leave_out).items():
+        unlisted, stale = unseen_misses(spec, results)
+        missed = {(row["cell"], row["corner"]) for row in unlisted}
+        for which, path in libmod.write(spec, corner, results, leave_out | missed).items():
             print(f"wrote {which} library {path}")
-    return 0
+        report_misses(unlisted, stale)
+        failed = failed or bool(unlisted or stale)
+    return 1 if failed else 0
 
 
 def command_validate(args):
@@ -123,18 +152,19 @@ def command_validate(args):
 
 
 def chain_rows(corner):
-    """Max and min rows of every timed chain, and a failed row for a chain that did not run."""
+    """Rows of the rise and fall max and min paths of every timed chain, and a failed row for a chain
+    that did not run."""
     try:
         timed, failed = chain.run_all(corner=corner), {}
     except chain.ChainError as error:
         timed, failed = error.rows, dict.fromkeys(error.failed, str(error))
     rows = []
     for row in timed:
-        rows.append({"gate": "chain", "item": f"{corner}/{row['chain']}/{row['side']}", "passed": row["passed"],
-                     "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
-                     "value": f"OpenSTA {row['sta_ns']:.5f} ns ({row['sta_edge']}) against ngspice "
-                              f"{row['spice_ns']:.5f} ns ({row['spice_edge']}), {row['error_pct']:+.2f} %, "
-                              f"bound {row['bound_pct']:g} %"})
+        rows.append({"gate": "chain", "item": f"{corner}/{row['chain']}/{row['edge']}/{row['side']}",
+                     "passed": row["passed"], "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
+                     "value": f"OpenSTA {row['sta_ns']:.5f} ns against ngspice {row['spice_ns']:.5f} ns "
+                              f"from an input {row['edge']}, {row['error_pct']:+.2f} %, bound {row['bound_pct']:g} %, "
+                              f"worst stage {row['worst_stage']} {row['worst_share_pct']:+.2f} points"})
     for name, message in failed.items():
         rows.append({"gate": "chain", "item": f"{corner}/{name}", "passed": False, "worst_pct": float("nan"),
                      "cell": None, "corner": corner, "value": message})

@@ -54,10 +54,27 @@ def miller_table(results):
     return "\n".join(lines)
 
 
+def cost_table(spec, results):
+    """Arcs, sessions and CPU seconds of ngspice and Python by cell kind, a kind being a cell function."""
+    kinds = {}
+    for result in results:
+        cell = spec.cell(result["arc"]["cell"])
+        entry = kinds.setdefault((cell.library, cell.function), [0, 0, 0.0, 0.0])
+        entry[0] += 1
+        entry[1] += result["sessions"]
+        entry[2] += result["cpu_seconds"]
+        entry[3] += result["python_cpu_seconds"]
+    lines = [f"{'library':8} {'function':16} {'arcs':>5} {'sessions':>8} {'ngspice s':>10} {'Python s':>9}"]
+    for (library, function), (arcs, sessions, ngspice, python) in sorted(kinds.items()):
+        lines.append(f"{library:8} {function:16} {arcs:5d} {sessions:8d} {ngspice:10.1f} {python:9.1f}")
+    return "\n".join(lines)
+
+
 def write_all(spec, results, corners):
     REPORTS.mkdir(parents=True, exist_ok=True)
     chosen = [result for result in results if result["arc"]["corner"] in corners]
     (REPORTS / "arcs.txt").write_text(arcs_table(chosen) + "\n")
+    (REPORTS / "cost.txt").write_text(cost_table(spec, chosen) + "\n")
     (REPORTS / "miller.txt").write_text(miller_table(chosen) + "\n")
     summary = {arc_name(result) + " " + result["arc"]["corner"]: {
         "simulated_points": result["simulated_points"],
@@ -116,8 +133,7 @@ def results_rst(results, gate_rows, run, medians=()):
     lines += _rst_table("Simulated points and worst errors in percent",
                         ["arc", "corner", "points", "training", "held-out", "grid", "peer", "form on grid",
                          "form", "worst unseen point"], rows)
-    missed = [result for result in results
-              if not (result["unseen"]["physics"]["heldout"]["passed"] and result["unseen"]["physics"]["grid"]["passed"])]
+    missed = [result for result in results if not all(part["passed"] for part in result["unseen"]["physics"].values())]
     if missed:
         names = ", ".join(f"{arc_name(result)} ({result['unseen_worst']['error_pct']:+.2f} percent at "
                           f"{_point(result['unseen_worst'])}, {result['unseen_worst']['source']})" for result in missed)
@@ -184,8 +200,9 @@ def results_rst(results, gate_rows, run, medians=()):
     lines += ["Cost", "----", "",
               "An arc runs one characterisation session, which loads the FET part of the kit's model library once "
               "and takes the timing grid, its added rows and columns, the training design and every refinement "
-              "point as batches, and one session of the direct template. The ngspice column is the CPU time of "
-              "those two processes as they first ran, and a session reused from an earlier build counts its "
+              "point as batches, one session of the direct template, and one session of the kit driver into the "
+              "pin for the delay-equivalent loads. The ngspice column is the CPU time of "
+              "those three processes as they first ran, and a session reused from an earlier build counts its "
               "first run. The Python column is the CPU time of the arc's own process in this run, which holds "
               "the fits and the checks.", ""]
     lines += _rst_table("Simulated points, sessions, batches and CPU seconds of each arc",

@@ -42,6 +42,13 @@ class Cell:
 
 
 @dataclass
+class Chain:
+    name: str
+    netlist: str
+    wire_pf: float = 0.0
+
+
+@dataclass
 class Spec:
     root: Path
     kit: dict
@@ -52,6 +59,7 @@ class Spec:
     seeds: dict
     bounds: dict
     pending: list = field(default_factory=list)
+    chains: dict = field(default_factory=dict)
 
     def path(self, text):
         return expand(text, self.root)
@@ -176,7 +184,58 @@ def load(path=None, root=ROOT):
 
     return Spec(root=root, kit=data["kit"], corners=corners, cells=cells, build=data["build"],
                 ci=data.get("ci", {}), seeds=data.get("seeds", {}), bounds=bounds,
-                pending=read_pending(root))
+                pending=read_pending(root), chains=read_chains(data.get("chain", []), cells, root, path))
+
+
+CHAIN_NAME = re.compile(r"[a-z][a-z0-9_]*")
+VERILOG_KEYWORDS = ("module", "input", "output", "wire", "endmodule")
+
+
+def netlist_cells(text):
+    """Cell names of the instance statements of a structural Verilog module."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", "", text)
+    cells = []
+    for statement in text.split(";"):
+        words = statement.split()
+        if words and words[0] not in VERILOG_KEYWORDS:
+            cells.append(words[0])
+    return cells
+
+
+def read_chains(entries, cells, root, path):
+    """Timed chains of library.toml, each a structural netlist of own cells."""
+    if not isinstance(entries, list):
+        raise SpecError(f"{path}: chain must be a list of [[chain]] tables")
+    chains = {}
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise SpecError(f"{path}: chain entry {entry!r} is not a [[chain]] table")
+        try:
+            chain = Chain(**entry)
+        except TypeError as error:
+            raise SpecError(f"{path}: chain {entry.get('name')}: {error}") from None
+        if not isinstance(chain.name, str) or not CHAIN_NAME.fullmatch(chain.name):
+            raise SpecError(f"{path}: chain name {chain.name!r} must be lower-case letters, digits and _")
+        if chain.name in chains:
+            raise SpecError(f"{path}: chain {chain.name} is listed twice")
+        wire = chain.wire_pf
+        if isinstance(wire, bool) or not isinstance(wire, (int, float)) or not 0 <= wire < 1:
+            raise SpecError(f"{path}: chain {chain.name} has wire_pf {wire!r}, not a capacitance from 0 to 1 pF")
+        chain.wire_pf = float(wire)
+        if not isinstance(chain.netlist, str):
+            raise SpecError(f"{path}: chain {chain.name} has netlist {chain.netlist!r}, not a path")
+        netlist = expand(chain.netlist, root)
+        if not netlist.is_file():
+            raise SpecError(f"{path}: chain {chain.name} netlist {chain.netlist} is missing")
+        for name in netlist_cells(netlist.read_text(errors="replace")):
+            if name not in cells:
+                raise SpecError(f"{path}: chain {chain.name} instances {name}, which is no cell of library.toml")
+            if cells[name].library != "own":
+                raise SpecError(f"{path}: chain {chain.name} instances {name}, which is a kit cell, "
+                                "and a chain times own cells")
+        chains[chain.name] = chain
+    return chains
 
 
 class BuildError(RuntimeError):

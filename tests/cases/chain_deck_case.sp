@@ -29,11 +29,31 @@ meas tran out_at_end find v(out) at=7.228865n
 let rise_ns = rise_delay * 1e9
 let fall_ns = fall_delay * 1e9
 
+* each stage from the crossing of its input net to that of its output net, the chain settling between edges
+meas tran delay1_rise trig v(in) val=0.9 rise=1 targ v(n1) val=0.9 fall=1
+let delay1_rise_ns = delay1_rise * 1e9
+meas tran delay1_fall trig v(in) val=0.9 fall=1 targ v(n1) val=0.9 rise=1
+let delay1_fall_ns = delay1_fall * 1e9
+meas tran delay2_rise trig v(n1) val=0.9 fall=1 targ v(n2) val=0.9 rise=1
+let delay2_rise_ns = delay2_rise * 1e9
+meas tran delay2_fall trig v(n1) val=0.9 rise=1 targ v(n2) val=0.9 fall=1
+let delay2_fall_ns = delay2_fall * 1e9
+meas tran delay3_rise trig v(n2) val=0.9 rise=1 targ v(out) val=0.9 fall=1
+let delay3_rise_ns = delay3_rise * 1e9
+meas tran delay3_fall trig v(n2) val=0.9 fall=1 targ v(out) val=0.9 rise=1
+let delay3_fall_ns = delay3_fall * 1e9
+
 echo "zc: point = 0"
 echo "zc: rise_ns = $&rise_ns"
 echo "zc: fall_ns = $&fall_ns"
 echo "zc: out_before_rise = $&out_before_rise"
 echo "zc: out_before_fall = $&out_before_fall"
 echo "zc: out_at_end = $&out_at_end"
+echo "zc: delay1_rise_ns = $&delay1_rise_ns"
+echo "zc: delay1_fall_ns = $&delay1_fall_ns"
+echo "zc: delay2_rise_ns = $&delay2_rise_ns"
+echo "zc: delay2_fall_ns = $&delay2_fall_ns"
+echo "zc: delay3_rise_ns = $&delay3_rise_ns"
+echo "zc: delay3_fall_ns = $&delay3_fall_ns"
 .endc
 .end

@@ -1,9 +1,11 @@
 import argparse
+import dataclasses
 import math
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,12 +15,11 @@ from zapincap.sim import cells as cellmod
 from zapincap.sim import deck, ngspice
 from zapincap.sim import models as modelmod
 from zapincap.sim.cells import SUPPLIES
-from zapincap.views import kit, verilog
+from zapincap.views import kit, liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "decks" / "chain.sp"
 SCRIPT = ROOT / "sta" / "chain.tcl"
-CHAINS = {"inverters": ROOT / "sta" / "chain.v", "gates": ROOT / "sta" / "chain_gates.v"}
 RUNS = ROOT / "build" / "chain"
 REPORTS = ROOT / "build" / "reports"
 
@@ -28,14 +29,31 @@ SETTLED_SHARE = 0.01
 # rounding of the six-decimal SDF delay of each stage and of both printed figures
 SDF_TOLERANCE_NS = 1e-5
 
+# ngspice prints six significant digits of the chain delay and of each stage delay
+STAGE_SUM_TOLERANCE_NS = 1e-5
+
+# sta prints the wire capacitance with six decimals in pF
+WIRE_TOLERANCE_PF = 1e-6
+
+# search for the delay-equivalent load, counted in ngspice runs
+LOAD_FLOOR_PF = 1e-5
+LOAD_START_PF = 0.02
+LOAD_GROWTH = 4.0
+LOAD_STEPS = 6
+SEARCH_RUNS = 30
+MATCH_NS = 2e-5
+
 SPICE_NAMES = ("rise_ns", "fall_ns", "out_before_rise", "out_before_fall", "out_at_end")
-STA_NAMES = ("max_ns", "max_edge", "min_ns", "min_edge")
 EDGES = ("rise", "fall")
+SIDES = ("max", "min")
+PATHS = tuple((edge, side) for edge in EDGES for side in SIDES)
 
 CONSTANTS = {"1'b1": "vpwr", "1'b0": "vgnd"}
 IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_]*"
 
-_chain_line = re.compile(r"^chain:\s*([a-z_]+)\s*=\s*(\S+)\s*$")
+_path_line = re.compile(r"chain: path (rise|fall) (max|min) = (\S+)")
+_point_line = re.compile(r"chain: point (rise|fall) (max|min) (\S+) (rise|fall) (\S+)")
+_wire_line = re.compile(r"chain: wire (\S+) (max|min) = (\S+)")
 _trouble = re.compile(r"\b(error|warning)\b", re.IGNORECASE)
 _identifier = re.compile(IDENTIFIER)
 _module = re.compile(rf"module ({IDENTIFIER}) ?\((.*)\)")
@@ -65,11 +83,15 @@ class Stage:
     path_pin: str
     ports: list
     subcircuit: Path
+    inverts: bool = True
 
     def spice_line(self):
         nets = [SUPPLIES[port] if port in SUPPLIES else CONSTANTS.get(self.nets[port], self.nets[port])
                 for port in self.ports]
         return f"x{self.instance} {' '.join(nets)} {self.cell}"
+
+    def label(self):
+        return f"{self.instance} {self.cell}"
 
 
 @dataclass
@@ -79,6 +101,24 @@ class Chain:
     top: str
     stages: list
     inverting: bool
+    wire_pf: float = 0.0
+
+    def nets(self):
+        """Nets of the path from in to out."""
+        return ["in"] + [stage.nets[stage.output] for stage in self.stages]
+
+    def wires(self):
+        """Internal nets, each carrying the chain's wire capacitance."""
+        return self.nets()[1:-1]
+
+    def edge_after(self, count, edge):
+        """Edge of the output of the first count stages after an input edge."""
+        flips = sum(stage.inverts for stage in self.stages[:count]) % 2
+        return other(edge) if flips else edge
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
 
 
 def chain_bound(bounds):
@@ -292,7 +332,7 @@ def _inverts(stage, source):
     return low == 1
 
 
-def read_chain(name, netlist, project):
+def read_chain(name, netlist, project, wire_pf=0.0):
     """The chain of a structural netlist of own cells, with its sense from the cell functions."""
     netlist = Path(netlist)
     source = _relative(netlist)
@@ -302,10 +342,54 @@ def read_chain(name, netlist, project):
     top, declared, instances = _module_statements(statements, source)
     stages = [_stage(*instance, project, source) for instance in instances]
     path = _path(stages, declared, source)
-    inverting = False
     for stage in path:
-        inverting ^= _inverts(stage, source)
-    return Chain(name=name, netlist=netlist, top=top, stages=path, inverting=inverting)
+        stage.inverts = _inverts(stage, source)
+    inverting = sum(stage.inverts for stage in path) % 2 == 1
+    return Chain(name=name, netlist=netlist, top=top, stages=path, inverting=inverting, wire_pf=wire_pf)
+
+
+def chain_of(project, name):
+    """The chain that library.toml lists under name."""
+    if name not in project.chains:
+        listed = ", ".join(project.chains) or "none"
+        raise ChainError(f"no such chain, library.toml lists {listed}")
+    entry = project.chains[name]
+    return read_chain(name, project.path(entry.netlist), project, entry.wire_pf)
+
+
+def truncated(chain, count):
+    """The first count stages of a chain, the output net of the last one renamed out."""
+    if not 1 <= count <= len(chain.stages):
+        raise ChainError(f"chain {chain.name} has {len(chain.stages)} stages, not {count}")
+    stages = [dataclasses.replace(stage, nets=dict(stage.nets)) for stage in chain.stages[:count]]
+    last = stages[-1]
+    last.nets[last.output] = "out"
+    return Chain(name=f"{chain.name} to {last.instance}", netlist=chain.netlist, top=chain.top, stages=stages,
+                 inverting=sum(stage.inverts for stage in stages) % 2 == 1, wire_pf=chain.wire_pf)
+
+
+def stage_name(number, edge):
+    return f"delay{number}_{edge}_ns"
+
+
+def spice_names(chain):
+    return SPICE_NAMES + tuple(stage_name(number, edge) for number in range(1, len(chain.stages) + 1)
+                               for edge in EDGES)
+
+
+def _stage_lines(chain, half):
+    nets = chain.nets()
+    measures = []
+    echoes = []
+    for number in range(1, len(chain.stages) + 1):
+        for edge in EDGES:
+            name = f"delay{number}_{edge}"
+            measures += [f"meas tran {name} trig v({nets[number - 1]}) val={half} "
+                         f"{chain.edge_after(number - 1, edge)}=1 targ v({nets[number]}) val={half} "
+                         f"{chain.edge_after(number, edge)}=1",
+                         f"let {name}_ns = {name} * 1e9"]
+            echoes.append(f'echo "zc: {name}_ns = $&{name}_ns"')
+    return "\n".join(measures), "\n".join(echoes)
 
 
 def deck_text(chain, slew, load, corner, models, thresholds):
@@ -330,22 +414,25 @@ def deck_text(chain, slew, load, corner, models, thresholds):
     # a measure at the very end of the run can fall out of interval by rounding
     stop = settled + 10 * step
 
+    half = f"{corner.vdd / 2:g}"
+    measures, echoes = _stage_lines(chain, half)
+    wires = "".join(f"cwire_{net} {net} 0 {chain.wire_pf:.9g}p\n" for net in chain.wires()) if chain.wire_pf else ""
     subcircuits = list(dict.fromkeys(stage.subcircuit for stage in chain.stages))
     stages = " > ".join(["in"] + [stage.cell for stage in chain.stages] + ["out"])
     values = dict(chain=chain.name, stages=stages, models=models,
                   includes="\n".join(f'.include "{file}"' for file in subcircuits),
-                  instances="\n".join(stage.spice_line() for stage in chain.stages),
+                  instances="\n".join(stage.spice_line() for stage in chain.stages), wires=wires,
                   out_after_rise="fall" if chain.inverting else "rise",
                   out_after_fall="rise" if chain.inverting else "fall",
-                  temperature=f"{corner.temp:g}", supply=f"{corner.vdd:g}", half=f"{corner.vdd / 2:g}",
+                  temperature=f"{corner.temp:g}", supply=f"{corner.vdd:g}", half=half,
                   load=f"{load:.9g}", rise_start=f"{rise_start:.9g}", rise_end=f"{rise_end:.9g}",
                   fall_start=f"{fall_start:.9g}", fall_end=f"{fall_end:.9g}", settled=f"{settled:.9g}",
-                  stop=f"{stop:.9g}", step=f"{step:.9g}")
+                  stop=f"{stop:.9g}", step=f"{step:.9g}", stage_measures=measures, stage_echoes=echoes)
     return DECK.read_text().format(**values)
 
 
-def run_spice(chain, slew, load, corner, library, thresholds, folder):
-    """Delays of the chain with the FET part of the corner's process section of library."""
+def spice_point(chain, slew, load, corner, library, thresholds, folder):
+    """The one point of a chain run with the FET part of the corner's process section of library."""
     folder = Path(folder)
     models = modelmod.fet_part_path(corner.process, folder)
     text = deck_text(chain, slew, load, corner, models.name, thresholds)
@@ -360,12 +447,18 @@ def run_spice(chain, slew, load, corner, library, thresholds, folder):
         raise ChainError(f"the FET part of process section {corner.process} cannot be written into {folder}: "
                          f"{error}") from None
     try:
-        session = ngspice.run_session(folder, text, SPICE_NAMES)
+        session = ngspice.run_session(folder, text, spice_names(chain))
     except ngspice.SessionError as error:
         raise ChainError(f"ngspice chain run failed: {error}") from None
     if len(session.points) != 1:
         raise ChainError(f"{folder}: expected one point, got {len(session.points)}")
-    return spice_delays(session.points[0], corner.vdd, chain.inverting, source=str(folder))
+    return session.points[0]
+
+
+def run_spice(chain, slew, load, corner, library, thresholds, folder):
+    """Delays of the chain with the FET part of the corner's process section of library."""
+    point = spice_point(chain, slew, load, corner, library, thresholds, folder)
+    return spice_delays(point, corner.vdd, chain.inverting, source=str(folder))
 
 
 def spice_delays(point, supply, inverting, source="ngspice"):
@@ -375,49 +468,142 @@ def spice_delays(point, supply, inverting, source="ngspice"):
     limit = SETTLED_SHARE * supply
     low = supply if inverting else 0.0
     for name, level in (("out_before_rise", low), ("out_before_fall", supply - low), ("out_at_end", low)):
+        if name not in point:
+            raise ChainError(f"{source}: the run has no {name}")
         if abs(point[name] - level) > limit:
             raise ChainError(f"{source}: {name} is {point[name]:g} V, more than {limit:g} V from {level:g} V")
     for edge in EDGES:
+        if f"{edge}_ns" not in point:
+            raise ChainError(f"{source}: the run has no {edge}_ns")
         if not point[f"{edge}_ns"] > 0:
             raise ChainError(f"{source}: {edge} delay {point[f'{edge}_ns']} ns is not positive")
     return {edge: point[f"{edge}_ns"] for edge in EDGES}
 
 
+def spice_stages(point, chain, source="ngspice"):
+    """Stage delays after each input edge, which must add up to the chain's delay of that edge."""
+    stages = {}
+    for edge in EDGES:
+        delays = []
+        for number in range(1, len(chain.stages) + 1):
+            name = stage_name(number, edge)
+            if name not in point:
+                raise ChainError(f"{source}: the run has no {name}, the delay of stage {number} "
+                                 f"({chain.stages[number - 1].label()})")
+            if not math.isfinite(point[name]):
+                raise ChainError(f"{source}: {name} is {point[name]}")
+            delays.append(point[name])
+        if f"{edge}_ns" not in point:
+            raise ChainError(f"{source}: the run has no {edge}_ns")
+        if abs(sum(delays) - point[f"{edge}_ns"]) > STAGE_SUM_TOLERANCE_NS:
+            raise ChainError(f"{source}: the stage delays after the input {edge} add up to {sum(delays):.6f} ns, "
+                             f"the chain delay is {point[f'{edge}_ns']:.6f} ns")
+        stages[edge] = delays
+    return stages
+
+
+def spice_figures(point, chain, supply, source="ngspice"):
+    """Chain delay and stage delays of each input edge."""
+    delays = spice_delays(point, supply, chain.inverting, source)
+    stages = spice_stages(point, chain, source)
+    return {edge: {"ns": delays[edge], "stages": stages[edge]} for edge in EDGES}
+
+
+def _positive(raw, what, source, number, allow_zero=False):
+    try:
+        value = float(raw)
+    except ValueError:
+        raise ChainError(f"{source}:{number}: {what} is not a number: {raw}") from None
+    if not math.isfinite(value) or value < 0 or (value == 0 and not allow_zero):
+        raise ChainError(f"{source}:{number}: {what} must be a positive figure, not {raw}")
+    return value
+
+
 def parse_sta_log(text, source="sta log"):
-    """Figures from 'chain: name = value' lines of a log with no error or warning."""
-    figures = {}
+    """Paths, path points and wire capacitances from the 'chain:' lines of a log with no error or warning."""
+    paths = {}
+    points = {}
+    wires = {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if _trouble.search(stripped):
             raise ChainError(f"{source}:{number}: sta reported: {stripped}")
         if not stripped.startswith("chain:"):
             continue
-        match = _chain_line.match(stripped)
-        if not match:
+        path = _path_line.fullmatch(stripped)
+        point = _point_line.fullmatch(stripped)
+        wire = _wire_line.fullmatch(stripped)
+        if path:
+            edge, side, raw = path.groups()
+            if (edge, side) in paths:
+                raise ChainError(f"{source}:{number}: the {edge} {side} path is printed twice")
+            paths[edge, side] = _positive(raw, f"the {edge} {side} path", source, number)
+            points[edge, side] = []
+        elif point:
+            edge, side, pin, pin_edge, raw = point.groups()
+            if (edge, side) not in points:
+                raise ChainError(f"{source}:{number}: a point of the {edge} {side} path comes before its path line")
+            arrival = _positive(raw, f"the arrival at {pin}", source, number, allow_zero=True)
+            points[edge, side].append((pin, pin_edge, arrival))
+        elif wire:
+            net, side, raw = wire.groups()
+            if (net, side) in wires:
+                raise ChainError(f"{source}:{number}: the {side} wire capacitance of {net} is printed twice")
+            wires[net, side] = _positive(raw, f"the wire capacitance of {net}", source, number, allow_zero=True)
+        else:
             raise ChainError(f"{source}:{number}: garbled chain line: {stripped}")
-        name, raw = match.groups()
-        if name not in STA_NAMES:
-            raise ChainError(f"{source}:{number}: unexpected chain figure {name}")
-        if name in figures:
-            raise ChainError(f"{source}:{number}: {name} printed twice")
-        if name.endswith("_edge"):
-            if raw not in EDGES:
-                raise ChainError(f"{source}:{number}: {name} must be rise or fall, not {raw}")
-            figures[name] = raw
-            continue
-        try:
-            value = float(raw)
-        except ValueError:
-            raise ChainError(f"{source}:{number}: {name} is not a number: {raw}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise ChainError(f"{source}:{number}: {name} must be a positive delay, not {raw}")
-        figures[name] = value
-    missing = [name for name in STA_NAMES if name not in figures]
+    missing = [f"{edge} {side}" for edge, side in PATHS if (edge, side) not in paths]
     if missing:
-        raise ChainError(f"{source}: no chain line for {', '.join(missing)}")
-    if figures["max_ns"] < figures["min_ns"]:
-        raise ChainError(f"{source}: max path {figures['max_ns']} ns is shorter than min path {figures['min_ns']} ns")
-    return figures
+        raise ChainError(f"{source}: no path line for {', '.join(missing)}")
+    for edge in EDGES:
+        if paths[edge, "max"] < paths[edge, "min"]:
+            raise ChainError(f"{source}: the {edge} max path {paths[edge, 'max']} ns is shorter than its min path "
+                             f"{paths[edge, 'min']} ns")
+    return {"paths": paths, "points": points, "wires": wires}
+
+
+def stage_increments(chain, figures, source="sta log"):
+    """OpenSTA's arrival increment of each stage on each path, from output net to output net."""
+    timed = {edge: {} for edge in EDGES}
+    for edge, side in PATHS:
+        arrivals = {}
+        for pin, pin_edge, arrival in figures["points"][edge, side]:
+            if pin in arrivals:
+                raise ChainError(f"{source}: the {edge} {side} path passes {pin} twice")
+            arrivals[pin] = (pin_edge, arrival)
+        wanted = [("in", edge)] + [(f"{stage.instance}/{stage.output}", chain.edge_after(number, edge))
+                                   for number, stage in enumerate(chain.stages, 1)]
+        for pin, pin_edge in wanted + [("out", chain.edge_after(len(chain.stages), edge))]:
+            if pin not in arrivals:
+                raise ChainError(f"{source}: the {edge} {side} path has no point at {pin}")
+            if arrivals[pin][0] != pin_edge:
+                raise ChainError(f"{source}: the {edge} {side} path has a {arrivals[pin][0]} at {pin}, "
+                                 f"the chain's stages give a {pin_edge}")
+        steps = [arrivals[pin][1] for pin, _ in wanted]
+        increments = [after - before for before, after in zip(steps, steps[1:])]
+        total = figures["paths"][edge, side]
+        if abs(sum(increments) - total) > SDF_TOLERANCE_NS or abs(arrivals["out"][1] - total) > SDF_TOLERANCE_NS:
+            raise ChainError(f"{source}: the {edge} {side} path's stage increments add up to "
+                             f"{sum(increments):.6f} ns and out arrives at {arrivals['out'][1]:.6f} ns, "
+                             f"the path is {total:.6f} ns")
+        timed[edge][side] = {"ns": total, "stages": increments}
+    return timed
+
+
+def check_wires(chain, figures, source="sta log"):
+    """OpenSTA must hold the chain's wire capacitance on every internal net, and on no other."""
+    for net in chain.wires():
+        for side in SIDES:
+            if (net, side) not in figures["wires"]:
+                raise ChainError(f"{source}: sta printed no {side} wire capacitance of {net}")
+            held = figures["wires"][net, side]
+            if abs(held - chain.wire_pf) > WIRE_TOLERANCE_PF:
+                raise ChainError(f"{source}: sta holds a {side} wire capacitance of {held:g} pF on {net}, "
+                                 f"library.toml gives {chain.wire_pf:g} pF")
+    stray = sorted({net for net, _ in figures["wires"]} - set(chain.wires()))
+    if stray:
+        raise ChainError(f"{source}: sta printed a wire capacitance of {', '.join(stray)}, no internal net of "
+                         f"chain {chain.name}")
 
 
 def _tcl_word(value):
@@ -427,7 +613,7 @@ def _tcl_word(value):
     return text
 
 
-def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, binary=None):
+def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, wires=(), wire_pf=0.0, binary=None):
     binary = binary or shutil.which("sta")
     if not binary:
         raise ChainError("sta (OpenSTA) is not on PATH")
@@ -439,7 +625,9 @@ def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, bina
              f"set chain_top {_tcl_word(top)}",
              f"set chain_sdf {_tcl_word(Path(sdf).resolve())}"]
     if step == "time":
-        lines += [f"set chain_slew_ns {slew:.9g}", f"set chain_load_pf {load:.9g}"]
+        lines += [f"set chain_slew_ns {slew:.9g}", f"set chain_load_pf {load:.9g}",
+                  "set chain_wire_nets [list " + " ".join(_tcl_word(net) for net in wires) + "]",
+                  f"set chain_wire_pf {wire_pf:.9g}"]
     lines.append(f"source {_tcl_word(SCRIPT)}")
     script = folder / "run.tcl"
     script.write_text("\n".join(lines) + "\n")
@@ -459,13 +647,13 @@ def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, bina
     return figures
 
 
-def run_sta_pair(folder, liberty, netlist, top, slew, load):
+def run_sta_pair(folder, liberty, netlist, top, slew, load, wires=(), wire_pf=0.0):
     """Time the chain, write its SDF, and time it again from the SDF alone in a fresh sta."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sdf = folder / "chain.sdf"
     sdf.unlink(missing_ok=True)
-    timed = run_sta("time", folder / "sta_time", liberty, netlist, top, sdf, slew, load)
+    timed = run_sta("time", folder / "sta_time", liberty, netlist, top, sdf, slew, load, wires, wire_pf)
     if not sdf.is_file():
         raise ChainError(f"sta wrote no SDF at {sdf}")
     annotated = run_sta("sdf", folder / "sta_sdf", liberty, netlist, top, sdf)
@@ -474,33 +662,34 @@ def run_sta_pair(folder, liberty, netlist, top, slew, load):
 
 
 def check_round_trip(timed, annotated):
-    for side in ("max", "min"):
-        if annotated[f"{side}_edge"] != timed[f"{side}_edge"] or \
-                abs(annotated[f"{side}_ns"] - timed[f"{side}_ns"]) > SDF_TOLERANCE_NS:
-            raise ChainError(f"the SDF gives a {side} path of {annotated[f'{side}_ns']} ns ({annotated[f'{side}_edge']}), "
-                             f"timing gave {timed[f'{side}_ns']} ns ({timed[f'{side}_edge']})")
+    for edge, side in PATHS:
+        if abs(annotated["paths"][edge, side] - timed["paths"][edge, side]) > SDF_TOLERANCE_NS:
+            raise ChainError(f"the SDF gives a {edge} {side} path of {annotated['paths'][edge, side]} ns, "
+                             f"timing gave {timed['paths'][edge, side]} ns")
 
 
-def compare(name, timed, spice, bound_pct):
-    """Rows for the max and min path, max against the slower ngspice input edge and min against the faster.
+def compare(name, labels, timed, spice, bound_pct):
+    """A row for each input edge and path side, held against ngspice's delay for the same input edge.
 
-    Both tools name a delay by its input edge, so the pairing holds for an inverting and a
-    non-inverting chain alike.
+    Each stage's share is its increment less its ngspice delay, in percent of the path's ngspice delay,
+    so the shares add up to the path error and the worst share names the stage that makes a miss.
     """
-    slower = max(EDGES, key=lambda edge: spice[edge])
-    faster = min(EDGES, key=lambda edge: spice[edge])
-
-    # sta may pick the other edge only where the two ngspice edges lie within the bound of each other,
-    # because an edge taken from the wrong table can otherwise pass on magnitude alone
-    spread = 100.0 * (spice[slower] - spice[faster]) / spice[slower]
     rows = []
-    for side, edge in (("max", slower), ("min", faster)):
-        reference = spice[edge]
-        error = 100.0 * (timed[f"{side}_ns"] - reference) / reference
-        edge_agrees = timed[f"{side}_edge"] == edge or spread <= bound_pct
-        rows.append(dict(chain=name, side=side, sta_ns=timed[f"{side}_ns"], sta_edge=timed[f"{side}_edge"],
-                         spice_ns=reference, spice_edge=edge, error_pct=error, bound_pct=bound_pct,
-                         edge_agrees=edge_agrees, passed=abs(error) <= bound_pct and edge_agrees))
+    for edge, side in PATHS:
+        path = timed[edge][side]
+        reference = spice[edge]["ns"]
+        if len(path["stages"]) != len(labels) or len(spice[edge]["stages"]) != len(labels):
+            raise ChainError(f"chain {name} has {len(labels)} stages, the {edge} {side} path has "
+                             f"{len(path['stages'])} in sta and {len(spice[edge]['stages'])} in ngspice")
+        error = 100.0 * (path["ns"] - reference) / reference
+        stages = []
+        for number, (label, increment, delay) in enumerate(zip(labels, path["stages"], spice[edge]["stages"]), 1):
+            stages.append(dict(stage=number, label=label, sta_ns=increment, spice_ns=delay,
+                               share_pct=100.0 * (increment - delay) / reference))
+        worst = max(stages, key=lambda stage: abs(stage["share_pct"]))
+        rows.append(dict(chain=name, edge=edge, side=side, sta_ns=path["ns"], spice_ns=reference,
+                         error_pct=error, bound_pct=bound_pct, passed=abs(error) <= bound_pct, stages=stages,
+                         worst_stage=worst["label"], worst_share_pct=worst["share_pct"]))
     return rows
 
 
@@ -511,35 +700,141 @@ def check(rows):
 
 
 def describe_miss(row):
-    if abs(row["error_pct"]) > row["bound_pct"]:
-        return (f"chain {row['chain']} {row['side']} path {row['sta_ns']:.6f} ns against ngspice "
-                f"{row['spice_ns']:.6f} ns is {row['error_pct']:+.2f} percent, beyond {row['bound_pct']:g}")
-    return (f"chain {row['chain']} {row['side']} path starts on the input {row['sta_edge']} in sta and on the "
-            f"input {row['spice_edge']} in ngspice, whose edges differ by more than {row['bound_pct']:g} percent")
+    return (f"chain {row['chain']} {row['side']} path from an input {row['edge']} {row['sta_ns']:.6f} ns against "
+            f"ngspice {row['spice_ns']:.6f} ns is {row['error_pct']:+.2f} percent, beyond {row['bound_pct']:g}, "
+            f"worst stage {row['worst_stage']} at {row['worst_share_pct']:+.2f} points")
 
 
-def report_text(chain, rows, spice, annotated, slew, load, corner, liberty):
-    sense = "inverting" if chain.inverting else "non-inverting"
-    out_after = {"rise": "fall" if chain.inverting else "rise", "fall": "rise" if chain.inverting else "fall"}
-    stages = " > ".join(["in"] + [f"{stage.instance} {stage.cell}" for stage in chain.stages] + ["out"])
-    lines = [f"chain {chain.name} ({_relative(chain.netlist)}, {sense}), corner {corner.name} ({corner.kit_corner})",
-             stages,
-             f"input slew {slew:g} ns, output load {load:g} pF",
-             "liberty " + ", ".join(_relative(file) for file in liberty),
-             f"ngspice delay from the input rise to the output {out_after['rise']} {spice['rise']:.6f} ns, "
-             f"from the input fall to the output {out_after['fall']} {spice['fall']:.6f} ns",
-             "",
-             f"{'path':<6}{'sta ns':>11}  {'edge':<6}{'ngspice ns':>11}  {'edge':<6}{'error %':>9}{'bound %':>9}  result"]
-    for row in rows:
-        lines.append(f"{row['side']:<6}{row['sta_ns']:>11.6f}  {row['sta_edge']:<6}{row['spice_ns']:>11.6f}  "
-                     f"{row['spice_edge']:<6}{row['error_pct']:>+9.2f}{row['bound_pct']:>9.1f}  "
-                     f"{'pass' if row['passed'] else 'miss'}")
-    lines += ["",
-              "edges are input edges in both tools",
-              f"SDF read back in a fresh sta with no slew or load set: max {annotated['max_ns']:.6f} ns "
-              f"({annotated['max_edge']}), min {annotated['min_ns']:.6f} ns ({annotated['min_edge']}), "
-              "no error or warning in either log"]
-    return "\n".join(lines) + "\n"
+def search_load(target, delay, what):
+    """The load at which delay(load) meets target, by regula falsi with the Illinois step.
+
+    Returns the load in pF, its delay less the target in ns, and the number of delays taken.
+    """
+    taken = []
+
+    def measured(load):
+        value = delay(load)
+        if not math.isfinite(value):
+            raise ChainError(f"{what}: the delay at {load * 1e3:.4f} fF is {value}")
+        taken.append(load)
+        return value - target
+
+    low, high = LOAD_FLOOR_PF, LOAD_START_PF
+    miss_low = measured(low)
+    if miss_low > MATCH_NS:
+        raise ChainError(f"{what}: the driving stage takes {miss_low + target:.6f} ns into {low * 1e3:g} fF, "
+                         f"more than the {target:.6f} ns it takes into the pin")
+    if abs(miss_low) <= MATCH_NS:
+        return low, miss_low, len(taken)
+    miss_high = measured(high)
+    steps = 0
+    while miss_high < -MATCH_NS:
+        steps += 1
+        if steps > LOAD_STEPS:
+            raise ChainError(f"{what}: {high * 1e3:g} fF still gives {miss_high + target:.6f} ns, less than the "
+                             f"{target:.6f} ns the driving stage takes into the pin")
+        low, miss_low = high, miss_high
+        high *= LOAD_GROWTH
+        miss_high = measured(high)
+    if abs(miss_high) <= MATCH_NS:
+        return high, miss_high, len(taken)
+
+    # an end that stays while the other moves twice has its miss halved, so that it cannot stick
+    scaled_low, scaled_high = miss_low, miss_high
+    moved = None
+    while len(taken) < SEARCH_RUNS:
+        load = (low * scaled_high - high * scaled_low) / (scaled_high - scaled_low)
+        miss = measured(load)
+        if abs(miss) <= MATCH_NS:
+            return load, miss, len(taken)
+        if miss > 0:
+            high, miss_high, scaled_high = load, miss, miss
+            if moved == "high":
+                scaled_low /= 2
+            moved = "high"
+        else:
+            low, miss_low, scaled_low = load, miss, miss
+            if moved == "low":
+                scaled_high /= 2
+            moved = "low"
+    raise ChainError(f"{what}: no load within {MATCH_NS * 1e3:g} ps of the target in {SEARCH_RUNS} runs, "
+                     f"the bracket is {low * 1e3:.4f} fF at {miss_low + target:.6f} ns to {high * 1e3:.4f} fF "
+                     f"at {miss_high + target:.6f} ns")
+
+
+def written_pins(chain, files):
+    """Written capacitance and ranges in fF of the path pin of every stage, from the Liberty holding its cell."""
+    try:
+        libraries = [liberty.read_library(file) for file in files]
+        figures = {}
+        for stage in chain.stages:
+            holding = [library for library in libraries if stage.cell in library.cell_names()]
+            if len(holding) != 1:
+                raise ChainError(f"{len(holding)} of the Liberty files hold {stage.cell}, the chain needs one")
+            figures[stage.instance] = holding[0].pin_capacitance(stage.cell, stage.path_pin)
+    except liberty.LibertyError as error:
+        raise ChainError(str(error)) from None
+    return figures
+
+
+def pin_load(chain, number, spice, slew, corner, library, thresholds, folder):
+    """Delay-equivalent load of the path pin of one stage after each input edge.
+
+    The chain up to the pin's driving stage runs with the pin replaced by a linear capacitor beside
+    the wire capacitance, and the capacitor is searched until the driving stage's 50 percent delay
+    meets its delay in the chain run.
+    """
+    stage = chain.stages[number - 1]
+    driven = truncated(chain, number - 1)
+    base = Path(folder) / f"{stage.instance}_{stage.path_pin}"
+    measured = {}
+
+    def delays(load):
+        if load not in measured:
+            run = base / f"run{len(measured) + 1:02d}"
+            point = spice_point(driven, slew, chain.wire_pf + load, corner, library, thresholds, run)
+            measured[load] = spice_figures(point, driven, corner.vdd, source=str(run))
+        return measured[load]
+
+    found = {}
+    for edge in EDGES:
+        target = spice[edge]["stages"][number - 2]
+        what = f"pin {stage.instance}/{stage.path_pin} after an input {edge}"
+        load, miss, count = search_load(target, lambda load: delays(load)[edge]["stages"][-1], what)
+        found[edge] = dict(load_pf=load, miss_ns=miss, runs=count, target_ns=target)
+    return number, found
+
+
+def pin_loads(chain, spice, slew, corner, library, thresholds, folder, jobs=1):
+    """Delay-equivalent load of the path pin of every stage after the first, by stage number."""
+    numbers = list(range(2, len(chain.stages) + 1))
+    arguments = [(chain, number, spice, slew, corner, library, thresholds, folder) for number in numbers]
+    if jobs <= 1:
+        return dict(pin_load(*values) for values in arguments)
+
+    # one process a pin, because the thread check of each ngspice run reads its process's children
+    with ProcessPoolExecutor(max_workers=min(jobs, len(numbers))) as pool:
+        return dict(pool.map(pin_load, *zip(*arguments)))
+
+
+def pin_rows(chain, written, loads):
+    """Written figures of every chain pin beside its delay-equivalent load, by input edge."""
+    rows = []
+    for number, stage in enumerate(chain.stages, 1):
+        for edge in EDGES:
+            pin_edge = chain.edge_after(number - 1, edge)
+            low, high = written[stage.instance][f"{pin_edge}_capacitance_range"]
+            row = dict(pin=f"{stage.instance}/{stage.path_pin}", cell=stage.cell, edge=edge, pin_edge=pin_edge,
+                       written_ff=written[stage.instance][f"{pin_edge}_capacitance"], low_ff=low, high_ff=high,
+                       driver=chain.stages[number - 2].label() if number > 1 else "input source",
+                       equivalent_ff=None, place=None, runs=None, miss_ns=None)
+            if number in loads:
+                found = loads[number][edge]
+                equivalent = found["load_pf"] * 1e3
+                place = "below" if equivalent < low else "above" if equivalent > high else "inside"
+                row.update(equivalent_ff=equivalent, place=place, runs=found["runs"], miss_ns=found["miss_ns"])
+            rows.append(row)
+    return rows
 
 
 def _relative(path):
@@ -550,19 +845,75 @@ def _relative(path):
         return str(path)
 
 
-def run_chain(name, corner="tt", library=None, liberty=None, runs=RUNS, reports=REPORTS):
+def report_text(chain, rows, pins, annotated, slew, load, corner, files, trouble=None):
+    sense = "inverting" if chain.inverting else "non-inverting"
+    stages = " > ".join(["in"] + [stage.label() for stage in chain.stages] + ["out"])
+    wires = (f"wire {chain.wire_pf:g} pF on {', '.join(chain.wires())} in both tools" if chain.wire_pf
+             else "no wire capacitance")
+    lines = [f"chain {chain.name} ({_relative(chain.netlist)}, {sense}), corner {corner.name} ({corner.kit_corner})",
+             stages,
+             f"input slew {slew:g} ns, output load {load:g} pF, {wires}",
+             "liberty " + ", ".join(_relative(file) for file in files),
+             "",
+             "paths, each against the ngspice delay of the same input edge",
+             f"{'input':<7}{'path':<6}{'sta ns':>10}{'ngspice ns':>12}{'error %':>9}{'bound %':>9}  "
+             f"{'worst stage':<22}{'share %':>8}  result"]
+    for row in rows:
+        lines.append(f"{row['edge']:<7}{row['side']:<6}{row['sta_ns']:>10.6f}{row['spice_ns']:>12.6f}"
+                     f"{row['error_pct']:>+9.2f}{row['bound_pct']:>9.1f}  {row['worst_stage']:<22}"
+                     f"{row['worst_share_pct']:>+8.2f}  {'pass' if row['passed'] else 'miss'}")
+
+    lines += ["", "stages, the OpenSTA arrival increment and the ngspice 50 percent delay from the stage's input net "
+              "to its output net, the share in percent of the path's ngspice delay"]
+    for row in rows:
+        lines += ["", f"input {row['edge']}, {row['side']} path",
+                  f"{'stage':<7}{'instance':<10}{'cell':<16}{'out':<6}{'sta ns':>10}{'ngspice ns':>12}"
+                  f"{'diff ns':>11}{'share %':>9}"]
+        for stage, entry in zip(chain.stages, row["stages"]):
+            out_edge = chain.edge_after(entry["stage"], row["edge"])
+            lines.append(f"{entry['stage']:<7}{stage.instance:<10}{stage.cell:<16}{out_edge:<6}"
+                         f"{entry['sta_ns']:>10.6f}{entry['spice_ns']:>12.6f}"
+                         f"{entry['sta_ns'] - entry['spice_ns']:>+11.6f}{entry['share_pct']:>+9.2f}")
+
+    lines += ["", "delay-equivalent loads: the linear capacitor that, beside the net's wire capacitance, gives the "
+              "driving stage the same 50 percent delay in ngspice as the pin does in the chain run, found by "
+              f"regula falsi until the delay matches within {MATCH_NS * 1e3:g} ps, with the "
+              "stages before the pin driven by the chain's input ramp",
+              f"{'pin':<8}{'cell':<16}{'driver':<22}{'input':<7}{'at pin':<7}{'written fF':>10}{'range fF':>18}"
+              f"{'equiv fF':>10}  {'place':<8}{'runs':>5}"]
+    for pin in pins:
+        written = (f"{pin['pin']:<8}{pin['cell']:<16}{pin['driver']:<22}{pin['edge']:<7}{pin['pin_edge']:<7}"
+                   f"{pin['written_ff']:>10.4f}{pin['low_ff']:>9.4f}{pin['high_ff']:>9.4f}")
+        if pin["driver"] == "input source":
+            lines.append(written + "      none  the ideal input source has no delay to match")
+        elif pin["equivalent_ff"] is None:
+            lines.append(written + "    failed")
+        else:
+            lines.append(written + f"{pin['equivalent_ff']:>10.4f}  {pin['place']:<8}{pin['runs']:>5}")
+    if trouble:
+        lines += ["", f"delay-equivalent loads failed: {trouble}"]
+
+    if annotated is not None:
+        figures = ", ".join(f"{edge} {side} {annotated['paths'][edge, side]:.6f} ns" for edge, side in PATHS)
+        lines += ["", "edges are input edges in both tools",
+                  f"SDF read back in a fresh sta with no slew or load set: {figures}, no error or warning in "
+                  "either log"]
+    return "\n".join(lines) + "\n"
+
+
+def run_chain(name, corner="tt", library=None, liberty=None, runs=RUNS, reports=REPORTS, jobs=1):
     """Rows of one chain, its report written, and ChainError naming the chain when it fails to run."""
+    if not spec.CHAIN_NAME.fullmatch(name):
+        raise ChainError(f"chain {name!r}: no such chain, a chain name is lower-case letters, digits and _")
     report = Path(reports) / f"chain_{name}.txt"
     report.unlink(missing_ok=True)
     try:
-        return _run_chain(name, corner, library, liberty, Path(runs) / name, report)
+        return _run_chain(name, corner, library, liberty, Path(runs) / name, report, jobs)
     except ChainError as error:
-        raise ChainError(f"chain {name}: {error}") from None
+        raise ChainError(f"chain {name}: {error}", error.rows) from None
 
 
-def _run_chain(name, corner, library, liberty, folder, report):
-    if name not in CHAINS:
-        raise ChainError(f"no such chain, the chains are {', '.join(CHAINS)}")
+def _run_chain(name, corner, library, files, folder, report, jobs):
     try:
         project = spec.load(library)
         point = project.corner(corner)
@@ -573,10 +924,11 @@ def _run_chain(name, corner, library, liberty, folder, report):
     if not models.is_file():
         raise ChainError(f"no model library at {models}")
     bound = chain_bound(project.bounds)
-    chain = read_chain(name, CHAINS[name], project)
+    chain = chain_of(project, name)
     own = project.build["own_library"]
-    liberty = [Path(file) for file in (liberty or [ROOT / "build" / "lib" / point.name / f"{own}_{point.name}.lib"])]
-    check_liberty(liberty, point)
+    files = [Path(file) for file in (files or [ROOT / "build" / "lib" / point.name / f"{own}_{point.name}.lib"])]
+    check_liberty(files, point)
+    written = written_pins(chain, files)
     if not shutil.which("sta"):
         raise ChainError("sta (OpenSTA) is not on PATH")
     try:
@@ -584,27 +936,52 @@ def _run_chain(name, corner, library, liberty, folder, report):
     except ngspice.SessionError as error:
         raise ChainError(str(error)) from None
 
-    timed, annotated = run_sta_pair(folder, liberty, chain.netlist, chain.top, slew, load)
+    timed_figures, annotated = run_sta_pair(folder, files, chain.netlist, chain.top, slew, load,
+                                            chain.wires(), chain.wire_pf)
+    log = str(folder / "sta_time" / "sta.log")
+    check_wires(chain, timed_figures, source=log)
+    timed = stage_increments(chain, timed_figures, source=log)
     try:
         thresholds = kit.read_header(project.path(project.kit["liberty"].format(corner=point.kit_corner)))["thresholds"]
     except kit.KitError as error:
         raise ChainError(str(error)) from None
-    spice = run_spice(chain, slew, load, point, models, thresholds, folder / "spice")
-    rows = compare(name, timed, spice, bound)
+    spice_run = folder / "spice"
+    measured = spice_point(chain, slew, load, point, models, thresholds, spice_run)
+    spice = spice_figures(measured, chain, point.vdd, source=str(spice_run))
+    rows = compare(name, [stage.label() for stage in chain.stages], timed, spice, bound)
 
+    # the rows stand when the loads fail, and the chain still fails
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(chain, rows, spice, annotated, slew, load, point, liberty))
+    try:
+        loads = pin_loads(chain, spice, slew, point, models, thresholds, folder / "loads", jobs)
+    except ChainError as error:
+        report.write_text(report_text(chain, rows, pin_rows(chain, written, {}), annotated, slew, load, point,
+                                      files, trouble=str(error)))
+        raise ChainError(f"delay-equivalent loads: {error}", rows) from None
+    report.write_text(report_text(chain, rows, pin_rows(chain, written, loads), annotated, slew, load, point,
+                                  files))
     return rows
 
 
-def run_all(corner="tt", library=None, names=None, liberty=None, runs=RUNS, reports=REPORTS):
-    """Rows of every chain, max then min of each; a chain that fails to run raises after the rest have run."""
+def chain_names(library=None):
+    try:
+        names = list(spec.load(library).chains)
+    except spec.SpecError as error:
+        raise ChainError(str(error)) from None
+    if not names:
+        raise ChainError("library.toml lists no [[chain]]")
+    return names
+
+
+def run_all(corner="tt", library=None, names=None, liberty=None, runs=RUNS, reports=REPORTS, jobs=1):
+    """Rows of every chain, four of each; a chain that fails to run raises after the rest have run."""
     rows = []
     failures = {}
-    for name in names or CHAINS:
+    for name in names or chain_names(library):
         try:
-            rows += run_chain(name, corner, library, liberty, runs, reports)
+            rows += run_chain(name, corner, library, liberty, runs, reports, jobs)
         except ChainError as error:
+            rows += error.rows
             failures[name] = str(error)
     if failures:
         raise ChainError("; ".join(failures.values()), rows, list(failures))
@@ -613,23 +990,23 @@ def run_all(corner="tt", library=None, names=None, liberty=None, runs=RUNS, repo
 
 def _print_rows(rows):
     for row in rows:
-        print(f"chain {row['chain']} {row['side']} path {row['sta_ns']:.6f} ns ({row['sta_edge']}) against "
-              f"{row['spice_ns']:.6f} ns ({row['spice_edge']}), {row['error_pct']:+.2f} percent, "
-              f"{'pass' if row['passed'] else 'miss'}")
+        print(f"chain {row['chain']} {row['edge']} {row['side']} path {row['sta_ns']:.6f} ns against "
+              f"{row['spice_ns']:.6f} ns, {row['error_pct']:+.2f} percent, worst stage {row['worst_stage']} "
+              f"{row['worst_share_pct']:+.2f} points, {'pass' if row['passed'] else 'miss'}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zapincap.checks.chain",
-                                     description="Time the own-cell chains in OpenSTA against ngspice.")
-    parser.add_argument("--chain", action="append", choices=list(CHAINS),
-                        help="chain to run, repeatable (default: every chain)")
+                                     description="Time the own-cell chains of library.toml in OpenSTA against ngspice.")
+    parser.add_argument("--chain", action="append", help="chain to run, repeatable (default: every chain)")
     parser.add_argument("--liberty", action="append",
                         help="Liberty file, repeatable (default: the own library of the corner under build/lib)")
     parser.add_argument("--corner", default="tt", help="corner of library.toml")
     parser.add_argument("--reports", default=str(REPORTS), help="folder of the chain reports")
+    parser.add_argument("--jobs", type=int, default=1, help="pins whose delay-equivalent loads run at once")
     args = parser.parse_args(argv)
     try:
-        rows = run_all(args.corner, names=args.chain, liberty=args.liberty, reports=args.reports)
+        rows = run_all(args.corner, names=args.chain, liberty=args.liberty, reports=args.reports, jobs=args.jobs)
     except ChainError as error:
         _print_rows(error.rows)
         print(f"chain: {error}", file=sys.stderr)

@@ -3,7 +3,7 @@ import json
 import math
 import statistics
 
-from zapincap.checks.chain import CHAINS
+from zapincap.checks.chain import EDGES, SIDES
 from zapincap.spec import BUILD, BuildError, left_out
 from zapincap.views import kit, liberty
 from zapincap.views.liberty import library_path, pin_figures, when_of
@@ -90,7 +90,7 @@ def missing_rows(spec, cells, corners, results, rows, stored):
 
     Every selected cell needs arc results at every corner, every built arc its unseen-point row,
     every pin and edge of a written cell its three playback rows, and every corner its kit median,
-    max and min rows of every chain and own and kit Yosys link and mapping rows.
+    the rise and fall max and min rows of every chain and own and kit Yosys link and mapping rows.
     """
     missing = [] if stored else [_missing("build/reports/gates.json", None, "stored gate")]
     have = {(row["gate"], row["item"]) for row in rows}
@@ -113,11 +113,15 @@ def missing_rows(spec, cells, corners, results, rows, stored):
         kinds = {spec.cell(name).library for name in cells}
         needed = [("kit_median", corner)] if "kit" in kinds else []
         if "own" in kinds:
-            needed += [("chain", f"{corner}/{name}/{side}") for name in CHAINS for side in ("max", "min")]
+            needed += [("chain", f"{corner}/{name}/{edge}/{side}")
+                       for name in spec.chains for edge in EDGES for side in SIDES]
+            if not spec.chains:
+                missing.append(dict(_missing(f"{corner}/chains", corner, "chain"),
+                                    value="library.toml lists no [[chain]] to time the own cells"))
         needed += [(gate, f"{corner}/{which}") for which in sorted(kinds) for gate in ("yosys_link", "mapping")]
         for gate, item in needed:
-            # a chain that failed to run has one failed row in place of its two paths
-            failed_chain = gate == "chain" and ("chain", item.rsplit("/", 1)[0]) in have
+            # a chain that failed to run has one failed row in place of its four paths
+            failed_chain = gate == "chain" and ("chain", item.rsplit("/", 2)[0]) in have
             if (gate, item) not in have and not failed_chain:
                 missing.append(_missing(item, corner, gate))
     return missing
@@ -160,11 +164,16 @@ def gate_rows(spec, results):
         if not points:
             raise BuildError(f"{arc_item(arc)} has no unseen points")
         worst = max(points, key=lambda point: point["usage"])
+        sources = {}
+        for point in points:
+            sources[point["source"]] = sources.get(point["source"], 0) + 1
+        counted = ", ".join(f"{count} {source}" for source, count in sources.items())
         rows.append({"gate": "unseen", "item": arc_item(arc), "passed": all(p["passed"] for p in points),
                      "worst_pct": abs(worst["error_pct"]), "cell": arc["cell"], "corner": arc["corner"],
                      "value": f"fit {worst['predicted']:.4f} fF against {worst['source']} {worst['measured']:.4f} fF "
                               f"at {worst['slew']:.4g} ns, {worst['load'] * 1000:.4g} fF, dVn {worst['dvn']:+.3f} V, "
-                              f"dVp {worst['dvp']:+.3f} V, {len(points)} points"})
+                              f"dVp {worst['dvp']:+.3f} V, {worst['error_pct']:+.2f} %, "
+                              f"{len(points)} points ({counted})"})
     return rows
 
 
@@ -231,12 +240,14 @@ def playback_rows(spec, corner, results, leave_out):
                                               written[f"{edge}_capacitance"], largest["measured_index_mean"],
                                               f"mean measured C_edge over the index grid of {arc_item(largest['arc'])}"))
                     rows.append(_playback_row(spec, f"{item}/range_low", name, corner,
-                                              written[f"{edge}_capacitance_range"][0], low_point["c_edge"],
-                                              f"direct run at {low_point['slew']:.4g} ns, "
+                                              written[f"{edge}_capacitance_range"][0],
+                                              low_point["c_equivalent"],
+                                              f"delay-equivalent load searched at {low_point['slew']:.4g} ns, "
                                               f"{low_point['load'] * 1000:.4g} fF"))
                     rows.append(_playback_row(spec, f"{item}/range_high", name, corner,
-                                              written[f"{edge}_capacitance_range"][1], high_point["c_edge"],
-                                              f"direct run at {high_point['slew']:.4g} ns, "
+                                              written[f"{edge}_capacitance_range"][1],
+                                              high_point["c_equivalent"],
+                                              f"delay-equivalent load searched at {high_point['slew']:.4g} ns, "
                                               f"{high_point['load'] * 1000:.4g} fF"))
     return rows
 

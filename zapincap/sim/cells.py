@@ -81,11 +81,15 @@ def netlist_for(spec, cell, folder):
         path = spec.path(cell.netlist)
         read_subckt(path, cell.name)
         return path
-    kit_spice = spec.path(spec.kit["spice"])
-    lines = read_subckt(kit_spice, cell.name)
+    return kit_netlist(spec, cell.name, folder)
+
+
+def kit_netlist(spec, name, folder):
+    """Path of a file holding the subcircuit of the kit cell name, extracted from the kit's netlist."""
+    lines = read_subckt(spec.path(spec.kit["spice"]), name)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell.name}.spice"
+    path = folder / f"{name}.spice"
     text = "* extracted from the kit's SPICE netlist by zapincap.sim.cells\n" + "\n".join(lines) + "\n"
     if not path.is_file() or path.read_text() != text:
         path.write_text(text)

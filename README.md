@@ -29,11 +29,11 @@ The project needs the `signoff` command. Only a run whose last line is `SIGNOFF 
 | `zapincap devices [--corner tt]` | threshold and vth0 shift gain of each 1.8 V device at its size in the cells |
 | `zapincap write`, `zapincap report`, `zapincap verilog` | Liberty, reports or own-cell Verilog again from the arc results |
 | `zapincap probe [--cells NAME ...]` | the probe netlists of the own cells, with sense sources in every device leg |
-| `python3 -m zapincap.checks.chain [--chain NAME]` | the timed chains of `sta/` in OpenSTA against ngspice |
+| `python3 -m zapincap.checks.chain [--chain NAME] [--jobs N]` | the timed chains of `library.toml` in OpenSTA against ngspice, four paths each, with the stage delays and the delay-equivalent load of every chain pin |
 | `zapincap bench` (`make bench`) | the cost benchmark of three arcs against a plain sweep of each arc's timing grid, not part of `make test` |
 
 ## Packages
 
-The project imports numpy, scipy (`least_squares` for the physics fit) and scikit-learn (the Gaussian-process peer), and pytest runs the tests. It drives the machine's ngspice, OpenSTA and Yosys as programs and reads the sky130A kit under `$PDK_ROOT`.
+The project imports numpy, scipy (`least_squares` for the physics fit), scikit-learn (the Gaussian-process peer) and threadpoolctl (one BLAS thread for each fit), and pytest runs the tests. It drives the machine's ngspice, OpenSTA and Yosys as programs and reads the sky130A kit under `$PDK_ROOT`.
 
 The method is described in `doc/method.rst`, the figures of the last runs in `doc/results.rst`, and the design review in `doc/design_review.rst`.
