@@ -205,6 +205,16 @@ def include_path(netlist, folder):
     return Path(os.path.relpath(Path(netlist).resolve(), Path(folder).resolve()))
 
 
+def side_sources(state, vdd, prefix="side"):
+    """Nodes of the side inputs and the sources that hold them at their levels."""
+    nodes, lines = {}, []
+    for name, level in sorted(state.items()):
+        node = f"{prefix}_{name.lower()}"
+        nodes[name] = node
+        lines.append(f"v{node} {node} 0 {number(vdd if level else 0.0)}")
+    return nodes, lines
+
+
 def swing_levels(plan):
     vdd = plan.corner.vdd
     return (0.0, vdd) if plan.edge == "rise" else (vdd, 0.0)
@@ -251,12 +261,7 @@ def session_parts(plan, folder=None):
     vdd = plan.corner.vdd
     rising_out = output_rises(plan.cell, plan.pin, plan.edge, plan.state)
     port_list = cellmod.ports(cellmod.read_subckt(plan.netlist, plan.cell.name))
-    side_nodes = {}
-    side_lines = []
-    for name, level in sorted(plan.state.items()):
-        node = f"side_{name.lower()}"
-        side_nodes[name] = node
-        side_lines.append(f"vside_{name.lower()} {node} 0 {number(vdd if level else 0.0)}")
+    side_nodes, side_lines = side_sources(plan.state, vdd)
 
     v_start, v_end = swing_levels(plan)
     out_delay, (out_first, out_second) = output_levels(plan.thresholds, rising_out, vdd)

@@ -2,7 +2,7 @@
 from zapincap.sim import cells as cellmod
 from zapincap.sim import ngspice
 from zapincap.sim.deck import (APPLIED_NAMES, DECKS, check_applied, number, output_rises, plan_values, render,
-                   swing_levels, vector)
+                               side_sources, swing_levels, vector)
 
 KNOTS_IN_RAMP = 32
 KNOTS_AFTER = 16
@@ -39,12 +39,7 @@ def direct_deck(plan, tail_override=None, folder=None):
     output_rises(plan.cell, plan.pin, plan.edge, plan.state)
     port_list = cellmod.ports(cellmod.read_subckt(plan.netlist, plan.cell.name))
     supplies = {"vgnd": "ground", "vpwr": "supply"}
-    side_nodes = {}
-    side_lines = []
-    for name, level in sorted(plan.state.items()):
-        node = f"held_{name.lower()}"
-        side_nodes[name] = node
-        side_lines.append(f"vheld_{name.lower()} {node} 0 {number(vdd if level else 0.0)}")
+    side_nodes, side_lines = side_sources(plan.state, vdd, "held")
     nodes = cellmod.connections(port_list, plan.cell, plan.pin, side_nodes).split()
     nodes = [supplies.get(node, {"pin": "dut_in", "out": "dut_out"}.get(node, node)) for node in nodes]
 

@@ -173,11 +173,7 @@ class PinSession:
         self.folder = Path(folder)
         ports = driver_ports(driver_netlist, driver)
         port_list = cellmod.ports(cellmod.read_subckt(plan.netlist, plan.cell.name))
-        side_nodes, side_lines = {}, []
-        for name, level in sorted(plan.state.items()):
-            node = f"side_{name.lower()}"
-            side_nodes[name] = node
-            side_lines.append(f"vside_{name.lower()} {node} 0 {number(plan.corner.vdd if level else 0.0)}")
+        side_nodes, side_lines = deckmod.side_sources(plan.state, plan.corner.vdd)
         deckmod.output_rises(plan.cell, plan.pin, plan.edge, plan.state)
         self.levels = levels(plan.corner, plan.thresholds, plan.edge)
         circuit = {
