@@ -310,11 +310,15 @@ def live_deck(plan, folder=None):
     return with_control(deck, ""), rising_out
 
 
-def points_script(plan, batch, folder=None):
-    """A script that a live session sources to run the plan's points, closed by its batch line."""
-    _, control, _ = session_parts(plan, folder)
+def batch_script(control, batch, label):
+    """A script that a live session sources to run control lines, closed by its batch line."""
     # the vectors of an earlier script stay in the constant plot and shadow new ones made in a later
     # transient's plot, so every script starts from the constant plot with the transients dropped
-    return (f"*ng_script\n* zapincap points {plan.label} batch {batch}\n.control\ndestroy all\nsetplot const\n"
-            f"{control}"
+    return (f"*ng_script\n* zapincap {label} batch {batch}\n.control\ndestroy all\nsetplot const\n{control}"
             f'echo "zc: batch = {batch}"\n.endc\n')
+
+
+def points_script(plan, batch, folder=None):
+    """A script that a live session sources to run the plan's points."""
+    _, control, _ = session_parts(plan, folder)
+    return batch_script(control, batch, f"points {plan.label}")

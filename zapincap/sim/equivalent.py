@@ -85,11 +85,6 @@ def point_values(slews, loads, driven, span, actives=None):
     return values
 
 
-def script(control, batch, label):
-    return (f"*ng_script\n* zapincap {label} batch {batch}\n.control\ndestroy all\nsetplot const\n{control}"
-            f'echo "zc: batch = {batch}"\n.endc\n')
-
-
 def checked_delays(raws, slews, loads, source):
     if len(raws) != len(slews):
         raise EquivalentError(f"{source}: {len(raws)} points printed for {len(slews)} run")
@@ -124,7 +119,7 @@ def driver_table(spec, corner, slews, thresholds, driver, folder, models=None):
             values = dict(point_values(grid_slews, grid_loads, grid_loads, float(edge_levels["slew_span"])),
                           **timing_values(corner), **edge_levels)
             control = deckmod.render((DECKS / "driver_load_points.sp").read_text(), values)
-            raws = session.run(script(control, batch, f"driver table {driver} {edge}"))
+            raws = session.run(deckmod.batch_script(control, batch, f"driver table {driver} {edge}"))
             delays = checked_delays(raws, grid_slews, grid_loads, f"{folder} {edge}")
             table[edge] = [delays[row * len(TABLE_LOADS_PF):(row + 1) * len(TABLE_LOADS_PF)]
                            for row in range(len(slews))]
@@ -198,7 +193,7 @@ class PinSession:
                       **timing_values(self.plan.corner), **self.levels)
         control = deckmod.render((DECKS / "pin_equivalent_points.sp").read_text(), values)
         batch = len(self.session.scripts)
-        raws = self.session.run(script(control, batch, f"delay-equivalent load {self.plan.label}"))
+        raws = self.session.run(deckmod.batch_script(control, batch, f"delay-equivalent load {self.plan.label}"))
         for raw in raws:
             if raw["active"] != float(active):
                 raise EquivalentError(f"{self.folder}: ngspice drove the {'pin' if raw['active'] else 'capacitor'} "
