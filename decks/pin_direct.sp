@@ -46,7 +46,6 @@ foreach index {{indices}}
   tran {{print_step}} $&run_end 0 {{max_step}}
   meas tran charge_window integ i(vmeter) from=$&lower_cross to=$&upper_cross
   meas tran charge_ramp integ i(vmeter) from=$&edge_begin to=$&edge_finish
-  meas tran charge_settled integ i(vmeter) from=$&edge_begin to=$&run_end
   meas tran heat_applied find v(heat) at=$&edge_begin
   echo "zc: point = $index"
   echo "zc: nparam = $&value_n"
@@ -56,7 +55,6 @@ foreach index {{indices}}
   echo "zc: temp = $&heat_applied"
   echo "zc: q_edge = $&charge_window"
   echo "zc: q_ramp = $&charge_ramp"
-  echo "zc: q_full = $&charge_settled"
 end
 quit
 .endc

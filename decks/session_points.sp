@@ -3,6 +3,7 @@ compose load_list values {{loads}}
 compose nparam_list values {{nparams}}
 compose pparam_list values {{pparams}}
 compose settle_list values {{settles}}
+compose stop_list values {{stops}}
 compose hold_list values {{holds}}
 
 foreach k {{indices}}
@@ -20,7 +21,8 @@ foreach k {{indices}}
   let t_end = t_start + ramp
   let t_window_begin = t_start + {{window_begin}} * ramp
   let t_window_end = t_start + {{window_end}} * ramp
-  let t_stop = t_end + settle
+  let t_far = t_end + settle
+  let t_stop = t_end + stop_list[$k]
   let t_step = ramp / {{ramp_segments}}
   let t_last = t_stop - t_step
 

@@ -248,11 +248,12 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
      - high
      - the form and its Jacobian in closed form, shared proof starts, one characterisation session an
        arc, refinement that carries its fits from step to step, and a benchmark of three arcs
-     - partly met: ``zapincap bench`` (``make bench``) holds zc_inv_1 A rise at 1.27 and zc_nand2_1 A
-       rise at 1.34 times their sweeps, while sky130_fd_sc_hd__nand2_1 B rise stands at 1.56, over the
-       1.5 of the fix, since the delay-equivalent session of DR-27 joined every arc (figures and run in
-       ``doc/method.rst``); Python stays under a third of ngspice on all three;
-       ``tests/test_jacobian.py`` holds the Jacobian to finite differences for every term
+     - partly met: ``zapincap bench`` (``make bench``) holds zc_inv_1 A rise at 1.30 and zc_nand2_1 A
+       rise at 1.47 times their sweeps, while sky130_fd_sc_hd__nand2_1 B rise stands at 1.50, on the limit
+       of the fix, since the delay-equivalent session of DR-27 and the slope runs and threshold points of
+       DR-31 joined every arc (figures and run in ``doc/method.rst``); Python stays under a third of
+       ngspice on all three; ``tests/test_jacobian.py`` holds the Jacobian to finite differences for every
+       term
    * - DR-29
      - two builds in one folder, an interrupt or a damaged file spoil the build folder
      - high
@@ -265,17 +266,40 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
      - no unseen point reaches the threshold corners of the box, where a fresh draw found a point over the
        bound
      - high
-     - the eight threshold corners of the box joins the unseen-point gate, and the form or the training
-       design is mended where they miss
-     - not built yet. A build of the CI sample with the eight corners in the direct session (tt,
-       2026-12-20, a copy of c121a69) put five arcs past the bound: zc_inv_lvtp_1 A rise at -7.05
-       percent and zc_inv_lvtp_2 A rise at -6.72 percent at dVn and dVp of +0.1 V at the fastest slew into
-       the lightest load, zc_inv_lvtn_4 A rise at -5.23 and zc_nand2_1 B rise at +5.02 percent at dVn of
-       -0.1 V and dVp of +0.1 V there, and zc_inv_lvtp_4 A rise at +6.08 percent at the slowest slew into
-       the heaviest load. There the free pass of the lvtp arcs follows the pfet threshold with 0.39 to 0.42
-       of the hold pass's sensitivity while the form keeps 0.89 to 0.96. A build of the same sample with the
-       four training corners at threshold corners of the box left the same five arcs past the bound
-       (-6.92 to +5.64 percent at the corners), and a refit of that build's stored training points with a
-       fitted share of the holding device's term swung the lvtp rise arcs to +5.06 to +7.48 percent, so the
-       form is not mended and the corners are not part of the gate yet
+     - both thresholds at plus and minus 0.1 V at four gate points of the index join the unseen-point gate,
+       and the form's free threshold slopes are mended by measured ones (DR-31)
+     - the ``threshold`` points of every unseen-point row of ``zapincap build`` and ``zapincap validate``,
+       16 direct runs an arc, none of them at a slope point, with the threshold column of
+       ``doc/results.rst``; in the CI sample build of the final commit every arc meets the bound there,
+       where the uncorrected fits of 8bcc562 missed on zc_inv_lvtn_4, zc_inv_lvtp_1, zc_inv_lvtp_2 and
+       zc_inv_lvtp_4 A rise (-6.55 to -9.55 percent at the same points); ``tests/test_slopes.py`` holds
+       the gate points apart from the slope points
 
+Fifth round
+-----------
+
+A review of the first fix of DR-30 gave DR-31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-31
+     - free threshold slopes fitted with the rest of the form trade against the overshoot term and are not
+       determined by ten points, and a rule that carries corner slopes on log slew and log load fails next
+       to the fastest and lightest corner
+     - high
+     - the free slopes are measured by slope runs at nine index points, and the measured less the form's
+       slope is carried by the form's own error along the edge position plus a piecewise-linear rest over
+       the slope points, zero at nominal thresholds
+     - the slope batch of every characterisation session and the threshold points of the unseen-point
+       gate (DR-30); the slope table of ``doc/results.rst``; the comparison of carrying rules in
+       ``doc/method.rst`` (Threshold slopes), on a sweep of every index point of the 32 arcs;
+       ``tests/test_slopes.py`` for the zero at nominal thresholds, the carrying rule off the slope points
+       in both axes and in the last interval, missing and garbled slope runs, and one session slope
+       against a pair of direct runs; ``zapincap bench`` for the cost of the slope runs (DR-28)

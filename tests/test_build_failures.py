@@ -181,7 +181,7 @@ def build_and_read(monkeypatch, tmp_path, spec, fresh, on_disk, pending=()):
 
 
 MISS_LINE = ("miss: unseen {cell}/tt/A/rise: fit 2.1200 fF against direct 2.0000 fF at 0.01 ns, 0.5 fF, "
-             "dVn -0.100 V, dVp +0.100 V, +6.00 %, 3 points (2 direct, 1 grid)")
+             "dVn -0.100 V, dVp +0.100 V, +6.00 %, 4 points (2 direct, 1 threshold, 1 grid)")
 
 
 @pytest.mark.parametrize("missing", ["stored", "fresh"])
@@ -254,7 +254,7 @@ def test_a_stored_result_without_a_set_of_unseen_points_is_refused(spec, source)
     with pytest.raises(build.BuildError, match=f"zc_inv_1 A rise at tt has no {source} unseen points"):
         build.stored_result_current(spec, result)
     del result["unseen_points"]
-    with pytest.raises(build.BuildError, match="has no direct or grid unseen points"):
+    with pytest.raises(build.BuildError, match="has no direct or grid or threshold unseen points"):
         build.stored_result_current(spec, result)
 
 

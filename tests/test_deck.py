@@ -330,7 +330,7 @@ def session_knot_times(lines, pwl, slew, load, span):
     settle = deck.settle_ns(load) * 1e-9
     t_start = deck.LEAD_NS * 1e-9
     known = {"t_start": t_start, "ramp": ramp, "settle": settle,
-             "t_end": t_start + ramp, "t_stop": t_start + ramp + settle}
+             "t_end": t_start + ramp, "t_far": t_start + ramp + settle}
     return knot_times(lines, pwl, known)
 
 
@@ -401,7 +401,7 @@ def test_direct_knots_strictly_increasing(span):
     for slew in SLEWS_NS:
         for load in LOADS_PF:
             ramp = slew / span * 1e-9
-            tail = direct.tail_ns(load) * 1e-9
+            tail = direct.tail_ns(slew, span) * 1e-9
             begin = direct.LEAD_NS * 1e-9
             known = {"edge_begin": begin, "edge_length": ramp, "table_tail": tail,
                      "edge_finish": begin + ramp, "run_end": begin + ramp + tail}
@@ -492,3 +492,41 @@ def test_own_inverter_netlist():
     assert cells.ports(lines) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert [(d["model"], d["w"], d["l"]) for d in cells.devices(lines)] == [
         ("sky130_fd_pr__nfet_01v8", "0.65", "0.15"), ("sky130_fd_pr__pfet_01v8", "1.0", "0.15")]
+
+
+# settling of points of known timing
+
+def test_known_timing_settles_in_six_edges():
+    assert deck.settle_from_timing(0.01, 0.1, 0.2) == pytest.approx(6 * 0.3)
+
+
+def test_known_timing_never_settles_longer_than_an_unknown_point():
+    # 3.6 ns of unknown settling at 0.01 pF, just under and just over six edges of 0.6 ns
+    assert deck.settle_from_timing(0.01, 0.3, 0.2999) == pytest.approx(6 * 0.5999)
+    assert deck.settle_from_timing(0.01, 0.3, 0.3001) == pytest.approx(deck.settle_ns(0.01))
+
+
+def test_known_timing_settles_at_least_the_floor():
+    floor = deck.SETTLE_FLOOR_NS
+    assert deck.settle_from_timing(0.0005, 0.0, floor / 6 * 0.99) == pytest.approx(floor)
+    assert deck.settle_from_timing(0.0005, 0.0, floor / 6 * 1.01) == pytest.approx(floor * 1.01)
+
+
+def test_negative_delay_counts_as_none():
+    assert deck.settle_from_timing(0.01, -0.05, 0.1) == pytest.approx(deck.settle_from_timing(0.01, 0.0, 0.1))
+
+
+@pytest.mark.parametrize("delay, transition", [(0.1, 0.0), (0.1, -0.02), (float("nan"), 0.1), (0.1, float("inf"))])
+def test_garbled_timing_has_no_settling_time(delay, transition):
+    with pytest.raises(DeckError, match="settling time"):
+        deck.settle_from_timing(0.01, delay, transition)
+
+
+def test_stop_of_a_point_is_its_own_while_its_knots_keep_the_load_rule():
+    points = [Point(0.1, 0.005, 0.0, 0.0), Point(0.1, 0.005, 0.0, 0.0, settle=0.25)]
+    text, _ = deck.session_deck(plan(points))
+    settles = re.search(r"compose settle_list values (.*)", text).group(1)
+    stops = re.search(r"compose stop_list values (.*)", text).group(1)
+    full = deck.number(deck.settle_ns(0.005) * 1e-9)
+    assert settles == f"({full}) ({full})"
+    assert stops == f"({full}) ({deck.number(0.25e-9)})"

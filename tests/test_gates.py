@@ -188,8 +188,10 @@ def summary(worst_pct):
 def report_result(cell, pin, edge, state, rows, figures):
     return {"arc": {"cell": cell, "pin": pin, "edge": edge, "state": state, "corner": "tt"},
             "simulated_points": figures[0], "train_points": figures[1], "leave_one_out_worst_pct": figures[2],
-            "unseen": {"physics": {"heldout": summary(figures[3]), "grid": summary(figures[4])},
-                       "peer": {"heldout": summary(figures[5]), "grid": summary(figures[6])}},
+            "unseen": {"physics": {"heldout": summary(figures[3]), "threshold": summary(figures[14]),
+                                   "grid": summary(figures[4])},
+                       "peer": {"heldout": summary(figures[5]), "threshold": summary(figures[15]),
+                                "grid": summary(figures[6])}},
             "form_on_grid": dict(summary(figures[7]), parameters={}),
             "figures": {"capacitance": figures[8], "range": [figures[9], figures[10]]},
             "c_ramp": figures[11], "c_full": figures[12],
@@ -200,11 +202,11 @@ def reports():
     # the peer column takes the larger of its held-out and grid figures, held-out in one arc, grid in the other
     first = report_result("zc_inv_1", "A", "rise", {}, miller_rows(EDGES, HOLDS),
                           (262, 10, 1.68, 1.27, 1.37, 5.17, 4.02, 1.10, 2.0039, 1.8313, 2.1423, 1.9821, 2.1403,
-                           0))
+                           0, 2.21, 1.00))
     second = report_result("zc_case_a21oi", "B", "fall", {"A1": 0, "A2": 1},
                            miller_rows(EDGES, HOLDS_NEGATIVE),
                            (176, 12, 1.66, 0.56, 2.48, 3.03, 3.88, 1.14, 1.9615, 1.8128, 2.1413, 1.9377, 2.1404,
-                            2))
+                            2, 0.93, 1.20))
     return [first, second]
 
 
@@ -215,13 +217,14 @@ def fields(line):
 def test_arcs_table_columns():
     lines = report.arcs_table(reports()).splitlines()
     assert len(lines) == 3
-    assert lines[0].split() == ["arc", "corner", "points", "train", "loo", "%", "held", "%", "grid", "%", "peer",
-                                "%", "form", "%", "missed", "C", "fF", "range", "fF", "C_ramp", "C_full"]
+    assert lines[0].split() == ["arc", "corner", "points", "train", "loo", "%", "held", "%", "thr", "%", "grid",
+                                "%", "peer", "%", "form", "%", "missed", "C", "fF", "range", "fF", "C_ramp",
+                                "C_full"]
     assert lines[1].startswith("zc_inv_1 A rise ")
     assert lines[2].startswith("zc_case_a21oi B fall A10A21 ")
-    assert fields(lines[1]) == ["tt", "262", "10", "1.68", "1.27", "1.37", "5.17", "1.10", "0",
+    assert fields(lines[1]) == ["tt", "262", "10", "1.68", "1.27", "2.21", "1.37", "5.17", "1.10", "0",
                                 "2.0039", "1.8313", "2.1423", "1.9821", "2.1403"]
-    assert fields(lines[2]) == ["tt", "176", "12", "1.66", "0.56", "2.48", "3.88", "1.14", "2",
+    assert fields(lines[2]) == ["tt", "176", "12", "1.66", "0.56", "0.93", "2.48", "3.88", "1.14", "2",
                                 "1.9615", "1.8128", "2.1413", "1.9377", "2.1404"]
 
 
@@ -231,6 +234,10 @@ def test_arcs_table_peer_column_both_orders():
     for result in results:
         peer = result["unseen"]["peer"]
         peer["heldout"], peer["grid"] = peer["grid"], peer["heldout"]
+    assert report.arcs_table(results).splitlines() == forward
+    for result in results:
+        peer = result["unseen"]["peer"]
+        peer["threshold"], peer["grid"] = peer["grid"], peer["threshold"]
     assert report.arcs_table(results).splitlines() == forward
 
 
@@ -256,12 +263,16 @@ def test_miller_extremes_in_both_orders():
 
 def document_result(result, worst_pct, passed, terms):
     worst = {"source": "grid", "slew": 0.01, "load": 0.0005, "error_pct": worst_pct}
+    slope = {"slew": 0.01, "load": 0.0005, "free_n": -0.91, "hold_n": -0.27, "form_n": -0.49, "free_p": -0.46,
+             "hold_p": -0.64, "form_p": -0.45}
     result = dict(result, terms=terms, unseen_worst=worst, measured_index_mean=2.0, sessions=2, model_loads=2,
-                  batches=5, cpu_seconds=12.25, python_cpu_seconds=2.5,
+                  batches=5, cpu_seconds=12.25, python_cpu_seconds=2.5, slope_cpu_seconds=0.98,
+                  slopes=[slope] * 9,
                   learning_curve=[{"points": 8, "underdetermined": True},
                                   {"points": 10, "underdetermined": False, "worst_pct": 6.2, "median_pct": 1.1,
                                    "passed": False}])
     result["unseen"] = {"physics": {"heldout": dict(result["unseen"]["physics"]["heldout"], count=12),
+                                    "threshold": dict(result["unseen"]["physics"]["threshold"], count=16),
                                     "grid": dict(result["unseen"]["physics"]["grid"], passed=passed)},
                         "peer": result["unseen"]["peer"]}
     return result
@@ -280,7 +291,12 @@ def test_results_document_names_terms_and_every_miss():
     assert "zc_case_a21oi B fall A10A21 at 10 points (6.20 percent)" in text
 
     text = report.results_rst(results[:1], [], "a test run")
-    assert "Every arc's frozen fit meets the unseen-point bound on both sets." in text
+    assert "Every arc's frozen fit meets the unseen-point bound on all three sets." in text
+    # six slope rows an arc, with the free, hold and form slopes of each threshold
+    assert text.count("   * - zc_inv_1 A rise\n     - 0.01 ns, 0.5 fF\n     - -0.91\n     - -0.27\n     - -0.49\n"
+                      "     - -0.46\n     - -0.64\n     - -0.45\n") == 6
+    # 0.98 of 12.25 s in the slope runs and 2.5 s of Python
+    assert "     - 12.2\n     - 8.0\n     - 2.5\n     - 0.20\n" in text
     assert ("The 1 arcs took 12.2 CPU seconds of ngspice, 12.2 an arc, and 2.5 CPU seconds of Python, 2.5 an arc."
             in text)
 

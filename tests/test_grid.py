@@ -1,6 +1,7 @@
 import pytest
 
 from zapincap import grid
+from zapincap.sim import deck
 from zapincap.grid import GridError
 
 SLEWS = [0.01, 0.1, 0.5]
@@ -107,3 +108,66 @@ def test_range_ends_take_the_first_of_equal_values():
 def test_range_ends_of_nothing_fail():
     with pytest.raises(GridError):
         grid.range_ends([])
+
+
+# settling of the points after the index
+
+BOUNDS = {"delay_pct": 4.0, "delay_ps": 2.0, "max_added_rows": 1, "max_added_columns": 1}
+
+
+def sweep(bend=None):
+    """A timing grid over SLEWS and LOADS whose simulator keeps every batch it ran, the plane's timing at
+    every point, and a bend in the delay where given."""
+    batches = []
+
+    def point(slew, load, hold=True, settle=None):
+        return {"slew": slew, "load": load, "hold": hold, "settle": settle}
+
+    def run(points):
+        batches.append(points)
+        made = []
+        for p in points:
+            delay = plane(p["slew"], p["load"], 0.0)
+            if bend:
+                delay = bend(p["slew"], p["load"], delay)
+            made.append(dict(p, delay=delay, transition=2 * plane(p["slew"], p["load"], 0.0)))
+        return made
+
+    return grid.timing_grid(run, point, SLEWS, LOADS, BOUNDS), batches
+
+
+def log_bilinear(slews, loads, value, slew, load):
+    import math
+    tx = (math.log(slew) - math.log(slews[0])) / (math.log(slews[1]) - math.log(slews[0]))
+    ty = (math.log(load) - math.log(loads[0])) / (math.log(loads[1]) - math.log(loads[0]))
+    return (value(slews[0], loads[0]) * (1 - tx) * (1 - ty) + value(slews[0], loads[1]) * (1 - tx) * ty
+            + value(slews[1], loads[0]) * tx * (1 - ty) + value(slews[1], loads[1]) * tx * ty)
+
+
+def test_index_points_settle_in_full_with_their_hold_pass():
+    _, batches = sweep()
+    assert [(p["slew"], p["load"]) for p in batches[0]] == [(s, l) for s in SLEWS for l in LOADS]
+    assert all(p["hold"] and p["settle"] is None for p in batches[0])
+
+
+def test_centres_settle_on_the_timing_of_the_index_around_them():
+    _, batches = sweep()
+    centres = batches[1]
+    assert all(not p["hold"] for p in centres)
+    centre = next(p for p in centres if p["slew"] == 0.055)
+    delay = log_bilinear(SLEWS[:2], LOADS, lambda s, l: plane(s, l, 0.0), 0.055, 0.0055)
+    transition = log_bilinear(SLEWS[:2], LOADS, lambda s, l: 2 * plane(s, l, 0.0), 0.055, 0.0055)
+    assert centre["settle"] == pytest.approx(deck.settle_from_timing(0.0055, delay, transition))
+    assert centre["settle"] < deck.settle_ns(0.0055)
+
+
+def test_an_added_row_settles_on_the_grid_before_it_grew():
+    # a centre of the first slew interval bends away from the plane, so that row and its load column grow
+    result, batches = sweep(lambda s, l, d: d * 1.5 if (s, l) == (0.055, 0.0055) else d)
+    assert result["added"] == {"rows": [0.055], "columns": [0.0055]}
+    grown = batches[2]
+    assert all(not p["hold"] and p["settle"] is not None for p in grown)
+    on_row = next(p for p in grown if (p["slew"], p["load"]) == (0.055, 0.001))
+    delay = log_bilinear(SLEWS[:2], LOADS, lambda s, l: plane(s, l, 0.0), 0.055, 0.001)
+    transition = log_bilinear(SLEWS[:2], LOADS, lambda s, l: 2 * plane(s, l, 0.0), 0.055, 0.001)
+    assert on_row["settle"] == pytest.approx(deck.settle_from_timing(0.001, delay, transition))

@@ -429,13 +429,13 @@ def report_result(grid_passed):
     worst = {"source": "grid", "slew": 0.01, "load": 0.0005, "error_pct": -5.3}
     miller = [{"slew": 0.01, "load": 0.0005, "c_edge": 2.0, "c_edge_hold": 1.9, "share": 0.05}]
     return {"arc": {"cell": "zc_inv_1", "pin": "A", "edge": "rise", "state": {}, "corner": "tt"},
-            "unseen": {"physics": {"heldout": part, "grid": grid},
-                       "peer": {"heldout": part, "grid": part}},
+            "unseen": {"physics": {"heldout": part, "threshold": dict(part, count=16), "grid": grid},
+                       "peer": {"heldout": part, "threshold": dict(part, count=16), "grid": part}},
             "unseen_worst": worst, "simulated_points": 240, "train_points": 10, "terms": [],
             "form_on_grid": {"worst_pct": 1.0}, "learning_curve": None,
             "figures": {"capacitance": 2.0, "range": [1.8, 2.2]}, "measured_index_mean": 2.0, "c_ramp": 1.9,
             "c_full": 2.1, "miller": miller, "sessions": 2, "batches": 3, "cpu_seconds": 10.0,
-            "python_cpu_seconds": 1.0}
+            "python_cpu_seconds": 1.0, "slope_cpu_seconds": 0.5, "slopes": []}
 
 
 def test_results_document_names_a_miss_on_the_grid_alone():

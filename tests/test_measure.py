@@ -284,7 +284,8 @@ def test_linear_capacitor_direct(runs, edge):
     records = runs[f"cap_direct_{edge}"].result()
     assert [record["slew"] for record in records] == [point.slew for point in CAP_POINTS]
     for record in records:
-        for key in ("c_edge", "c_ramp", "c_full"):
+        assert "c_full" not in record
+        for key in ("c_edge", "c_ramp"):
             assert record[key] == pytest.approx(C_GATE, rel=0.01), (key, record)
 
 
@@ -323,7 +324,6 @@ def test_miller_charge_direct(runs):
     for point, record in zip(MILLER_POINTS, records):
         assert record["c_edge"] == pytest.approx(miller_edge_ff(point, window("fall")), rel=0.01)
         assert record["c_ramp"] == pytest.approx(miller_ramp_ff(point, window("fall")[0]), rel=0.01)
-        assert record["c_full"] == pytest.approx(C_GATE + 2 * C_COUPLE, rel=0.01)
 
 
 def test_miller_hand_values():

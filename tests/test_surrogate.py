@@ -1058,13 +1058,36 @@ def test_leave_one_out_until_miss_ends_at_the_first_miss(miss_pct, folds):
     assert len(until) == folds and until == every[:folds]
 
 
+def test_leave_one_out_from_the_fold_that_missed_before():
+    points = training()
+    points[6] = dict(points[6], c_edge=points[6]["c_edge"] * 1.08)
+    full = surrogate.PhysicsFit.fit(points, timing)
+    every = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters)
+    plain = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters, until_miss=True)
+    assert len(plain) == 7 and surrogate.missed_fold(plain, len(points)) == 6
+    early = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters, until_miss=True, first=6)
+    assert early == [every[6]] and surrogate.missed_fold(early, len(points), 6) == 6
+    # a first fold that passes leaves the others in their order after it
+    late = surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters, until_miss=True, first=8)
+    assert late == [every[8]] + every[:7] and surrogate.missed_fold(late, len(points), 8) == 6
+    with pytest.raises(surrogate.FitError, match="no fold 10 among 10 points"):
+        surrogate.leave_one_out(points, timing, BOUNDS, warm=full.parameters, first=10)
+
+
+def test_missed_fold_of_passing_folds_is_none():
+    passed = [surrogate.PointError(1.0, True), surrogate.PointError(-2.0, True)]
+    assert surrogate.missed_fold(passed, 5) is None
+    assert surrogate.missed_fold([], 5) is None
+
+
 def test_refinement_memory_carries_the_fits_from_step_to_step(monkeypatch):
     points = training()
     points[0] = dict(points[0], c_edge=points[0]["c_edge"] * 1.08)
     pool = candidates()
     memory = {}
     first = surrogate.refine_step(points, timing, pool, BOUNDS, memory=memory)
-    assert first in pool and set(memory) == {"physics", "peer"}
+    assert first in pool and set(memory) == {"physics", "peer", "missed"}
+    assert memory["missed"] == 0
     kernel = list(memory["peer"])
 
     # the next step starts its physics fit and the peer's kernel from the memory alone

@@ -11,7 +11,7 @@ import numpy as np
 from threadpoolctl import threadpool_limits
 
 from zapincap import grid, training
-from zapincap.fit import surrogate, table
+from zapincap.fit import slopes, surrogate, table
 from zapincap.logic import evaluate
 from zapincap.sim import cells as cellmod
 from zapincap.sim import deck as deckmod
@@ -102,12 +102,20 @@ class ArcRunner:
         self.nominal_p = devmod.parameter_for_shift(self.cell.pfet, self.size_p, 0.0, device_table, self.corner_key())
         self.sessions = []
 
-    def point(self, slew, load, dvn=0.0, dvp=0.0, hold=True):
+    def point(self, slew, load, dvn=0.0, dvp=0.0, hold=True, settle=None):
         nparam = (devmod.parameter_for_shift(self.cell.nfet, self.size_n, dvn, self.device_table, self.corner_key())
                   if dvn else self.nominal_n)
         pparam = (devmod.parameter_for_shift(self.cell.pfet, self.size_p, dvp, self.device_table, self.corner_key())
                   if dvp else self.nominal_p)
-        return deckmod.Point(slew, load, nparam, pparam, dvn, dvp, hold)
+        return deckmod.Point(slew, load, nparam, pparam, dvn, dvp, hold, settle)
+
+    def timed_point(self, timing):
+        """Points off the index, which settle in a time set by the arc's nominal timing there."""
+        def point(slew, load, dvn=0.0, dvp=0.0, hold=True):
+            delay, transition = timing(slew, load)
+            settle = deckmod.settle_from_timing(load, float(delay), float(transition))
+            return self.point(slew, load, dvn, dvp, hold, settle)
+        return point
 
     def corner_key(self):
         return devmod.Corner(self.corner.name, self.corner.process, self.corner.vdd, self.corner.temp)
@@ -167,6 +175,7 @@ class ArcRunner:
             result = self.stages(session)
             closed = session.close()
         self.count_session(closed)
+        result["slope_cpu_seconds"] = closed["batch_cpu_seconds"][result.pop("slope_batch")]
         result.update({
             "sessions": len(self.sessions),
             "model_loads": len(self.sessions),
@@ -195,16 +204,29 @@ class ArcRunner:
         timing = surrogate.table_timing(delay_table, transition_table, spans)
         holding = surrogate.holding_device(output_edge)
 
+        # one threshold at a time at the slope points, beside their nominal grid points
+        timed = self.timed_point(timing)
+        slope_batch = len(session.live.scripts)
+        slope_runs = session.run([timed(**inputs) for inputs in slopes.slope_plan(self.slews, self.loads)])
+        measured_slopes = slopes.measured_slopes(slope_runs, timing_grid["records"],
+                                                 slopes.slope_points(self.slews, self.loads))
+
         # the form proved on the whole grid with each point's measured timing picks the terms
         terms, proofs = surrogate.choose_terms(surrogate.FormProofs(timing_grid["records"], limits, spans),
                                                limits["heldout_pct"])
 
         box = surrogate.Box.from_index(self.slews, self.loads)
-        train, refinements, memory = training.train(session.run, self.point, box, timing, terms, holding, sampling,
+        train, refinements, memory = training.train(session.run, timed, box, timing, terms, holding, sampling,
                                                     seeds, limits)
         physics = surrogate.PhysicsFit.fit(train, timing, terms=terms, holding=holding)
         peer = surrogate.PeerFit.fit(train, seed=seeds["peer"], start=memory.get("peer"))
         loo = surrogate.leave_one_out(train, timing, limits, terms=terms, warm=physics.parameters, holding=holding)
+
+        # the measured free slopes less the frozen form's, carried over the box, at shifted thresholds
+        def corrected(fit):
+            return slopes.CorrectedFit(fit, slopes.Correction.build(fit, measured_slopes, timing_grid["records"],
+                                                                    timing_grid["slews"], timing_grid["loads"]))
+        model = corrected(physics)
 
         # the frozen fit fills the index grid at nominal thresholds, and that grid is written
         index_points = [(s, l) for s in self.slews for l in self.loads]
@@ -223,20 +245,23 @@ class ArcRunner:
                                   for row in range(len(self.slews))]},
         }
 
-        # direct runs at the held-out design
+        # direct runs at the held-out design and at both thresholds' box ends at the gate points
         heldout_design = surrogate.design(sampling["heldout_points"], seeds["heldout"], box)
-        direct_points = [self.point(**p) for p in heldout_design]
-        heldout = self.direct(direct_points)
+        corner_design = slopes.threshold_corners(slopes.gate_points(self.slews, self.loads))
+        direct_points = [self.point(**p) for p in heldout_design + corner_design]
+        records = self.direct(direct_points)
+        heldout, corners = records[:len(heldout_design)], records[len(heldout_design):]
 
         curve, learning = None, []
         if self.learning:
-            learning, curve = training.learning(session.run, self.point, box, timing, heldout, terms, holding,
-                                                sampling, seeds, limits)
+            learning, curve = training.learning(session.run, timed, box, timing, heldout, terms, holding,
+                                                sampling, seeds, limits, corrected)
 
         unseen = {}
-        for name, model in (("physics", physics), ("peer", peer)):
-            unseen[name] = {"heldout": unseen_points(model, heldout, "direct", limits),
-                            "grid": unseen_points(model, timing_grid["records"], "grid", limits)}
+        for name, fitted in (("physics", model), ("peer", peer)):
+            unseen[name] = {"heldout": unseen_points(fitted, heldout, "direct", limits),
+                            "threshold": unseen_points(fitted, corners, "threshold", limits),
+                            "grid": unseen_points(fitted, timing_grid["records"], "grid", limits)}
         unseen_rows = [row for part in unseen["physics"].values() for row in part["points"]]
         worst = max(unseen_rows, key=lambda row: row["usage"])
 
@@ -272,12 +297,15 @@ class ArcRunner:
                        for r in index_records],
             "learning_curve": curve,
             "physics": physics.to_dict(),
+            "slopes": model.correction.rows,
+            "slope_batch": slope_batch,
             "netlist_digest": deckmod.digest(self.netlist),
-            "simulated_points": len(timing_grid["records"]) + len(train) + len(direct_points) + len(learning),
+            "simulated_points": (len(timing_grid["records"]) + len(slope_runs) + len(train) + len(direct_points)
+                                 + len(learning)),
         }
 
 
-UNSEEN_SOURCES = ("direct", "grid")
+UNSEEN_SOURCES = ("direct", "threshold", "grid")
 
 
 def stored_result_current(spec, result):

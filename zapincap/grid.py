@@ -1,4 +1,5 @@
 from zapincap.fit import table
+from zapincap.sim import deck
 
 
 class GridError(RuntimeError):
@@ -65,15 +66,23 @@ def range_ends(values):
 def timing_grid(run, point, slews, loads, bounds):
     """The timing grid with every cell centre, and a slew row and load column added where a centre misses.
 
-    run(points) simulates a batch and returns its records; point(slew, load, hold=...) makes a
-    session point at nominal thresholds. The hold pass runs at the index points only, which the
-    Miller report reads.
+    run(points) simulates a batch and returns its records; point(slew, load, hold=..., settle=...)
+    makes a session point at nominal thresholds. The hold pass runs at the index points only, which
+    the Miller report reads. Only the index points report C_full, so every later point settles in
+    a time set by the delay and transition that the grid simulated so far gives it.
     """
     slews, loads = list(slews), list(loads)
-    plan = [point(s, l) for s in slews for l in loads]
-    plan += [point(s, l, hold=False) for s in midpoints(slews) for l in midpoints(loads)]
-    records = list(run(plan))
+    records = list(run([point(s, l) for s in slews for l in loads]))
     added = {"rows": [], "columns": []}
+
+    def timed(wanted):
+        tables = [table.Table(slews, loads, grid_table(records, slews, loads, name)["values"], log_axes=True)
+                  for name in ("delay", "transition")]
+        return [point(s, l, hold=False, settle=deck.settle_from_timing(l, float(tables[0](s, l)),
+                                                                       float(tables[1](s, l))))
+                for s, l in wanted]
+
+    records += run(timed([(s, l) for s in midpoints(slews) for l in midpoints(loads)]))
 
     def misses():
         return centre_misses(records, slews, loads, ("delay", "transition"), bounds["delay_pct"],
@@ -88,16 +97,19 @@ def timing_grid(run, point, slews, loads, bounds):
         add_column = len(added["columns"]) < bounds["max_added_columns"]
         if not (add_row or add_column):
             break
+        grown_slews = sorted(slews + [worst["slew"]]) if add_row else slews
+        grown_loads = sorted(loads + [worst["load"]]) if add_column else loads
         if add_row:
-            slews = sorted(slews + [worst["slew"]])
             added["rows"].append(worst["slew"])
         if add_column:
-            loads = sorted(loads + [worst["load"]])
             added["columns"].append(worst["load"])
         have = {key(r["slew"], r["load"]) for r in records}
-        needed = [(s, l) for s in slews for l in loads]
-        needed += [(s, l) for s in midpoints(slews) for l in midpoints(loads)]
+        needed = [(s, l) for s in grown_slews for l in grown_loads]
+        needed += [(s, l) for s in midpoints(grown_slews) for l in midpoints(grown_loads)]
         needed = [(s, l) for s, l in needed if key(s, l) not in have]
-        if needed:
-            records += run([point(s, l, hold=False) for s, l in needed])
+        # the new points lie inside the grid before it grew, whose tables time them
+        batch = timed(needed) if needed else []
+        slews, loads = grown_slews, grown_loads
+        if batch:
+            records += run(batch)
     return {"slews": slews, "loads": loads, "records": records, "added": added, "misses": misses()}

@@ -4,6 +4,9 @@ from zapincap.checks.gates import histogram
 from zapincap.spec import BUILD
 
 REPORTS = BUILD / "reports"
+# the four corners of the box and the two index points next to the fastest and lightest corner lead the
+# slope points of an arc
+SLOPE_ROWS = 6
 TERM_NAMES = {"channel_share_floating": "floating share", "channel_share_switched": "switched share",
               "ramp_step": "ramp step"}
 
@@ -15,8 +18,9 @@ def arc_name(result):
 
 
 def arcs_table(results):
-    lines = [f"{'arc':34} {'corner':6} {'points':>6} {'train':>5} {'loo %':>6} {'held %':>7} {'grid %':>7} "
-             f"{'peer %':>7} {'form %':>6} {'missed':>6} {'C fF':>7} {'range fF':>15} {'C_ramp':>7} {'C_full':>7}"]
+    lines = [f"{'arc':34} {'corner':6} {'points':>6} {'train':>5} {'loo %':>6} {'held %':>7} {'thr %':>7} "
+             f"{'grid %':>7} {'peer %':>7} {'form %':>6} {'missed':>6} {'C fF':>7} {'range fF':>15} {'C_ramp':>7} "
+             f"{'C_full':>7}"]
     for result in results:
         figures = result["figures"]
         physics = result["unseen"]["physics"]
@@ -24,8 +28,9 @@ def arcs_table(results):
         lines.append(
             f"{arc_name(result):34} {result['arc']['corner']:6} {result['simulated_points']:6d} "
             f"{result['train_points']:5d} {result['leave_one_out_worst_pct']:6.2f} "
-            f"{physics['heldout']['worst_pct']:7.2f} {physics['grid']['worst_pct']:7.2f} "
-            f"{max(peer['heldout']['worst_pct'], peer['grid']['worst_pct']):7.2f} "
+            f"{physics['heldout']['worst_pct']:7.2f} {physics['threshold']['worst_pct']:7.2f} "
+            f"{physics['grid']['worst_pct']:7.2f} "
+            f"{max(part['worst_pct'] for part in peer.values()):7.2f} "
             f"{result['form_on_grid']['worst_pct']:6.2f} {len(result['grid']['misses']):6d} "
             f"{figures['capacitance']:7.4f} {figures['range'][0]:7.4f}-{figures['range'][1]:7.4f} "
             f"{result['c_ramp']:7.4f} {result['c_full']:7.4f}")
@@ -83,7 +88,9 @@ def write_all(spec, results, corners):
         "ngspice_cpu_seconds": result["cpu_seconds"],
         "python_cpu_seconds": result["python_cpu_seconds"],
         "train_points": result["train_points"],
+        "slope_cpu_seconds": result["slope_cpu_seconds"],
         "unseen_heldout_worst_pct": result["unseen"]["physics"]["heldout"]["worst_pct"],
+        "unseen_threshold_worst_pct": result["unseen"]["physics"]["threshold"]["worst_pct"],
         "unseen_grid_worst_pct": result["unseen"]["physics"]["grid"]["worst_pct"],
         "peer_heldout_worst_pct": result["unseen"]["peer"]["heldout"]["worst_pct"],
         "peer_grid_worst_pct": result["unseen"]["peer"]["grid"]["worst_pct"],
@@ -117,29 +124,47 @@ def results_rst(results, gate_rows, run, medians=()):
         worst = result["unseen_worst"]
         rows.append([arc_name(result), result["arc"]["corner"], str(result["simulated_points"]),
                      str(result["train_points"]), f"{physics['heldout']['worst_pct']:.2f}",
-                     f"{physics['grid']['worst_pct']:.2f}",
-                     f"{peer['heldout']['worst_pct']:.2f} / {peer['grid']['worst_pct']:.2f}",
+                     f"{physics['threshold']['worst_pct']:.2f}", f"{physics['grid']['worst_pct']:.2f}",
+                     " / ".join(f"{peer[part]['worst_pct']:.2f}" for part in ("heldout", "threshold", "grid")),
                      f"{result['form_on_grid']['worst_pct']:.2f}",
                      ", ".join(TERM_NAMES[term] for term in result.get("terms", [])) or "base",
                      f"{worst['error_pct']:+.2f} at {_point(worst)} ({worst['source']})"])
     counts = sorted({result["unseen"]["physics"]["heldout"]["count"] for result in results})
+    corners = sorted({result["unseen"]["physics"]["threshold"]["count"] for result in results})
     lines += ["Surrogate", "---------", "",
               f"The held-out column is the frozen fit against the direct runs of each arc's held-out design "
-              f"({' or '.join(str(count) for count in counts)} points), and the grid column is the same fit "
-              "against every measured point of the arc's timing grid at nominal thresholds. The peer column "
-              "gives the Gaussian-process peer on the same two sets. The form-on-grid column is the physics form "
-              "fitted to the whole grid with each point's measured delay and transition, and the form column "
+              f"({' or '.join(str(count) for count in counts)} points), the threshold column the same fit against "
+              f"the direct runs with both thresholds at plus and minus 0.1 V at the four gate points of the index "
+              f"({' or '.join(str(count) for count in corners)} points), and the grid column the same fit "
+              "against every measured point of the arc's timing grid at nominal thresholds. At shifted thresholds "
+              "the fit carries the slope correction of the next section. The peer column gives the "
+              "Gaussian-process peer on the same three sets, uncorrected. The form-on-grid column is the physics "
+              "form fitted to the whole grid with each point's measured delay and transition, and the form column "
               "names the terms that the whole-grid proof added to the base form.", ""]
     lines += _rst_table("Simulated points and worst errors in percent",
-                        ["arc", "corner", "points", "training", "held-out", "grid", "peer", "form on grid",
-                         "form", "worst unseen point"], rows)
+                        ["arc", "corner", "points", "training", "held-out", "threshold", "grid", "peer",
+                         "form on grid", "form", "worst unseen point"], rows)
     missed = [result for result in results if not all(part["passed"] for part in result["unseen"]["physics"].values())]
     if missed:
         names = ", ".join(f"{arc_name(result)} ({result['unseen_worst']['error_pct']:+.2f} percent at "
                           f"{_point(result['unseen_worst'])}, {result['unseen_worst']['source']})" for result in missed)
         lines += [f"The frozen fit misses the unseen-point bound on {names}.", ""]
     else:
-        lines += ["Every arc's frozen fit meets the unseen-point bound on both sets.", ""]
+        lines += ["Every arc's frozen fit meets the unseen-point bound on all three sets.", ""]
+
+    rows = []
+    for result in results:
+        for row in result["slopes"][:SLOPE_ROWS]:
+            rows.append([arc_name(result), _point(row)]
+                        + [f"{row[f'{kind}_{axis}']:+.2f}" for axis in ("n", "p") for kind in ("free", "hold", "form")])
+    lines += ["Threshold slopes", "----------------", "",
+              "Each slope is the change of C_edge for a threshold step of +0.1 V of one device beside the nominal "
+              "grid point, in fF/V, with Vtn for n and abs(Vtp) for p. Free and hold are measured in the "
+              "characterisation session, and form is the frozen fit's own. The table gives the four corners of the "
+              "box and the two index points next to the fastest and lightest corner. The three further slope "
+              "points of every arc are in its arc.json.", ""]
+    lines += _rst_table("Free, hold and form slopes in fF/V",
+                        ["arc", "point", "free n", "hold n", "form n", "free p", "hold p", "form p"], rows)
 
     rows = []
     for result in results:
@@ -194,7 +219,9 @@ def results_rst(results, gate_rows, run, medians=()):
                         ["arc", "point", "Miller fF", "share %", "share range %"], rows)
 
     rows = [[arc_name(result), str(result["simulated_points"]), str(result["sessions"]), str(result["batches"]),
-             f"{result['cpu_seconds']:.1f}", f"{result['python_cpu_seconds']:.1f}"] for result in results]
+             f"{result['cpu_seconds']:.1f}", f"{100 * result['slope_cpu_seconds'] / result['cpu_seconds']:.1f}",
+             f"{result['python_cpu_seconds']:.1f}",
+             f"{result['python_cpu_seconds'] / result['cpu_seconds']:.2f}"] for result in results]
     total = sum(result["cpu_seconds"] for result in results)
     python = sum(result["python_cpu_seconds"] for result in results)
     lines += ["Cost", "----", "",
@@ -203,10 +230,13 @@ def results_rst(results, gate_rows, run, medians=()):
               "point as batches, one session of the direct template, and one session of the kit driver into the "
               "pin for the delay-equivalent loads. The ngspice column is the CPU time of "
               "those three processes as they first ran, and a session reused from an earlier build counts its "
-              "first run. The Python column is the CPU time of the arc's own process in this run, which holds "
-              "the fits and the checks.", ""]
+              "first run. The slope column is the share of it spent in the batch of slope runs, read from the "
+              "process's own CPU time before and after that batch. The Python column is the CPU time of the "
+              "arc's own process in this run, which holds the fits and the checks, and the share column its "
+              "ratio to the ngspice column.", ""]
     lines += _rst_table("Simulated points, sessions, batches and CPU seconds of each arc",
-                        ["arc", "points", "sessions", "batches", "ngspice CPU s", "Python CPU s"], rows)
+                        ["arc", "points", "sessions", "batches", "ngspice CPU s", "slope runs %", "Python CPU s",
+                         "Python share"], rows)
     lines += [f"The {len(results)} arcs took {total:.1f} CPU seconds of ngspice, {total / max(len(results), 1):.1f} "
               f"an arc, and {python:.1f} CPU seconds of Python, {python / max(len(results), 1):.1f} an arc.", ""]
 

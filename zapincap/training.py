@@ -23,8 +23,12 @@ def train(run, point, box, timing, terms, holding, sampling, seeds, limits):
         points += run([point(**candidate)])
 
 
-def learning(run, point, box, timing, heldout, terms, holding, sampling, seeds, limits):
-    """Learning curve on a separate design, which never changes the frozen model."""
+def learning(run, point, box, timing, heldout, terms, holding, sampling, seeds, limits, corrected=None):
+    """Learning curve on a separate design, which never changes the frozen model.
+
+    corrected(fit) gives each fit of the curve its own slope correction, as the frozen fit has.
+    """
     design = surrogate.training_design(sampling["max_train_points"], seeds["learning"], box, timing)
     points = list(run([point(**inputs) for inputs in design]))
-    return points, surrogate.learning_curve(points, heldout, timing, limits, terms=terms, holding=holding)
+    return points, surrogate.learning_curve(points, heldout, timing, limits, terms=terms, holding=holding,
+                                            corrected=corrected)

@@ -1021,20 +1021,27 @@ def form_proof(records, terms, limits, spans):
 
 @_one_thread
 def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None, warm=None, holding=None,
-                  until_miss=False):
-    """Errors at each point of a fit to the others.
+                  until_miss=False, first=None):
+    """Errors at each point of a fit to the others, in the order of the points or from first on.
 
     With warm, the parameters of the fit to every point, each fit starts there alone and takes the
     full set of starts only where that one does not converge. With until_miss the errors end at the
-    first point that misses the bound, which is all that a stop rule of every point passing needs.
+    first point that misses the bound, which is all that a stop rule of every point passing needs, and
+    first names the fold to take before the others, such as the one that missed at the step before.
     """
     pct, floor_ff = _bound_values(bounds)
     needed = minimum_points(terms)
     if len(points) - 1 < needed:
         raise UnderdeterminedFit(f"leave-one-out of {len(points)} points fits {len(points) - 1}, "
                                  f"at least {needed} are needed")
+    order = list(range(len(points)))
+    if first is not None:
+        if not 0 <= first < len(points):
+            raise FitError(f"leave-one-out has no fold {first} among {len(points)} points")
+        order = [first] + [index for index in order if index != first]
     errors = []
-    for index, point in enumerate(points):
+    for index in order:
+        point = points[index]
         rest = points[:index] + points[index + 1:]
         fit = None
         if warm is not None:
@@ -1054,6 +1061,14 @@ def leave_one_out(points, timing, bounds, start=None, terms=(), spans=None, warm
         if until_miss and not errors[-1].passed:
             break
     return errors
+
+
+def missed_fold(errors, count, first=None):
+    """Index of the fold that ended a leave-one-out run until its first miss, or None if none missed."""
+    if not errors or errors[-1].passed:
+        return None
+    order = list(range(count)) if first is None else [first] + [index for index in range(count) if index != first]
+    return order[len(errors) - 1]
 
 
 def pick_candidate(physics_values, peer_values):
@@ -1107,10 +1122,14 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
     if memory is not None:
         memory["physics"] = dict(physics.parameters)
     if len(points) - 1 >= minimum_points(terms):
-        if all(error.passed for error in leave_one_out(points, timing, bounds, start, terms,
-                                                       warm=physics.parameters, holding=holding,
-                                                       until_miss=True)):
+        # the fold that missed at the step before most likely misses again, so it is taken first
+        first = memory.get("missed") if memory is not None else None
+        errors = leave_one_out(points, timing, bounds, start, terms, warm=physics.parameters, holding=holding,
+                               until_miss=True, first=first)
+        if all(error.passed for error in errors):
             return None
+        if memory is not None:
+            memory["missed"] = missed_fold(errors, len(points), first)
 
     unused = [candidate for candidate in candidates
               if not any(_same_inputs(candidate, point) for point in points)]
@@ -1126,7 +1145,8 @@ def refine_step(points, timing, candidates, bounds, max_points=MAX_POINTS, start
 
 
 @_one_thread
-def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=None, terms=(), holding=None):
+def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=None, terms=(), holding=None,
+                   corrected=None):
     pct, floor_ff = _bound_values(bounds)
     heldout = _checked_points(heldout, INPUT_KEYS + ("c_edge",))
     if not heldout:
@@ -1139,6 +1159,8 @@ def learning_curve(points, heldout, timing, bounds, sizes=LEARNING_SIZES, start=
                "worst_pct": None, "median_pct": None, "passed": None}
         if not row["underdetermined"]:
             fit = PhysicsFit.fit(points[:size], timing, start, terms, holding=holding)
+            if corrected is not None:
+                fit = corrected(fit)
             predicted = fit.predict(*(np.array([point[key] for point in heldout]) for key in INPUT_KEYS))
             errors = [point_error(value, point["c_edge"], pct, floor_ff)
                       for value, point in zip(predicted, heldout)]

@@ -1,4 +1,5 @@
 import hashlib
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -13,6 +14,10 @@ R_OPEN = "1e12"
 R_SHORT = "1e-3"
 SETTLE_BASE_NS = 3.0
 SETTLE_NS_PER_PF = 60.0
+# a point whose timing the arc's tables already give settles within this many of its delay and
+# transition, and never in less than the floor
+SETTLE_EDGES = 6.0
+SETTLE_FLOOR_NS = 0.2
 SETTLED_FRACTION = 0.005
 RAMP_SEGMENTS = 20
 SETTLE_POINTS = 14
@@ -97,6 +102,7 @@ class Point:
     dvn: float = 0.0
     dvp: float = 0.0
     hold: bool = True
+    settle: float = None
 
 
 @dataclass
@@ -162,6 +168,21 @@ def settle_ns(load_pf):
     return SETTLE_BASE_NS + SETTLE_NS_PER_PF * load_pf
 
 
+def settle_from_timing(load_pf, delay_ns, transition_ns):
+    """Settling time of a point of known timing, never longer than that of an unknown point at its load.
+
+    Only the index points report C_full, so a point off the index needs its output settled for the
+    check and its crossings, not the slow tail of the full charge. A slow ramp can switch the output
+    before the input's midpoint, so a negative delay counts as none. The run stops early, while the
+    ramp's knots stay those of the full settling time, so the solver takes the same steps up to the
+    stop as at a grid point.
+    """
+    if not (math.isfinite(delay_ns) and transition_ns > 0 and math.isfinite(transition_ns)):
+        raise DeckError(f"a settling time needs a finite delay and a positive transition, not {delay_ns} and "
+                        f"{transition_ns} ns")
+    return min(settle_ns(load_pf), max(SETTLE_FLOOR_NS, SETTLE_EDGES * (max(delay_ns, 0.0) + transition_ns)))
+
+
 def ramp_fractions(window=()):
     """Breakpoint fractions of the ramp: equal segments and the two slew threshold crossings."""
     fractions = {round(index / RAMP_SEGMENTS, 12) for index in range(1, RAMP_SEGMENTS)}
@@ -181,7 +202,7 @@ def breakpoints(v_start, v_end, window=()):
     for index in range(SETTLE_POINTS, 0, -1):
         lines.append(f"  let after_{index} = t_end + {number(2.0 ** -index)} * settle")
         pairs.append(f"$&after_{index} {number(v_end)}")
-    pairs.append(f"$&t_stop {number(v_end)}")
+    pairs.append(f"$&t_far {number(v_end)}")
     return "\n".join(lines), " ".join(pairs)
 
 
@@ -273,6 +294,8 @@ def session_parts(plan, folder=None):
         "r_short": R_SHORT,
         "v_hold": number(0.0 if rising_out else vdd),
         "settles": vector(settle_ns(point.load) * 1e-9 for point in plan.points),
+        "stops": vector((settle_ns(point.load) if point.settle is None else point.settle) * 1e-9
+                        for point in plan.points),
         "holds": vector(1 if point.hold else 0 for point in plan.points),
         "t_lead": number(LEAD_NS * 1e-9),
         "max_step": number(MAX_STEP_NS * 1e-9),

@@ -5,16 +5,16 @@ from zapincap.sim.deck import (APPLIED_NAMES, DECKS, check_applied, number, outp
                                side_sources, swing_levels, vector)
 
 KNOTS_IN_RAMP = 32
-KNOTS_AFTER = 16
 LEAD_NS = 0.2
 MAX_STEP_NS = 0.008
-TAIL_BASE_NS = 4.0
-TAIL_NS_PER_PF = 70.0
-NAMES = APPLIED_NAMES + ("q_edge", "q_ramp", "q_full")
+# the run ends shortly after the ramp, since the edge and ramp charges stop with it
+TAIL_BASE_NS = 0.02
+TAIL_SHARE = 0.05
+NAMES = APPLIED_NAMES + ("q_edge", "q_ramp")
 
 
-def tail_ns(load_pf):
-    return TAIL_BASE_NS + TAIL_NS_PER_PF * load_pf
+def tail_ns(slew_ns, span):
+    return TAIL_BASE_NS + TAIL_SHARE * slew_ns / span
 
 
 def knots(v_start, v_end):
@@ -25,16 +25,11 @@ def knots(v_start, v_end):
         lines.append(f"  let knot_in_{index} = edge_begin + {number(share)} * edge_length")
         pairs.append(f"$&knot_in_{index} {number(v_start + (v_end - v_start) * share)}")
     pairs.append(f"$&edge_finish {number(v_end)}")
-    # knots after the ramp grow geometrically to two thirds of the tail
-    for index in range(KNOTS_AFTER):
-        share = 1e-4 * 1.8 ** index
-        lines.append(f"  let knot_out_{index} = edge_finish + {number(share)} * table_tail[$index]")
-        pairs.append(f"$&knot_out_{index} {number(v_end)}")
     pairs.append(f"$&run_end {number(v_end)}")
     return "\n".join(lines), " ".join(pairs)
 
 
-def direct_deck(plan, tail_override=None, folder=None):
+def direct_deck(plan, folder=None):
     vdd = plan.corner.vdd
     output_rises(plan.cell, plan.pin, plan.edge, plan.state)
     port_list = cellmod.ports(cellmod.read_subckt(plan.netlist, plan.cell.name))
@@ -45,7 +40,8 @@ def direct_deck(plan, tail_override=None, folder=None):
 
     v_start, v_end = swing_levels(plan)
     knot_lines, pwl = knots(v_start, v_end)
-    tails = [tail_override if tail_override else tail_ns(point.load) for point in plan.points]
+    span = plan.window[0]
+    tails = [tail_ns(point.slew, span) for point in plan.points]
     values = plan_values(plan, folder, side_lines)
     values.update({
         "connections": " ".join(nodes),
@@ -60,7 +56,7 @@ def direct_deck(plan, tail_override=None, folder=None):
 
 
 def run_direct(plan, folder, allowed=()):
-    """C_edge, C_ramp and C_full in fF of each point of plan from the direct template."""
+    """C_edge and C_ramp in fF of each point of plan from the direct template."""
     session = ngspice.run_session(folder, direct_deck(plan, folder=folder), NAMES, allowed)
     if len(session.points) != len(plan.points):
         raise ngspice.SessionError(f"{folder}: {len(session.points)} points for {len(plan.points)} run")
@@ -70,6 +66,5 @@ def run_direct(plan, folder, allowed=()):
     for raw, point in zip(session.points, plan.points):
         check_applied(raw, point, span, plan.corner.temp)
         results.append({"slew": point.slew, "load": point.load, "dvn": point.dvn, "dvp": point.dvp,
-                        "c_edge": raw["q_edge"] / (span * swing) * 1e15, "c_ramp": raw["q_ramp"] / swing * 1e15,
-                        "c_full": raw["q_full"] / swing * 1e15})
+                        "c_edge": raw["q_edge"] / (span * swing) * 1e15, "c_ramp": raw["q_ramp"] / swing * 1e15})
     return results

@@ -89,6 +89,7 @@ class ArcSession:
             "cpu_seconds": round(self.live.cpu_seconds, 2),
             "reused": self.live.reused,
             "batches": len(self.live.scripts),
+            "batch_cpu_seconds": [round(value, 3) for value in self.live.batch_cpu],
             "points": self.records,
         }
         (self.folder / "points.json").write_text(json.dumps(result, indent=1))

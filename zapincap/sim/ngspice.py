@@ -180,6 +180,8 @@ class LiveSession:
         self.started = None
         self.cpu_seconds = 0.0
         self.wall_seconds = 0.0
+        self.batch_cpu = []
+        self.sampled = 0.0
         self.reused = False
         self.closed = False
         self.stored = self._stored() if reuse else None
@@ -202,8 +204,11 @@ class LiveSession:
             checked_count(body, [point for batch in batches for point in batch], str(self.log))
             scripts = [self.script_path(k).read_text() for k in range(len(batches))]
             timing = json.loads(self.done.read_text())
+            batch_cpu = [float(value) for value in timing["batch_cpu_seconds"]]
+            if len(batch_cpu) != len(batches):
+                raise SessionError(f"{self.done}: {len(batch_cpu)} batch times for {len(batches)} batches")
             return {"scripts": scripts, "batches": batches, "wall_seconds": float(timing["wall_seconds"]),
-                    "cpu_seconds": float(timing["cpu_seconds"])}
+                    "cpu_seconds": float(timing["cpu_seconds"]), "batch_cpu": batch_cpu}
         except (SessionError, OSError, ValueError, KeyError, TypeError):
             # a log cut short or damaged by another run is simulated again
             return None
@@ -218,6 +223,7 @@ class LiveSession:
         if (self.process is None and stored is not None and batch < len(stored["scripts"])
                 and stored["scripts"][batch] == script_text):
             points = stored["batches"][batch]
+            self.batch_cpu.append(stored["batch_cpu"][batch])
         else:
             if self.process is None:
                 self._start(batch)
@@ -236,6 +242,7 @@ class LiveSession:
             self.reused = True
             self.wall_seconds = stored["wall_seconds"]
             self.cpu_seconds = stored["cpu_seconds"]
+            self.batch_cpu = list(stored["batch_cpu"])
             self.closed = True
             return self
         if self.process is None:
@@ -257,10 +264,13 @@ class LiveSession:
         self.cpu_seconds = usage.ru_utime + usage.ru_stime
         self.wall_seconds = self.busy
         check_threads(self.cpu_seconds, self.wall_seconds, self.folder)
+        # what the process spent after its last script, in quitting, goes to that script
+        self.batch_cpu[-1] += max(self.cpu_seconds - self.sampled, 0.0)
         with open(self.log, "a") as out:
             out.write(end_line(len(self.points)))
         self.done.write_text(json.dumps({"wall_seconds": round(self.wall_seconds, 3),
-                                         "cpu_seconds": round(self.cpu_seconds, 3)}))
+                                         "cpu_seconds": round(self.cpu_seconds, 3),
+                                         "batch_cpu_seconds": [round(value, 3) for value in self.batch_cpu]}))
         self.closed = True
         return self
 
@@ -292,6 +302,8 @@ class LiveSession:
         self.deck.write_text(self.deck_text)
         self.commands.write_text("")
         self.output = open(self.log, "w")
+        self.batch_cpu = []
+        self.sampled = 0.0
         # the process starts its work as it is made, so its busy time starts before it
         self.started = time.monotonic()
         self.process = subprocess.Popen([ngspice_binary(), "-p", self.deck.name], cwd=self.folder,
@@ -339,6 +351,9 @@ class LiveSession:
                 break
             lines.append(line)
         self.busy += time.monotonic() - start
+        used = process_cpu_seconds(self.process.pid)
+        self.batch_cpu.append(max(used - self.sampled, 0.0))
+        self.sampled = used
         try:
             return parse_log("\n".join(lines), self.expected, self.allowed, source=f"{self.log} ({path.name})",
                              optional=self.optional)
@@ -369,6 +384,13 @@ class LiveSession:
         self.output.write(line + "\n")
         self.output.flush()
         return line
+
+
+def process_cpu_seconds(pid):
+    """User and system CPU time of a live process, from its stat record."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    # utime and stime are the 14th and 15th fields, the 12th and 13th after the command name
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def split_batches(text, expected, allowed=(), optional=(), source="log"):
