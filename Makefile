@@ -8,7 +8,7 @@ install:
 
 library: install
 	$(PYTHON) -m zapincap.cli build --sample all --jobs $(JOBS)
-	$(PYTHON) -m zapincap.cli validate --sample all
+	$(PYTHON) -m zapincap.cli validate --sample all --jobs $(JOBS)
 
 library-ci:
 	$(PYTHON) -m zapincap.cli build --sample ci --jobs $(JOBS)

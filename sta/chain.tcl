@@ -49,7 +49,7 @@ proc chain_report {} {
 # time from the tables and write the SDF, or time from the SDF alone
 switch -- $chain_step {
   time {
-    foreach name {chain_slew_ns chain_load_pf chain_wire_nets chain_wire_pf} {
+    foreach name {chain_slew_ns chain_load_pf chain_wire_nets chain_wire_pf chain_fanout_nets chain_fanout_pf} {
       if {![info exists $name]} {
         error "chain.tcl needs the variable $name"
       }
@@ -59,10 +59,19 @@ switch -- $chain_step {
     foreach net $chain_wire_nets {
       set_load $chain_wire_pf [get_nets $net]
     }
+    foreach net $chain_fanout_nets {
+      set_load $chain_fanout_pf [get_nets $net]
+    }
     foreach net $chain_wire_nets {
       foreach side {max min} {
         set wire [[get_nets $net] wire_capacitance [sta::cmd_scene] $side]
         puts "chain: wire $net $side = [sta::format_capacitance $wire 6]"
+      }
+    }
+    foreach net $chain_fanout_nets {
+      foreach side {max min} {
+        set wire [[get_nets $net] wire_capacitance [sta::cmd_scene] $side]
+        puts "chain: fanout $net $side = [sta::format_capacitance $wire 6]"
       }
     }
     chain_report

@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import re
+import runpy
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,10 @@ DECK_NETLIST = CASES / "chain_deck_case.v"
 DECK_EXPECTED = CASES / "chain_deck_case.sp"
 CAP_NETLIST = CASES / "chain_cap_case.v"
 CAP_CELL = CASES / "chain_cap_case.spice"
+FANOUT_NETLIST = CASES / "chain_fanout_case.v"
+CASE_FANOUT_NETLIST = CASES / "chain_case_fanout.v"
+FANOUT_PF = 0.004
+CHAINS = ["inverters", "gates", "miller", "fanout", "miller_long"]
 
 # planes of the made-up tables, as stated in the case Liberty's comment
 PLANES = {
@@ -80,8 +85,12 @@ def models():
     return project.path(project.kit["models"])
 
 
-def read(netlist, name="case", project=None):
-    return chain.read_chain(name, netlist, project or spec.load())
+def read(netlist, name="case", project=None, fanout_pf=None):
+    return chain.read_chain(name, netlist, project or spec.load(), fanout_pf=fanout_pf)
+
+
+def read_fanout(netlist=FANOUT_NETLIST):
+    return read(netlist, "fanout_case", fanout_pf=FANOUT_PF)
 
 
 def project_chain(name):
@@ -508,9 +517,11 @@ def test_written_pins_of_a_chain_need_its_cells_in_one_file(tmp_path):
 
 def test_chains_of_the_project():
     project = spec.load()
-    assert {name: (entry.netlist, entry.wire_pf) for name, entry in project.chains.items()} == {
-        "inverters": ("sta/chain.v", 0.0), "gates": ("sta/chain_gates.v", 0.0),
-        "miller": ("sta/chain_miller.v", 0.002)}
+    assert {name: (entry.netlist, entry.wire_pf, entry.fanout_pf, entry.ci_loads)
+            for name, entry in project.chains.items()} == {
+        "inverters": ("sta/chain.v", 0.0, None, True), "gates": ("sta/chain_gates.v", 0.0, None, True),
+        "miller": ("sta/chain_miller.v", 0.002, None, True), "fanout": ("sta/chain_fanout.v", 0.0, 0.004, False),
+        "miller_long": ("sta/chain_miller_long.v", 0.002, None, False)}
     inverters, gates, miller = (project_chain(name) for name in ("inverters", "gates", "miller"))
     assert (inverters.top, gates.top, miller.top) == ("zc_chain", "zc_chain_gates", "zc_chain_miller")
     assert [stage.cell for stage in inverters.stages] == ["zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1", "zc_inv_1"]
@@ -526,6 +537,7 @@ def test_chains_of_the_project():
                                                              {"A": "n3", "B": "1'b0", "Y": "n4"}]
     assert (miller.wire_pf, miller.wires()) == (0.002, ["n1", "n2", "n3", "n4"])
     assert not inverters.inverting and not gates.inverting and miller.inverting
+    assert not (inverters.fanouts or gates.fanouts or miller.fanouts)
 
 
 CHAIN_ENTRY = '[[chain]]\nname = "miller"\nnetlist = "sta/chain_miller.v"\nwire_pf = 0.002\n'
@@ -588,7 +600,8 @@ def without_chains(tmp_path):
 
 
 def test_chain_not_listed_fails(tmp_path):
-    with pytest.raises(ChainError, match="chain nochain: no such chain, library.toml lists inverters, gates, miller"):
+    with pytest.raises(ChainError, match="chain nochain: no such chain, library.toml lists inverters, gates, miller, "
+                                         "fanout, miller_long"):
         chain.run_chain("nochain", runs=tmp_path / "runs", reports=tmp_path / "reports")
     with pytest.raises(ChainError, match="a chain name is lower-case letters"):
         chain.run_chain("../gates", runs=tmp_path / "runs", reports=tmp_path / "reports")
@@ -643,7 +656,7 @@ def test_truncated_chain_ends_at_the_driving_stage():
     ([("zc_inv_1 u3 (.A(n2), .Y(out));", "zc_inv_1 u3 (.A(n2), .Y(out))")], "must end with endmodule"),
     ([("wire n1, n2;", "wire n1, n2;\n  assign n3 = n2;")],
      "cannot parse the instance line: assign n3 = n2"),
-    ([(".B(1'b1)", ".B(n2)")], "u1 has A and B on nets, but a stage has one input on the path"),
+    ([(".B(1'b1)", ".B(n2)")], "u1 has A and B on nets, B driven by u2, but a stage or fanout cell has one input"),
     ([(".B(1'b1)", ".B(1'bx)")], "pin B of u1 is on 1'bx, which is neither a net name nor 1'b1 or 1'b0"),
     ([(".B(1'b1), .A(in)", ".B(1'b1), .A(1'b0)")], "every input of u1 is tied to a constant"),
     ([(".B(1'b1)", ".B(1'b0)")], "u1 \\(zc_nand2_1\\) does not switch, its output holds 1 with B tied to 1'b0"),
@@ -651,7 +664,8 @@ def test_truncated_chain_ends_at_the_driving_stage():
     ([(".Y(out)", ".Y(1'b0)")], "output Y of u3 is tied to 1'b0"),
     ([("wire n1, n2;", "wire n1;")], "net n2 on pin Y of u2 is not declared"),
     ([("wire n1, n2;", "wire n1, n2, n3;"), (".A(n1)", ".A(n3)")], "net n3 on pin A of u2 has no driver"),
-    ([(".A(n2), .Y(out)", ".A(n1), .Y(out)")], "net n1 feeds both u2 and u3"),
+    ([(".A(n2), .Y(out)", ".A(n1), .Y(out)")], "fanout cells u2 would drive unloaded nets, and chain case has no "
+                                                "fanout_pf"),
     ([(".Y(out)", ".Y(n3)"), ("wire n1, n2;", "wire n1, n2, n3;")], "no stage drives out"),
     ([("n2", "vpwr")], "net vpwr would join a supply"),
     ([("zc_inv_1 u3", "zc_inv_1 U1")], "instances u1 and U1 are one name to ngspice"),
@@ -772,10 +786,10 @@ def test_run_all_names_every_chain_that_fails(tmp_path):
     with pytest.raises(ChainError) as caught:
         chain.run_all(liberty=[tmp_path / "zc_own_tt.lib"], runs=tmp_path / "runs", reports=tmp_path / "reports")
     message = str(caught.value)
-    for name in ("inverters", "gates", "miller"):
+    for name in CHAINS:
         assert f"chain {name}: no Liberty file at" in message
     assert caught.value.rows == []
-    assert caught.value.failed == ["inverters", "gates", "miller"]
+    assert caught.value.failed == CHAINS
     with pytest.raises(ChainError, match="chain nochain: no such chain"):
         chain.run_all(names=["nochain"], runs=tmp_path / "runs", reports=tmp_path / "reports")
 
@@ -901,6 +915,12 @@ SECOND_DECKS = {
     "deck_case": (DECK_NETLIST, ("zc_nand2_1", "zc_nor2_1", "zc_inv_1"), True,
                   ["x1 in vpwr vgnd vgnd vpwr vpwr n1 zc_nand2_1", "x2 n1 vgnd vgnd vgnd vpwr vpwr n2 zc_nor2_1",
                    "x3 n2 vgnd vgnd vpwr vpwr out zc_inv_1"]),
+    "fanout_case": (FANOUT_NETLIST, ("zc_inv_1", "zc_nor2_1", "zc_nand2_1"), True,
+                    ["x1 in vgnd vgnd vpwr vpwr n1 zc_inv_1", "x2 vgnd n1 vgnd vgnd vpwr vpwr n2 zc_nor2_1",
+                     "x3 n2 vpwr vgnd vgnd vpwr vpwr out zc_nand2_1", "xf0 in vpwr vgnd vgnd vpwr vpwr y0 zc_nand2_1",
+                     "xf1a vpwr n1 vgnd vgnd vpwr vpwr y1a zc_nand2_1",
+                     "xf1b n1 vgnd vgnd vgnd vpwr vpwr y1b zc_nor2_1", "xf2 n2 vgnd vgnd vpwr vpwr y2 zc_inv_1",
+                     "cf0 y0 0 4f", "cf1a y1a 0 4f", "cf1b y1b 0 4f", "cf2 y2 0 4f"]),
     "miller": ("miller", ("zc_inv_1", "zc_nand2_1", "zc_inv_lvtp_2", "zc_nor2_1"), True,
                ["x1 in vgnd vgnd vpwr vpwr n1 zc_inv_1", "x2 n1 vpwr vgnd vgnd vpwr vpwr n2 zc_nand2_1",
                 "x3 n2 vgnd vgnd vpwr vpwr n3 zc_inv_lvtp_2", "x4 n3 vgnd vgnd vgnd vpwr vpwr n4 zc_nor2_1",
@@ -913,7 +933,10 @@ SECOND_DECKS = {
 @pytest.mark.parametrize("name", list(SECOND_DECKS))
 def test_spice_chain_against_second_deck(tmp_path, name):
     source, cells, inverting, instances = SECOND_DECKS[name]
-    case = read(source, name) if isinstance(source, Path) else project_chain(source)
+    if isinstance(source, Path):
+        case = read(source, name, fanout_pf=FANOUT_PF if source == FANOUT_NETLIST else None)
+    else:
+        case = project_chain(source)
     assert case.inverting == inverting
     run = chain.spice_point(case, SLEW_NS, LOAD_PF, TT, models(), THRESHOLDS, tmp_path / "template")
     delays = chain.spice_delays(run, TT.vdd, case.inverting)
@@ -968,3 +991,358 @@ def test_a_linear_pin_gives_its_own_value_back(tmp_path):
     bench = (tmp_path / "loads" / "u2_A" / "run01" / "session.sp").read_text()
     assert "cwire" not in bench
     assert f"cload out 0 {0.002 + chain.LOAD_FLOOR_PF:.9g}p" in bench
+
+
+# fanout cells
+
+def test_fanout_case_reads():
+    case = read_fanout()
+    assert [(stage.instance, stage.path_pin) for stage in case.stages] == [("u1", "A"), ("u2", "B"), ("u3", "A")]
+    assert [(cell.instance, cell.path_pin, cell.nets[cell.path_pin]) for cell in case.fanouts] == [
+        ("f0", "A", "in"), ("f1a", "B", "n1"), ("f1b", "A", "n1"), ("f2", "A", "n2")]
+    assert case.fanout_nets() == ["y0", "y1a", "y1b", "y2"]
+    assert [case.fanout_count(net) for net in case.nets()] == [1, 2, 1, 0]
+    assert (case.wires(), case.fanout_pf, case.inverting) == (["n1", "n2"], FANOUT_PF, True)
+
+
+@pytest.mark.parametrize("replacements, message", [
+    ([("Y(y1a)", "Y(n2)")], ":10: net n2 is driven twice, by u2 and by f1a"),
+    ([("Y(y0)", "Y(n1)")], ":8: net n1 is driven twice, by u1 and by f0"),
+    ([("u3 (.A(n2), .B(1'b1)", "u3 (.A(n2), .B(y1a)")],
+     ":13: u3 has A and B on nets, A driven by u2, B driven by f1a, but a stage or fanout cell has one input on a net"),
+    ([("f1b (.A(n1), .B(1'b0)", "f1b (.A(n1), .B(n2)")],
+     ":11: f1b has A and B on nets, A driven by u1, B driven by u2, but a stage or fanout cell has one input on a net"),
+    ([("f0 (.A(in), .B(1'b1)", "f0 (.A(in), .B(in)")],
+     ":8: f0 has A and B on nets, but a stage or fanout cell has one input on a net"),
+    ([("f2 (.A(n2)", "f2 (.A(y1b)")], ": f2 not on the path from in to out and reading no net of it "
+                                      "\\(f2 reads y1b from f1b\\)"),
+    ([("wire n1, n2, y0, y1a, y1b, y2;", "wire n1, n2, y0, y1a, y1b, y2, z1, z2;"),
+      ("endmodule", "  zc_inv_1 s1 (.A(y2), .Y(z1));\n  zc_inv_1 s2 (.A(z2), .Y(z1));\nendmodule")],
+     "net z1 is driven twice, by s1 and by s2"),
+    ([("wire n1, n2, y0, y1a, y1b, y2;", "wire n1, n2, y0, y1a, y1b, y2, z1;"),
+      ("endmodule", "  zc_inv_1 s1 (.A(y2), .Y(z1));\nendmodule")],
+     ": s1 not on the path from in to out and reading no net of it \\(s1 reads y2 from f2\\)"),
+    ([("f2 (.A(n2)", "f2 (.A(out)")], "out feeds f2, the output port must end the path"),
+    ([("f1a (.A(1'b1)", "f1a (.A(1'b0)")], ":10: f1a \\(zc_nand2_1\\) does not switch, its output holds 1"),
+    ([("f1b (.A(n1), .B(1'b0), .Y(y1b))", "f1b (.A(n1), .B(1'b0))")], "pin Y of f1b \\(zc_nor2_1\\) is unconnected"),
+])
+def test_fanout_refusals_name_the_instance(tmp_path, replacements, message):
+    with pytest.raises(ChainError, match=message):
+        read_fanout(edited(tmp_path, replacements, FANOUT_NETLIST))
+
+
+def test_path_that_loops_fails(tmp_path):
+    netlist = edited(tmp_path, [("u1 (.A(in)", "u1 (.A(n2)"), ("f0 (.A(in)", "f0 (.A(n1)")], FANOUT_NETLIST)
+    with pytest.raises(ChainError, match="the path back from out runs in a loop through u1, u2"):
+        read_fanout(netlist)
+
+
+def test_fanout_output_left_unloaded_fails():
+    with pytest.raises(ChainError, match="fanout cells f0, f1a, f1b, f2 would drive unloaded nets, and chain "
+                                         "fanout_case has no fanout_pf"):
+        read(FANOUT_NETLIST, "fanout_case")
+
+
+@pytest.mark.parametrize("value, passes", [(1e-6, True), (0.999, True), (0.0, False), (1.0, False), (-0.004, False),
+                                           (True, False), ("0.004", False), (math.nan, False)])
+def test_fanout_pf_just_inside_and_past(value, passes):
+    if passes:
+        assert read(FANOUT_NETLIST, fanout_pf=value).fanout_pf == value
+    else:
+        with pytest.raises(ChainError, match="not a capacitance above 0 and below 1 pF"):
+            read(FANOUT_NETLIST, fanout_pf=value)
+
+
+def test_fanout_pf_without_fanout_cells_fails(tmp_path):
+    with pytest.raises(ChainError, match="chain case has fanout_pf 0.004 pF, but its netlist has no fanout cell"):
+        read(DECK_NETLIST, fanout_pf=FANOUT_PF)
+    library = library_with(tmp_path, CHAIN_ENTRY + "fanout_pf = 0.004\n")
+    with pytest.raises(ChainError, match="chain miller has fanout_pf 0.004 pF, but its netlist has no fanout cell"):
+        chain.chain_of(spec.load(library), "miller")
+
+
+def test_deck_carries_the_fanout_cells_and_their_capacitors():
+    text = chain.deck_text(read_fanout(), SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS)
+    lines = text.splitlines()
+    assert lines[0] == ("* zapincap timed chain fanout_case, in > zc_inv_1 > zc_nor2_1 > zc_nand2_1 > out, into a "
+                        "load capacitor")
+    start = lines.index("xu1 in vgnd vgnd vpwr vpwr n1 zc_inv_1")
+    assert lines[start:start + 12] == [
+        "xu1 in vgnd vgnd vpwr vpwr n1 zc_inv_1", "xu2 vgnd n1 vgnd vgnd vpwr vpwr n2 zc_nor2_1",
+        "xu3 n2 vpwr vgnd vgnd vpwr vpwr out zc_nand2_1", "xf0 in vpwr vgnd vgnd vpwr vpwr y0 zc_nand2_1",
+        "xf1a vpwr n1 vgnd vgnd vpwr vpwr y1a zc_nand2_1", "xf1b n1 vgnd vgnd vgnd vpwr vpwr y1b zc_nor2_1",
+        "xf2 n2 vgnd vgnd vpwr vpwr y2 zc_inv_1", "cfanout_y0 y0 0 0.004p", "cfanout_y1a y1a 0 0.004p",
+        "cfanout_y1b y1b 0 0.004p", "cfanout_y2 y2 0 0.004p", f"cload out 0 {LOAD_PF:.9g}p"]
+    assert [line for line in lines if line.startswith(".include")][1:] == [
+        f'.include "{chain.ROOT}/cells/{cell}.spice"' for cell in ("zc_inv_1", "zc_nor2_1", "zc_nand2_1")]
+    assert [line.split()[2] for line in lines if line.startswith("meas tran delay")] == [
+        f"delay{number}_{edge}" for number in (1, 2, 3) for edge in chain.EDGES]
+
+
+def test_deck_carries_wires_beside_fanout_capacitors():
+    case = dataclasses.replace(read_fanout(), wire_pf=0.002)
+    lines = chain.deck_text(case, SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS).splitlines()
+    assert [line for line in lines if line.startswith("c")] == [
+        "cwire_n1 n1 0 0.002p", "cwire_n2 n2 0 0.002p", "cfanout_y0 y0 0 0.004p", "cfanout_y1a y1a 0 0.004p",
+        "cfanout_y1b y1b 0 0.004p", "cfanout_y2 y2 0 0.004p", f"cload out 0 {LOAD_PF:.9g}p"]
+
+
+def pwl_times(text):
+    source = next(line for line in text.splitlines() if line.startswith("vin "))
+    return [float(word.rstrip("n")) for word in source.split("(")[1].rstrip(")").split()[0::2]]
+
+
+@pytest.mark.parametrize("name, settle", [("miller", chain.SETTLE_NS), ("fanout", 37 * chain.SETTLE_STAGE_NS)])
+def test_settling_time_grows_with_the_stage_count(name, settle):
+    # the short chains keep the fixed allowance, the 37 stages of the fanout chain take a quarter ns each
+    times = pwl_times(chain.deck_text(project_chain(name), SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS))
+    ramp = SLEW_NS / 0.6
+    assert times[3] - times[2] == pytest.approx(settle + 2 * ramp + 100.0 * LOAD_PF)
+    assert chain.SETTLE_STAGE_NS * 8 == chain.SETTLE_NS
+
+
+def test_truncated_chain_keeps_the_fanout_cells_of_its_nets():
+    case = read_fanout()
+    driven = chain.truncated(case, 1)
+    assert [(cell.instance, cell.nets[cell.path_pin]) for cell in driven.fanouts] == [
+        ("f0", "in"), ("f1a", "out"), ("f1b", "out")]
+    assert (driven.fanout_pf, driven.wires(), driven.fanout_nets()) == (FANOUT_PF, [], ["y0", "y1a", "y1b"])
+    driven = chain.truncated(case, 2)
+    assert [(cell.instance, cell.nets[cell.path_pin]) for cell in driven.fanouts] == [
+        ("f0", "in"), ("f1a", "n1"), ("f1b", "n1"), ("f2", "out")]
+    assert case.fanouts[3].nets["A"] == "n2"
+    lines = chain.deck_text(driven, SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS).splitlines()
+    assert "xf2 out vgnd vgnd vpwr vpwr y2 zc_inv_1" in lines
+    assert "cfanout_y2 y2 0 0.004p" in lines
+
+
+def fanout_figures(held, nets=("y1",)):
+    return {"fanouts": {(net, side): held for net in nets for side in chain.SIDES}}
+
+
+def case_fanout_chain(fanout_pf=FANOUT_PF):
+    case = case_chain()
+    cell = case_stage(3, "case_inv_b", "n1", "y1")
+    cell.instance = "f1"
+    return dataclasses.replace(case, fanouts=[cell], fanout_pf=fanout_pf)
+
+
+@pytest.mark.parametrize("held, passes", [(0.004, True), (0.0040009, True), (0.0039991, True), (0.0040011, False),
+                                          (0.0039989, False)])
+def test_fanout_load_held_by_sta_just_inside_and_past(held, passes):
+    if passes:
+        chain.check_fanouts(case_fanout_chain(), fanout_figures(held))
+    else:
+        with pytest.raises(ChainError, match="sta holds a max capacitance of .* pF on fanout output y1, "
+                                             "library.toml gives 0.004 pF"):
+            chain.check_fanouts(case_fanout_chain(), fanout_figures(held))
+
+
+def test_fanout_load_missing_or_on_another_net_fails():
+    lines = log_for(case_chain(), CASE_ARRIVALS) + "chain: fanout y1 max = 0.004000\n"
+    figures = chain.parse_sta_log(lines)
+    assert figures["fanouts"] == {("y1", "max"): 0.004}
+    with pytest.raises(ChainError, match="sta printed no min fanout capacitance of y1"):
+        chain.check_fanouts(case_fanout_chain(), figures)
+    with pytest.raises(ChainError, match="sta printed no max fanout capacitance of y1"):
+        chain.check_fanouts(case_fanout_chain(), {"fanouts": {}})
+    with pytest.raises(ChainError, match="sta printed a fanout capacitance of n1, y9, no fanout output of chain case"):
+        chain.check_fanouts(case_fanout_chain(), fanout_figures(0.004, ("y1", "y9", "n1")))
+    with pytest.raises(ChainError, match="sta printed a fanout capacitance of y1, no fanout output"):
+        chain.check_fanouts(case_chain(), fanout_figures(0.004))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("chain: fanout y1 max = 0.004000\nchain: fanout y1 max = 0.004000",
+     "max fanout capacitance of y1 is printed twice"),
+    ("chain: fanout y1 max = abc", "not a number"),
+    ("chain: fanout y1 max = -0.004", "must be a positive figure"),
+    ("chain: fanout y1 max 0.004", "garbled chain line"),
+    ("chain: fanout y1 typ = 0.004", "garbled chain line"),
+])
+def test_fanout_line_garbled_fails(line, message):
+    with pytest.raises(ChainError, match=message):
+        chain.parse_sta_log(case_log() + line + "\n")
+
+
+@pytest.mark.parametrize("wire", [0.0, 0.002])
+def test_sta_fanout_cell_loads_the_first_stage(tmp_path, wire):
+    # u1 drives the pins of u2 and f1, both case_inv_b at the same edge and range end, and the fanout
+    # capacitor on y1 reaches f1's delay alone
+    case = case_fanout_chain()
+    figures, annotated = chain.run_sta_pair(tmp_path, [CASE_LIBERTY], CASE_FANOUT_NETLIST, "chain_case_fanout", 0.1,
+                                            0.02, ["n1"], wire, ["y1"], FANOUT_PF)
+    chain.check_fanouts(case, figures)
+    chain.check_wires(dataclasses.replace(case, wire_pf=wire), figures)
+    found = chain.stage_increments(case, figures)
+    for edge, side in chain.PATHS:
+        middle = other(edge)
+        low, high = CASE_INV_B_RANGES[middle]
+        pin = high if side == "max" else low
+        hand = hand_stages(0.1, 0.02, edge, side, wire + pin)
+        assert found[edge][side]["stages"] == pytest.approx(hand, abs=2e-6)
+        assert annotated["paths"][edge, side] == pytest.approx(sum(hand), abs=2e-6)
+    sdf = (tmp_path / "chain.sdf").read_text()
+    assert sdf.count("(IOPATH A Y") == 3
+
+
+# the long chains
+
+def test_fanout_chain_of_the_project():
+    fanout = project_chain("fanout")
+    assert fanout.top == "zc_chain_fanout"
+    assert len(fanout.stages) == 37 and len(fanout.fanouts) == 90
+    assert fanout.stages[0].cell == "zc_inv_1"
+    assert {stage.cell for stage in fanout.stages[1:]} == {"zc_nand2_1", "zc_nor2_1"}
+    assert {(stage.cell, stage.path_pin) for stage in fanout.stages[1:]} == {
+        (cell, pin) for cell in ("zc_nand2_1", "zc_nor2_1") for pin in ("A", "B")}
+    assert {(cell.cell, cell.path_pin) for cell in fanout.fanouts} == {
+        (cell, pin) for cell in ("zc_nand2_1", "zc_nor2_1") for pin in ("A", "B")}
+    assert [fanout.fanout_count(net) for net in fanout.wires()] == [3, 2] * 18
+    assert fanout.fanout_count("in") == fanout.fanout_count("out") == 0
+    level = {"zc_nand2_1": "1'b1", "zc_nor2_1": "1'b0"}
+    for cell in fanout.stages[1:] + fanout.fanouts:
+        side = "B" if cell.path_pin == "A" else "A"
+        assert cell.nets[side] == level[cell.cell], cell.instance
+    assert (fanout.wire_pf, fanout.fanout_pf, fanout.inverting) == (0.0, 0.004, True)
+
+
+def test_fanout_netlist_is_its_generator_output():
+    script = chain.ROOT / "sta" / "write_chain_fanout.py"
+    namespace = runpy.run_path(str(script))
+    assert namespace["text"]() == (chain.ROOT / "sta" / "chain_fanout.v").read_text()
+    assert (chain.ROOT / "sta" / "chain_fanout.v").read_text().startswith(
+        "// generated by sta/write_chain_fanout.py")
+
+
+def test_miller_long_chain_of_the_project():
+    long = project_chain("miller_long")
+    assert long.top == "zc_chain_miller_long"
+    assert [stage.cell for stage in long.stages] == ["zc_inv_1"] + ["zc_nand2_1", "zc_inv_lvtp_2"] * 6
+    assert all(stage.nets["B"] == "1'b1" for stage in long.stages[1::2])
+    assert (long.wire_pf, long.wires(), long.fanouts, long.inverting) == (
+        0.002, [f"n{number}" for number in range(1, 13)], [], True)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("fanout_pf = 0.0\n", "has fanout_pf 0.0, not a capacitance above 0 and below 1 pF"),
+    ("fanout_pf = 1.0\n", "has fanout_pf 1.0"),
+    ("fanout_pf = -0.004\n", "has fanout_pf -0.004"),
+    ("fanout_pf = \"0.004\"\n", "has fanout_pf '0.004'"),
+    ("fanout_pf = true\n", "has fanout_pf True"),
+    ("fanout_pf = nan\n", "has fanout_pf nan"),
+    ("ci_loads = \"no\"\n", "has ci_loads 'no', not true or false"),
+    ("ci_loads = 0\n", "has ci_loads 0, not true or false"),
+])
+def test_chain_table_fanout_pf_and_ci_loads_refused(tmp_path, entry, message):
+    with pytest.raises(spec.SpecError, match=f"chain miller {message}"):
+        spec.load(library_with(tmp_path, CHAIN_ENTRY + entry))
+
+
+@pytest.mark.parametrize("entry, value", [("fanout_pf = 0.999\n", 0.999), ("fanout_pf = 1e-6\n", 1e-6)])
+def test_chain_table_fanout_pf_just_inside(tmp_path, entry, value):
+    assert spec.load(library_with(tmp_path, CHAIN_ENTRY + entry)).chains["miller"].fanout_pf == value
+
+
+# samples and the ngspice run of a chain, with the written Liberty sample in lib/
+
+OWN_SAMPLE = chain.ROOT / "lib" / "zc_own_tt.lib"
+
+
+def canned_log(case):
+    # every stage 0.06 ns on both edges, the output settled at the rails of the chain's sense
+    high = 1.8 if case.inverting else 0.0
+    total = 0.06 * len(case.stages)
+    figures = dict(rise_ns=total, fall_ns=total, out_before_rise=high, out_before_fall=1.8 - high, out_at_end=high)
+    figures.update({chain.stage_name(number, edge): 0.06 for number in range(1, len(case.stages) + 1)
+                    for edge in chain.EDGES})
+    return "zc: point = 0\n" + "".join(f"zc: {name} = {value:.6g}\n" for name, value in figures.items())
+
+
+def canned_sessions(monkeypatch, logs):
+    """ngspice runs that parse a given log in place of simulating, by the chain's first stage count."""
+    def run_session(folder, deck_text, expected, **options):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "session.sp").write_text(deck_text)
+        text = logs[len(expected)]
+        return ngspice.Session(folder=folder, points=ngspice.parse_log(text, expected, source=str(folder)))
+    monkeypatch.setattr(ngspice, "run_session", run_session)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("zc: delay17_fall_ns = 0.06\n", "", "point misses delay17_fall_ns"),
+    ("zc: delay17_fall_ns = 0.06", "zc: delay17_fall_ns = 0.06 ns", "garbled measurement line"),
+    ("zc: delay17_fall_ns = 0.06", "zc: delay17_fall_ns = nan", "delay17_fall_ns is not finite"),
+    ("zc: out_at_end = 1.8", "zc: out_at_end = 0.9", "out_at_end is 0.9 V"),
+    ("zc: delay17_fall_ns = 0.06", "zc: delay17_fall_ns = 0.07", "the stage delays after the input fall add up to"),
+])
+def test_missing_or_garbled_measurement_fails_the_chain_by_name(tmp_path, monkeypatch, old, new, message):
+    fanout, miller = project_chain("fanout"), project_chain("miller")
+    logs = {len(chain.spice_names(case)): canned_log(case) for case in (fanout, miller)}
+    key = len(chain.spice_names(fanout))
+    assert old in logs[key]
+    logs[key] = logs[key].replace(old, new)
+    canned_sessions(monkeypatch, logs)
+    monkeypatch.setattr(chain, "pin_loads", lambda *arguments: {})
+    with pytest.raises(ChainError) as caught:
+        chain.run_all(names=["miller", "fanout"], liberty=[OWN_SAMPLE], runs=tmp_path / "runs",
+                      reports=tmp_path / "reports", sample="ci")
+    assert caught.value.failed == ["fanout"]
+    assert re.match(f"chain fanout: .*{message}", str(caught.value))
+    assert {row["chain"] for row in caught.value.rows} == {"miller"}
+    assert not (tmp_path / "reports" / "chain_fanout.txt").exists()
+
+
+@pytest.mark.parametrize("sample", ["ci", "all"])
+def test_ci_sample_leaves_the_loads_of_the_long_chains(tmp_path, monkeypatch, sample):
+    fanout, miller = project_chain("fanout"), project_chain("miller")
+    canned_sessions(monkeypatch, {len(chain.spice_names(case)): canned_log(case) for case in (fanout, miller)})
+    searched = []
+
+    def pin_loads(case, *arguments):
+        searched.append(case.name)
+        raise ChainError("searches stop here")
+
+    monkeypatch.setattr(chain, "pin_loads", pin_loads)
+    with pytest.raises(ChainError) as caught:
+        chain.run_all(names=["fanout", "miller"], liberty=[OWN_SAMPLE], runs=tmp_path / "runs",
+                      reports=tmp_path / "reports", sample=sample)
+    assert searched == (["fanout", "miller"] if sample == "all" else ["miller"])
+    assert caught.value.failed == searched
+    rows = caught.value.rows
+    assert [(row["chain"], row["edge"], row["side"]) for row in rows] == [
+        (name, edge, side) for name in ("fanout", "miller") for edge, side in chain.PATHS]
+    assert [row["loads_left"] for row in rows] == [chain.LOADS_LEFT if sample == "ci" else ""] * 4 + [""] * 4
+    report = (tmp_path / "reports" / "chain_fanout.txt").read_text()
+    assert "90 fanout cells on 36 nets of the path, 0.004 pF on each fanout output in both tools" in report
+    if sample == "ci":
+        assert report.count("none  not searched") == 72
+        assert "delay-equivalent loads not searched in the ci sample: library.toml sets ci_loads = false" in report
+    else:
+        assert "not searched" not in report
+        assert "delay-equivalent loads failed: searches stop here" in report
+
+
+def test_unknown_sample_fails(tmp_path):
+    with pytest.raises(ChainError, match="chain fanout: sample 'some' is neither ci nor all"):
+        chain.run_chain("fanout", sample="some", runs=tmp_path / "runs", reports=tmp_path / "reports")
+
+
+@pytest.mark.spice
+def test_a_linear_pin_beside_a_fanout_pin_gives_its_own_value_back(tmp_path):
+    # f1's 9 fF stays on n1 in every search run, so u2's pin is 9 fF again and not the 18 fF of both pins
+    project = spec.load()
+    cell = dataclasses.replace(project.cells["zc_inv_1"], name="zc_case_cap", netlist=str(CAP_CELL))
+    project = dataclasses.replace(project, cells=dict(project.cells, zc_case_cap=cell))
+    case = chain.read_chain("cap_fanout_case", CASES / "chain_cap_fanout_case.v", project, wire_pf=0.002,
+                            fanout_pf=FANOUT_PF)
+    assert [cell.instance for cell in case.fanouts] == ["f1"]
+    run = chain.spice_point(case, SLEW_NS, LOAD_PF, TT, models(), THRESHOLDS, tmp_path / "chain")
+    spice = chain.spice_figures(run, case, TT.vdd)
+    loads = chain.pin_loads(case, spice, SLEW_NS, TT, models(), THRESHOLDS, tmp_path / "loads")
+    for edge in chain.EDGES:
+        assert loads[2][edge]["load_pf"] * 1e3 == pytest.approx(9.0, rel=0.01)
+    bench = (tmp_path / "loads" / "u2_A" / "run01" / "session.sp").read_text().splitlines()
+    assert "xf1 out vgnd vgnd vpwr vpwr y1 zc_case_cap" in bench
+    assert "cfanout_y1 y1 0 0.004p" in bench

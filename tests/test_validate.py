@@ -22,7 +22,10 @@ def row(gate, item, passed=True, cell=None):
             "value": ""}
 
 
-def complete_rows(chains=("inverters", "gates", "miller")):
+CHAINS = ("inverters", "gates", "miller", "fanout", "miller_long")
+
+
+def complete_rows(chains=CHAINS):
     rows = []
     for result in RESULTS:
         item = gates.arc_item(result["arc"])
@@ -90,13 +93,14 @@ def test_a_failed_chain_row_stands_for_its_four_paths_only(spec):
     others = [r for r in complete_rows() if not r["item"].startswith("tt/gates/")]
     assert missing(spec, others + [row("chain", "tt/gates", passed=False)]) == []
     found = missing(spec, [r for r in others if r["gate"] != "chain"] + [row("chain", "tt/gates", passed=False)])
-    assert [r["item"] for r in found] == [f"tt/{name}/{edge}/{side}" for name in ("inverters", "miller")
+    assert [r["item"] for r in found] == [f"tt/{name}/{edge}/{side}"
+                                          for name in ("inverters", "miller", "fanout", "miller_long")
                                           for edge, side in chain.PATHS]
 
 
 def test_every_chain_of_library_toml_is_required(spec):
-    assert list(spec.chains) == ["inverters", "gates", "miller"]
-    found = missing(spec, complete_rows(chains=("inverters", "gates")))
+    assert list(spec.chains) == list(CHAINS)
+    found = missing(spec, complete_rows(chains=("inverters", "gates", "fanout", "miller_long")))
     assert [r["item"] for r in found] == [f"tt/miller/{edge}/{side}" for edge, side in chain.PATHS]
     bare = dataclasses.replace(spec, chains={})
     found = missing(bare, complete_rows(chains=()))
@@ -115,7 +119,9 @@ def test_chain_rows_hold_each_path_just_past_and_inside_the_bound(monkeypatch, e
         timed = {e: {s: path(spice[e]["ns"]) for s in chain.SIDES} for e in chain.EDGES}
         timed[edge][side] = path(spice[edge]["ns"] * factor)
         rows = chain.compare("miller", ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)
-        monkeypatch.setattr(chain, "run_all", lambda corner, rows=rows: rows)
+        for found in rows:
+            found["loads_left"] = ""
+        monkeypatch.setattr(chain, "run_all", lambda corner, sample, jobs, rows=rows: rows)
         found = cli.chain_rows("tt")
         assert [r["item"] for r in found] == [f"tt/miller/{e}/{s}" for e, s in chain.PATHS]
         assert [r["passed"] for r in found] == [passes or (e, s) != (edge, side) for e, s in chain.PATHS]
@@ -126,8 +132,10 @@ def test_chain_rows_of_a_chain_that_did_not_run(monkeypatch):
     spice = {"rise": path(0.2), "fall": path(0.15)}
     timed = {e: {s: path(spice[e]["ns"]) for s in chain.SIDES} for e in chain.EDGES}
     rows = chain.compare("gates", ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)
+    for found in rows:
+        found["loads_left"] = ""
 
-    def run_all(corner):
+    def run_all(corner, sample, jobs):
         raise chain.ChainError("chain miller: no Liberty file at x", rows, ["miller"])
 
     monkeypatch.setattr(chain, "run_all", run_all)
@@ -135,3 +143,24 @@ def test_chain_rows_of_a_chain_that_did_not_run(monkeypatch):
     assert [(r["item"], r["passed"]) for r in found] == \
         [(f"tt/gates/{e}/{s}", True) for e, s in chain.PATHS] + [("tt/miller", False)]
     assert found[-1]["value"] == "chain miller: no Liberty file at x"
+
+
+@pytest.mark.parametrize("sample", ["ci", "all"])
+def test_chain_rows_say_when_the_loads_are_left_to_make_library(monkeypatch, sample):
+    spice = {"rise": path(0.2), "fall": path(0.15)}
+    timed = {e: {s: path(spice[e]["ns"]) for s in chain.SIDES} for e in chain.EDGES}
+    rows = []
+    for name, left in (("miller", ""), ("fanout", chain.LOADS_LEFT)):
+        rows += [dict(found, loads_left=left)
+                 for found in chain.compare(name, ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)]
+    asked = {}
+
+    def run_all(corner, sample, jobs):
+        asked.update(sample=sample, jobs=jobs)
+        return rows
+
+    monkeypatch.setattr(chain, "run_all", run_all)
+    found = cli.chain_rows("tt", sample, 3)
+    assert asked == {"sample": sample, "jobs": 3}
+    assert [r["value"].endswith(", delay-equivalent loads left to make library by ci_loads = false")
+            for r in found] == [False] * 4 + [True] * 4

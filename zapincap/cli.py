@@ -121,7 +121,7 @@ def command_validate(args):
             raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
         selected += results
         rows += gates.playback_rows(spec, corner, results, leave_out)
-        rows += chain_rows(corner)
+        rows += chain_rows(corner, args.sample, args.jobs or 1)
         for which in ("own", "kit"):
             path, _ = liberty.library_path(spec, corner, which)
             try:
@@ -151,11 +151,11 @@ def command_validate(args):
     return 0
 
 
-def chain_rows(corner):
+def chain_rows(corner, sample="all", jobs=1):
     """Rows of the rise and fall max and min paths of every timed chain, and a failed row for a chain
     that did not run."""
     try:
-        timed, failed = chain.run_all(corner=corner), {}
+        timed, failed = chain.run_all(corner=corner, sample=sample, jobs=jobs), {}
     except chain.ChainError as error:
         timed, failed = error.rows, dict.fromkeys(error.failed, str(error))
     rows = []
@@ -164,7 +164,8 @@ def chain_rows(corner):
                      "passed": row["passed"], "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
                      "value": f"OpenSTA {row['sta_ns']:.5f} ns against ngspice {row['spice_ns']:.5f} ns "
                               f"from an input {row['edge']}, {row['error_pct']:+.2f} %, bound {row['bound_pct']:g} %, "
-                              f"worst stage {row['worst_stage']} {row['worst_share_pct']:+.2f} points"})
+                              f"worst stage {row['worst_stage']} {row['worst_share_pct']:+.2f} points"
+                              + (f", {row['loads_left']}" if row["loads_left"] else "")})
     for name, message in failed.items():
         rows.append({"gate": "chain", "item": f"{corner}/{name}", "passed": False, "worst_pct": float("nan"),
                      "cell": None, "corner": corner, "value": message})

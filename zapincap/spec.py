@@ -46,6 +46,8 @@ class Chain:
     name: str
     netlist: str
     wire_pf: float = 0.0
+    fanout_pf: float | None = None
+    ci_loads: bool = True
 
 
 @dataclass
@@ -223,6 +225,14 @@ def read_chains(entries, cells, root, path):
         if isinstance(wire, bool) or not isinstance(wire, (int, float)) or not 0 <= wire < 1:
             raise SpecError(f"{path}: chain {chain.name} has wire_pf {wire!r}, not a capacitance from 0 to 1 pF")
         chain.wire_pf = float(wire)
+        fanout = chain.fanout_pf
+        if fanout is not None:
+            if isinstance(fanout, bool) or not isinstance(fanout, (int, float)) or not 0 < fanout < 1:
+                raise SpecError(f"{path}: chain {chain.name} has fanout_pf {fanout!r}, not a capacitance "
+                                "above 0 and below 1 pF")
+            chain.fanout_pf = float(fanout)
+        if not isinstance(chain.ci_loads, bool):
+            raise SpecError(f"{path}: chain {chain.name} has ci_loads {chain.ci_loads!r}, not true or false")
         if not isinstance(chain.netlist, str):
             raise SpecError(f"{path}: chain {chain.name} has netlist {chain.netlist!r}, not a path")
         netlist = expand(chain.netlist, root)

@@ -6,7 +6,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from zapincap import spec
@@ -35,6 +35,10 @@ STAGE_SUM_TOLERANCE_NS = 1e-5
 # sta prints the wire capacitance with six decimals in pF
 WIRE_TOLERANCE_PF = 1e-6
 
+# settling allowance between the input edges, held to account by the output levels measured before each edge
+SETTLE_NS = 2.0
+SETTLE_STAGE_NS = 0.25
+
 # search for the delay-equivalent load, counted in ngspice runs
 LOAD_FLOOR_PF = 1e-5
 LOAD_START_PF = 0.02
@@ -42,6 +46,9 @@ LOAD_GROWTH = 4.0
 LOAD_STEPS = 6
 SEARCH_RUNS = 30
 MATCH_NS = 2e-5
+
+SAMPLES = ("ci", "all")
+LOADS_LEFT = "delay-equivalent loads left to make library by ci_loads = false"
 
 SPICE_NAMES = ("rise_ns", "fall_ns", "out_before_rise", "out_before_fall", "out_at_end")
 EDGES = ("rise", "fall")
@@ -54,6 +61,7 @@ IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_]*"
 _path_line = re.compile(r"chain: path (rise|fall) (max|min) = (\S+)")
 _point_line = re.compile(r"chain: point (rise|fall) (max|min) (\S+) (rise|fall) (\S+)")
 _wire_line = re.compile(r"chain: wire (\S+) (max|min) = (\S+)")
+_fanout_line = re.compile(r"chain: fanout (\S+) (max|min) = (\S+)")
 _trouble = re.compile(r"\b(error|warning)\b", re.IGNORECASE)
 _identifier = re.compile(IDENTIFIER)
 _module = re.compile(rf"module ({IDENTIFIER}) ?\((.*)\)")
@@ -102,6 +110,8 @@ class Chain:
     stages: list
     inverting: bool
     wire_pf: float = 0.0
+    fanouts: list = field(default_factory=list)
+    fanout_pf: float = 0.0
 
     def nets(self):
         """Nets of the path from in to out."""
@@ -110,6 +120,13 @@ class Chain:
     def wires(self):
         """Internal nets, each carrying the chain's wire capacitance."""
         return self.nets()[1:-1]
+
+    def fanout_nets(self):
+        """Output nets of the fanout cells, each carrying the chain's fanout capacitance."""
+        return [cell.nets[cell.output] for cell in self.fanouts]
+
+    def fanout_count(self, net):
+        return sum(cell.nets[cell.path_pin] == net for cell in self.fanouts)
 
     def edge_after(self, count, edge):
         """Edge of the output of the first count stages after an input edge."""
@@ -267,17 +284,23 @@ def _stage(line, instance, name, nets, project, source):
     on_nets = [pin for pin in cell.inputs if nets[pin] not in CONSTANTS]
     if not on_nets:
         raise ChainError(f"{source}:{line}: every input of {instance} is tied to a constant, so it is on no path")
-    if len(on_nets) > 1:
-        raise ChainError(f"{source}:{line}: {instance} has {' and '.join(on_nets)} on nets, but a stage has one "
-                         "input on the path and each side input tied to 1'b1 or 1'b0")
     ports = subcircuit_ports(project.path(cell.netlist), cell)
     return Stage(line=line, instance=instance, cell=name, inputs=list(cell.inputs), output=cell.output,
                  function=cell.function, nets=dict(nets), path_pin=on_nets[0], ports=ports,
                  subcircuit=project.path(cell.netlist))
 
 
+def _on_nets(stage):
+    return [pin for pin in stage.inputs if stage.nets[pin] not in CONSTANTS]
+
+
 def _path(stages, declared, source):
-    """Stages in order from in to out, each net driven once and feeding at most one stage."""
+    """Stages in order from in to out, and the fanout cells that read the nets of that path.
+
+    Every net is driven once, so the path is followed back from out through the driver of each
+    stage's input. A cell off the path is a fanout cell when its input is on in or an internal net
+    of the path.
+    """
     for stage in stages:
         for pin in stage.inputs + [stage.output]:
             net = stage.nets[pin]
@@ -285,38 +308,55 @@ def _path(stages, declared, source):
                 raise ChainError(f"{source}:{stage.line}: net {net} on pin {pin} of {stage.instance} is not declared")
 
     drivers = {"in": "the input port"}
+    driving = {}
     for stage in stages:
         net = stage.nets[stage.output]
         if net in drivers:
             raise ChainError(f"{source}:{stage.line}: net {net} is driven twice, by {drivers[net]} "
                              f"and by {stage.instance}")
         drivers[net] = stage.instance
-    readers = {}
+        driving[net] = stage
+    for stage in stages:
+        pins = _on_nets(stage)
+        if len(pins) > 1:
+            fed = "".join(f", {pin} driven by {driving[stage.nets[pin]].instance}" for pin in pins
+                          if stage.nets[pin] in driving)
+            raise ChainError(f"{source}:{stage.line}: {stage.instance} has {' and '.join(pins)} on nets{fed}, "
+                             "but a stage or fanout cell has one input on a net and each other input tied to "
+                             "1'b1 or 1'b0")
     for stage in stages:
         net = stage.nets[stage.path_pin]
         if net not in drivers:
             raise ChainError(f"{source}:{stage.line}: net {net} on pin {stage.path_pin} of {stage.instance} "
                              "has no driver")
-        if net in readers:
-            raise ChainError(f"{source}:{stage.line}: net {net} feeds both {readers[net].instance} and "
-                             f"{stage.instance}, a chain stage drives one load")
-        readers[net] = stage
     if "out" not in drivers:
         raise ChainError(f"{source}: no stage drives out")
-    if "out" in readers:
-        raise ChainError(f"{source}: out feeds {readers['out'].instance}, the output port must end the path")
+    readers = [stage.instance for stage in stages if stage.nets[stage.path_pin] == "out"]
+    if readers:
+        raise ChainError(f"{source}: out feeds {', '.join(readers)}, the output port must end the path")
 
     path = []
-    net = "in"
-    while net != "out":
-        if net not in readers:
-            raise ChainError(f"{source}: net {net} feeds no stage, so the path from in ends before out")
-        path.append(readers[net])
-        net = readers[net].nets[readers[net].output]
-    stray = [stage.instance for stage in stages if stage not in path]
+    net = "out"
+    while net != "in":
+        stage = driving[net]
+        if stage in path:
+            loop = ", ".join(reversed([step.instance for step in path[path.index(stage):]]))
+            raise ChainError(f"{source}: the path back from out runs in a loop through {loop}")
+        path.append(stage)
+        net = stage.nets[stage.path_pin]
+    path.reverse()
+
+    # a fanout cell reads in or an internal net, since out carries the output load alone, and whatever
+    # reads a fanout output reads no net of the path, so it is stray
+    path_nets = ["in"] + [stage.nets[stage.output] for stage in path[:-1]]
+    stray = [stage for stage in stages if stage not in path and stage.nets[stage.path_pin] not in path_nets]
     if stray:
-        raise ChainError(f"{source}: {', '.join(stray)} not on the path from in to out")
-    return path
+        inputs = ", ".join(f"{stage.instance} reads {stage.nets[stage.path_pin]} from "
+                           f"{drivers[stage.nets[stage.path_pin]]}" for stage in stray)
+        raise ChainError(f"{source}: {', '.join(stage.instance for stage in stray)} not on the path from in to out "
+                         f"and reading no net of it ({inputs})")
+    fanouts = [stage for stage in stages if stage not in path]
+    return path, fanouts
 
 
 def _inverts(stage, source):
@@ -332,20 +372,33 @@ def _inverts(stage, source):
     return low == 1
 
 
-def read_chain(name, netlist, project, wire_pf=0.0):
-    """The chain of a structural netlist of own cells, with its sense from the cell functions."""
+def read_chain(name, netlist, project, wire_pf=0.0, fanout_pf=None):
+    """The chain of a structural netlist of own cells, with its sense from the cell functions.
+
+    fanout_pf is the capacitor on every fanout output net, None for a chain without fanout cells.
+    """
     netlist = Path(netlist)
     source = _relative(netlist)
     if not netlist.is_file():
         raise ChainError(f"no netlist at {source}")
     statements = _statements(netlist.read_text(errors="replace"), source)
     top, declared, instances = _module_statements(statements, source)
-    stages = [_stage(*instance, project, source) for instance in instances]
-    path = _path(stages, declared, source)
-    for stage in path:
-        stage.inverts = _inverts(stage, source)
+    cells = [_stage(*instance, project, source) for instance in instances]
+    path, fanouts = _path(cells, declared, source)
+    for cell in path + fanouts:
+        cell.inverts = _inverts(cell, source)
+    if fanout_pf is not None:
+        if isinstance(fanout_pf, bool) or not isinstance(fanout_pf, (int, float)) or not 0 < fanout_pf < 1:
+            raise ChainError(f"chain {name} has fanout_pf {fanout_pf!r}, not a capacitance above 0 and below 1 pF")
+        if not fanouts:
+            raise ChainError(f"{source}: chain {name} has fanout_pf {fanout_pf:g} pF, but its netlist has no "
+                             "fanout cell")
+    elif fanouts:
+        raise ChainError(f"{source}: fanout cells {', '.join(cell.instance for cell in fanouts)} would drive "
+                         f"unloaded nets, and chain {name} has no fanout_pf")
     inverting = sum(stage.inverts for stage in path) % 2 == 1
-    return Chain(name=name, netlist=netlist, top=top, stages=path, inverting=inverting, wire_pf=wire_pf)
+    return Chain(name=name, netlist=netlist, top=top, stages=path, inverting=inverting, wire_pf=wire_pf,
+                 fanouts=fanouts, fanout_pf=float(fanout_pf or 0.0))
 
 
 def chain_of(project, name):
@@ -354,7 +407,7 @@ def chain_of(project, name):
         listed = ", ".join(project.chains) or "none"
         raise ChainError(f"no such chain, library.toml lists {listed}")
     entry = project.chains[name]
-    return read_chain(name, project.path(entry.netlist), project, entry.wire_pf)
+    return read_chain(name, project.path(entry.netlist), project, entry.wire_pf, entry.fanout_pf)
 
 
 def truncated(chain, count):
@@ -363,9 +416,19 @@ def truncated(chain, count):
         raise ChainError(f"chain {chain.name} has {len(chain.stages)} stages, not {count}")
     stages = [dataclasses.replace(stage, nets=dict(stage.nets)) for stage in chain.stages[:count]]
     last = stages[-1]
+    end = last.nets[last.output]
     last.nets[last.output] = "out"
+
+    # the fanout cells of the kept nets stay, those of the renamed net read out
+    kept = chain.nets()[:count + 1]
+    fanouts = [dataclasses.replace(cell, nets=dict(cell.nets)) for cell in chain.fanouts
+               if cell.nets[cell.path_pin] in kept]
+    for cell in fanouts:
+        if cell.nets[cell.path_pin] == end:
+            cell.nets[cell.path_pin] = "out"
     return Chain(name=f"{chain.name} to {last.instance}", netlist=chain.netlist, top=chain.top, stages=stages,
-                 inverting=sum(stage.inverts for stage in stages) % 2 == 1, wire_pf=chain.wire_pf)
+                 inverting=sum(stage.inverts for stage in stages) % 2 == 1, wire_pf=chain.wire_pf,
+                 fanouts=fanouts, fanout_pf=chain.fanout_pf)
 
 
 def stage_name(number, edge):
@@ -402,8 +465,7 @@ def deck_text(chain, slew, load, corner, models, thresholds):
         raise ChainError(str(error)) from None
     ramp = max(rise_ramp, fall_ramp)
 
-    # settling allowance in ns, held to account by the output levels measured before each edge
-    settle = 2.0 + 2 * ramp + 100.0 * load
+    settle = max(SETTLE_NS, SETTLE_STAGE_NS * len(chain.stages)) + 2 * ramp + 100.0 * load
     rise_start = 0.1
     rise_end = rise_start + rise_ramp
     fall_start = rise_end + settle
@@ -417,11 +479,13 @@ def deck_text(chain, slew, load, corner, models, thresholds):
     half = f"{corner.vdd / 2:g}"
     measures, echoes = _stage_lines(chain, half)
     wires = "".join(f"cwire_{net} {net} 0 {chain.wire_pf:.9g}p\n" for net in chain.wires()) if chain.wire_pf else ""
-    subcircuits = list(dict.fromkeys(stage.subcircuit for stage in chain.stages))
+    wires += "".join(f"cfanout_{net} {net} 0 {chain.fanout_pf:.9g}p\n" for net in chain.fanout_nets())
+    cells = chain.stages + chain.fanouts
+    subcircuits = list(dict.fromkeys(cell.subcircuit for cell in cells))
     stages = " > ".join(["in"] + [stage.cell for stage in chain.stages] + ["out"])
     values = dict(chain=chain.name, stages=stages, models=models,
                   includes="\n".join(f'.include "{file}"' for file in subcircuits),
-                  instances="\n".join(stage.spice_line() for stage in chain.stages), wires=wires,
+                  instances="\n".join(cell.spice_line() for cell in cells), wires=wires,
                   out_after_rise="fall" if chain.inverting else "rise",
                   out_after_fall="rise" if chain.inverting else "fall",
                   temperature=f"{corner.temp:g}", supply=f"{corner.vdd:g}", half=half,
@@ -520,10 +584,11 @@ def _positive(raw, what, source, number, allow_zero=False):
 
 
 def parse_sta_log(text, source="sta log"):
-    """Paths, path points and wire capacitances from the 'chain:' lines of a log with no error or warning."""
+    """Paths, path points, wire and fanout capacitances from the 'chain:' lines of a log with no error or warning."""
     paths = {}
     points = {}
     wires = {}
+    fanouts = {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if _trouble.search(stripped):
@@ -533,6 +598,7 @@ def parse_sta_log(text, source="sta log"):
         path = _path_line.fullmatch(stripped)
         point = _point_line.fullmatch(stripped)
         wire = _wire_line.fullmatch(stripped)
+        fanout = _fanout_line.fullmatch(stripped)
         if path:
             edge, side, raw = path.groups()
             if (edge, side) in paths:
@@ -550,6 +616,11 @@ def parse_sta_log(text, source="sta log"):
             if (net, side) in wires:
                 raise ChainError(f"{source}:{number}: the {side} wire capacitance of {net} is printed twice")
             wires[net, side] = _positive(raw, f"the wire capacitance of {net}", source, number, allow_zero=True)
+        elif fanout:
+            net, side, raw = fanout.groups()
+            if (net, side) in fanouts:
+                raise ChainError(f"{source}:{number}: the {side} fanout capacitance of {net} is printed twice")
+            fanouts[net, side] = _positive(raw, f"the fanout capacitance of {net}", source, number, allow_zero=True)
         else:
             raise ChainError(f"{source}:{number}: garbled chain line: {stripped}")
     missing = [f"{edge} {side}" for edge, side in PATHS if (edge, side) not in paths]
@@ -559,7 +630,7 @@ def parse_sta_log(text, source="sta log"):
         if paths[edge, "max"] < paths[edge, "min"]:
             raise ChainError(f"{source}: the {edge} max path {paths[edge, 'max']} ns is shorter than its min path "
                              f"{paths[edge, 'min']} ns")
-    return {"paths": paths, "points": points, "wires": wires}
+    return {"paths": paths, "points": points, "wires": wires, "fanouts": fanouts}
 
 
 def stage_increments(chain, figures, source="sta log"):
@@ -606,6 +677,23 @@ def check_wires(chain, figures, source="sta log"):
                          f"chain {chain.name}")
 
 
+def check_fanouts(chain, figures, source="sta log"):
+    """OpenSTA must hold the chain's fanout capacitance on every fanout output net, and on no other."""
+    nets = chain.fanout_nets()
+    for net in nets:
+        for side in SIDES:
+            if (net, side) not in figures["fanouts"]:
+                raise ChainError(f"{source}: sta printed no {side} fanout capacitance of {net}")
+            held = figures["fanouts"][net, side]
+            if abs(held - chain.fanout_pf) > WIRE_TOLERANCE_PF:
+                raise ChainError(f"{source}: sta holds a {side} capacitance of {held:g} pF on fanout output {net}, "
+                                 f"library.toml gives {chain.fanout_pf:g} pF")
+    stray = sorted({net for net, _ in figures["fanouts"]} - set(nets))
+    if stray:
+        raise ChainError(f"{source}: sta printed a fanout capacitance of {', '.join(stray)}, no fanout output of "
+                         f"chain {chain.name}")
+
+
 def _tcl_word(value):
     text = str(value)
     if re.search(r"[\s{}\\\[\]$\";]", text):
@@ -613,7 +701,8 @@ def _tcl_word(value):
     return text
 
 
-def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, wires=(), wire_pf=0.0, binary=None):
+def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, wires=(), wire_pf=0.0, binary=None,
+            fanouts=(), fanout_pf=0.0):
     binary = binary or shutil.which("sta")
     if not binary:
         raise ChainError("sta (OpenSTA) is not on PATH")
@@ -627,7 +716,9 @@ def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, wire
     if step == "time":
         lines += [f"set chain_slew_ns {slew:.9g}", f"set chain_load_pf {load:.9g}",
                   "set chain_wire_nets [list " + " ".join(_tcl_word(net) for net in wires) + "]",
-                  f"set chain_wire_pf {wire_pf:.9g}"]
+                  f"set chain_wire_pf {wire_pf:.9g}",
+                  "set chain_fanout_nets [list " + " ".join(_tcl_word(net) for net in fanouts) + "]",
+                  f"set chain_fanout_pf {fanout_pf:.9g}"]
     lines.append(f"source {_tcl_word(SCRIPT)}")
     script = folder / "run.tcl"
     script.write_text("\n".join(lines) + "\n")
@@ -647,13 +738,14 @@ def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, wire
     return figures
 
 
-def run_sta_pair(folder, liberty, netlist, top, slew, load, wires=(), wire_pf=0.0):
+def run_sta_pair(folder, liberty, netlist, top, slew, load, wires=(), wire_pf=0.0, fanouts=(), fanout_pf=0.0):
     """Time the chain, write its SDF, and time it again from the SDF alone in a fresh sta."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sdf = folder / "chain.sdf"
     sdf.unlink(missing_ok=True)
-    timed = run_sta("time", folder / "sta_time", liberty, netlist, top, sdf, slew, load, wires, wire_pf)
+    timed = run_sta("time", folder / "sta_time", liberty, netlist, top, sdf, slew, load, wires, wire_pf,
+                    fanouts=fanouts, fanout_pf=fanout_pf)
     if not sdf.is_file():
         raise ChainError(f"sta wrote no SDF at {sdf}")
     annotated = run_sta("sdf", folder / "sta_sdf", liberty, netlist, top, sdf)
@@ -845,19 +937,23 @@ def _relative(path):
         return str(path)
 
 
-def report_text(chain, rows, pins, annotated, slew, load, corner, files, trouble=None):
+def report_text(chain, rows, pins, annotated, slew, load, corner, files, trouble=None, skipped=False):
     sense = "inverting" if chain.inverting else "non-inverting"
     stages = " > ".join(["in"] + [stage.label() for stage in chain.stages] + ["out"])
     wires = (f"wire {chain.wire_pf:g} pF on {', '.join(chain.wires())} in both tools" if chain.wire_pf
              else "no wire capacitance")
     lines = [f"chain {chain.name} ({_relative(chain.netlist)}, {sense}), corner {corner.name} ({corner.kit_corner})",
              stages,
-             f"input slew {slew:g} ns, output load {load:g} pF, {wires}",
-             "liberty " + ", ".join(_relative(file) for file in files),
-             "",
-             "paths, each against the ngspice delay of the same input edge",
-             f"{'input':<7}{'path':<6}{'sta ns':>10}{'ngspice ns':>12}{'error %':>9}{'bound %':>9}  "
-             f"{'worst stage':<22}{'share %':>8}  result"]
+             f"input slew {slew:g} ns, output load {load:g} pF, {wires}"]
+    if chain.fanouts:
+        loaded = {cell.nets[cell.path_pin] for cell in chain.fanouts}
+        lines.append(f"{len(chain.fanouts)} fanout cells on {len(loaded)} nets of the path, {chain.fanout_pf:g} pF "
+                     "on each fanout output in both tools")
+    lines += ["liberty " + ", ".join(_relative(file) for file in files),
+              "",
+              "paths, each against the ngspice delay of the same input edge",
+              f"{'input':<7}{'path':<6}{'sta ns':>10}{'ngspice ns':>12}{'error %':>9}{'bound %':>9}  "
+              f"{'worst stage':<22}{'share %':>8}  result"]
     for row in rows:
         lines.append(f"{row['edge']:<7}{row['side']:<6}{row['sta_ns']:>10.6f}{row['spice_ns']:>12.6f}"
                      f"{row['error_pct']:>+9.2f}{row['bound_pct']:>9.1f}  {row['worst_stage']:<22}"
@@ -886,12 +982,17 @@ def report_text(chain, rows, pins, annotated, slew, load, corner, files, trouble
                    f"{pin['written_ff']:>10.4f}{pin['low_ff']:>9.4f}{pin['high_ff']:>9.4f}")
         if pin["driver"] == "input source":
             lines.append(written + "      none  the ideal input source has no delay to match")
+        elif skipped:
+            lines.append(written + "      none  not searched")
         elif pin["equivalent_ff"] is None:
             lines.append(written + "    failed")
         else:
             lines.append(written + f"{pin['equivalent_ff']:>10.4f}  {pin['place']:<8}{pin['runs']:>5}")
     if trouble:
         lines += ["", f"delay-equivalent loads failed: {trouble}"]
+    if skipped:
+        lines += ["", "delay-equivalent loads not searched in the ci sample: library.toml sets ci_loads = false "
+                  "for this chain, so only make library (zapincap validate --sample all) searches them"]
 
     if annotated is not None:
         figures = ", ".join(f"{edge} {side} {annotated['paths'][edge, side]:.6f} ns" for edge, side in PATHS)
@@ -901,19 +1002,24 @@ def report_text(chain, rows, pins, annotated, slew, load, corner, files, trouble
     return "\n".join(lines) + "\n"
 
 
-def run_chain(name, corner="tt", library=None, liberty=None, runs=RUNS, reports=REPORTS, jobs=1):
-    """Rows of one chain, its report written, and ChainError naming the chain when it fails to run."""
+def run_chain(name, corner="tt", library=None, liberty=None, runs=RUNS, reports=REPORTS, jobs=1, sample="all"):
+    """Rows of one chain, its report written, and ChainError naming the chain when it fails to run.
+
+    The ci sample leaves out the delay-equivalent loads of a chain whose table sets ci_loads = false.
+    """
     if not spec.CHAIN_NAME.fullmatch(name):
         raise ChainError(f"chain {name!r}: no such chain, a chain name is lower-case letters, digits and _")
+    if sample not in SAMPLES:
+        raise ChainError(f"chain {name}: sample {sample!r} is neither ci nor all")
     report = Path(reports) / f"chain_{name}.txt"
     report.unlink(missing_ok=True)
     try:
-        return _run_chain(name, corner, library, liberty, Path(runs) / name, report, jobs)
+        return _run_chain(name, corner, library, liberty, Path(runs) / name, report, jobs, sample)
     except ChainError as error:
         raise ChainError(f"chain {name}: {error}", error.rows) from None
 
 
-def _run_chain(name, corner, library, files, folder, report, jobs):
+def _run_chain(name, corner, library, files, folder, report, jobs, sample):
     try:
         project = spec.load(library)
         point = project.corner(corner)
@@ -925,6 +1031,7 @@ def _run_chain(name, corner, library, files, folder, report, jobs):
         raise ChainError(f"no model library at {models}")
     bound = chain_bound(project.bounds)
     chain = chain_of(project, name)
+    searched = sample == "all" or project.chains[name].ci_loads
     own = project.build["own_library"]
     files = [Path(file) for file in (files or [ROOT / "build" / "lib" / point.name / f"{own}_{point.name}.lib"])]
     check_liberty(files, point)
@@ -937,9 +1044,10 @@ def _run_chain(name, corner, library, files, folder, report, jobs):
         raise ChainError(str(error)) from None
 
     timed_figures, annotated = run_sta_pair(folder, files, chain.netlist, chain.top, slew, load,
-                                            chain.wires(), chain.wire_pf)
+                                            chain.wires(), chain.wire_pf, chain.fanout_nets(), chain.fanout_pf)
     log = str(folder / "sta_time" / "sta.log")
     check_wires(chain, timed_figures, source=log)
+    check_fanouts(chain, timed_figures, source=log)
     timed = stage_increments(chain, timed_figures, source=log)
     try:
         thresholds = kit.read_header(project.path(project.kit["liberty"].format(corner=point.kit_corner)))["thresholds"]
@@ -949,9 +1057,15 @@ def _run_chain(name, corner, library, files, folder, report, jobs):
     measured = spice_point(chain, slew, load, point, models, thresholds, spice_run)
     spice = spice_figures(measured, chain, point.vdd, source=str(spice_run))
     rows = compare(name, [stage.label() for stage in chain.stages], timed, spice, bound)
+    for row in rows:
+        row["loads_left"] = "" if searched else LOADS_LEFT
 
     # the rows stand when the loads fail, and the chain still fails
     report.parent.mkdir(parents=True, exist_ok=True)
+    if not searched:
+        report.write_text(report_text(chain, rows, pin_rows(chain, written, {}), annotated, slew, load, point,
+                                      files, skipped=True))
+        return rows
     try:
         loads = pin_loads(chain, spice, slew, point, models, thresholds, folder / "loads", jobs)
     except ChainError as error:
@@ -973,13 +1087,13 @@ def chain_names(library=None):
     return names
 
 
-def run_all(corner="tt", library=None, names=None, liberty=None, runs=RUNS, reports=REPORTS, jobs=1):
+def run_all(corner="tt", library=None, names=None, liberty=None, runs=RUNS, reports=REPORTS, jobs=1, sample="all"):
     """Rows of every chain, four of each; a chain that fails to run raises after the rest have run."""
     rows = []
     failures = {}
     for name in names or chain_names(library):
         try:
-            rows += run_chain(name, corner, library, liberty, runs, reports, jobs)
+            rows += run_chain(name, corner, library, liberty, runs, reports, jobs, sample)
         except ChainError as error:
             rows += error.rows
             failures[name] = str(error)
@@ -992,7 +1106,8 @@ def _print_rows(rows):
     for row in rows:
         print(f"chain {row['chain']} {row['edge']} {row['side']} path {row['sta_ns']:.6f} ns against "
               f"{row['spice_ns']:.6f} ns, {row['error_pct']:+.2f} percent, worst stage {row['worst_stage']} "
-              f"{row['worst_share_pct']:+.2f} points, {'pass' if row['passed'] else 'miss'}")
+              f"{row['worst_share_pct']:+.2f} points, {'pass' if row['passed'] else 'miss'}"
+              + (f", {row['loads_left']}" if row["loads_left"] else ""))
 
 
 def main(argv=None):
@@ -1004,9 +1119,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner of library.toml")
     parser.add_argument("--reports", default=str(REPORTS), help="folder of the chain reports")
     parser.add_argument("--jobs", type=int, default=1, help="pins whose delay-equivalent loads run at once")
+    parser.add_argument("--sample", choices=SAMPLES, default="ci",
+                        help="all searches the loads of every chain, ci skips those of chains with ci_loads = false")
     args = parser.parse_args(argv)
     try:
-        rows = run_all(args.corner, names=args.chain, liberty=args.liberty, reports=args.reports, jobs=args.jobs)
+        rows = run_all(args.corner, names=args.chain, liberty=args.liberty, reports=args.reports, jobs=args.jobs,
+                       sample=args.sample)
     except ChainError as error:
         _print_rows(error.rows)
         print(f"chain: {error}", file=sys.stderr)

@@ -29,7 +29,7 @@ The project needs the `signoff` command. Only a run whose last line is `SIGNOFF 
 | `zapincap devices [--corner tt]` | threshold and vth0 shift gain of each 1.8 V device at its size in the cells |
 | `zapincap write`, `zapincap report`, `zapincap verilog` | Liberty, reports or own-cell Verilog again from the arc results |
 | `zapincap probe [--cells NAME ...]` | the probe netlists of the own cells, with sense sources in every device leg |
-| `python3 -m zapincap.checks.chain [--chain NAME] [--jobs N]` | the timed chains of `library.toml` in OpenSTA against ngspice, four paths each, with the stage delays and the delay-equivalent load of every chain pin |
+| `python3 -m zapincap.checks.chain [--chain NAME] [--jobs N] [--sample all]` | the timed chains of `library.toml` in OpenSTA against ngspice, four paths each, with the stage delays and the delay-equivalent load of every chain pin, those of chains with `ci_loads = false` with `--sample all` only |
 | `zapincap bench` (`make bench`) | the cost benchmark of three arcs against a plain sweep of each arc's timing grid, not part of `make test` |
 
 ## Packages
