@@ -1092,13 +1092,12 @@ def pwl_times(text):
     return [float(word.rstrip("n")) for word in source.split("(")[1].rstrip(")").split()[0::2]]
 
 
-@pytest.mark.parametrize("name, settle", [("miller", chain.SETTLE_NS), ("fanout", 37 * chain.SETTLE_STAGE_NS)])
+@pytest.mark.parametrize("name, settle", [("miller", 2.0), ("miller_long", 3.25), ("fanout", 9.25)])
 def test_settling_time_grows_with_the_stage_count(name, settle):
-    # the short chains keep the fixed allowance, the 37 stages of the fanout chain take a quarter ns each
+    # 5 stages keep the fixed 2 ns, 13 and 37 stages take a quarter ns each
     times = pwl_times(chain.deck_text(project_chain(name), SLEW_NS, LOAD_PF, TT, "MODELS", THRESHOLDS))
     ramp = SLEW_NS / 0.6
     assert times[3] - times[2] == pytest.approx(settle + 2 * ramp + 100.0 * LOAD_PF)
-    assert chain.SETTLE_STAGE_NS * 8 == chain.SETTLE_NS
 
 
 def test_truncated_chain_keeps_the_fanout_cells_of_its_nets():
