@@ -237,11 +237,10 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
        missed by about 10 percent
      - high
      - four paths a chain with per-stage increments and delays, a chain through a Miller-heavy pin, and
-       range ends from the delay-equivalent load of a kit driver
-     - the twelve chain rows of ``zapincap validate`` (inverters, gates and the Miller chain through
-       zc_inv_lvtp_2 with 2 fF on each internal net), each against the ngspice delay of its own input
-       edge; ``build/reports/chain_NAME.txt`` with the stage of every path; the range-end playback rows
-       against a search on a linear capacitor; the hand checks of ``tests/test_chain.py`` and
+       range ends from the delay-equivalent load of a kit driver, at the slowest index slew since DR-32
+     - the chain rows of ``zapincap validate``, each against the ngspice delay of its own input edge;
+       ``build/reports/chain_NAME.txt`` with the stage of every path; the range-end playback rows against a
+       search on a linear capacitor; the hand checks of ``tests/test_chain.py`` and
        ``tests/test_equivalent.py``, where a pin of 9 fF and one of 2 fF give their own values back
    * - DR-28
      - an arc cost 4.1 times its own grid sweep, and its fit more Python than ngspice allows
@@ -278,7 +277,8 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
 Fifth round
 -----------
 
-A review of the first fix of DR-30 gave DR-31.
+A review of the first fix of DR-30 gave DR-31, and a critical path cut from a real design with a review of
+its first fix gave DR-32.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +303,19 @@ A review of the first fix of DR-30 gave DR-31.
        ``tests/test_slopes.py`` for the zero at nominal thresholds, the carrying rule off the slope points
        in both axes and in the last interval, missing and garbled slope runs, and one session slope
        against a pair of direct runs; ``zapincap bench`` for the cost of the slope runs (DR-28)
+   * - DR-32
+     - the written rise and fall capacitances lay outside their own ranges, and a 37-stage path of real
+       fanout missed its min paths by 16 percent with range ends from the fastest slew into the lightest
+       load, while ranges widened to hold C_edge broke the Miller-heavy chains
+     - high
+     - the range ends are the kit driver's delay-equivalent loads at the slowest index slew over the index
+       loads and side states, argued from the loads that four drivers meet at two pins and from five chains
+       timed with each candidate definition; the scalars stay C_edge, and every value outside its range is
+       listed with its reason
+     - the twenty chain rows of ``zapincap validate`` (inverters, gates, miller, the 37-stage fanout chain
+       with two or three fanout cells on every net and the six-pair miller_long chain), each with its path
+       timed again without ranges; the range-end playback rows against a search at the slowest slew; the
+       definitions compared in ``doc/method.rst`` (Liberty); the chain table and the list of values outside
+       their ranges in ``doc/results.rst``; ``tests/test_equivalent.py`` for the ends in both orders and a
+       range end as a capacitor in a deck written apart; the per-pin searches of the long chains run in
+       ``make library`` only

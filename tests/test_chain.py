@@ -1345,3 +1345,32 @@ def test_a_linear_pin_beside_a_fanout_pin_gives_its_own_value_back(tmp_path):
     bench = (tmp_path / "loads" / "u2_A" / "run01" / "session.sp").read_text().splitlines()
     assert "xf1 out vgnd vgnd vpwr vpwr y1 zc_case_cap" in bench
     assert "cfanout_y1 y1 0 0.004p" in bench
+
+
+# libraries without capacitance ranges
+
+def test_copies_without_ranges_keep_every_other_line(tmp_path):
+    written = tmp_path / "written"
+    written.mkdir()
+    source = written / "zc_case.lib"
+    source.write_text('library (x) {\n  pin ("A") {\n    capacitance : 0.002;\n    rise_capacitance : 0.0021;\n'
+                      '    rise_capacitance_range (0.0018, 0.0022);\n    fall_capacitance_range(0.0017, 0.0019);\n'
+                      '  }\n}\n')
+    copies = chain.without_ranges([source], tmp_path / "plain")
+    assert copies == [tmp_path / "plain" / "zc_case.lib"]
+    assert copies[0].read_text() == ('library (x) {\n  pin ("A") {\n    capacitance : 0.002;\n'
+                                     '    rise_capacitance : 0.0021;\n  }\n}\n')
+    assert "range" in source.read_text()
+
+
+def test_copies_without_ranges_need_the_written_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        chain.without_ranges([tmp_path / "missing.lib"], tmp_path / "plain")
+
+
+def test_two_libraries_of_one_name_fail(tmp_path):
+    for folder in ("one", "two"):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "zc.lib").write_text("library (x) {\n}\n")
+    with pytest.raises(ChainError, match="two Liberty files are named zc.lib"):
+        chain.without_ranges([tmp_path / "one" / "zc.lib", tmp_path / "two" / "zc.lib"], tmp_path / "plain")

@@ -112,3 +112,100 @@ def test_linear_pin_gives_its_own_value_back(hand_runs, edge):
     inverted, found = hand_runs[edge]
     for value in inverted + found:
         assert value == pytest.approx(C_GATE_PF, rel=0.01)
+
+
+# the range ends of an arc: the slowest slew into every index load
+
+class FakeSession:
+    """Driver delays that follow the load order of values, and a search that returns the inverted loads."""
+
+    def __init__(self, values):
+        self.values = values
+        self.asked = []
+
+    def __call__(self, *args):
+        return self
+
+    def delays(self, slews, loads, active, driven):
+        self.asked.append((list(slews), list(loads)))
+        return list(self.values)
+
+    def search(self, targets):
+        return [{"c_equivalent_pf": start * 1.001, "runs": 3} for _, _, start in targets]
+
+    def close(self):
+        return type("Closed", (), {"cpu_seconds": 0.5, "wall_seconds": 0.6})()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        return False
+
+
+def arc_runner(monkeypatch, delays):
+    from zapincap import build
+    session = FakeSession(delays)
+    monkeypatch.setattr(build.equivalent, "PinSession", session)
+    monkeypatch.setattr(build.equivalent, "equivalent_load", lambda table, edge, slew, delay: delay / 10)
+    monkeypatch.setattr(build.cellmod, "kit_netlist", lambda *args: Path("driver.spice"))
+    runner = build.ArcRunner.__new__(build.ArcRunner)
+    runner.spec, runner.slews, runner.loads = SPEC, [0.01, 0.1, 1.5], [0.0005, 0.002, 0.008, 0.03]
+    runner.arc = type("Arc", (), {"edge": "fall"})()
+    runner.driver_table, runner.folder, runner.sessions = None, Path("arc"), []
+    runner.plan = lambda points: None
+    return runner, session
+
+
+@pytest.mark.parametrize("delays, low, high", [([0.019, 0.018, 0.021, 0.020], 1, 2),
+                                               ([0.020, 0.021, 0.018, 0.019], 2, 1)])
+def test_range_ends_come_from_the_slowest_slew_in_both_orders(monkeypatch, delays, low, high):
+    runner, session = arc_runner(monkeypatch, delays)
+    found = runner.equivalent(0.01)
+    assert session.asked[0] == ([1.5] * 4, [0.0005, 0.002, 0.008, 0.03])
+    assert found["range"] == [pytest.approx(delays[low] * 100), pytest.approx(delays[high] * 100)]
+    assert found["range_points"] == [[1.5, runner.loads[low]], [1.5, runner.loads[high]]]
+    assert [entry["load"] for entry in found["range_direct"]] == [runner.loads[low], runner.loads[high]]
+
+
+# hand check: a range end as a linear capacitor in a deck written apart from the project's
+
+def driver_into_capacitor_ns(folder, load_pf, slew_ns, edge):
+    """The kit inv_1's 50 percent delay into a linear capacitor, its input a straight ramp of slew over 0.6
+    of the swing, the capacitor's edge being edge."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fet = models.write_fet_part(SPEC, TT.process, folder / "models")
+    driver = cells.kit_netlist(SPEC, DRIVER, folder / "netlists")
+    ramp = slew_ns / 0.6
+    start, end = (1.8, 0.0) if edge == "fall" else (0.0, 1.8)
+    start, end = end, start
+    into = "rise" if edge == "fall" else "fall"
+    text = "\n".join([
+        "* inv_1 into a capacitor", f'.include "{fet}"', f'.include "{driver}"', ".temp 25",
+        "vp vpwr 0 1.8", "vg vgnd 0 0", f"vi a 0 pwl(0 {start} 0.1n {start} {0.1 + ramp}n {end} 50n {end})",
+        f"x1 a vgnd vgnd vpwr vpwr y {DRIVER}", f"c1 y 0 {load_pf}p", ".control",
+        f"tran 1p {0.1 + ramp + 3}n 0 2p",
+        f"meas tran d trig v(a) val=0.9 {into}=1 targ v(y) val=0.9 {edge}=1",
+        'echo "zc: point = 0"', 'echo "zc: delay = $&d"', "quit", ".endc", ".end"]) + "\n"
+    from zapincap.sim import ngspice
+    return ngspice.run_session(folder, text, ("delay",)).points[0]["delay"] * 1e9
+
+
+@pytest.mark.spice
+def test_range_end_as_a_capacitor_gives_the_driver_its_delay(tmp_path):
+    # zc_nand2_1 A rising at the slowest index slew into 0.5 fF, where the kit inv_1 takes about 0.34 ns,
+    # so that one percent of its delay is a fraction of a femtofarad; a falling pin's delay from a rising
+    # driver input is close to zero at that slew
+    cell = SPEC.cell("zc_nand2_1")
+    fet = models.write_fet_part(SPEC, TT.process, tmp_path / "build" / "models")
+    made = equivalent.driver_table(SPEC, TT, (1.5,), thresholds(), DRIVER, tmp_path / "driver", models=fet)
+    plan = deck.SessionPlan(cell, "A", "rise", {"B": 1}, TT, SPEC.path(cell.netlist), fet, [], thresholds())
+    driver = cells.kit_netlist(SPEC, DRIVER, tmp_path / "netlists")
+    with equivalent.PinSession(plan, DRIVER, driver, tmp_path / "pin", devices.KIT_WARNINGS) as session:
+        delay = session.delays([1.5], [0.0005], True, [0.005])[0]
+        start = equivalent.equivalent_load(made, "rise", 1.5, delay)
+        end = session.search([(1.5, delay, start)])[0]["c_equivalent_pf"]
+        session.close()
+    assert 0.0018 < end < 0.0023 and delay > 0.3
+    assert driver_into_capacitor_ns(tmp_path / "hand", end, 1.5, "rise") == pytest.approx(delay, rel=0.01)

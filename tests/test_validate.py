@@ -120,12 +120,14 @@ def test_chain_rows_hold_each_path_just_past_and_inside_the_bound(monkeypatch, e
         timed[edge][side] = path(spice[edge]["ns"] * factor)
         rows = chain.compare("miller", ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)
         for found in rows:
-            found["loads_left"] = ""
+            found.update(loads_left="", no_ranges_ns=found["spice_ns"] * 1.02, no_ranges_pct=2.0)
         monkeypatch.setattr(chain, "run_all", lambda corner, sample, jobs, rows=rows: rows)
         found = cli.chain_rows("tt")
         assert [r["item"] for r in found] == [f"tt/miller/{e}/{s}" for e, s in chain.PATHS]
         assert [r["passed"] for r in found] == [passes or (e, s) != (edge, side) for e, s in chain.PATHS]
         assert f"from an input {edge}" in found[chain.PATHS.index((edge, side))]["value"]
+        assert all(", +2.00 % without capacitance ranges" in r["value"] for r in found)
+        assert all(r["paths"]["no_ranges_pct"] == 2.0 for r in found)
 
 
 def test_chain_rows_of_a_chain_that_did_not_run(monkeypatch):
@@ -133,7 +135,7 @@ def test_chain_rows_of_a_chain_that_did_not_run(monkeypatch):
     timed = {e: {s: path(spice[e]["ns"]) for s in chain.SIDES} for e in chain.EDGES}
     rows = chain.compare("gates", ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)
     for found in rows:
-        found["loads_left"] = ""
+        found.update(loads_left="", no_ranges_ns=found["spice_ns"], no_ranges_pct=0.0)
 
     def run_all(corner, sample, jobs):
         raise chain.ChainError("chain miller: no Liberty file at x", rows, ["miller"])
@@ -151,7 +153,7 @@ def test_chain_rows_say_when_the_loads_are_left_to_make_library(monkeypatch, sam
     timed = {e: {s: path(spice[e]["ns"]) for s in chain.SIDES} for e in chain.EDGES}
     rows = []
     for name, left in (("miller", ""), ("fanout", chain.LOADS_LEFT)):
-        rows += [dict(found, loads_left=left)
+        rows += [dict(found, loads_left=left, no_ranges_ns=found["spice_ns"], no_ranges_pct=0.0)
                  for found in chain.compare(name, ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)]
     asked = {}
 

@@ -130,36 +130,35 @@ class ArcRunner:
         self.count_session(json.loads((folder / "session.done").read_text()))
         return records
 
-    def equivalent(self, index_points, bound_ff):
-        """Delay-equivalent loads in fF at the index points, and a direct search at the two that set the range.
+    def equivalent(self, bound_ff):
+        """Delay-equivalent loads in fF at the slowest index slew into every index load, and a direct search at
+        the two that set the range.
 
-        The kit driver takes each index slew and drives the pin, with the cell's output on the index load,
-        and the load follows from the driver's own table. bound_ff bounds the pin's load on the driver,
-        which sets how long each run lasts. The two range ends are found again by
-        regula falsi on a linear capacitor driven by the same driver in the same session.
+        The kit driver takes the slowest index slew and drives the pin, with the cell's output on each index
+        load, and the load follows from the driver's own table. bound_ff bounds the pin's load on the driver,
+        which sets how long each run lasts. The two range ends are found again by regula falsi on a linear
+        capacitor driven by the same driver in the same session.
         """
         driver = self.spec.build["equivalent_driver"]
         netlist = cellmod.kit_netlist(self.spec, driver, BUILD / "netlists")
-        slews = [slew for slew, _ in index_points]
-        loads = [load for _, load in index_points]
+        slew = self.slews[-1]
+        slews = [slew] * len(self.loads)
+        loads = list(self.loads)
         with equivalent.PinSession(self.plan([]), driver, netlist, self.folder / "equivalent",
                                    devmod.KIT_WARNINGS) as session:
             delays = session.delays(slews, loads, True, [bound_ff / 1000] * len(slews))
             values = [1000 * equivalent.equivalent_load(self.driver_table, self.arc.edge, slew, delay)
-                      for slew, delay in zip(slews, delays)]
+                      for delay in delays]
             ends = grid.range_ends(values)
-            found = session.search([(slews[index], delays[index], values[index] / 1000) for index in ends])
+            found = session.search([(slew, delays[index], values[index] / 1000) for index in ends])
             closed = session.close()
         self.count_session({"cpu_seconds": closed.cpu_seconds, "wall_seconds": closed.wall_seconds})
-        rows = len(self.slews)
         return {
             "driver": driver,
-            "grid": {"index_1": list(self.slews), "index_2": list(self.loads),
-                     "values": [values[row * len(self.loads):(row + 1) * len(self.loads)] for row in range(rows)],
-                     "delays": [delays[row * len(self.loads):(row + 1) * len(self.loads)] for row in range(rows)]},
+            "row": {"slew": slew, "loads": loads, "values": values, "delays": delays},
             "range": [values[index] for index in ends],
-            "range_points": [list(index_points[index]) for index in ends],
-            "range_direct": [{"slew": slews[index], "load": loads[index], "delay": delays[index],
+            "range_points": [[slew, loads[index]] for index in ends],
+            "range_direct": [{"slew": slew, "load": loads[index], "delay": delays[index],
                               "c_equivalent": 1000 * entry["c_equivalent_pf"], "runs": entry["runs"]}
                              for index, entry in zip(ends, found)],
         }
@@ -232,10 +231,10 @@ class ArcRunner:
         index_points = [(s, l) for s in self.slews for l in self.loads]
         filled = [float(value) for value in physics.predict(*(list(axis) for axis in zip(*index_points)), 0.0, 0.0)]
 
-        # the range ends are the delay-equivalent loads that a driving stage meets, which is what a timing
-        # tool applies on its max and min paths
+        # the range ends are delay-equivalent loads at the slowest index slew, which is what a timing tool
+        # applies on its max and min paths
         # a pin's delay-equivalent load stays within twice its largest C_edge on the arcs built so far
-        loads = self.equivalent(index_points, 2 * max(filled))
+        loads = self.equivalent(2 * max(filled))
         figures = {
             "capacitance": statistics.fmean(filled),
             "range": loads["range"],
@@ -288,7 +287,7 @@ class ArcRunner:
             "figures": figures,
             "measured_index_mean": statistics.fmean(r["c_edge"] for r in index_records),
             "range_direct": loads["range_direct"],
-            "equivalent": {key: loads[key] for key in ("driver", "grid")},
+            "equivalent": {key: loads[key] for key in ("driver", "row")},
             "c_ramp": statistics.fmean(r["c_ramp"] for r in index_records),
             "c_full": statistics.fmean(r["c_full"] for r in index_records),
             "miller": [{"slew": r["slew"], "load": r["load"], "c_edge": r["c_edge"],

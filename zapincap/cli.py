@@ -162,9 +162,12 @@ def chain_rows(corner, sample="all", jobs=1):
     for row in timed:
         rows.append({"gate": "chain", "item": f"{corner}/{row['chain']}/{row['edge']}/{row['side']}",
                      "passed": row["passed"], "worst_pct": abs(row["error_pct"]), "cell": None, "corner": corner,
+                     "paths": {key: row[key] for key in ("sta_ns", "spice_ns", "error_pct", "no_ranges_ns",
+                                                         "no_ranges_pct")},
                      "value": f"OpenSTA {row['sta_ns']:.5f} ns against ngspice {row['spice_ns']:.5f} ns "
                               f"from an input {row['edge']}, {row['error_pct']:+.2f} %, bound {row['bound_pct']:g} %, "
-                              f"worst stage {row['worst_stage']} {row['worst_share_pct']:+.2f} points"
+                              f"worst stage {row['worst_stage']} {row['worst_share_pct']:+.2f} points, "
+                              f"{row['no_ranges_pct']:+.2f} % without capacitance ranges"
                               + (f", {row['loads_left']}" if row["loads_left"] else "")})
     for name, message in failed.items():
         rows.append({"gate": "chain", "item": f"{corner}/{name}", "passed": False, "worst_pct": float("nan"),
@@ -222,7 +225,7 @@ def command_report(args):
                 if not path.is_file():
                     raise build.BuildError(f"{path} is missing; run zapincap build")
                 medians.append(json.loads(path.read_text()))
-        text = report.results_rst(results, gates.read_rows("validated"), args.run, medians)
+        text = report.results_rst(results, gates.read_rows("validated"), args.run, medians, left_out(spec))
         with open(args.rst, "w") as out:
             out.write(text)
         print(f"wrote {args.rst}")

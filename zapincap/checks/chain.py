@@ -63,6 +63,7 @@ _point_line = re.compile(r"chain: point (rise|fall) (max|min) (\S+) (rise|fall) 
 _wire_line = re.compile(r"chain: wire (\S+) (max|min) = (\S+)")
 _fanout_line = re.compile(r"chain: fanout (\S+) (max|min) = (\S+)")
 _trouble = re.compile(r"\b(error|warning)\b", re.IGNORECASE)
+_range_attribute = re.compile(r"\s*(rise|fall)_capacitance_range\s*\(")
 _identifier = re.compile(IDENTIFIER)
 _module = re.compile(rf"module ({IDENTIFIER}) ?\((.*)\)")
 _declaration = re.compile(r"(input|output|wire) (.+)")
@@ -951,13 +952,15 @@ def report_text(chain, rows, pins, annotated, slew, load, corner, files, trouble
                      "on each fanout output in both tools")
     lines += ["liberty " + ", ".join(_relative(file) for file in files),
               "",
-              "paths, each against the ngspice delay of the same input edge",
+              "paths, each against the ngspice delay of the same input edge, and the same path timed on a copy of "
+              "the libraries without capacitance ranges, which is reported and not gated",
               f"{'input':<7}{'path':<6}{'sta ns':>10}{'ngspice ns':>12}{'error %':>9}{'bound %':>9}  "
-              f"{'worst stage':<22}{'share %':>8}  result"]
+              f"{'worst stage':<22}{'share %':>8}  {'result':<8}{'no ranges ns':>12}{'error %':>9}"]
     for row in rows:
         lines.append(f"{row['edge']:<7}{row['side']:<6}{row['sta_ns']:>10.6f}{row['spice_ns']:>12.6f}"
                      f"{row['error_pct']:>+9.2f}{row['bound_pct']:>9.1f}  {row['worst_stage']:<22}"
-                     f"{row['worst_share_pct']:>+8.2f}  {'pass' if row['passed'] else 'miss'}")
+                     f"{row['worst_share_pct']:>+8.2f}  {'pass' if row['passed'] else 'miss':<8}"
+                     f"{row['no_ranges_ns']:>12.6f}{row['no_ranges_pct']:>+9.2f}")
 
     lines += ["", "stages, the OpenSTA arrival increment and the ngspice 50 percent delay from the stage's input net "
               "to its output net, the share in percent of the path's ngspice delay"]
@@ -1057,8 +1060,12 @@ def _run_chain(name, corner, library, files, folder, report, jobs, sample):
     measured = spice_point(chain, slew, load, point, models, thresholds, spice_run)
     spice = spice_figures(measured, chain, point.vdd, source=str(spice_run))
     rows = compare(name, [stage.label() for stage in chain.stages], timed, spice, bound)
+    plain = {(row["edge"], row["side"]): row
+             for row in time_without_ranges(chain, files, folder / "no_ranges", slew, load, spice, bound)}
     for row in rows:
         row["loads_left"] = "" if searched else LOADS_LEFT
+        row["no_ranges_ns"] = plain[row["edge"], row["side"]]["sta_ns"]
+        row["no_ranges_pct"] = plain[row["edge"], row["side"]]["error_pct"]
 
     # the rows stand when the loads fail, and the chain still fails
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -1075,6 +1082,36 @@ def _run_chain(name, corner, library, files, folder, report, jobs, sample):
     report.write_text(report_text(chain, rows, pin_rows(chain, written, loads), annotated, slew, load, point,
                                   files))
     return rows
+
+
+def without_ranges(files, folder):
+    """Copies of the Liberty files with every capacitance range left out, so that OpenSTA times both path
+    sides with the rise and fall capacitance."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copies = []
+    for file in files:
+        lines = Path(file).read_text().splitlines(keepends=True)
+        copy = folder / Path(file).name
+        if copy in copies:
+            raise ChainError(f"two Liberty files are named {copy.name}")
+        copy.write_text("".join(line for line in lines if not _range_attribute.match(line)))
+        copies.append(copy)
+    return copies
+
+
+def time_without_ranges(chain, files, folder, slew, load, spice, bound):
+    """The rows of the chain timed on copies of its libraries without capacitance ranges, against the same
+    ngspice run."""
+    copies = without_ranges(files, Path(folder) / "liberty")
+    figures = run_sta("time", Path(folder) / "sta_time", copies, chain.netlist, chain.top, Path(folder) / "chain.sdf",
+                      slew, load, chain.wires(), chain.wire_pf, fanouts=chain.fanout_nets(),
+                      fanout_pf=chain.fanout_pf)
+    log = str(Path(folder) / "sta_time" / "sta.log")
+    check_wires(chain, figures, source=log)
+    check_fanouts(chain, figures, source=log)
+    timed = stage_increments(chain, figures, source=log)
+    return compare(chain.name, [stage.label() for stage in chain.stages], timed, spice, bound)
 
 
 def chain_names(library=None):
