@@ -1,8 +1,7 @@
 * zapincap delay-equivalent load {{cell}} {{pin}} {{edge}} {{state}} {{corner}} driven by {{driver}}
 * netlist digest {{netlist_digest}}
 .include "{{models}}"
-.include "{{netlist}}"
-.include "{{driver_netlist}}"
+{{netlists}}
 .temp {{temp}}
 
 vpwr vpwr 0 {{vdd}}

@@ -530,3 +530,32 @@ def test_stop_of_a_point_is_its_own_while_its_knots_keep_the_load_rule():
     full = deck.number(deck.settle_ns(0.005) * 1e-9)
     assert settles == f"({full}) ({full})"
     assert stops == f"({full}) ({deck.number(0.25e-9)})"
+
+
+# netlist includes
+
+def test_a_netlist_named_twice_is_included_once(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt zc_a A Y\n.ends\n.subckt zc_b A Y\n.ends\n")
+    lines = deck.include_lines([netlist, tmp_path / "." / "cells.spice", netlist], tmp_path / "run")
+    assert lines == '.include "../cells.spice"'
+
+
+def test_two_netlists_that_define_one_subcircuit_fail_by_name(tmp_path):
+    first, second = tmp_path / "one.spice", tmp_path / "two.spice"
+    first.write_text(".subckt zc_a A Y\n.ends\n")
+    second.write_text(".SUBCKT ZC_A A Y\n.ends\n.subckt zc_b A Y\n.ends\n")
+    with pytest.raises(DeckError, match=f"subcircuit ZC_A is defined in {first} and in {second}"):
+        deck.include_lines([first, second])
+
+
+def test_a_netlist_that_defines_a_subcircuit_twice_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt zc_a A Y\n.ends\n.subckt zc_a A Y\n.ends\n")
+    with pytest.raises(DeckError, match="defines subcircuit zc_a twice"):
+        deck.include_lines([netlist])
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(cells.NetlistError, match="missing"):
+        deck.include_lines([tmp_path / "none.spice"])

@@ -209,3 +209,29 @@ def test_range_end_as_a_capacitor_gives_the_driver_its_delay(tmp_path):
         session.close()
     assert 0.0018 < end < 0.0023 and delay > 0.3
     assert driver_into_capacitor_ns(tmp_path / "hand", end, 1.5, "rise") == pytest.approx(delay, rel=0.01)
+
+
+# the kit's inv_1 as the cell under test and as its own driver
+
+def kit_inv_1():
+    return spec.Cell(name=DRIVER, library="kit", netlist="kit", inputs=["A"], output="Y", function="!A",
+                     index_cell=DRIVER, nfet="sky130_fd_pr__nfet_01v8", pfet="sky130_fd_pr__pfet_01v8_hvt")
+
+
+@pytest.mark.spice
+def test_inv_1_drives_its_own_pin_from_one_definition(tmp_path):
+    fet = models.write_fet_part(SPEC, TT.process, tmp_path / "build" / "models")
+    cell = kit_inv_1()
+    netlist = cells.netlist_for(SPEC, cell, tmp_path / "netlists")
+    driver = cells.kit_netlist(SPEC, DRIVER, tmp_path / "netlists")
+    plan = deck.SessionPlan(cell, "A", "rise", {}, TT, netlist, fet, [], thresholds())
+    with equivalent.PinSession(plan, DRIVER, driver, tmp_path / "pin", devices.KIT_WARNINGS) as session:
+        delays = session.delays([0.1224745], [0.002], True, [0.005])
+        session.close()
+    text = (tmp_path / "pin" / "session.sp").read_text()
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert len(includes) == 2 and sum(DRIVER in line for line in includes) == 1
+    defined = sum(cells.subckt_names(tmp_path / "pin" / line.split('"')[1]).count(DRIVER) for line in includes
+                  if DRIVER in line)
+    assert defined == 1
+    assert delays[0] > 0

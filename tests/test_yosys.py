@@ -111,13 +111,32 @@ def test_warning_fails_a_link(tmp_path):
 
 # mapping
 
-def test_two_classes_are_refused_by_abc(tmp_path, header):
+@pytest.fixture(params=["inherited", "dumb", "unset"])
+def terminal(request, monkeypatch):
+    """The terminal of the caller's environment, a dumb one and none, under which every mapping must end alike."""
+    if request.param == "dumb":
+        monkeypatch.setenv("TERM", "dumb")
+    elif request.param == "unset":
+        monkeypatch.delenv("TERM", raising=False)
+    # a hang fails within a minute instead of the build's watchdog
+    monkeypatch.setattr(yosys, "WATCHDOG_SECONDS", 60)
+    return request.param
+
+
+def test_abc_runs_on_a_short_scratch_path_and_a_set_terminal(monkeypatch):
+    monkeypatch.setenv("TERM", "dumb")
+    monkeypatch.setenv("TMPDIR", "/tmp/" + "x" * 80)
+    environment = yosys._environment("/tmp/zcabc123")
+    assert environment["TERM"] == "xterm" and environment["TMPDIR"] == "/tmp/zcabc123"
+
+
+def test_two_classes_are_refused_by_abc(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2()], "two")
     with pytest.raises(yosys.YosysError, match="only 2 cell classes cannot be used"):
         yosys.map_design(path, CASES / "map_small.v", "map_small", tmp_path / "map")
 
 
-def test_map_with_a_buffer(tmp_path, header):
+def test_map_with_a_buffer(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2(), nor2(), buffer()], "four")
     result = yosys.map_design(path, CASES / "map_small.v", "map_small", tmp_path / "map")
     assert result["unmapped"] == []
@@ -125,21 +144,21 @@ def test_map_with_a_buffer(tmp_path, header):
     assert sum(result["cells"].values()) > 0
 
 
-def test_flop_without_a_library_flop_is_unmapped(tmp_path, header):
+def test_flop_without_a_library_flop_is_unmapped(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2(), nor2(), buffer()], "four")
     result = yosys.map_design(path, CASES / "map_small_flop.v", "map_small_flop", tmp_path / "map")
     assert result["unmapped"] == ["$_DFF_P_"]
     assert result["cells"]["$_DFF_P_"] == 1
 
 
-def test_no_buffer_crashes_the_default_abc_script(tmp_path, header):
+def test_no_buffer_crashes_the_default_abc_script(tmp_path, header, terminal):
     # yosys-abc ends on signal 11 in its &nf step when the library has no buffer
     path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
     with pytest.raises(yosys.YosysError, match="yosys-abc wait status 11"):
         yosys.map_design(path, CASES / "map_small.v", "map_small", tmp_path / "map")
 
 
-def test_no_buffer_maps_with_the_classic_mapper(tmp_path, header):
+def test_no_buffer_maps_with_the_classic_mapper(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
     result = yosys.map_design(path, CASES / "map_small.v", "map_small", tmp_path / "map",
                               abc_script="+strash;dch,-f;map,-M,1;topo")
@@ -160,7 +179,7 @@ def mapped_types(folder, top):
     return [cell["type"] for cell in design["modules"][top]["cells"].values()]
 
 
-def test_mapping_check_counts(tmp_path, header):
+def test_mapping_check_counts(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
     result = yosys.mapping_check(path, tmp_path / "check")
     types = mapped_types(tmp_path / "check", "map_gates")
@@ -174,7 +193,7 @@ def test_mapping_check_counts(tmp_path, header):
     assert yosys.CLASSIC_SCRIPT in (tmp_path / "check" / "yosys" / "script.ys").read_text()
 
 
-def test_mapping_check_one_cell(tmp_path, header):
+def test_mapping_check_one_cell(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2(), nor2()], "three")
     result = yosys.mapping_check(path, tmp_path / "check", CASES / "map_one.v", "map_one")
     assert result == {"cells": Counter({"zc_test_inv_1": 1}), "instances": 1}
@@ -186,7 +205,7 @@ def test_mapping_check_fails_without_a_cell(tmp_path, header):
         yosys.mapping_check(path, tmp_path / "check", CASES / "map_wire.v", "map_wire")
 
 
-def test_mapping_check_with_a_buffer_and_an_inverter(tmp_path, header):
+def test_mapping_check_with_a_buffer_and_an_inverter(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2(), nor2(), buffer()], "four")
     result = yosys.mapping_check(path, tmp_path / "check")
     assert result["cells"] == Counter(mapped_types(tmp_path / "check", "map_gates"))
@@ -206,7 +225,7 @@ def test_mapping_check_fails_on_an_unmapped_flop(tmp_path, header):
         yosys.mapping_check(path, tmp_path / "check", CASES / "map_small_flop.v", "map_small_flop")
 
 
-def test_mapping_check_refuses_two_classes(tmp_path, header):
+def test_mapping_check_refuses_two_classes(tmp_path, header, terminal):
     path = write(tmp_path, header, [inverter(), nand2()], "two")
     with pytest.raises(yosys.YosysError, match="only 2 cell classes, too few for ABC"):
         yosys.mapping_check(path, tmp_path / "check")

@@ -482,10 +482,12 @@ def deck_text(chain, slew, load, corner, models, thresholds):
     wires = "".join(f"cwire_{net} {net} 0 {chain.wire_pf:.9g}p\n" for net in chain.wires()) if chain.wire_pf else ""
     wires += "".join(f"cfanout_{net} {net} 0 {chain.fanout_pf:.9g}p\n" for net in chain.fanout_nets())
     cells = chain.stages + chain.fanouts
-    subcircuits = list(dict.fromkeys(cell.subcircuit for cell in cells))
+    try:
+        includes = deck.include_lines(cell.subcircuit for cell in cells)
+    except (deck.DeckError, cellmod.NetlistError) as error:
+        raise ChainError(str(error)) from None
     stages = " > ".join(["in"] + [stage.cell for stage in chain.stages] + ["out"])
-    values = dict(chain=chain.name, stages=stages, models=models,
-                  includes="\n".join(f'.include "{file}"' for file in subcircuits),
+    values = dict(chain=chain.name, stages=stages, models=models, includes=includes,
                   instances="\n".join(cell.spice_line() for cell in cells), wires=wires,
                   out_after_rise="fall" if chain.inverting else "rise",
                   out_after_fall="rise" if chain.inverting else "fall",

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from collections import Counter
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from zapincap.views import liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 WATCHDOG_SECONDS = 600
+SCRATCH_ROOT = "/tmp"
+ABC_TERMINAL = "xterm"
 TOP = "zc_link_top"
 MAPPING_DESIGN = ROOT / "tests" / "cases" / "map_gates.v"
 MAPPING_TOP = "map_gates"
@@ -74,20 +77,21 @@ def link_netlist(library):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, script, watchdog=WATCHDOG_SECONDS):
+def run(folder, script, watchdog=None):
     """Run one Yosys script in folder and return its log text."""
+    watchdog = WATCHDOG_SECONDS if watchdog is None else watchdog
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "script.ys").write_text(script)
-    # abc keeps scratch files and a shared library cache under TMPDIR, so each run gets its own
-    scratch = folder / "tmp"
-    scratch.mkdir(exist_ok=True)
     log = folder / "yosys.log"
-    try:
-        result = subprocess.run([yosys_binary(), "-s", "script.ys"], cwd=folder, capture_output=True, text=True,
-                                timeout=watchdog, env=_environment(scratch))
-    except subprocess.TimeoutExpired:
-        raise YosysError(f"yosys in {folder} did not finish within {watchdog} s") from None
+    # abc keeps scratch files and a shared library cache under TMPDIR, so each run gets its own
+    with tempfile.TemporaryDirectory(prefix="zc", dir=SCRATCH_ROOT) as scratch:
+        try:
+            result = subprocess.run([yosys_binary(), "-s", "script.ys"], cwd=folder, capture_output=True,
+                                    text=True, timeout=watchdog, env=_environment(scratch),
+                                    stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise YosysError(f"yosys in {folder} did not finish within {watchdog} s") from None
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
@@ -106,7 +110,11 @@ def run(folder, script, watchdog=WATCHDOG_SECONDS):
 
 def _environment(scratch):
     environment = dict(os.environ)
-    environment["TMPDIR"] = str(scratch.resolve())
+    environment["TMPDIR"] = str(scratch)
+    # yosys-abc reads its commands through readline, which on a dumb or unset terminal waits for ever on a
+    # command line longer than the screen, so the scratch folder's path is kept short and the terminal is
+    # one that readline drives
+    environment["TERM"] = ABC_TERMINAL
     return environment
 
 

@@ -41,6 +41,19 @@ def read_subckt(path, name):
     return lines
 
 
+def subckt_names(path):
+    """Names of the subcircuits that a netlist file defines, in their order."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    names = []
+    for raw in path.read_text().splitlines():
+        words = raw.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.append(words[1])
+    return names
+
+
 def ports(lines):
     words = lines[0].split()
     return [word for word in words[2:] if "=" not in word]

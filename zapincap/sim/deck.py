@@ -226,6 +226,28 @@ def include_path(netlist, folder):
     return Path(os.path.relpath(Path(netlist).resolve(), Path(folder).resolve()))
 
 
+def include_lines(netlists, folder=None):
+    """One .include line for each netlist file, however many of its cells a deck instantiates.
+
+    A file named twice is included once, and two files that define one subcircuit fail, since ngspice
+    keeps the first definition with only a warning.
+    """
+    files, owners = [], {}
+    for netlist in netlists:
+        path = Path(netlist).resolve()
+        if path in files:
+            continue
+        files.append(path)
+        for name in cellmod.subckt_names(path):
+            key = name.lower()
+            if key in owners and owners[key] != path:
+                raise DeckError(f"subcircuit {name} is defined in {owners[key]} and in {path}")
+            if key in owners:
+                raise DeckError(f"{path} defines subcircuit {name} twice")
+            owners[key] = path
+    return "\n".join(f'.include "{include_path(path, folder)}"' for path in files)
+
+
 def side_sources(state, vdd, prefix="side"):
     """Nodes of the side inputs and the sources that hold them at their levels."""
     nodes, lines = {}, []
