@@ -246,13 +246,13 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
      - an arc cost 4.1 times its own grid sweep, and its fit more Python than ngspice allows
      - high
      - the form and its Jacobian in closed form, shared proof starts, one characterisation session an
-       arc, refinement that carries its fits from step to step, and a benchmark of three arcs
-     - partly met: ``zapincap bench`` (``make bench``) holds zc_inv_1 A rise at 1.30 and zc_nand2_1 A
-       rise at 1.47 times their sweeps, while sky130_fd_sc_hd__nand2_1 B rise stands at 1.50, on the limit
-       of the fix, since the delay-equivalent session of DR-27 and the slope runs and threshold points of
-       DR-31 joined every arc (figures and run in ``doc/method.rst``); Python stays under a third of
-       ngspice on all three; ``tests/test_jacobian.py`` holds the Jacobian to finite differences for every
-       term
+       arc, refinement that carries its fits from step to step, and a benchmark of five arcs
+     - partly met: ``zapincap bench`` (``make bench``) holds zc_inv_1 A rise at 1.07, zc_nand2_1 A rise at
+       1.32 and zc_inv_lvtp_2 A rise at 1.24 times their sweeps, while sky130_fd_sc_hd__nand2_1 B rise stands
+       at 1.53 and zc_inv_lvtp_1 A rise at 1.95, over the 1.5 of the fix, and ``signoff/pending`` lists them
+       (figures and run in ``doc/method.rst``); Python stays under a third of ngspice on all five and on every
+       arc of the CI sample (``doc/results.rst``); ``tests/test_bench.py`` holds the limits and the figures of
+       a pair; ``tests/test_jacobian.py`` holds the Jacobian to finite differences for every term
    * - DR-29
      - two builds in one folder, an interrupt or a damaged file spoil the build folder
      - high

@@ -5,8 +5,10 @@ from zapincap import build, grid
 from zapincap import spec as specmod
 from zapincap.sim import devices, measure, models
 
-# an inverter, the input of a NAND2 nearer its output, and a kit cell's input nearer the rail
-ARCS = (("zc_inv_1", "A", "rise"), ("zc_nand2_1", "A", "rise"), ("sky130_fd_sc_hd__nand2_1", "B", "rise"))
+# an inverter, the input of a NAND2 nearer its output, a kit cell's input nearer the rail, and the two
+# fast-rise inverters whose forms carry the most terms
+ARCS = (("zc_inv_1", "A", "rise"), ("zc_nand2_1", "A", "rise"), ("sky130_fd_sc_hd__nand2_1", "B", "rise"),
+        ("zc_inv_lvtp_1", "A", "rise"), ("zc_inv_lvtp_2", "A", "rise"))
 CORNER = "tt"
 RATIO_LIMIT = 1.5
 PYTHON_SHARE_LIMIT = 1 / 3
@@ -76,14 +78,30 @@ def measure_arc(spec, arc, header, loads, tables, folder, repeats=REPEATS):
             result, sweep = steps[0](), steps[1]()
         if result["grid"] != first["grid"]:
             raise BenchError(f"{arc.label}: run {number} ended on another timing grid than the first")
-        core = result["cpu_seconds"] + result["python_cpu_seconds"]
-        pairs.append({"ngspice_cpu_seconds": result["cpu_seconds"], "python_cpu_seconds": result["python_cpu_seconds"],
-                      "sweep_ngspice_cpu_seconds": sweep["cpu_seconds"], "sweep_points": len(sweep["points"]),
-                      "ratio": core / sweep["cpu_seconds"],
-                      "python_share": result["python_cpu_seconds"] / result["cpu_seconds"]})
+        pairs.append(pair_figures(result, sweep))
+    return dict(summary(arc.label, pairs), sessions=first["sessions"], batches=first["batches"],
+                points=first["simulated_points"])
+
+
+def pair_figures(result, sweep):
+    """One pair of an arc and its sweep: the arc's core-s over the sweep's and its Python over its ngspice."""
+    for name, value in (("arc ngspice", result["cpu_seconds"]), ("arc Python", result["python_cpu_seconds"]),
+                        ("sweep", sweep["cpu_seconds"])):
+        if not value > 0:
+            raise BenchError(f"the {name} CPU time of a pair is {value!r} s")
+    core = result["cpu_seconds"] + result["python_cpu_seconds"]
+    return {"ngspice_cpu_seconds": result["cpu_seconds"], "python_cpu_seconds": result["python_cpu_seconds"],
+            "sweep_ngspice_cpu_seconds": sweep["cpu_seconds"], "sweep_points": len(sweep["points"]),
+            "ratio": core / sweep["cpu_seconds"],
+            "python_share": result["python_cpu_seconds"] / result["cpu_seconds"]}
+
+
+def summary(label, pairs):
+    """The pair of the median ratio, and the largest Python share of any pair."""
+    if not pairs:
+        raise BenchError(f"{label}: no pair ran")
     middle = sorted(pairs, key=lambda pair: pair["ratio"])[len(pairs) // 2]
-    return {"arc": arc.label, "sessions": first["sessions"], "batches": first["batches"],
-            "points": first["simulated_points"], "ngspice_cpu_seconds": middle["ngspice_cpu_seconds"],
+    return {"arc": label, "ngspice_cpu_seconds": middle["ngspice_cpu_seconds"],
             "python_cpu_seconds": middle["python_cpu_seconds"],
             "arc_core_seconds": round(middle["ngspice_cpu_seconds"] + middle["python_cpu_seconds"], 2),
             "sweep_points": middle["sweep_points"], "sweep_ngspice_cpu_seconds": middle["sweep_ngspice_cpu_seconds"],
@@ -114,10 +132,16 @@ def format_rows(rows):
     return "\n".join(lines)
 
 
-def main(library=None):
+def main(library=None, labels=None):
     spec = specmod.load(library)
     build.one_blas_thread()
     arcs = [arc_of(spec, *named) for named in ARCS]
+    if labels:
+        unknown = sorted(set(labels) - {arc.label for arc in arcs})
+        if unknown:
+            raise BenchError(f"the bench has no arc {', '.join(unknown)}; its arcs are "
+                             f"{', '.join(arc.label for arc in arcs)}")
+        arcs = [arc for arc in arcs if arc.label in labels]
     cells = sorted({arc.cell for arc in arcs})
     header, loads = build.indices(spec, CORNER, cells)
     devices = build.device_table(spec, CORNER)

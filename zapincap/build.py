@@ -98,15 +98,14 @@ class ArcRunner:
         self.netlist = cellmod.netlist_for(spec, self.cell, BUILD / "netlists")
         self.models = models.fet_part_path(self.corner.process)
         self.size_n, self.size_p = devmod.cell_sizes(spec, self.cell)
-        self.nominal_n = devmod.parameter_for_shift(self.cell.nfet, self.size_n, 0.0, device_table, self.corner_key())
-        self.nominal_p = devmod.parameter_for_shift(self.cell.pfet, self.size_p, 0.0, device_table, self.corner_key())
+        self.shift_n = devmod.shift_converter(self.cell.nfet, self.size_n, device_table, self.corner_key())
+        self.shift_p = devmod.shift_converter(self.cell.pfet, self.size_p, device_table, self.corner_key())
+        self.nominal_n, self.nominal_p = self.shift_n(0.0), self.shift_p(0.0)
         self.sessions = []
 
     def point(self, slew, load, dvn=0.0, dvp=0.0, hold=True, settle=None):
-        nparam = (devmod.parameter_for_shift(self.cell.nfet, self.size_n, dvn, self.device_table, self.corner_key())
-                  if dvn else self.nominal_n)
-        pparam = (devmod.parameter_for_shift(self.cell.pfet, self.size_p, dvp, self.device_table, self.corner_key())
-                  if dvp else self.nominal_p)
+        nparam = self.shift_n(dvn) if dvn else self.nominal_n
+        pparam = self.shift_p(dvp) if dvp else self.nominal_p
         return deckmod.Point(slew, load, nparam, pparam, dvn, dvp, hold, settle)
 
     def timed_point(self, timing):
@@ -217,7 +216,7 @@ class ArcRunner:
         box = surrogate.Box.from_index(self.slews, self.loads)
         train, refinements, memory = training.train(session.run, timed, box, timing, terms, holding, sampling,
                                                     seeds, limits)
-        physics = surrogate.PhysicsFit.fit(train, timing, terms=terms, holding=holding)
+        physics = frozen_fit(train, timing, terms, holding, memory)
         peer = surrogate.PeerFit.fit(train, seed=seeds["peer"], start=memory.get("peer"))
         loo = surrogate.leave_one_out(train, timing, limits, terms=terms, warm=physics.parameters, holding=holding)
 
@@ -302,6 +301,19 @@ class ArcRunner:
             "simulated_points": (len(timing_grid["records"]) + len(slope_runs) + len(train) + len(direct_points)
                                  + len(learning)),
         }
+
+
+def frozen_fit(train, timing, terms, holding, memory):
+    """The fit to every training point, from where the last refinement step's fit ended, or from the full
+    set of starts where no step ran or that start does not converge."""
+    if "physics" in memory:
+        try:
+            return surrogate.PhysicsFit.fit(train, timing, memory["physics"], terms, holding=holding)
+        except surrogate.UnderdeterminedFit:
+            raise
+        except surrogate.FitError:
+            pass
+    return surrogate.PhysicsFit.fit(train, timing, terms=terms, holding=holding)
 
 
 UNSEEN_SOURCES = ("direct", "threshold", "grid")

@@ -251,7 +251,9 @@ def main(argv=None):
                                             help="the run named in the results document")
     sub = commands.add_parser("bench")
     sub.add_argument("library", nargs="?", default=None, help="library.toml")
-    sub.set_defaults(function=lambda args: bench.main(args.library))
+    sub.add_argument("--arc", action="append", dest="arcs", help="an arc of the bench by label, repeatable "
+                                                                   "(default: every arc)")
+    sub.set_defaults(function=lambda args: bench.main(args.library, args.arcs))
     sub = commands.add_parser("devices")
     sub.add_argument("rest", nargs=argparse.REMAINDER)
     sub.set_defaults(function=lambda args: devices.main(args.rest))

@@ -46,9 +46,12 @@ _LOWER = {"C_0": 0.0, "c_n": -np.inf, "c_p": -np.inf, "C_m": 0.0, "u_1": 1e-3, "
 # an output capacitance past this leaves the overshoot term at zero anyway
 _UPPER = {"C_out": 1e4}
 _STEP_STARTS = {"u_1": (0.5, 1.0, 1.5), "p": (0.7, 1.0, 1.5), "u_0": (0.5, 1.0, 1.5), "w": (0.3, 0.6, 1.2)}
-_COUT_STARTS = (1.0, 10.0)
+_COUT_STARTS = (1.0,)
 _COUPLING_STARTS = (0.0, 2.0)
 _MAX_EVALUATIONS = 4000
+# a relative cost, step or gradient of 1e-6 ends a fit; tighter stops moved no prediction of the 32 arcs of
+# the CI sample in its fourth digit and took a fifth more of the fits' time
+_TOLERANCE = 1e-6
 
 
 _THREADS = []
@@ -187,6 +190,15 @@ def _position_at(slew, load, timing):
     return math.asinh(float(edge_position(slew, delay, transition, timing.spans)))
 
 
+def _positions_at(slews, loads, timing):
+    """_position_at over arrays of slew and load."""
+    delay, transition = _timing_over(timing, slews, loads)
+    if not np.all(transition > 0):
+        bad = int(np.argmin(transition > 0))
+        raise FitError(f"timing gave transition {transition[bad]} ns at slew {slews[bad]}, load {loads[bad]}")
+    return np.arcsinh(edge_position(slews, delay, transition, timing.spans))
+
+
 def _solve(function, low, high, target, steps=60):
     """Log-axis bisection for function(x) = target between low and high, which must bracket it."""
     ends = (low, high)
@@ -226,8 +238,9 @@ def place_position(position_share, load_share, box, timing, steps=LOAD_STEPS):
     loads = [min(max(load_low * (load_high / load_low) ** (k / (steps - 1)), load_low), load_high)
              for k in range(steps)]
     margin = 1e-9 * max(1.0, abs(target))
-    reach = [load for load in loads
-             if _position_at(slew_low, load, timing) - margin <= target <= _position_at(slew_high, load, timing) + margin]
+    fastest, slowest = (_positions_at(np.full(len(loads), slew), np.array(loads), timing)
+                        for slew in (slew_low, slew_high))
+    reach = [load for load, low, high in zip(loads, fastest, slowest) if low - margin <= target <= high + margin]
     if not reach:
         raise FitError(f"no load of the box reaches asinh(u) {target:.6g} between its fastest and slowest slew")
     load = reach[round(load_share * (len(reach) - 1))]
@@ -665,7 +678,7 @@ class _Problem:
         x0 = [value for name, value in zip(self.names, trial) if name not in self.pinned]
         return least_squares(self.residual, np.clip(x0, self.lower, self.upper), jac=self.jacobian,
                              bounds=(self.lower, self.upper), x_scale="jac", method="trf",
-                             max_nfev=_MAX_EVALUATIONS)
+                             max_nfev=_MAX_EVALUATIONS, ftol=_TOLERANCE, xtol=_TOLERANCE, gtol=_TOLERANCE)
 
     def fit_from(self, trials, count=None, kind=None):
         """The fit of least cost over the trials, and every converged run, best first."""
@@ -731,7 +744,7 @@ class PhysicsFit:
         # a refinement step that stops and the build after it fit the same points from the same start,
         # and their leave-one-out fits the same folds, so a fit of equal inputs is taken again
         key = (problem.key, id(timing), tuple(map(tuple, trials)), tuple(problem.lower), tuple(problem.upper),
-               _MAX_EVALUATIONS)
+               _MAX_EVALUATIONS, _TOLERANCE)
         cached = _FITS.get(key)
         if cached is not None and cached[0] is timing:
             _FITS.move_to_end(key)
@@ -990,9 +1003,6 @@ class FormProofs:
         if extended in self.minima:
             trials = [trial for start in _distinct(self.minima[extended], self.shared)
                       for trial in problem.starts(start)]
-            if "C_ch" in problem.names:
-                column = problem.names.index("C_ch")
-                trials += [trial for trial in problem.starts() if trial[column] != 0.0]
         else:
             trials = list(problem.starts())
         fit, self.minima[terms] = problem.fit_from(trials)

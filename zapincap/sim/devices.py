@@ -426,6 +426,14 @@ def parameter_for_shift(device, size, shift_v, table, corner):
     return _field(entry, "corner_value", name) + shift_v / gain
 
 
+def shift_converter(device, size, table, corner):
+    """parameter_for_shift for one device and size, with the table checked once for every shift after."""
+    parameter_for_shift(device, size, 0.0, table, corner)
+    entry = table_entry(table, device, size)
+    gain, base = entry["gain_v_per_unit"], entry["corner_value"]
+    return lambda shift_v: base + shift_v / gain
+
+
 def table_path(corner, build="build"):
     return Path(build) / "devices" / as_corner(corner).name / "devices.json"
 
