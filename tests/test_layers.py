@@ -4,8 +4,8 @@ from pathlib import Path
 PACKAGE = Path(__file__).resolve().parent.parent / "zapincap"
 
 # lowest first: a module may import its own layer and those below it
-LAYERS = (("spec", "logic"), ("sim",), ("fit",), ("views",), ("checks",),
-          ("grid", "training", "build", "library", "report", "bench", "cli"))
+LAYERS = (("spec", "logic", "jobs"), ("sim",), ("fit",), ("views",), ("checks",),
+          ("grid", "training", "progress", "build", "library", "report", "bench", "cli"))
 
 
 def layer_of(module):

@@ -1,9 +1,11 @@
 import itertools
 import json
+import multiprocessing
 import os
+import signal
 import statistics
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +14,9 @@ from threadpoolctl import threadpool_limits
 
 from zapincap import grid, training
 from zapincap.fit import slopes, surrogate, table
+from zapincap.jobs import STOP_SIGNALS, end_groups, groups, set_parent_death_signal
 from zapincap.logic import evaluate
+from zapincap.progress import Progress
 from zapincap.sim import cells as cellmod
 from zapincap.sim import deck as deckmod
 from zapincap.sim import devices as devmod
@@ -165,6 +169,8 @@ class ArcRunner:
     def count_session(self, times):
         # a reused session keeps the times of the run that made it
         self.sessions.append({key: times[key] for key in ("cpu_seconds", "wall_seconds")})
+        if _reports is not None:
+            _reports.put(self.arc.label)
 
     def run(self):
         python_start = time.process_time()
@@ -183,7 +189,7 @@ class ArcRunner:
             "python_cpu_seconds": round(time.process_time() - python_start, 2),
         })
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "arc.json").write_text(json.dumps(result, indent=1))
+        write_whole(self.folder / "arc.json", json.dumps(result, indent=1))
         return result
 
     def stages(self, session):
@@ -360,10 +366,70 @@ ARC_ERRORS = (BuildError, grid.GridError, equivalent.EquivalentError, surrogate.
               table.TableError, devmod.DeviceError, cellmod.NetlistError, models.ModelError)
 
 
+def write_whole(path, text):
+    # a build stopped inside the write leaves the old file or none, never a part
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+# workers
+
 def one_blas_thread():
     # a worker runs beside others on every core, and BLAS threads cost more than they give on these small
     # arrays
     threadpool_limits(limits=1, user_api="blas")
+
+
+ARC_SESSIONS = ("session", "equivalent", "direct")
+POLL_SECONDS = 0.2
+WORKER_END_SECONDS = 3.0
+
+# the queue on which a worker names the arc of each session it finishes
+_reports = None
+
+
+def start_worker(reports, parent):
+    """Initializer of a pool worker, which starts with the stop signals blocked."""
+    global _reports
+    _reports = reports
+    # the parent's list of tool processes came with the fork, and none of them is this worker's
+    groups.clear()
+
+    one_blas_thread()
+
+    # the parent alone answers a stop signal from the terminal, and ends its workers with SIGTERM, which the
+    # kernel also sends if the parent dies first
+    # a handler that does nothing stands for SIG_IGN, which ngspice would inherit through exec
+    for number in (signal.SIGINT, signal.SIGHUP):
+        signal.signal(number, lambda *_: None)
+    signal.signal(signal.SIGTERM, end_worker)
+    set_parent_death_signal(signal.SIGTERM)
+    if os.getppid() != parent:
+        end_worker()
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
+
+
+def end_worker(number=signal.SIGTERM, frame=None):
+    end_groups()
+    os._exit(128 + number)
+
+
+def stop_pool(pool):
+    """Cancel the queued arcs, and end the workers and the ngspice process groups that they started."""
+    signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+    pool.shutdown(wait=False, cancel_futures=True)
+    workers = multiprocessing.active_children()
+    for worker in workers:
+        worker.terminate()
+    deadline = time.monotonic() + WORKER_END_SECONDS
+    for worker in workers:
+        worker.join(max(deadline - time.monotonic(), 0.0))
+        if worker.is_alive():
+            # its ngspice ends by its parent-death signal
+            worker.kill()
+            worker.join()
+    pool.shutdown(wait=True)
 
 
 def _run_arc(job):
@@ -390,7 +456,7 @@ def device_table(spec, corner):
     table_data = devmod.measure_devices(corner, devices=wanted, folder=BUILD / "devices" / corner,
                                         command=f"zapincap devices --corner {corner}")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(table_data, indent=1))
+    write_whole(path, json.dumps(table_data, indent=1))
     return table_data
 
 
@@ -408,25 +474,88 @@ def progress_line(corner, arc, result):
             f"{worst['error_pct']:+.2f} % ({worst['source']}) {verdict}")
 
 
-def characterise(spec, cell_names, corner_names, jobs=None, progress=print, learning=True):
+def session_folders(arcs, corner_names):
+    """The folder of every session of a build, two a corner and three an arc."""
+    folders = []
+    for corner in corner_names:
+        folders += [BUILD / "devices" / corner, BUILD / "devices" / corner / "driver"]
+    for arc in arcs:
+        folders += [BUILD / "arcs" / arc.corner / arc.label / name for name in ARC_SESSIONS]
+    return folders
+
+
+def kept_sessions(spec, cell_names, corner_names):
+    """Sessions of the build finished on disk, and all of its sessions."""
+    folders = session_folders(arcs_of(spec, cell_names, corner_names), corner_names)
+    return sum((folder / "session.done").is_file() for folder in folders), len(folders)
+
+
+def characterise(spec, cell_names, corner_names, jobs=None, progress=None, learning=True):
     """Results of the arcs that finished and the failures of those that did not."""
     jobs = jobs or os.cpu_count() or 1
+    every_arc = arcs_of(spec, cell_names, corner_names)
+    progress = progress or Progress(len(session_folders(every_arc, corner_names)), len(every_arc))
     results = []
     failures = []
-    for corner in corner_names:
-        header, load_indices = indices(spec, corner, cell_names)
-        devices = device_table(spec, corner)
-        models.write_fet_part(spec, spec.corner(corner).process)
-        drivers = driver_table(spec, corner, header)
-        arcs = arcs_of(spec, cell_names, [corner])
-        work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices, header["thresholds"], drivers,
-                 learning) for arc in arcs]
-        with ProcessPoolExecutor(max_workers=min(jobs, len(work)), initializer=one_blas_thread) as pool:
-            for arc, result in zip(arcs, pool.map(_run_arc, work)):
-                if result.get("failed"):
-                    progress(f"{corner} {arc.label}: FAILED {result['error']}")
-                    failures.append(result)
-                    continue
-                progress(progress_line(corner, arc, result))
-                results.append(result)
+    try:
+        for corner in corner_names:
+            header, load_indices = indices(spec, corner, cell_names)
+            devices = device_table(spec, corner)
+            progress.session()
+            models.write_fet_part(spec, spec.corner(corner).process)
+            drivers = driver_table(spec, corner, header)
+            progress.session()
+            arcs = arcs_of(spec, cell_names, [corner])
+            work = [(spec, arc, load_indices[arc.cell], header["slew_index"], devices, header["thresholds"],
+                     drivers, learning) for arc in arcs]
+            finished = run_pool(work, jobs, progress)
+            for arc in arcs:
+                result = finished[arc.label]
+                (failures if result.get("failed") else results).append(result)
+    finally:
+        progress.close()
     return results, failures
+
+
+def run_pool(work, jobs, progress):
+    """Results of the arcs of work by label, each reported as it ends."""
+    reports = multiprocessing.get_context("fork").SimpleQueue()
+    reported = {}
+    finished = {}
+
+    def take_reports():
+        while not reports.empty():
+            label = reports.get()
+            reported[label] = reported.get(label, 0) + 1
+            progress.session()
+
+    # workers are forked with the stop signals blocked, so that none is taken before their handlers are set
+    pool = None
+    signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+    try:
+        pool = ProcessPoolExecutor(max_workers=min(jobs, len(work)), mp_context=multiprocessing.get_context("fork"),
+                                   initializer=start_worker, initargs=(reports, os.getpid()))
+        futures = {pool.submit(_run_arc, job): job[1] for job in work}
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
+        pending = set(futures)
+        while pending:
+            done, pending = wait(pending, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
+            take_reports()
+            for future in done:
+                arc = futures[future]
+                result = future.result()
+                # a failed arc's unstarted sessions count as done
+                progress.session(max(len(ARC_SESSIONS) - reported.get(arc.label, 0), 0))
+                if result.get("failed"):
+                    progress.arc(f"{arc.corner} {arc.label}: FAILED {result['error']}")
+                else:
+                    progress.arc(progress_line(arc.corner, arc, result))
+                finished[arc.label] = result
+    except BaseException:
+        if pool is not None:
+            stop_pool(pool)
+        raise
+    finally:
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
+    pool.shutdown()
+    return finished

@@ -1,9 +1,10 @@
 import argparse
+import gc
 import json
 import sys
 import time
 
-from zapincap import bench, build, report
+from zapincap import bench, build, jobs, report
 from zapincap import library as libmod
 from zapincap import spec as specmod
 from zapincap.checks import chain, gates, yosys
@@ -31,6 +32,21 @@ def selection(spec, args):
 def command_build(args):
     spec = specmod.load(args.library)
     cells, corners = selection(spec, args)
+    with jobs.stop_signals():
+        try:
+            return build_selection(spec, args, cells, corners)
+        except jobs.Interrupted as interrupt:
+            jobs.end_groups()
+            kept, total = build.kept_sessions(spec, cells, corners)
+            print(f"zapincap: stopped by {interrupt.name}, {kept} of {total} sessions finished and kept; "
+                  f"resume with: {jobs.command_line()}", file=sys.stderr)
+            # the interpreter's last collection takes about 0.3 s over the numeric libraries, and skips
+            # frozen objects
+            gc.freeze()
+            return 128 + interrupt.number
+
+
+def build_selection(spec, args, cells, corners):
     start = time.monotonic()
     leave_out = left_out(spec)
     # learning curves cost a 20-point session an arc, so the CI sample leaves them to make library
@@ -233,6 +249,10 @@ def command_report(args):
     return 0
 
 
+# commands that read or write under build/, each of which holds the build folder's lock
+LOCKED = ("build", "write", "validate", "report", "bench", "verilog")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="zapincap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -262,12 +282,15 @@ def main(argv=None):
     if argv[:1] == ["devices"]:
         try:
             return devices.main(argv[1:])
-        except (specmod.SpecError, devices.DeviceError) as error:
+        except (specmod.SpecError, devices.DeviceError, jobs.FolderBusy) as error:
             print(f"zapincap: {error}", file=sys.stderr)
             return 2
     args = parser.parse_args(argv)
     try:
-        return args.function(args)
+        if args.command not in LOCKED:
+            return args.function(args)
+        with jobs.folder_lock(build.BUILD):
+            return args.function(args)
     except (specmod.SpecError, build.BuildError, bench.BenchError, models.ModelError, devices.DeviceError,
             cellmod.NetlistError) as error:
         print(f"zapincap: {error}", file=sys.stderr)

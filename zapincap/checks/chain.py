@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zapincap import spec
+from zapincap import jobs, spec
 from zapincap.logic import FunctionError, evaluate
 from zapincap.sim import cells as cellmod
 from zapincap.sim import deck, ngspice
@@ -731,7 +731,7 @@ def run_sta(step, folder, liberty, netlist, top, sdf, slew=None, load=None, wire
         try:
             code = subprocess.run([binary, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
                                   stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  timeout=STA_SECONDS).returncode
+                                  preexec_fn=jobs.parent_death(), timeout=STA_SECONDS).returncode
         except subprocess.TimeoutExpired:
             raise ChainError(f"{folder}: sta did not finish in {STA_SECONDS} s") from None
     text = log.read_text(errors="replace")

@@ -7,6 +7,7 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
+from zapincap import jobs
 from zapincap.views import liberty
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -89,7 +90,7 @@ def run(folder, script, watchdog=None):
         try:
             result = subprocess.run([yosys_binary(), "-s", "script.ys"], cwd=folder, capture_output=True,
                                     text=True, timeout=watchdog, env=_environment(scratch),
-                                    stdin=subprocess.DEVNULL)
+                                    stdin=subprocess.DEVNULL, preexec_fn=jobs.parent_death())
         except subprocess.TimeoutExpired:
             raise YosysError(f"yosys in {folder} did not finish within {watchdog} s") from None
     text = result.stdout + result.stderr
@@ -319,7 +320,7 @@ def sta_check(library_path, netlist, top, folder, binary=None, watchdog=WATCHDOG
         with open(log, "w") as out:
             code = subprocess.run([binary, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
                                   stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  timeout=watchdog).returncode
+                                  preexec_fn=jobs.parent_death(), timeout=watchdog).returncode
     except subprocess.TimeoutExpired:
         raise YosysError(f"{folder}: sta did not finish within {watchdog} s") from None
     if not log.is_file():

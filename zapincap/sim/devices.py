@@ -7,6 +7,7 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from zapincap import jobs
 from zapincap import spec as specmod
 from zapincap.sim import cells as cellmod
 from zapincap.sim import models as modelmod
@@ -499,8 +500,9 @@ def main(args=None):
 
     command = f"zapincap devices --corner {options.corner}"
     folder = Path(options.build) / "devices" / options.corner
-    table = measure_devices(options.corner, folder=folder, command=command)
-    path = table_path(options.corner, options.build)
-    path.write_text(json.dumps(table, indent=2) + "\n")
+    with jobs.folder_lock(options.build):
+        table = measure_devices(options.corner, folder=folder, command=command)
+        path = table_path(options.corner, options.build)
+        path.write_text(json.dumps(table, indent=2) + "\n")
     print(render_rst(table), end="")
     return 0

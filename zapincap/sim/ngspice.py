@@ -11,6 +11,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from zapincap import jobs
+
 PREFIX = "zc:"
 POINT = "point"
 END = "end"
@@ -86,15 +88,17 @@ def run_session(folder, deck_text, expected, allowed=(), watchdog=WATCHDOG_SECON
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(log, "w") as out:
-        process = subprocess.Popen([ngspice_binary(), "-b", deck.name], cwd=folder,
-                                   stdout=out, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, start_new_session=True)
+        process = jobs.start([ngspice_binary(), "-b", deck.name], cwd=folder, stdout=out,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         try:
             code = process.wait(timeout=watchdog)
         except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
+            _end(process)
             raise SessionError(f"{folder}: ngspice hung and was ended after {watchdog} s")
+        except BaseException:
+            _end(process)
+            raise
+        jobs.reaped(process)
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -256,6 +260,7 @@ class LiveSession:
         _, status, usage = os.wait4(self.process.pid, 0)
         self.busy += time.monotonic() - start
         self.process.returncode = os.waitstatus_to_exitcode(status)
+        jobs.reaped(self.process)
         self.output.close()
         code = self.process.returncode
         self.process = None
@@ -276,11 +281,7 @@ class LiveSession:
 
     def kill(self):
         if self.process is not None:
-            try:
-                os.killpg(self.process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-            self.process.wait()
+            _end(self.process)
             self.process = None
         if self.output is not None and not self.output.closed:
             self.output.close()
@@ -306,9 +307,8 @@ class LiveSession:
         self.sampled = 0.0
         # the process starts its work as it is made, so its busy time starts before it
         self.started = time.monotonic()
-        self.process = subprocess.Popen([ngspice_binary(), "-p", self.deck.name], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        start_new_session=True)
+        self.process = jobs.start([ngspice_binary(), "-p", self.deck.name], cwd=self.folder,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.busy = 0.0
         for batch in range(replay):
             self._source(batch)
@@ -384,6 +384,15 @@ class LiveSession:
         self.output.write(line + "\n")
         self.output.flush()
         return line
+
+
+def _end(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
+    jobs.reaped(process)
 
 
 def process_cpu_seconds(pid):

@@ -32,6 +32,8 @@ The project needs the `signoff` command. Only a run whose last line is `SIGNOFF 
 | `python3 -m zapincap.checks.chain [--chain NAME] [--jobs N] [--sample all]` | the timed chains of `library.toml` in OpenSTA against ngspice, four paths each, with the stage delays and the delay-equivalent load of every chain pin, those of chains with `ci_loads = false` with `--sample all` only |
 | `zapincap bench` (`make bench`) | the cost benchmark of three arcs against a plain sweep of each arc's timing grid, not part of `make test` |
 
+An interrupt (SIGINT, SIGTERM or SIGHUP) stops a build's local process pool and every ngspice process that the build started, and prints how many finished sessions are kept and the command that resumes the build, but it would not stop the running tasks of a Dask cluster.
+
 ## Packages
 
 The project imports numpy, scipy (`least_squares` for the physics fit), scikit-learn (the Gaussian-process peer) and threadpoolctl (one BLAS thread for each fit), and pytest runs the tests. It drives the machine's ngspice, OpenSTA and Yosys as programs and reads the sky130A kit under `$PDK_ROOT`.
