@@ -49,7 +49,8 @@ def test_build_keeps_finished_arcs_and_exits_non_zero(monkeypatch, tmp_path, cap
                         lambda spec, corner, results, leave_out: written.update(results=results, leave_out=leave_out)
                         or {})
     monkeypatch.setattr(cli.report, "write_all", lambda *a: None)
-    monkeypatch.setattr(cli.libmod, "read_results", lambda corner: [])
+    monkeypatch.setattr(cli.libmod, "read_results", lambda corner, cells=None: [])
+    monkeypatch.setattr(cli.declared, "check", lambda *a: None)
     monkeypatch.setattr(gates, "REPORTS", tmp_path)
     (tmp_path / "gates.json").write_text(json.dumps([{"gate": "unseen"}]))
 
@@ -92,7 +93,8 @@ def build_with_stored(monkeypatch, tmp_path, spec, fresh, on_disk, **options):
     written = {}
     monkeypatch.setattr(cli.specmod, "load", lambda library: spec)
     monkeypatch.setattr(cli.build, "characterise", lambda *a, **k: (list(fresh), []))
-    monkeypatch.setattr(cli.libmod, "read_results", lambda corner: list(on_disk))
+    monkeypatch.setattr(cli.libmod, "read_results", lambda corner, cells=None: list(on_disk))
+    monkeypatch.setattr(cli.declared, "check", lambda *a: None)
     monkeypatch.setattr(cli.libmod, "write",
                         lambda spec, corner, results, leave_out: written.update(results=results) or {})
     monkeypatch.setattr(cli.report, "write_all", lambda *a: None)
@@ -170,7 +172,8 @@ def build_and_read(monkeypatch, tmp_path, spec, fresh, on_disk, pending=()):
     spec = dataclasses.replace(spec, ci=dict(spec.ci, cells=[INV, LVTN]), pending=list(pending))
     monkeypatch.setattr(cli.specmod, "load", lambda library: spec)
     monkeypatch.setattr(cli.build, "characterise", lambda *a, **k: (list(fresh), []))
-    monkeypatch.setattr(cli.libmod, "read_results", lambda corner: list(on_disk))
+    monkeypatch.setattr(cli.libmod, "read_results", lambda corner, cells=None: list(on_disk))
+    monkeypatch.setattr(cli.declared, "check", lambda *a: None)
     monkeypatch.setattr(cli.report, "write_all", lambda *a: None)
     monkeypatch.setattr(cli.gates, "accuracy_rows",
                         lambda spec, results, corners, cells: gates.gate_rows(spec, results))

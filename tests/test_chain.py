@@ -543,9 +543,18 @@ def test_chains_of_the_project():
 CHAIN_ENTRY = '[[chain]]\nname = "miller"\nnetlist = "sta/chain_miller.v"\nwire_pf = 0.002\n'
 
 
+def beside_checkout(folder):
+    # paths in library.toml resolve from its folder, which needs the project's cells, bounds, pending list
+    # and chains
+    for name in ("cells", "spec", "signoff", "sta"):
+        if not (folder / name).exists():
+            (folder / name).symlink_to(chain.ROOT / name)
+
+
 def library_with(tmp_path, entry):
     text = (chain.ROOT / "library.toml").read_text()
     assert text.count(CHAIN_ENTRY) == 1
+    beside_checkout(tmp_path)
     library = tmp_path / "library.toml"
     library.write_text(text.replace(CHAIN_ENTRY, entry))
     return library
@@ -796,6 +805,7 @@ def test_run_all_names_every_chain_that_fails(tmp_path):
 
 @pytest.mark.parametrize("key", ["verilog_slew_ns", "verilog_load_pf"])
 def test_point_is_read_from_library_toml(tmp_path, key):
+    beside_checkout(tmp_path)
     library = tmp_path / "library.toml"
     lines = (chain.ROOT / "library.toml").read_text().splitlines()
     assert any(line.startswith(f"{key} =") for line in lines)

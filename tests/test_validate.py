@@ -121,7 +121,7 @@ def test_chain_rows_hold_each_path_just_past_and_inside_the_bound(monkeypatch, e
         rows = chain.compare("miller", ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)
         for found in rows:
             found.update(loads_left="", no_ranges_ns=found["spice_ns"] * 1.02, no_ranges_pct=2.0)
-        monkeypatch.setattr(chain, "run_all", lambda corner, sample, jobs, rows=rows: rows)
+        monkeypatch.setattr(chain, "run_all", lambda corner, sample, jobs, library=None, names=None, rows=rows: rows)
         found = cli.chain_rows("tt")
         assert [r["item"] for r in found] == [f"tt/miller/{e}/{s}" for e, s in chain.PATHS]
         assert [r["passed"] for r in found] == [passes or (e, s) != (edge, side) for e, s in chain.PATHS]
@@ -137,7 +137,7 @@ def test_chain_rows_of_a_chain_that_did_not_run(monkeypatch):
     for found in rows:
         found.update(loads_left="", no_ranges_ns=found["spice_ns"], no_ranges_pct=0.0)
 
-    def run_all(corner, sample, jobs):
+    def run_all(corner, sample, jobs, library=None, names=None):
         raise chain.ChainError("chain miller: no Liberty file at x", rows, ["miller"])
 
     monkeypatch.setattr(chain, "run_all", run_all)
@@ -157,7 +157,7 @@ def test_chain_rows_say_when_the_loads_are_left_to_make_library(monkeypatch, sam
                  for found in chain.compare(name, ["u1 zc_inv_1", "u2 zc_nand2_1"], timed, spice, 10.0)]
     asked = {}
 
-    def run_all(corner, sample, jobs):
+    def run_all(corner, sample, jobs, library=None, names=None):
         asked.update(sample=sample, jobs=jobs)
         return rows
 

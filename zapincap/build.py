@@ -325,9 +325,11 @@ def stored_result_current(spec, result):
     cell = spec.cell(result["arc"]["cell"])
     netlist = cellmod.netlist_for(spec, cell, BUILD / "netlists")
     arc = result["arc"]
-    if result.get("netlist_digest") != deckmod.digest(netlist):
+    digest = deckmod.digest(netlist)
+    if result.get("netlist_digest") != digest:
         raise BuildError(f"the stored result of {arc['cell']} {arc['pin']} {arc['edge']} at {arc['corner']} "
-                         f"predates the cell's netlist; build {cell.name} again")
+                         f"predates the cell's netlist {netlist} (netlist_digest {result.get('netlist_digest')} "
+                         f"against {digest}); build {cell.name} again")
     sources = {point.get("source") for point in result.get("unseen_points") or []}
     if not set(UNSEEN_SOURCES) <= sources:
         raise BuildError(f"the stored result of {arc['cell']} {arc['pin']} {arc['edge']} at {arc['corner']} "

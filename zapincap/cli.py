@@ -6,7 +6,8 @@ import time
 from zapincap import bench, build, report
 from zapincap import library as libmod
 from zapincap import spec as specmod
-from zapincap.checks import chain, gates, yosys
+from zapincap.checks import chain, declared, gates, yosys
+from zapincap.logic import FunctionError
 from zapincap.sim import cells as cellmod
 from zapincap.sim import devices, models
 from zapincap.spec import left_out
@@ -33,16 +34,19 @@ def command_build(args):
     cells, corners = selection(spec, args)
     start = time.monotonic()
     leave_out = left_out(spec)
+    cells = cells + damaged_cells(spec, args, cells, corners)
+    declared.check(spec, cells, corners)
+
+    # cells of the sample that this run does not rebuild keep their stored results, which are checked
+    # before anything is simulated
+    kept = [name for name in sample_cells(spec, args) if name not in cells]
+    stored = [result for corner in corners for result in libmod.read_results(corner, kept)
+              if result["arc"]["cell"] in kept and build.stored_result_current(spec, result)]
+
     # learning curves cost a 20-point session an arc, so the CI sample leaves them to make library
     results, failures = build.characterise(spec, cells, corners, jobs=args.jobs, learning=args.sample == "all")
-
-    # cells of the sample that this run did not rebuild keep their stored results
-    rebuilt = set(cells)
     fresh = len(results)
-    for corner in corners:
-        results += [result for result in libmod.read_results(corner)
-                    if result["arc"]["cell"] in sample_cells(spec, args) and result["arc"]["cell"] not in rebuilt
-                    and build.stored_result_current(spec, result)]
+    results += stored
 
     # a cell with a failed arc or an unlisted unseen-point miss is not written, and every finished arc keeps
     # its result and report
@@ -70,6 +74,18 @@ def command_build(args):
     return 1 if unlisted or stale else 0
 
 
+def damaged_cells(spec, args, cells, corners):
+    """Cells of the sample beside cells with a stored result that does not parse, each such result named."""
+    found = []
+    for corner in corners:
+        damaged = libmod.damaged_results(corner, [name for name in sample_cells(spec, args) if name not in cells])
+        for error in damaged.values():
+            print(f"{error.reason}; this build simulates {error.cell} again")
+            if error.cell not in found:
+                found.append(error.cell)
+    return found
+
+
 def unseen_misses(spec, results):
     """Unseen-point misses by cells that signoff/pending does not list, and the pending rows of cells
     under which nothing misses. The misses that it lists are printed as left out."""
@@ -95,8 +111,9 @@ def command_write(args):
     _, corners = selection(spec, args)
     leave_out = left_out(spec)
     failed = False
+    declared.check_kit_files(spec, corners)
     for corner in corners:
-        results = [r for r in libmod.read_results(corner) if build.stored_result_current(spec, r)]
+        results = [r for r in libmod.read_results(corner, list(spec.cells)) if build.stored_result_current(spec, r)]
         if not results:
             raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
         unlisted, stale = unseen_misses(spec, results)
@@ -111,18 +128,23 @@ def command_write(args):
 def command_validate(args):
     spec = specmod.load(args.library)
     cells, corners = selection(spec, args)
-    rows = gates.read_rows()
-    stored = len(rows)
+    kinds = {spec.cell(name).library for name in cells}
+    stored_rows = gates.read_rows()
+    stored = len(stored_rows)
+    rows = [row for row in stored_rows if gates.made_by(row, cells, corners, kinds)]
+    declared.check_kit_files(spec, corners)
     leave_out = left_out(spec)
     selected = []
+    chains = spec.chains_of(cells)
     for corner in corners:
-        results = [r for r in libmod.read_results(corner) if r["arc"]["cell"] in cells]
+        results = [r for r in libmod.read_results(corner, cells) if build.stored_result_current(spec, r)]
         if not results:
             raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
         selected += results
         rows += gates.playback_rows(spec, corner, results, leave_out)
-        rows += chain_rows(corner, args.sample, args.jobs or 1)
-        for which in ("own", "kit"):
+        if chains:
+            rows += chain_rows(corner, args.sample, args.jobs or 1, spec.source, chains)
+        for which in sorted(kinds):
             path, _ = liberty.library_path(spec, corner, which)
             try:
                 linked = yosys.link_check(path, build.BUILD / "yosys" / corner / which)
@@ -151,11 +173,11 @@ def command_validate(args):
     return 0
 
 
-def chain_rows(corner, sample="all", jobs=1):
-    """Rows of the rise and fall max and min paths of every timed chain, and a failed row for a chain
-    that did not run."""
+def chain_rows(corner, sample="all", jobs=1, library=None, names=None):
+    """Rows of the rise and fall max and min paths of the named timed chains, every chain by default, and a
+    failed row for a chain that did not run."""
     try:
-        timed, failed = chain.run_all(corner=corner, sample=sample, jobs=jobs), {}
+        timed, failed = chain.run_all(corner=corner, library=library, names=names, sample=sample, jobs=jobs), {}
     except chain.ChainError as error:
         timed, failed = error.rows, dict.fromkeys(error.failed, str(error))
     rows = []
@@ -213,9 +235,13 @@ def command_probe(args):
 def command_report(args):
     spec = specmod.load(args.library)
     _, corners = selection(spec, args)
+    declared.check_kit_files(spec, corners)
     results = []
     for corner in corners:
-        results += libmod.read_results(corner)
+        found = [r for r in libmod.read_results(corner, list(spec.cells)) if build.stored_result_current(spec, r)]
+        if not found:
+            raise build.BuildError(f"no arc results under build/arcs/{corner}; run zapincap build")
+        results += found
     report.write_all(spec, results, corners)
     if args.rst:
         medians = []
@@ -233,29 +259,61 @@ def command_report(args):
     return 0
 
 
+COMMANDS = {
+    "build": (command_build, "characterise the arcs of the chosen cells with ngspice, fit each arc's surrogate and "
+                             "write the Liberty, the reports and the unseen-point gate rows under build/"),
+    "write": (command_write, "write the Liberty of every corner again from the stored arc results"),
+    "validate": (command_validate, "judge the accuracy gates, the timed chains and the Yosys link and ABC mapping "
+                                   "of the written libraries"),
+    "report": (command_report, "write the reports under build/reports again from the stored arc results"),
+    "verilog": (command_verilog, "write the Verilog model of every own cell from the own library"),
+    "probe": (command_probe, "write the probe netlists of own cells, with sense sources in every device leg"),
+}
+# every command takes the same options, so one command line serves them all, and the help marks those that
+# a command leaves unused
+IDLE = {"jobs": ("write", "report", "verilog", "probe"), "cells": ("write", "report", "verilog"),
+        "sample": ("probe",), "corner": ("probe",)}
+UNUSED = " (not used by this command)"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="zapincap")
+    parser = argparse.ArgumentParser(prog="zapincap", description="Input pin capacitance of CMOS cells from "
+                                     "ngspice, fitted against slew, load and threshold, written as Liberty.")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("build", command_build), ("write", command_write),
-                           ("validate", command_validate), ("report", command_report),
-                           ("verilog", command_verilog), ("probe", command_probe)):
-        sub = commands.add_parser(name)
-        sub.add_argument("library", nargs="?", default=None, help="library.toml")
-        sub.add_argument("--sample", choices=("ci", "all"), default="all")
-        sub.add_argument("--corner", action="append")
-        sub.add_argument("--cells", nargs="+", metavar="NAME", help="these cells of library.toml only")
-        sub.add_argument("--jobs", type=int, default=None)
+    for name, (function, summary) in COMMANDS.items():
+        sub = commands.add_parser(name, help=summary, description=summary)
+        sub.add_argument("library", nargs="?", default=None,
+                         help="the library.toml to read, whose paths resolve from its own folder (default: "
+                              "library.toml of the working folder)")
+        sub.add_argument("--sample", choices=("ci", "all"), default="all",
+                         help="ci takes the cells and corners of the [ci] table of library.toml, all every cell at "
+                              "the corners of [build] (default: all)" + (UNUSED if name in IDLE["sample"] else ""))
+        sub.add_argument("--corner", action="append", metavar="NAME",
+                         help="a corner of library.toml in place of those of the sample, repeatable"
+                              + (UNUSED if name in IDLE["corner"] else ""))
+        sub.add_argument("--cells", nargs="+", metavar="NAME",
+                         help="these cells of library.toml only; build characterises them again and keeps the "
+                              "stored results of the sample's other cells, validate judges only the rows that they "
+                              "make, and probe writes their probe netlists"
+                              + (UNUSED if name in IDLE["cells"] else ""))
+        sub.add_argument("--jobs", type=int, default=None, metavar="N",
+                         help="worker processes, each running one ngspice at a time (build: default every core; "
+                              "validate: the chains' pin-load searches, default 1)"
+                              + (UNUSED if name in IDLE["jobs"] else ""))
         sub.set_defaults(function=function)
     commands.choices["report"].add_argument("--rst", help="write the results document here")
     commands.choices["report"].add_argument("--run", default="zapincap build and validate",
                                             help="the run named in the results document")
-    sub = commands.add_parser("bench")
-    sub.add_argument("library", nargs="?", default=None, help="library.toml")
+    sub = commands.add_parser("bench", help="the cost benchmark of a few arcs against a plain sweep of each arc's "
+                                            "timing grid")
+    sub.add_argument("library", nargs="?", default=None,
+                     help="the library.toml to read (default: library.toml of the working folder)")
     sub.add_argument("--arc", action="append", dest="arcs", help="an arc of the bench by label, repeatable "
                                                                    "(default: every arc)")
     sub.set_defaults(function=lambda args: bench.main(args.library, args.arcs))
-    sub = commands.add_parser("devices")
-    sub.add_argument("rest", nargs=argparse.REMAINDER)
+    sub = commands.add_parser("devices", help="measure the threshold and vth0 shift gain of each device of the "
+                                              "cells at its size (options: zapincap devices --help)")
+    sub.add_argument("rest", nargs=argparse.REMAINDER, help="the options of the devices stage")
     sub.set_defaults(function=lambda args: devices.main(args.rest))
     # the devices stage keeps options of its own, which a subparser's remainder would refuse
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -269,7 +327,7 @@ def main(argv=None):
     try:
         return args.function(args)
     except (specmod.SpecError, build.BuildError, bench.BenchError, models.ModelError, devices.DeviceError,
-            cellmod.NetlistError) as error:
+            cellmod.NetlistError, liberty.LibertyError, FunctionError) as error:
         print(f"zapincap: {error}", file=sys.stderr)
         return 2
 

@@ -90,10 +90,55 @@ def write(spec, corner, results, leave_out):
     return written
 
 
-def read_results(corner):
-    results = []
-    folder = BUILD / "arcs" / corner
-    for path in sorted(folder.glob("*/arc.json")):
-        results.append(json.loads(path.read_text()))
-    return results
+ARC_KEYS = ("cell", "pin", "edge", "state", "corner")
 
+
+def result_paths(corner, cells=None):
+    """Stored result files of a corner, of the named cells only where cells is given."""
+    paths = sorted((BUILD / "arcs" / corner).glob("*/arc.json"))
+    if cells is not None:
+        paths = [path for path in paths if path.parent.name.split(".")[0] in cells]
+    return paths
+
+
+class DamagedResult(BuildError):
+    def __init__(self, reason, cell):
+        super().__init__(f"{reason}; zapincap build --cells {cell} simulates it again")
+        self.reason = reason
+        self.cell = cell
+
+
+def read_result(path, corner):
+    """The arc result stored at path, refused by path when it does not parse or is not the result of the arc
+    that its folder names."""
+    label = path.parent.name
+    cell = label.split(".")[0]
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DamagedResult(f"{path}, the stored result of {label} at {corner}, does not parse ({error})",
+                            cell) from None
+    arc = result.get("arc") if isinstance(result, dict) else None
+    if not isinstance(arc, dict) or any(key not in arc for key in ARC_KEYS) or not isinstance(arc["state"], dict):
+        raise DamagedResult(f"{path}, the stored result of {label} at {corner}, names no arc", cell)
+    side = "".join(f"{name}{level}" for name, level in sorted(arc["state"].items())) or "none"
+    found = f"{arc['cell']}.{arc['pin']}.{arc['edge']}.{side}"
+    if found != label or arc["corner"] != corner:
+        raise DamagedResult(f"{path}, the stored result of {label} at {corner}, holds arc {found} at "
+                            f"{arc['corner']}", cell)
+    return result
+
+
+def read_results(corner, cells=None):
+    return [read_result(path, corner) for path in result_paths(corner, cells)]
+
+
+def damaged_results(corner, cells=None):
+    """Why each stored result of a corner that cannot be read is refused, by path."""
+    damaged = {}
+    for path in result_paths(corner, cells):
+        try:
+            read_result(path, corner)
+        except DamagedResult as error:
+            damaged[path] = error
+    return damaged

@@ -83,6 +83,31 @@ def parse(function):
     return tree
 
 
+def names(function):
+    """Pin names that a Liberty function string reads, in their first order."""
+    found = []
+
+    def visit(node):
+        if node[0] == "pin":
+            if node[1] not in found:
+                found.append(node[1])
+            return
+        for child in node[1:]:
+            visit(child)
+
+    visit(parse(function))
+    return found
+
+
+def table(function, pins):
+    """Value of the function at every combination of levels of pins, the first pin the most significant."""
+    rows = []
+    for number in range(2 ** len(pins)):
+        levels = {pin: (number >> (len(pins) - 1 - place)) & 1 for place, pin in enumerate(pins)}
+        rows.append((levels, evaluate(function, levels)))
+    return rows
+
+
 def evaluate(function, levels):
     """Value (0 or 1) of a Liberty function string at the given input levels."""
 

@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from zapincap import logic
+
 KITS = ("sky130",)
 SEED_NAMES = ("train", "heldout", "candidates", "peer", "learning")
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,6 +64,7 @@ class Spec:
     bounds: dict
     pending: list = field(default_factory=list)
     chains: dict = field(default_factory=dict)
+    source: Path = Path("library.toml")
 
     def path(self, text):
         return expand(text, self.root)
@@ -76,6 +79,11 @@ class Spec:
             raise SpecError(f"unknown cell {name}")
         return self.cells[name]
 
+    def chains_of(self, cells):
+        """Names of the chains that instance at least one of cells."""
+        return [name for name, chain in self.chains.items()
+                if set(netlist_cells(self.path(chain.netlist).read_text(errors="replace"))) & set(cells)]
+
 
 def expand(text, root=ROOT):
     def variable(match):
@@ -87,6 +95,15 @@ def expand(text, root=ROOT):
     expanded = re.sub(r"\$([A-Za-z_][A-Za-z0-9_]*)", variable, text)
     path = Path(expanded)
     return path if path.is_absolute() else root / path
+
+
+def shown(path):
+    """A path from the working folder where it lies inside it, else as it is."""
+    path = Path(path)
+    try:
+        return Path(os.path.abspath(path)).relative_to(Path.cwd())
+    except ValueError:
+        return path
 
 
 def read_toml(path):
@@ -143,9 +160,13 @@ def read_pending(root=ROOT):
     return rows
 
 
-def load(path=None, root=ROOT):
-    root = Path(root)
-    path = Path(path) if path else root / "library.toml"
+def load(path=None, root=None):
+    """The library of path, library.toml of the working folder by default, with its paths, bounds and
+    pending list read from the folder of that file unless root names another."""
+    path = Path(path) if path else Path("library.toml")
+    root = Path(root) if root else path.resolve().parent
+    if not path.is_file():
+        raise SpecError(f"{path.absolute()} is missing; run in the folder of library.toml or name the file")
     data = read_toml(path)
     for key in ("kit", "corner", "cell", "build"):
         if key not in data:
@@ -172,6 +193,7 @@ def load(path=None, root=ROOT):
             raise SpecError(f"{path}: cell {cell.name} has library {cell.library}, not own or kit")
         if cell.name in cells:
             raise SpecError(f"{path}: cell {cell.name} is listed twice")
+        check_pins(cell, path)
         cells[cell.name] = cell
 
     for name in data["build"].get("corners", []):
@@ -186,9 +208,39 @@ def load(path=None, root=ROOT):
 
     return Spec(root=root, kit=data["kit"], corners=corners, cells=cells, build=data["build"],
                 ci=data.get("ci", {}), seeds=data.get("seeds", {}), bounds=bounds,
-                pending=read_pending(root), chains=read_chains(data.get("chain", []), cells, root, path))
+                pending=read_pending(root), chains=read_chains(data.get("chain", []), cells, root, path),
+                source=path)
 
 
+def check_pins(cell, path):
+    """The declared inputs, output and function of a cell agree with one another."""
+    where = f"{path}: cell {cell.name}"
+    if (not isinstance(cell.inputs, list) or not cell.inputs
+            or not all(isinstance(name, str) and PIN_NAME.fullmatch(name) for name in cell.inputs)):
+        raise SpecError(f"{where}: inputs {cell.inputs!r} is not a list of pin names")
+    twice = sorted({name for name in cell.inputs if cell.inputs.count(name) > 1})
+    if twice:
+        raise SpecError(f"{where}: inputs lists {', '.join(twice)} twice")
+    if not isinstance(cell.output, str) or not PIN_NAME.fullmatch(cell.output):
+        raise SpecError(f"{where}: output {cell.output!r} is not a pin name")
+    if cell.output in cell.inputs:
+        raise SpecError(f"{where}: output {cell.output} is also one of its inputs")
+    if not isinstance(cell.function, str):
+        raise SpecError(f"{where}: function {cell.function!r} is not a Liberty function string")
+    try:
+        used = logic.names(cell.function)
+    except logic.FunctionError as error:
+        raise SpecError(f"{where}: {error}") from None
+    unknown = [name for name in used if name not in cell.inputs]
+    if unknown:
+        raise SpecError(f"{where}: function {cell.function!r} reads {', '.join(unknown)}, which inputs "
+                        f"{cell.inputs} lacks")
+    unused = [name for name in cell.inputs if name not in used]
+    if unused:
+        raise SpecError(f"{where}: inputs lists {', '.join(unused)}, which function {cell.function!r} never reads")
+
+
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 CHAIN_NAME = re.compile(r"[a-z][a-z0-9_]*")
 VERILOG_KEYWORDS = ("module", "input", "output", "wire", "endmodule")
 

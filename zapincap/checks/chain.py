@@ -20,8 +20,8 @@ from zapincap.views import kit, liberty, verilog
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "decks" / "chain.sp"
 SCRIPT = ROOT / "sta" / "chain.tcl"
-RUNS = ROOT / "build" / "chain"
-REPORTS = ROOT / "build" / "reports"
+RUNS = spec.BUILD / "chain"
+REPORTS = spec.BUILD / "reports"
 
 STA_SECONDS = 300
 SETTLED_SHARE = 0.01
@@ -935,7 +935,7 @@ def pin_rows(chain, written, loads):
 def _relative(path):
     path = Path(path).resolve()
     try:
-        return str(path.relative_to(ROOT))
+        return str(path.relative_to(Path.cwd()))
     except ValueError:
         return str(path)
 
@@ -1038,7 +1038,7 @@ def _run_chain(name, corner, library, files, folder, report, jobs, sample):
     chain = chain_of(project, name)
     searched = sample == "all" or project.chains[name].ci_loads
     own = project.build["own_library"]
-    files = [Path(file) for file in (files or [ROOT / "build" / "lib" / point.name / f"{own}_{point.name}.lib"])]
+    files = [Path(file) for file in (files or [spec.BUILD / "lib" / point.name / f"{own}_{point.name}.lib"])]
     check_liberty(files, point)
     written = written_pins(chain, files)
     if not shutil.which("sta"):

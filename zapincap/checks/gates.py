@@ -16,6 +16,9 @@ def accuracy_rows(spec, results, corners, cells=None):
     bound = spec.bounds["capacitance"]["kit_median_pct"]
     if cells is None:
         cells = sorted({result["arc"]["cell"] for result in results})
+    # the kit median belongs to a run whose cells include kit cells
+    if not any(spec.cell(name).library == "kit" for name in cells):
+        return rows
     for corner in corners:
         median = kit_median(spec, results, corner, cells)
         rows.append({"gate": "kit_median", "item": corner, "passed": median["median_pct"] <= bound,
@@ -79,6 +82,15 @@ def judge(spec, rows):
     return unlisted, stale
 
 
+def made_by(row, cells, corners, kinds):
+    """Whether a stored gate row belongs to a validation of cells at corners, kinds being their libraries."""
+    if row.get("corner") not in corners:
+        return False
+    if row.get("cell"):
+        return row["cell"] in cells
+    return row["gate"] != "kit_median" or "kit" in kinds
+
+
 def _missing(item, corner, what):
     # no pending row can excuse a missing row, so it names no cell for judge
     return {"gate": "complete", "item": item, "passed": False, "worst_pct": float("nan"), "cell": None,
@@ -89,8 +101,9 @@ def missing_rows(spec, cells, corners, results, rows, stored):
     """A failing row for every row that a whole validation must hold and these rows lack.
 
     Every selected cell needs arc results at every corner, every built arc its unseen-point row,
-    every pin and edge of a written cell its three playback rows, and every corner its kit median,
-    the rise and fall max and min rows of every chain and own and kit Yosys link and mapping rows.
+    every pin and edge of a written cell its three playback rows, and every corner the rise and fall max
+    and min rows of every chain that instances a selected cell, the kit median where kit cells are
+    selected, and the Yosys link and mapping rows of each library that holds a selected cell.
     """
     missing = [] if stored else [_missing("build/reports/gates.json", None, "stored gate")]
     have = {(row["gate"], row["item"]) for row in rows}
@@ -114,7 +127,7 @@ def missing_rows(spec, cells, corners, results, rows, stored):
         needed = [("kit_median", corner)] if "kit" in kinds else []
         if "own" in kinds:
             needed += [("chain", f"{corner}/{name}/{edge}/{side}")
-                       for name in spec.chains for edge in EDGES for side in SIDES]
+                       for name in spec.chains_of(cells) for edge in EDGES for side in SIDES]
             if not spec.chains:
                 missing.append(dict(_missing(f"{corner}/chains", corner, "chain"),
                                     value="library.toml lists no [[chain]] to time the own cells"))

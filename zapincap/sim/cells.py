@@ -14,14 +14,19 @@ class NetlistError(ValueError):
 
 def read_subckt(path, name):
     """The lines of one subcircuit, from .subckt to .ends, continuations joined."""
+    return [text for _, text in numbered_subckt(path, name)]
+
+
+def numbered_subckt(path, name):
+    """The lines of one subcircuit as (line number, text), each continuation joined to the line it continues."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path} is missing")
     lines = []
     inside = False
-    for raw in path.read_text().splitlines():
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
         if raw.startswith("+") and inside and lines:
-            lines[-1] += " " + raw[1:].strip()
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:].strip())
             continue
         words = raw.split()
         if not words:
@@ -31,7 +36,7 @@ def read_subckt(path, name):
                 raise NetlistError(f"{path} defines {name} twice")
             inside = True
         if inside:
-            lines.append(raw.strip())
+            lines.append((number, raw.strip()))
             if words[0].lower() == ".ends":
                 inside = False
     if not lines:
@@ -39,6 +44,72 @@ def read_subckt(path, name):
     if inside:
         raise NetlistError(f"{path}: {name} has no .ends")
     return lines
+
+
+def subckt_ports(path):
+    """Port count of every subcircuit that a netlist file defines."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    found = {}
+    for raw in path.read_text(errors="replace").splitlines():
+        words = raw.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            found[words[1].lower()] = len(ports([raw]))
+    return found
+
+
+# two-terminal kinds take a value or model after their nodes, unless a parameter gives it
+TERMINALS = {"m": 4, "j": 3, "e": 4, "g": 4, "r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2,
+             "h": 2}
+TAKES_VALUE = "rcld"
+
+
+def positional(line):
+    """The words of a device line after its name and before its first parameter."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    taken = []
+    for word in words[1:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        taken.append(word)
+    return taken, len(taken) < len(words) - 1
+
+
+def check_nodes(path, name, subcircuits):
+    """Refuse a device line of subcircuit name in path whose node count is not that of its kind.
+
+    subcircuits maps a lower-case subcircuit name to its port count, for the X lines.
+    """
+    path = Path(path)
+    for number, line in numbered_subckt(path, name)[1:-1]:
+        if line[0] in "*.":
+            continue
+        device = line.split()[0]
+        kind = device[0].lower()
+        words, has_parameters = positional(line)
+        where = f"{path} line {number}: {name} device {device}"
+        if kind == "x":
+            if not words:
+                raise NetlistError(f"{where} names no subcircuit")
+            model, nodes = words[-1], len(words) - 1
+            if model.lower() not in subcircuits:
+                raise NetlistError(f"{where} names subcircuit {model}, which neither {path.name} nor the kit's "
+                                   "FET models define")
+            wanted = subcircuits[model.lower()]
+            if nodes != wanted:
+                raise NetlistError(f"{where} has {nodes} nodes, and subcircuit {model} has {wanted} ports")
+        elif kind == "m":
+            if len(words) != 5:
+                raise NetlistError(f"{where} has {len(words) - 1} nodes before its model, and a MOSFET has 4")
+        elif kind in TERMINALS:
+            wanted = TERMINALS[kind]
+            least = wanted + (1 if kind in TAKES_VALUE and not has_parameters else 0)
+            if len(words) < least:
+                raise NetlistError(f"{where} has {len(words)} positional fields, and a {kind.upper()} line takes "
+                                   f"{wanted} nodes" + (" and a value or model" if least > wanted else ""))
+        else:
+            raise NetlistError(f"{where} is of kind {kind.upper()}, which a cell netlist may not hold")
 
 
 def subckt_names(path):

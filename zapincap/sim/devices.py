@@ -492,9 +492,12 @@ def render_rst(table):
 
 
 def main(args=None):
-    parser = argparse.ArgumentParser(prog="zapincap devices")
-    parser.add_argument("--corner", default="tt", choices=sorted(known_corners()))
-    parser.add_argument("--build", default="build")
+    parser = argparse.ArgumentParser(prog="zapincap devices",
+                                     description="Measure the threshold and vth0 shift gain of each device of the "
+                                                 "cells of library.toml at its size, and print them as a table.")
+    parser.add_argument("--corner", default="tt", choices=sorted(known_corners()),
+                        help="the kit corner to measure at (default: tt)")
+    parser.add_argument("--build", default="build", help="the build folder that takes the table (default: build)")
     options = parser.parse_args(args)
 
     command = f"zapincap devices --corner {options.corner}"

@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import tempfile
@@ -71,6 +72,25 @@ def fet_part(library, section):
             raise ModelError(f"{path}, included by section {section} of {library}, is missing")
         lines.append(f'.include "{path}"')
     return "\n".join(lines) + "\n"
+
+
+@functools.lru_cache(maxsize=8)
+def fet_subcircuits(library, section):
+    """Port count of every subcircuit that the FET part of a corner section defines, by lower-case name."""
+    library = Path(library).absolute()
+    _, includes = read_section(library, section)
+    found = {}
+    for name in (pattern.format(process=section) for pattern in FET_INCLUDES):
+        if name not in includes:
+            raise ModelError(f"section {section} of {library} does not include {name}")
+        path = library.parent / name
+        if not path.is_file():
+            raise ModelError(f"{path}, included by section {section} of {library}, is missing")
+        for line in path.read_text(errors="replace").splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                found[words[1].lower()] = sum(1 for word in words[2:] if "=" not in word)
+    return found
 
 
 def fet_part_path(process, folder=FOLDER):

@@ -47,8 +47,11 @@ def _brace_delta(line, in_comment, source, number):
     return line.count("{") - line.count("}"), in_comment
 
 
-def _scan(path, wanted):
-    """Header text and the text of each wanted cell, reading no further than needed."""
+def _scan(path, wanted, strict=True):
+    """Header text and the text of each wanted cell, reading no further than needed.
+
+    Without strict, a wanted cell that the file lacks is left out rather than refused.
+    """
     path = _open(path)
     source = str(path)
     wanted = set(wanted)
@@ -87,7 +90,7 @@ def _scan(path, wanted):
     if current is not None:
         raise KitError(f"{source}: cell {current[0]} from line {current[1]} is not closed")
     missing = sorted(wanted - set(cells))
-    if missing:
+    if missing and strict:
         raise KitError(f"{source}: no cell {', '.join(missing)}")
 
     text = "".join(header)
@@ -247,3 +250,20 @@ def read_pin_capacitances(path, pins):
         result[(cell, pin)] = {name: group.number(name) * to_ff
                                for name in ("capacitance", "rise_capacitance", "fall_capacitance")}
     return result
+
+
+def read_pins(path, cells):
+    """Input pins, output pins and output functions of each named cell that the file holds, and the names
+    of those it lacks."""
+    _, groups = _scan(path, cells, strict=False)
+    found = {}
+    for name, group in groups.items():
+        pins = {"input": [], "output": {}}
+        for pin in group.children("pin"):
+            direction = pin.value("direction")
+            if direction == "input":
+                pins["input"].append(pin.name)
+            elif direction == "output":
+                pins["output"][pin.name] = pin.optional_value("function")
+        found[name] = pins
+    return found, sorted(set(cells) - set(found))
