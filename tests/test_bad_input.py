@@ -188,7 +188,7 @@ def test_a_result_of_an_older_netlist_is_refused(checkout, capsys, command):
     netlist.write_text(netlist.read_text() + "* edited\n")
     line = refused(capsys, command, "--sample", "ci")
     assert line.startswith("zapincap: the stored result of zc_inv_1 A fall at tt predates the cell's netlist "
-                           f"{Path.cwd().resolve() / netlist} (netlist_digest ")
+                           f"{netlist} (netlist_digest ")
     assert line.endswith("); build zc_inv_1 again")
 
 

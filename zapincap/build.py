@@ -17,7 +17,7 @@ from zapincap.sim import cells as cellmod
 from zapincap.sim import deck as deckmod
 from zapincap.sim import devices as devmod
 from zapincap.sim import direct, equivalent, measure, models, ngspice
-from zapincap.spec import BUILD, BuildError
+from zapincap.spec import BUILD, BuildError, shown
 from zapincap.views import kit
 
 REFERENCE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -328,7 +328,7 @@ def stored_result_current(spec, result):
     digest = deckmod.digest(netlist)
     if result.get("netlist_digest") != digest:
         raise BuildError(f"the stored result of {arc['cell']} {arc['pin']} {arc['edge']} at {arc['corner']} "
-                         f"predates the cell's netlist {netlist} (netlist_digest {result.get('netlist_digest')} "
+                         f"predates the cell's netlist {shown(netlist)} (netlist_digest {result.get('netlist_digest')} "
                          f"against {digest}); build {cell.name} again")
     sources = {point.get("source") for point in result.get("unseen_points") or []}
     if not set(UNSEEN_SOURCES) <= sources:
