@@ -256,11 +256,16 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
    * - DR-29
      - two builds in one folder, an interrupt or a damaged file spoil the build folder
      - high
-     - a lock on the build folder, an end line with the point count in every session log, stored results
-       refused by name, and interrupts that end the build's own processes
-     - partly built: every session log ends with its point count, and a log without it or cut inside its
-       last number is simulated again (``tests/test_ngspice.py``). The lock, the interrupt handling and the
-       refusal of damaged stored results by name are not built yet
+     - a POSIX record lock on the build folder, an end line with the point count in every session log,
+       stored results refused by name, interrupts that end the build's own processes, and tool processes
+       that die with their parent
+     - ``tests/test_interrupt.py`` (two builds started together, where the second stops and names the first;
+       a lock left by a killed build taken over; SIGINT and SIGTERM during a session, after which no process
+       of the build remains and a rerun writes the same Liberty; an ngspice whose parent is killed ends);
+       ``tests/test_ngspice.py`` (a log without its end line or cut inside its last number is simulated
+       again); ``tests/test_bad_input.py`` (a damaged or stale stored result named by path, and each bad
+       input of the probe ending in one line with every finished result unchanged). A Dask cluster's
+       running tasks are not covered
    * - DR-30
      - no unseen point reaches the threshold corners of the box, where a fresh draw found a point over the
        bound

@@ -277,6 +277,8 @@ def command_report(args):
 
 # commands that read or write under build/, each of which holds the build folder's lock
 LOCKED = ("build", "write", "validate", "report", "bench", "verilog")
+# commands that make the build folder when it is missing
+MAKERS = ("build", "bench")
 COMMANDS = {
     "build": (command_build, "characterise the arcs of the chosen cells with ngspice, fit each arc's surrogate and "
                              "write the Liberty, the reports and the unseen-point gate rows under build/"),
@@ -343,7 +345,8 @@ def main(argv=None):
             return 2
     args = parser.parse_args(argv)
     try:
-        if args.command not in LOCKED:
+        # a command that only reads a build has nothing to guard where no build folder exists, and makes none
+        if args.command not in LOCKED or (args.command not in MAKERS and not build.BUILD.is_dir()):
             return args.function(args)
         with jobs.folder_lock(build.BUILD):
             return args.function(args)
