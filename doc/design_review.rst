@@ -136,9 +136,12 @@ plan gave DR-19 to DR-25.
      - medium
      - one timing group per sensitizing state with its ``when`` condition, and the chain run in the
        slowest and fastest states
-     - ``tests/test_library.py`` for the groups; ``tests/test_side_states.py`` holds the side states of the
-       NAND2 and NOR2 pins to a hand truth table, each with one sensitizing state; the chain in the slowest
-       and fastest of several states is not built yet and stands with zc_a21oi_1 in ``signoff/pending``
+     - ``tests/test_library.py`` for the groups and the largest state in every order;
+       ``tests/test_side_states.py`` holds the side states of the NAND2, NOR2 and AOI21 pins to a hand
+       truth table; ``tests/test_when_pick.py`` has OpenSTA take the slowest state on max paths and the
+       fastest on min paths with free side inputs, only the tied state with tied ones, and each state's
+       delay back from the SDF through ``sdf_cond``; ``zapincap validate`` times the ``a21oi_slow`` and
+       ``a21oi_fast`` chains (B1 at A1 A2 = 10 and 00) on their four paths each
    * - DR-17
      - refinement that tests on the held-out points makes them no longer held out
      - medium

@@ -25,7 +25,7 @@ CAP_CELL = CASES / "chain_cap_case.spice"
 FANOUT_NETLIST = CASES / "chain_fanout_case.v"
 CASE_FANOUT_NETLIST = CASES / "chain_case_fanout.v"
 FANOUT_PF = 0.004
-CHAINS = ["inverters", "gates", "miller", "fanout", "miller_long"]
+CHAINS = ["inverters", "gates", "miller", "fanout", "miller_long", "a21oi_slow", "a21oi_fast"]
 
 # planes of the made-up tables, as stated in the case Liberty's comment
 PLANES = {
@@ -521,7 +521,9 @@ def test_chains_of_the_project():
             for name, entry in project.chains.items()} == {
         "inverters": ("sta/chain.v", 0.0, None, True), "gates": ("sta/chain_gates.v", 0.0, None, True),
         "miller": ("sta/chain_miller.v", 0.002, None, True), "fanout": ("sta/chain_fanout.v", 0.0, 0.004, False),
-        "miller_long": ("sta/chain_miller_long.v", 0.002, None, False)}
+        "miller_long": ("sta/chain_miller_long.v", 0.002, None, False),
+        "a21oi_slow": ("sta/chain_a21oi_slow.v", 0.0, None, True),
+        "a21oi_fast": ("sta/chain_a21oi_fast.v", 0.0, None, True)}
     inverters, gates, miller = (project_chain(name) for name in ("inverters", "gates", "miller"))
     assert (inverters.top, gates.top, miller.top) == ("zc_chain", "zc_chain_gates", "zc_chain_miller")
     assert [stage.cell for stage in inverters.stages] == ["zc_inv_1", "zc_inv_lvtn_1", "zc_inv_lvtp_1", "zc_inv_1"]
@@ -538,6 +540,13 @@ def test_chains_of_the_project():
     assert (miller.wire_pf, miller.wires()) == (0.002, ["n1", "n2", "n3", "n4"])
     assert not inverters.inverting and not gates.inverting and miller.inverting
     assert not (inverters.fanouts or gates.fanouts or miller.fanouts)
+    # B1 of the a21oi with A1 high and A2 low in the slow chain, both low in the fast one
+    slow, fast = project_chain("a21oi_slow"), project_chain("a21oi_fast")
+    assert [stage.spice_line() for stage in slow.stages][1::2] == [
+        "xu2 vpwr vgnd n1 vgnd vgnd vpwr vpwr n2 zc_a21oi_1", "xu4 vpwr vgnd n3 vgnd vgnd vpwr vpwr out zc_a21oi_1"]
+    assert [stage.spice_line() for stage in fast.stages][1::2] == [
+        "xu2 vgnd vgnd n1 vgnd vgnd vpwr vpwr n2 zc_a21oi_1", "xu4 vgnd vgnd n3 vgnd vgnd vpwr vpwr out zc_a21oi_1"]
+    assert not slow.inverting and not fast.inverting
 
 
 CHAIN_ENTRY = '[[chain]]\nname = "miller"\nnetlist = "sta/chain_miller.v"\nwire_pf = 0.002\n'

@@ -191,3 +191,65 @@ def test_garbled_function_fails(function, message):
         build.arcs_of(with_cells(cell), ["zc_case"], ["tt"])
     with pytest.raises(FunctionError, match=message):
         deck.output_rises(cell, "A", "rise", {"B": 1})
+
+
+# the AOI21 of the library, Y = !((A1&A2)|B1), rows in the order A1, A2, B1
+
+A21OI_TRUTH = {
+    (0, 0, 0): 1,
+    (0, 0, 1): 0,
+    (0, 1, 0): 1,
+    (0, 1, 1): 0,
+    (1, 0, 0): 1,
+    (1, 0, 1): 0,
+    (1, 1, 0): 0,
+    (1, 1, 1): 0,
+}
+A21OI_STATES = {
+    "A1": [(("A2", 1), ("B1", 0))],
+    "A2": [(("A1", 1), ("B1", 0))],
+    "B1": [(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))],
+}
+A21OI_CELLS = ["zc_a21oi_1", "sky130_fd_sc_hd__a21oi_1"]
+
+
+def hand_states(truth, inputs, pin):
+    """Every assignment of the other inputs under which the hand truth table's Y follows pin."""
+    others = [name for name in inputs if name != pin]
+    found = []
+    for row in sorted(truth):
+        state = dict(zip(inputs, row))
+        if state[pin] == 0:
+            side = {name: state[name] for name in others}
+            if switches(truth, inputs, pin, side):
+                found.append(tuple(sorted(side.items())))
+    return found
+
+
+@pytest.mark.parametrize("name", A21OI_CELLS)
+def test_a21oi_function_is_the_hand_truth_table(name):
+    cell = SPEC.cell(name)
+    assert (cell.inputs, cell.output) == (["A1", "A2", "B1"], "Y")
+    for row, out in A21OI_TRUTH.items():
+        assert evaluate(cell.function, dict(zip(cell.inputs, row))) == out, row
+
+
+@pytest.mark.parametrize("name", A21OI_CELLS)
+def test_a21oi_states_are_those_of_the_hand_truth_table(name):
+    cell = SPEC.cell(name)
+    for pin in cell.inputs:
+        assert hand_states(A21OI_TRUTH, cell.inputs, pin) == A21OI_STATES[pin]
+        assert build.sensitizing_states(cell, pin) == A21OI_STATES[pin]
+    # B1 does not switch Y with both A inputs high
+    assert not switches(A21OI_TRUTH, cell.inputs, "B1", {"A1": 1, "A2": 1})
+
+
+@pytest.mark.parametrize("name", A21OI_CELLS)
+def test_a21oi_arcs_are_one_per_state_and_edge(name):
+    arcs = build.arcs_of(SPEC, [name], ["tt"])
+    expected = [Arc(name, pin, edge, state, "tt") for pin in ("A1", "A2", "B1") for state in A21OI_STATES[pin]
+                for edge in ("rise", "fall")]
+    assert arcs == expected
+    assert len(arcs) == 10
+    for arc in arcs:
+        assert deck.output_rises(SPEC.cell(name), arc.pin, arc.edge, dict(arc.state)) is (arc.edge == "fall")

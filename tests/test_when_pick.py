@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from zapincap import build, library
+from zapincap.checks import chain
 from zapincap.views import liberty
 
 from test_library import A21OI, LOADS, SLEWS, result, table
@@ -229,3 +230,55 @@ def test_log_without_an_arc_fails():
                      for edge in ("rise", "fall") for side in ("max", "min") for state in B_STATES[:2])
     with pytest.raises(pytest.fail.Exception, match="sta printed the arcs"):
         arcs(parse(text))
+
+
+# the SDF round trip of the chain check
+
+CHAIN = CASES / "when_pick_chain.v"
+
+
+def chain_library(folder, spec, header, seeds, sdf_cond=True):
+    model = library.cell_model(spec, A21OI, cell_results(seeds))
+    if not sdf_cond:
+        for arc in model["outputs"][0]["timing"]:
+            arc["sdf_cond"] = None
+    return liberty.write_library(folder / "when_pick.lib", "zc_when_pick", header, [model])
+
+
+def test_each_b_state_carries_its_sdf_cond(spec):
+    model = library.cell_model(spec, A21OI, cell_results(b_seeds((0, 1, 2))))
+    conds = {arc["when"]: arc["sdf_cond"] for arc in model["outputs"][0]["timing"] if arc["related_pin"] == "B"}
+    assert conds == {"!A1&!A2": "A1 == 1'b0 && A2 == 1'b0", "!A1&A2": "A1 == 1'b0 && A2 == 1'b1",
+                     "A1&!A2": "A1 == 1'b1 && A2 == 1'b0"}
+    others = [arc for arc in model["outputs"][0]["timing"] if arc["related_pin"] != "B"]
+    assert others and all(arc["sdf_cond"] is None and arc["when"] is None for arc in others)
+
+
+@pytest.mark.parametrize("order", [(0, 2, 1), (1, 2, 0)])
+def test_sdf_keeps_the_tied_state_of_each_arc(tmp_path, spec, header, order):
+    # the tied state sits between the other two, so an SDF that put one IOPATH on every arc would move it
+    seeds = b_seeds(order)
+    path = chain_library(tmp_path, spec, header, seeds)
+    timed, annotated = chain.run_sta_pair(tmp_path / "pair", [path], CHAIN, "when_pick_chain", SLEWS[SLEW],
+                                          LOADS[LOAD])
+    sdf = (tmp_path / "pair" / "chain.sdf").read_text()
+    assert sdf.count("(COND") == 3
+    for edge in ("rise", "fall"):
+        for side in ("max", "min"):
+            expected = at_point(seeds[(TIED_STATE, edge)])
+            assert timed["paths"][(edge, side)] == pytest.approx(expected, abs=1e-6)
+            assert annotated["paths"][(edge, side)] == pytest.approx(expected, abs=1e-6)
+
+
+def test_sdf_without_conditions_fails_the_round_trip(tmp_path, spec, header):
+    path = chain_library(tmp_path, spec, header, b_seeds((0, 2, 1)), sdf_cond=False)
+    with pytest.raises(chain.ChainError, match="the SDF gives"):
+        chain.run_sta_pair(tmp_path / "pair", [path], CHAIN, "when_pick_chain", SLEWS[SLEW], LOADS[LOAD])
+
+
+def test_sdf_cond_without_when_is_refused(tmp_path, spec, header):
+    model = library.cell_model(spec, A21OI, cell_results(b_seeds((0, 1, 2))))
+    arc = next(arc for arc in model["outputs"][0]["timing"] if arc["related_pin"] == "B")
+    arc["when"] = None
+    with pytest.raises(liberty.LibertyError, match="sdf_cond .* without a when"):
+        liberty.write_library(tmp_path / "when_pick.lib", "zc_when_pick", header, [model])

@@ -5,7 +5,7 @@ from zapincap.build import REFERENCE_TABLES
 from zapincap.sim import cells as cellmod
 from zapincap.spec import BUILD, BuildError
 from zapincap.views import kit, liberty
-from zapincap.views.liberty import library_path, pin_figures, when_of
+from zapincap.views.liberty import library_path, pin_figures, sdf_cond_of, when_of
 
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 
@@ -60,7 +60,8 @@ def cell_model(spec, cell, results):
             if len(senses) != 1:
                 raise BuildError(f"{cell.name} pin {pin} state {state} has senses {senses}")
             arcs.append({"related_pin": pin, "timing_sense": senses.pop(), "timing_type": "combinational",
-                         "when": when_of(state) if len(states) > 1 else None, "tables": tables})
+                         "when": when_of(state) if len(states) > 1 else None,
+                         "sdf_cond": sdf_cond_of(state) if len(states) > 1 else None, "tables": tables})
 
     area = own_area(spec, cell) if cell.library == "own" else kit_area(spec, cell)
     return {"name": cell.name, "area": area, "pg_pins": dict(PG_PINS), "pins": pins,

@@ -370,6 +370,10 @@ def _timing_lines(cell, output, arc, inputs, time_to_unit, load_to_unit):
              f'                timing_type : "{_require(arc, "timing_type", what)}";']
     if arc.get("when"):
         lines.append(f'                when : "{arc["when"]}";')
+    if arc.get("sdf_cond"):
+        if not arc.get("when"):
+            raise LibertyError(f"{what}: sdf_cond {arc['sdf_cond']!r} without a when")
+        lines.append(f'                sdf_cond : "{arc["sdf_cond"]}";')
     tables = _require(arc, "tables", what)
     unknown = sorted(set(tables) - set(NLDM_TABLES))
     if unknown:
@@ -579,6 +583,14 @@ def when_of(state):
     if not state:
         return None
     return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
+
+
+def sdf_cond_of(state):
+    """The SDF condition of a side state, which OpenSTA writes as the COND of the arc's IOPATH and matches
+    on reading an SDF back; without it every IOPATH of a pin lands on all of the pin's arcs."""
+    if not state:
+        return None
+    return " && ".join(f"{name} == 1'b{1 if level else 0}" for name, level in sorted(state.items()))
 
 
 def pin_figures(cell_name, pin, results):
