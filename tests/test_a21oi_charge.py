@@ -1,15 +1,12 @@
-import statistics
-from pathlib import Path
-
 import pytest
 
 from zapincap import build, spec
-from zapincap.sim import cells, deck, devices, measure, models, ngspice
+from zapincap.sim import devices, measure, models
 from zapincap.sim.deck import Point, SessionPlan
 
+import gate_network
 from test_stack_charge import NETWORK_TOLERANCE, POINTS, within
 
-CASES = Path(__file__).parent / "cases"
 SPEC = spec.load()
 TT = SPEC.corner("tt")
 A21OI = SPEC.cell("zc_a21oi_1")
@@ -17,8 +14,6 @@ PIN = "B1"
 PULL = "pull"
 STATES = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
 QUANTITIES = ("cgd", "cgs", "cgb", "cgdo", "cgso", "cgbo")
-OP_NAMES = ("temp", "v_pin", "v_out", "v_stack") + tuple(f"{quantity}_{key}" for quantity in QUANTITIES
-                                                         for key in ("n", "p"))
 
 # node swings per volt of a rising B1 with the output free, pull held at VPWR by an on pfet of A1 or A2
 FREE = {PIN: 1, "Y": -1, PULL: 0, "VGND": 0, "VNB": 0, "VPB": 0, "VPWR": 0}
@@ -30,68 +25,27 @@ def label(state):
 
 
 def nominal():
-    names = [deck.parameter_name(A21OI.nfet), deck.parameter_name(A21OI.pfet)]
-    values = devices.read_corner_values(devices.parameters_file(TT.process), names)
-    return values[names[0]], values[names[1]]
+    return gate_network.nominal(SPEC, A21OI, TT)
 
 
 def driven_devices():
-    """Devices of zc_a21oi_1 whose gate is B1, by polarity, with the nodes of their drain, source and body."""
-    found = {}
-    for line in cells.read_subckt(SPEC.path(A21OI.netlist), A21OI.name)[1:-1]:
-        words = line.split()
-        drain, gate, source, body, model = words[1:6]
-        if gate == PIN:
-            key = "n" if "nfet" in model else "p"
-            assert key not in found, line
-            found[key] = {"name": words[0], "model": model, "d": drain, "s": source, "b": body}
-    return found
+    """Devices of zc_a21oi_1 whose gate is B1."""
+    return gate_network.driven_devices(SPEC, A21OI, PIN)
 
 
 def network_ff(capacitors, swings):
-    """Charge drawn by linear capacitors from B1 per volt of B1's swing, in fF."""
-    total = 0.0
-    for first, second, value in capacitors.values():
-        assert first == PIN, (first, second)
-        total += value * (swings[first] - swings[second])
-    return total / swings[PIN]
+    return gate_network.network_ff(capacitors, swings, PIN)
 
 
 def averaged_network(records):
-    """Gate capacitance of each device that B1 drives towards its drain, source and body in fF, averaged over
-    B1 low and high, with the overlap capacitance beside the negative of ngspice's intrinsic derivative."""
-    network = {}
-    for key, device in driven_devices().items():
-        for terminal in "dsb":
-            values = [(record[f"cg{terminal}o_{key}"] - record[f"cg{terminal}_{key}"]) * 1e15 for record in records]
-            network[f"cg{terminal}_{key}"] = (PIN, device[terminal], statistics.fmean(values))
-    return network
+    """Over B1 low and high."""
+    return gate_network.averaged_network(records, driven_devices(), PIN)
 
 
 # operating points and sessions
 
 def operating_points(fet, folder, state):
-    netlist = SPEC.path(A21OI.netlist)
-    nparam, pparam = nominal()
-    port_list = cells.ports(cells.read_subckt(netlist, A21OI.name))
-    side_nodes, side_lines = deck.side_sources(state, TT.vdd)
-    lets, echoes = [], []
-    for key, device in driven_devices().items():
-        path = f"m.xdut.{device['name'].lower()}.m{device['model']}"
-        for quantity in QUANTITIES:
-            lets.append(f"  let {quantity}_{key} = @{path}[{quantity}]")
-            echoes.append(f'  echo "zc: {quantity}_{key} = $&{quantity}_{key}"')
-    values = {
-        "cell": A21OI.name, "pin": PIN, "state": " ".join(f"{k}={v}" for k, v in sorted(state.items())),
-        "corner": TT.name, "models": Path(fet).resolve(), "netlist": netlist, "temp": deck.number(TT.temp),
-        "vdd": deck.number(TT.vdd), "side_sources": "\n".join(side_lines),
-        "connections": cells.connections(port_list, A21OI, PIN, side_nodes), "subckt": A21OI.name,
-        "nparam_name": deck.parameter_name(A21OI.nfet), "nparam": deck.number(nparam),
-        "pparam_name": deck.parameter_name(A21OI.pfet), "pparam": deck.number(pparam),
-        "stack": PULL, "lets": "\n".join(lets), "echoes": "\n".join(echoes),
-    }
-    text = deck.render((CASES / "stack_op.sp").read_text(), values)
-    return ngspice.run_session(folder, text, OP_NAMES, devices.KIT_WARNINGS).points
+    return gate_network.operating_points(SPEC, A21OI, PIN, state, TT, fet, folder, PULL, QUANTITIES)
 
 
 def session(edge, state, fet, thresholds, folder):

@@ -4,8 +4,10 @@ from pathlib import Path
 import pytest
 
 from zapincap import spec
-from zapincap.sim import cells, deck, devices, measure, models, ngspice
+from zapincap.sim import cells, devices, measure, models
 from zapincap.sim.deck import Point, SessionPlan
+
+import gate_network
 
 CASES = Path(__file__).parent / "cases"
 HAND_CELLS = CASES / "hand_cells.spice"
@@ -18,8 +20,6 @@ SIDE = {"B": 1}
 STACK = "stack"
 POINTS = [(0.6, 0.02), (0.01, 0.001)]
 QUANTITIES = ("qg", "cgd", "cgs", "cgb", "cgdo", "cgso", "cgbo")
-OP_NAMES = ("temp", "v_pin", "v_out", "v_stack") + tuple(f"{quantity}_{key}" for quantity in QUANTITIES
-                                                         for key in ("n", "p"))
 
 # node swings per volt of a rising input, with the output free and held
 FREE = {"A": 1, "Y": -1, STACK: 0, "VGND": 0, "VNB": 0, "VPB": 0, "VPWR": 0}
@@ -32,22 +32,12 @@ TERMINAL_TOLERANCE = 0.01
 
 
 def nominal():
-    names = [deck.parameter_name(NAND2.nfet), deck.parameter_name(NAND2.pfet)]
-    values = devices.read_corner_values(devices.parameters_file(TT.process), names)
-    return values[names[0]], values[names[1]]
+    return gate_network.nominal(SPEC, NAND2, TT)
 
 
 def driven_devices():
-    """Devices of zc_nand2_1 whose gate is A, by polarity, with the nodes of their drain, source and body."""
-    found = {}
-    for line in cells.read_subckt(SPEC.path(NAND2.netlist), NAND2.name)[1:-1]:
-        words = line.split()
-        drain, gate, source, body, model = words[1:6]
-        if gate == "A":
-            key = "n" if "nfet" in model else "p"
-            assert key not in found, line
-            found[key] = {"name": words[0], "model": model, "d": drain, "s": source, "b": body}
-    return found
+    """Devices of zc_nand2_1 whose gate is A."""
+    return gate_network.driven_devices(SPEC, NAND2, "A")
 
 
 def hand_capacitors():
@@ -61,26 +51,11 @@ def hand_capacitors():
 
 
 def network_ff(capacitors, swings):
-    """Charge drawn by linear capacitors from A per volt of A's swing, in fF."""
-    total = 0.0
-    for first, second, value in capacitors.values():
-        assert first == "A", (first, second)
-        total += value * (swings[first] - swings[second])
-    return total / swings["A"]
+    return gate_network.network_ff(capacitors, swings, "A")
 
 
 def averaged_network(records):
-    """Gate capacitance of each driven device towards its drain, source and body in fF, averaged over two states.
-
-    ngspice's cgd, cgs and cgb of a BSIM4 device are derivatives of its intrinsic gate charge, so each
-    capacitance is their negative, and cgdo, cgso and cgbo give the overlap capacitances beside them.
-    """
-    network = {}
-    for key, device in driven_devices().items():
-        for terminal in "dsb":
-            values = [(record[f"cg{terminal}o_{key}"] - record[f"cg{terminal}_{key}"]) * 1e15 for record in records]
-            network[f"cg{terminal}_{key}"] = ("A", device[terminal], statistics.fmean(values))
-    return network
+    return gate_network.averaged_network(records, driven_devices(), "A")
 
 
 def terminal_charge_ff(records, vdd):
@@ -115,26 +90,7 @@ def within(value, hand, tolerance):
 # operating points and sessions
 
 def operating_points(fet, folder):
-    netlist = SPEC.path(NAND2.netlist)
-    nparam, pparam = nominal()
-    port_list = cells.ports(cells.read_subckt(netlist, NAND2.name))
-    lets, echoes = [], []
-    for key, device in driven_devices().items():
-        path = f"m.xdut.{device['name'].lower()}.m{device['model']}"
-        for quantity in QUANTITIES:
-            lets.append(f"  let {quantity}_{key} = @{path}[{quantity}]")
-            echoes.append(f'  echo "zc: {quantity}_{key} = $&{quantity}_{key}"')
-    values = {
-        "cell": NAND2.name, "pin": "A", "state": "B=1", "corner": TT.name,
-        "models": Path(fet).resolve(), "netlist": netlist, "temp": deck.number(TT.temp),
-        "vdd": deck.number(TT.vdd), "side_sources": f"vside_b side_b 0 {deck.number(TT.vdd)}",
-        "connections": cells.connections(port_list, NAND2, "A", {"B": "side_b"}), "subckt": NAND2.name,
-        "nparam_name": deck.parameter_name(NAND2.nfet), "nparam": deck.number(nparam),
-        "pparam_name": deck.parameter_name(NAND2.pfet), "pparam": deck.number(pparam),
-        "stack": STACK, "lets": "\n".join(lets), "echoes": "\n".join(echoes),
-    }
-    text = deck.render((CASES / "stack_op.sp").read_text(), values)
-    return ngspice.run_session(folder, text, OP_NAMES, devices.KIT_WARNINGS).points
+    return gate_network.operating_points(SPEC, NAND2, "A", SIDE, TT, fet, folder, STACK, QUANTITIES)
 
 
 def session(cell, netlist, edge, hold, fet, thresholds, folder):
