@@ -22,7 +22,7 @@ def row(gate, item, passed=True, cell=None):
             "value": ""}
 
 
-CHAINS = ("inverters", "gates", "miller", "fanout", "miller_long")
+CHAINS = ("inverters", "gates", "miller", "fanout", "miller_long", "a21oi_slow", "a21oi_fast")
 
 
 def complete_rows(chains=CHAINS):
@@ -94,13 +94,13 @@ def test_a_failed_chain_row_stands_for_its_four_paths_only(spec):
     assert missing(spec, others + [row("chain", "tt/gates", passed=False)]) == []
     found = missing(spec, [r for r in others if r["gate"] != "chain"] + [row("chain", "tt/gates", passed=False)])
     assert [r["item"] for r in found] == [f"tt/{name}/{edge}/{side}"
-                                          for name in ("inverters", "miller", "fanout", "miller_long")
+                                          for name in CHAINS if name != "gates"
                                           for edge, side in chain.PATHS]
 
 
 def test_every_chain_of_library_toml_is_required(spec):
     assert list(spec.chains) == list(CHAINS)
-    found = missing(spec, complete_rows(chains=("inverters", "gates", "fanout", "miller_long")))
+    found = missing(spec, complete_rows(chains=[name for name in CHAINS if name != "miller"]))
     assert [r["item"] for r in found] == [f"tt/miller/{edge}/{side}" for edge, side in chain.PATHS]
     bare = dataclasses.replace(spec, chains={})
     found = missing(bare, complete_rows(chains=()))
