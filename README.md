@@ -74,12 +74,12 @@ Before a build simulates anything, every selected cell is checked against its de
 
 ## Cost
 
-Neither the Results nor the Method document records a run of `make library` itself. It builds the same 32 arcs at tt as the CI sample, which holds every cell, and adds a learning curve to every arc and, in `validate --sample all`, the pin-load searches of the fanout and miller_long chains. The last recorded runs on this machine are these.
+`make library` builds the same 52 arcs at tt as the CI sample, which holds every cell, and adds a learning curve to every arc and, in `validate --sample all`, the pin-load searches of the fanout and miller_long chains. The last recorded runs on this machine are these.
 
 | run | figures |
 |---|---|
-| `zapincap build --sample ci` and `zapincap validate --sample ci` at tt on 2026-12-21, with eight workers (Results, section Cost) | 609.0 CPU seconds of ngspice for the 32 arcs (19.0 an arc) and 29.7 CPU seconds of Python (0.9 an arc) |
-| `.ci/run` of a clean clone at commit cf8653f, pinned to two cores (Method, section Gates) | the 32 arcs in 717 s, about 22 s an arc with both cores busy, and the whole CI run in 1176 s |
+| the two commands of `make library` without its install step (`zapincap build --sample all --jobs 6`, then `zapincap validate --sample all --jobs 6`) on a clean clone of bf721bd, pinned to six cores beside a CI run on the other two, 2026-12-21 | the build in 218 s (1040 CPU seconds of ngspice and 111 of Python for the 52 arcs), the validation in 1917 s, most of it the pin-load searches and the runs of the 37-stage fanout chain; every gate passed but the kit mapping and the three left-out arcs of `signoff/pending` |
+| `.ci/run` of a clean clone at commit 83afc95, pinned to two cores with an empty HOME (Results, sections Cost and Gates) | the 52 arcs in 463 s, about 18 s an arc with both cores busy (824.2 CPU seconds of ngspice, 15.9 an arc, and 65.7 of Python, 1.3 an arc), and the whole CI run in 1310 s |
 
 An interrupt (SIGINT, SIGTERM or SIGHUP) stops a build's local process pool and every ngspice process that the build started, and prints how many finished sessions are kept and the command that resumes the build, but it would not stop the running tasks of a Dask cluster.
 
