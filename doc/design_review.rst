@@ -267,8 +267,9 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
        of the build remains and a rerun writes the same Liberty; an ngspice whose parent is killed ends);
        ``tests/test_ngspice.py`` (a log without its end line or cut inside its last number is simulated
        again); ``tests/test_bad_input.py`` (a damaged or stale stored result named by path, and each bad
-       input of the probe ending in one line with every finished result unchanged). A Dask cluster's
-       running tasks are not covered
+       input of the probe ending in one line with every finished result unchanged);
+       ``tests/test_devices.py`` (a worker judges a corner's temperature by the bounds beside the working
+       folder's library.toml, not the package's). A Dask cluster's running tasks are not covered
    * - DR-30
      - no unseen point reaches the threshold corners of the box, where a fresh draw found a point over the
        bound

@@ -284,6 +284,20 @@ def test_cell_of_another_model_size_or_device_fails(spec):
 
 # corners and kit
 
+def test_temperature_bounds_come_from_the_working_folder(tmp_path, monkeypatch):
+    # a checkout whose spec allows no more than 100 C refuses 125 C there, while the package's own spec
+    # allows it, so a worker that read the package's file would let the corner through
+    (tmp_path / "spec").mkdir()
+    text = (specmod.ROOT / "spec" / "bounds.toml").read_text()
+    assert "temp_max_c = 125.0" in text
+    (tmp_path / "spec" / "bounds.toml").write_text(text.replace("temp_max_c = 125.0", "temp_max_c = 100.0"))
+    (tmp_path / "library.toml").write_text("")
+    monkeypatch.chdir(tmp_path)
+    assert devices.as_corner(Corner("hot", "ss", 1.6, 100.0)).temp == 100.0
+    with pytest.raises(DeviceError, match="125"):
+        devices.as_corner(Corner("hot", "ss", 1.6, 125.0))
+
+
 def test_temperature_limits():
     assert devices.as_corner(Corner("hot", "ss", 1.6, 125.0)).temp == 125.0
     assert devices.as_corner(Corner("cold", "ff", 1.95, -40.0)).temp == -40.0

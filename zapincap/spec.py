@@ -128,7 +128,7 @@ def check_kit(name):
         raise SpecError(f"unknown kit {name}; supported: {', '.join(KITS)}")
 
 
-def read_bounds(root=ROOT):
+def read_bounds(root):
     bounds = read_toml(Path(root) / "spec" / "bounds.toml")
     required = {
         "capacitance": ("heldout_pct", "heldout_ff", "kit_median_pct"),
@@ -143,7 +143,7 @@ def read_bounds(root=ROOT):
     return bounds
 
 
-def read_pending(root=ROOT):
+def read_pending(root):
     """Rows of signoff/pending as (key, reason), comments and blank lines dropped."""
     path = Path(root) / "signoff" / "pending"
     if not path.is_file():

@@ -84,6 +84,12 @@ def known_corners():
             for name, entry in specmod.load().corners.items()}
 
 
+def working_bounds():
+    """The bounds beside library.toml of the working folder, the file that specmod.load and known_corners
+    read, so that a pool worker judges a corner by the checkout it runs in."""
+    return specmod.read_bounds(Path("library.toml").resolve().parent)
+
+
 def as_corner(corner):
     if isinstance(corner, str):
         corners = known_corners()
@@ -101,7 +107,7 @@ def as_corner(corner):
     if corner.process not in PROCESSES:
         raise DeviceError(f"process section {corner.process} is not one of {', '.join(PROCESSES)}")
     try:
-        specmod.check_temperature(corner.temp, specmod.read_bounds())
+        specmod.check_temperature(corner.temp, working_bounds())
     except specmod.SpecError as error:
         raise DeviceError(str(error)) from None
     if not corner.vdd > 0:
