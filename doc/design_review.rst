@@ -89,8 +89,11 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
    * - DR-12
      - 11 of 36 cell centres of inv_1 cell_fall missed 5 percent or 2 ps
      - medium
-     - every centre is simulated, and a row and column are added at a missed centre, up to six each
-     - ``tests/test_grid.py``; the between-point items of ``signoff run``
+     - every cell centre and the middle of every cell edge are simulated, and a missed point adds the slew
+       or load, or both, that split its interval, up to six rows and six columns; judging centres alone
+       left rise_transition of zc_nor2_1 A 2.7 ps off 3/8 of the way along the lightest load row
+     - ``tests/test_grid.py``; ``tests/test_between_points.py`` against direct runs on the lightest load
+       row; the between-point items of ``signoff run``
    * - DR-13
      - the fit had ten parameters, two aliased, and short learning curves were underdetermined
      - medium
@@ -170,9 +173,9 @@ plan gave DR-19 to DR-25.
      - the form is proved on the whole grid of every arc, and the channel-share term joins it where the
        form leaves more than half the bound
      - ``form_proofs`` of every ``arc.json`` and the form column of ``doc/results.rst``: zc_inv_lvtp_1 A
-       fall went from 7.60 to 3.25 percent with the switched-output share, and A rise from 9.14 to 3.51
+       fall went from 8.00 to 3.57 percent with the switched-output share, and A rise from 9.77 to 3.56
        with the ramp step and the floating-output share, both still over half the bound. The drive 2 and
-       4 cells of that pair leave 3.74 and 4.86 percent on A rise and 3.01 and 3.58 percent on A fall, and
+       4 cells of that pair leave 3.73 and 4.91 percent on A rise and 3.76 and 4.25 percent on A fall, and
        zc_inv_lvtp_4, whose frozen fit misses the bound on A rise, is left out of the own library and
        stands in ``signoff/pending`` with its figure; ``tests/test_surrogate.py`` for the choice of terms
    * - DR-21

@@ -95,8 +95,6 @@ def test_direct_deck_gives_the_written_table_at_the_index_points(row, fet, tmp_p
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="the grid refinement judges only cell centres, and these points lie on the "
-                                      "lightest load row of the written samples")
 @pytest.mark.parametrize("row", ROWS, ids=row_id)
 def test_rise_transition_between_index_points_holds_its_bound(row, fet, tmp_path):
     cell, pin, state, slew, load = row

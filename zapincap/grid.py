@@ -28,29 +28,41 @@ def grid_table(records, slews, loads, name):
     return {"index_1": list(slews), "index_2": list(loads), "values": rows}
 
 
-def centre_misses(records, slews, loads, names, pct, floor):
-    """Cell centres whose linear interpolation misses the simulated value of any name."""
+def between_points(slews, loads):
+    """The points between index points that the grid judges: every cell centre and the middle of every cell
+    edge, the first and last row and column among them."""
+    slew_middles, load_middles = midpoints(slews), midpoints(loads)
+    return ([(s, l) for s in slew_middles for l in load_middles] + [(s, l) for s in slews for l in load_middles]
+            + [(s, l) for s in slew_middles for l in loads])
+
+
+def between_misses(records, slews, loads, names, pct, floor):
+    """Points between index points whose bilinear interpolation misses the simulated value of any name.
+
+    A miss names the slew row and the load column that would split its interval: both at a cell centre, the
+    load alone on an edge along a slew row and the slew alone on an edge along a load column.
+    """
     lookup = {key(r["slew"], r["load"]): r for r in records}
     tables = {}
     for name in names:
         made = grid_table(records, slews, loads, name)
         tables[name] = table.Table(made["index_1"], made["index_2"], made["values"])
+    on_row = {key(s, 0.0)[0] for s in slews}
+    on_column = {key(0.0, l)[1] for l in loads}
     misses = []
-    for row, (slew_low, slew_high) in enumerate(zip(slews, slews[1:])):
-        for column, (load_low, load_high) in enumerate(zip(loads, loads[1:])):
-            slew = (slew_low + slew_high) / 2
-            load = (load_low + load_high) / 2
-            record = lookup.get(key(slew, load))
-            if record is None:
-                raise GridError(f"centre at slew {slew} ns, load {load} pF was not simulated")
-            for name in names:
-                estimate = tables[name](slew, load)
-                error = abs(estimate - record[name])
-                allowed = max(pct / 100 * abs(record[name]), floor)
-                if error > allowed:
-                    misses.append({"row": row, "column": column, "key": name, "slew": slew, "load": load,
-                                   "simulated": record[name], "interpolated": estimate,
-                                   "usage": error / allowed})
+    for slew, load in between_points(slews, loads):
+        record = lookup.get(key(slew, load))
+        if record is None:
+            raise GridError(f"point at slew {slew} ns, load {load} pF between index points was not simulated")
+        slew_key, load_key = key(slew, load)
+        for name in names:
+            estimate = tables[name](slew, load)
+            error = abs(estimate - record[name])
+            allowed = max(pct / 100 * abs(record[name]), floor)
+            if error > allowed:
+                misses.append({"key": name, "slew": slew, "load": load,
+                               "add_slew": slew_key not in on_row, "add_load": load_key not in on_column,
+                               "simulated": record[name], "interpolated": estimate, "usage": error / allowed})
     return sorted(misses, key=lambda miss: -miss["usage"])
 
 
@@ -64,7 +76,8 @@ def range_ends(values):
 
 
 def timing_grid(run, point, slews, loads, bounds):
-    """The timing grid with every cell centre, and a slew row and load column added where a centre misses.
+    """The timing grid with every point between index points that between_misses judges, and a slew row or
+    load column added where one of them misses.
 
     run(points) simulates a batch and returns its records; point(slew, load, hold=..., settle=...)
     makes a session point at nominal thresholds. The hold pass runs at the index points only, which
@@ -82,21 +95,22 @@ def timing_grid(run, point, slews, loads, bounds):
                                                                        float(tables[1](s, l))))
                 for s, l in wanted]
 
-    records += run(timed([(s, l) for s in midpoints(slews) for l in midpoints(loads)]))
+    records += run(timed(between_points(slews, loads)))
 
     def misses():
-        return centre_misses(records, slews, loads, ("delay", "transition"), bounds["delay_pct"],
-                             bounds["delay_ps"] / 1000)
+        return between_misses(records, slews, loads, ("delay", "transition"), bounds["delay_pct"],
+                              bounds["delay_ps"] / 1000)
 
     while True:
-        found = misses()
-        if not found:
+        rows_left = len(added["rows"]) < bounds["max_added_rows"]
+        columns_left = len(added["columns"]) < bounds["max_added_columns"]
+        splittable = [miss for miss in misses()
+                      if (miss["add_slew"] and rows_left) or (miss["add_load"] and columns_left)]
+        if not splittable:
             break
-        worst = found[0]
-        add_row = len(added["rows"]) < bounds["max_added_rows"]
-        add_column = len(added["columns"]) < bounds["max_added_columns"]
-        if not (add_row or add_column):
-            break
+        worst = splittable[0]
+        add_row = worst["add_slew"] and rows_left
+        add_column = worst["add_load"] and columns_left
         grown_slews = sorted(slews + [worst["slew"]]) if add_row else slews
         grown_loads = sorted(loads + [worst["load"]]) if add_column else loads
         if add_row:
@@ -104,8 +118,7 @@ def timing_grid(run, point, slews, loads, bounds):
         if add_column:
             added["columns"].append(worst["load"])
         have = {key(r["slew"], r["load"]) for r in records}
-        needed = [(s, l) for s in grown_slews for l in grown_loads]
-        needed += [(s, l) for s in midpoints(grown_slews) for l in midpoints(grown_loads)]
+        needed = [(s, l) for s in grown_slews for l in grown_loads] + between_points(grown_slews, grown_loads)
         needed = [(s, l) for s, l in needed if key(s, l) not in have]
         # the new points lie inside the grid before it grew, whose tables time them
         batch = timed(needed) if needed else []
