@@ -108,6 +108,17 @@ def test_missing_point_between_index_points_fails(point):
         misses(made)
 
 
+@pytest.mark.parametrize("point", [(0.01, 0.001), CENTRE, LIGHTEST_ROW_EDGE])
+@pytest.mark.parametrize("value", [None, float("nan"), "0.05"])
+def test_garbled_value_fails(point, value):
+    made = records()
+    for record in made:
+        if (record["slew"], record["load"]) == point:
+            record["transition"] = value
+    with pytest.raises(GridError, match=f"transition at slew {point[0]} ns, load {point[1]} pF is .*, not a number"):
+        misses(made)
+
+
 def test_range_ends_pick_least_and_greatest_in_both_orders():
     values = [2.10, 1.83, 2.14, 1.95]
     assert grid.range_ends(values) == (1, 2)

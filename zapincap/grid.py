@@ -1,3 +1,5 @@
+import math
+
 from zapincap.fit import table
 from zapincap.sim import deck
 
@@ -14,8 +16,15 @@ def midpoints(values):
     return [(low + high) / 2 for low, high in zip(values, values[1:])]
 
 
+def measured(record, name):
+    value = record.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GridError(f"{name} at slew {record['slew']} ns, load {record['load']} pF is {value!r}, not a number")
+    return value
+
+
 def grid_table(records, slews, loads, name):
-    lookup = {key(r["slew"], r["load"]): r[name] for r in records}
+    lookup = {key(r["slew"], r["load"]): measured(r, name) for r in records}
     rows = []
     for slew in slews:
         row = []
@@ -56,13 +65,14 @@ def between_misses(records, slews, loads, names, pct, floor):
             raise GridError(f"point at slew {slew} ns, load {load} pF between index points was not simulated")
         slew_key, load_key = key(slew, load)
         for name in names:
+            value = measured(record, name)
             estimate = tables[name](slew, load)
-            error = abs(estimate - record[name])
-            allowed = max(pct / 100 * abs(record[name]), floor)
+            error = abs(estimate - value)
+            allowed = max(pct / 100 * abs(value), floor)
             if error > allowed:
                 misses.append({"key": name, "slew": slew, "load": load,
                                "add_slew": slew_key not in on_row, "add_load": load_key not in on_column,
-                               "simulated": record[name], "interpolated": estimate, "usage": error / allowed})
+                               "simulated": value, "interpolated": estimate, "usage": error / allowed})
     return sorted(misses, key=lambda miss: -miss["usage"])
 
 
