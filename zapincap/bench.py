@@ -20,13 +20,16 @@ class BenchError(RuntimeError):
 
 
 def sweep_points(runner, result):
-    """The arc's final timing grid, every index point, added row and column and every point between them
-    that the grid judges, with the hold pass at the index points of the kit's grid as the grid stage runs it.
+    """The arc's final timing grid: every index point, added row and column, and every cell centre, with
+    the hold pass at the index points of the kit's grid as the grid stage runs it.
+
+    The grid stage also ran the middles of the cell edges and the centres that an added row or column split,
+    which this sweep leaves out, so they count in the arc's cost.
     """
     slews, loads = result["grid"]["slews"], result["grid"]["loads"]
     index = {grid.key(s, l) for s in runner.slews for l in runner.loads}
     points = [runner.point(s, l, hold=grid.key(s, l) in index) for s in slews for l in loads]
-    return points + [runner.point(s, l, hold=False) for s, l in grid.between_points(slews, loads)]
+    return points + [runner.point(s, l, hold=False) for s in grid.midpoints(slews) for l in grid.midpoints(loads)]
 
 
 def arc_of(spec, cell_name, pin, edge):
