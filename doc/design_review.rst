@@ -253,10 +253,9 @@ A review of the plan after the first multi-input cells gave DR-26 to DR-30.
      - high
      - the form and its Jacobian in closed form, shared proof starts, one characterisation session an
        arc, refinement that carries its fits from step to step, and a benchmark of five arcs
-     - partly met: ``zapincap bench`` (``make bench``) holds zc_inv_1 A rise at 1.07, zc_nand2_1 A rise at
-       1.32 and zc_inv_lvtp_2 A rise at 1.24 times their sweeps, while sky130_fd_sc_hd__nand2_1 B rise stands
-       at 1.53 and zc_inv_lvtp_1 A rise at 1.95, over the 1.5 of the fix, and ``signoff/pending`` lists them
-       (figures and run in ``doc/method.rst``); Python stays under a third of ngspice on all five and on every
+     - not met: ``zapincap bench`` (``make bench``) puts the five arcs at 1.66 to 2.58 times their sweeps,
+       over the 1.5 of the fix, since the grid also simulates the middle of every cell edge, and
+       ``signoff/pending`` lists them (figures and run in ``doc/method.rst``); Python stays under a third of ngspice on all five and on every
        arc of the CI sample (``doc/results.rst``); ``tests/test_bench.py`` holds the limits and the figures of
        a pair; ``tests/test_jacobian.py`` holds the Jacobian to finite differences for every term
    * - DR-29

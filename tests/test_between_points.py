@@ -19,9 +19,9 @@ FLOOR_NS = 0.002
 # the direct deck against the written table at its own index points
 INDEX_PCT = 1.0
 
-# rise_transition between index points into the lightest load, where the transition bends inside its
-# interval: 3/8 of the way from 0.0531 to 0.1225 ns for the first two, and halfway from 0.0231 to 0.0381 ns
-# on zc_inv_lvtp_2, whose output is pushed below ground by the input edge before it rises
+# rise_transition into the lightest load where it bends between the kit's index slews: near 0.08 ns on the
+# first two, and near 0.03 ns on zc_inv_lvtp_2, whose output is pushed below ground by the input edge
+# before it rises
 ROWS = [
     ("zc_nor2_1", "A", {"B": 0}, 0.0791, 0.0005),
     ("zc_a21oi_1", "B1", {"A1": 0, "A2": 1}, 0.0791, 0.0005),
