@@ -79,7 +79,7 @@ Before a build simulates anything, every selected cell is checked against its de
 | run | figures |
 |---|---|
 | the two commands of `make library` without its install step (`zapincap build --sample all --jobs 5`, then `zapincap validate --sample all --jobs 5`) on a clean clone of 921b6b0, pinned to five cores beside a CI run on two others and a bench on the last, 2026-12-21 | the build in 402 s (1729.6 CPU seconds of ngspice and 167.5 of Python for the 52 arcs), the validation in 3500 s, most of it the pin-load searches and the runs of the 37-stage fanout chain; every gate passed but the kit mapping and the three left-out arcs of `signoff/pending` |
-| `.ci/run` of a clean clone at commit 921b6b0, pinned to two cores with an empty HOME beside a `make library` run on five of the other six cores (Results, sections Cost and Gates) | the 52 arcs in 958 s, about 37 s an arc with both cores busy (1737.5 CPU seconds of ngspice, 33.4 an arc, and 127.1 of Python, 2.4 an arc), and the whole CI run in 2262 s |
+| `.ci/run` of a clean clone at commit 1378b7a, pinned to two cores with an empty HOME on an otherwise idle machine (Results, sections Cost and Gates) | the 52 arcs in 719 s, about 28 s an arc with both cores busy (1298.0 CPU seconds of ngspice, 25.0 an arc, and 97.5 of Python, 1.9 an arc), and the whole CI run in 1649 s; a run of 921b6b0 beside the `make library` run above took 958 s and 2262 s |
 
 An interrupt (SIGINT, SIGTERM or SIGHUP) stops a build's local process pool and every ngspice process that the build started, and prints how many finished sessions are kept and the command that resumes the build, but it would not stop the running tasks of a Dask cluster.
 
