@@ -92,6 +92,7 @@ yet keeps its rule in the method and stands in ``signoff/pending`` with that par
      - every cell centre and the middle of every cell edge are simulated, and a missed point adds the slew
        or load, or both, that split its interval, up to six rows and six columns; judging centres alone
        left rise_transition of zc_nor2_1 A 2.7 ps off 3/8 of the way along the lightest load row
+       (``tests/test_between_points.py`` on the samples of 373bbef)
      - ``tests/test_grid.py``; ``tests/test_between_points.py`` against direct runs on the lightest load
        row; the between-point items of ``signoff run``
    * - DR-13
